@@ -1,254 +1,223 @@
 * bbpd_tt: information bench of the bang-bang phase detector at tt (korclk)
 * Run from the project root: ngspice -b benches/bbpd_tt.sp
-* 25 copies of the detector, each with div/divb delayed from ref by one skew of -20 to +100 ps in
-* 5 ps steps (first cut: the balance point lies far from zero; refine once centred) (skew = div rising edge minus ref rising edge; negative = divider early).
-* early is read at ref's falling edge of the third cycle. In this noiseless simulation each copy
-* decides the same way every cycle, so the balance point (early 50/50) is the midpoint of the
-* 5 ps step where early flips. Also the power of one copy. Resolve time is not measured yet (each copy
-* decides the same way every cycle, so early never toggles; needs alternating skews). Edges 40 ps (0-100%), ref and div from ideal sources.
+* skew = div rising edge minus ref rising edge (50 % crossings, 40 ps 0-100 % edges, ideal sources);
+* negative = divider early, early = 1 expected.
+* 1. Balance point by bisection on skew over -20..+20 ps, 7 steps (final bracket 0.31 ps). Each step
+*    is one 8-cycle transient whose skews alternate far early (-50 ps), s, far late (+50 ps), s, ...:
+*    the four decisions at s are taken twice after early = 1 and twice after early = 0, so a memory
+*    (hysteresis) in the detector shows as a split count. early is read at each next ref edge.
+*    Then the same pattern at balance +-0.5 ps: each must decide 4 of 4 the same way (no memory
+*    wider than 0.5 ps; an exact tie, as at 0 ps in a symmetric circuit, may split).
+* 2. Resolve time and hold: 8 cycles at balance -50, +1, -1, +1, -1, +1, -1, +1 ps (every decision
+*    flips early): resolve = ref's 50 % crossing to early's 50 % crossing, the worst of seven; hold =
+*    early at the next ref 50 % crossing still equals that cycle's decision.
+* 3. Large skews (acquisition): +-2 ns alternating (ref falls while div is high, and the reverse):
+*    each decision must be right. Also the average power of the detector.
+* Prints name = number; a failed measure or a wrong decision stops the run with exit code 1.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .param vdd=1.8
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include cells/bbpd.spice
 .options num_threads=1 method=trap reltol=1e-4
 .param per=10n t0=1n tr=40p
+.param d0=0 d1=0 d2=0 d3=0 d4=0 d5=0 d6=0 d7=0
 Vref ref 0 pulse(0 {vdd} {t0} {tr} {tr} {per/2-tr} {per})
-Vaux vaux 0 {vdd}
-Vp   vddp 0 {vdd}
-Vd0 d0 0 pulse(0 {vdd} {t0+-20p} {tr} {tr} {per/2-tr} {per})
-Vb0 b0 0 pulse({vdd} 0 {t0+-20p} {tr} {tr} {per/2-tr} {per})
-X0 ref d0 b0 e0 vddp 0 bbpd
-Cl0 e0 0 5f   $ logic input
-Vd1 d1 0 pulse(0 {vdd} {t0+-15p} {tr} {tr} {per/2-tr} {per})
-Vb1 b1 0 pulse({vdd} 0 {t0+-15p} {tr} {tr} {per/2-tr} {per})
-X1 ref d1 b1 e1 vaux 0 bbpd
-Cl1 e1 0 5f   $ logic input
-Vd2 d2 0 pulse(0 {vdd} {t0+-10p} {tr} {tr} {per/2-tr} {per})
-Vb2 b2 0 pulse({vdd} 0 {t0+-10p} {tr} {tr} {per/2-tr} {per})
-X2 ref d2 b2 e2 vaux 0 bbpd
-Cl2 e2 0 5f   $ logic input
-Vd3 d3 0 pulse(0 {vdd} {t0+-5p} {tr} {tr} {per/2-tr} {per})
-Vb3 b3 0 pulse({vdd} 0 {t0+-5p} {tr} {tr} {per/2-tr} {per})
-X3 ref d3 b3 e3 vaux 0 bbpd
-Cl3 e3 0 5f   $ logic input
-Vd4 d4 0 pulse(0 {vdd} {t0+0p} {tr} {tr} {per/2-tr} {per})
-Vb4 b4 0 pulse({vdd} 0 {t0+0p} {tr} {tr} {per/2-tr} {per})
-X4 ref d4 b4 e4 vaux 0 bbpd
-Cl4 e4 0 5f   $ logic input
-Vd5 d5 0 pulse(0 {vdd} {t0+5p} {tr} {tr} {per/2-tr} {per})
-Vb5 b5 0 pulse({vdd} 0 {t0+5p} {tr} {tr} {per/2-tr} {per})
-X5 ref d5 b5 e5 vaux 0 bbpd
-Cl5 e5 0 5f   $ logic input
-Vd6 d6 0 pulse(0 {vdd} {t0+10p} {tr} {tr} {per/2-tr} {per})
-Vb6 b6 0 pulse({vdd} 0 {t0+10p} {tr} {tr} {per/2-tr} {per})
-X6 ref d6 b6 e6 vaux 0 bbpd
-Cl6 e6 0 5f   $ logic input
-Vd7 d7 0 pulse(0 {vdd} {t0+15p} {tr} {tr} {per/2-tr} {per})
-Vb7 b7 0 pulse({vdd} 0 {t0+15p} {tr} {tr} {per/2-tr} {per})
-X7 ref d7 b7 e7 vaux 0 bbpd
-Cl7 e7 0 5f   $ logic input
-Vd8 d8 0 pulse(0 {vdd} {t0+20p} {tr} {tr} {per/2-tr} {per})
-Vb8 b8 0 pulse({vdd} 0 {t0+20p} {tr} {tr} {per/2-tr} {per})
-X8 ref d8 b8 e8 vaux 0 bbpd
-Cl8 e8 0 5f   $ logic input
-Vd9 d9 0 pulse(0 {vdd} {t0+25p} {tr} {tr} {per/2-tr} {per})
-Vb9 b9 0 pulse({vdd} 0 {t0+25p} {tr} {tr} {per/2-tr} {per})
-X9 ref d9 b9 e9 vaux 0 bbpd
-Cl9 e9 0 5f   $ logic input
-Vd10 d10 0 pulse(0 {vdd} {t0+30p} {tr} {tr} {per/2-tr} {per})
-Vb10 b10 0 pulse({vdd} 0 {t0+30p} {tr} {tr} {per/2-tr} {per})
-X10 ref d10 b10 e10 vaux 0 bbpd
-Cl10 e10 0 5f   $ logic input
-Vd11 d11 0 pulse(0 {vdd} {t0+35p} {tr} {tr} {per/2-tr} {per})
-Vb11 b11 0 pulse({vdd} 0 {t0+35p} {tr} {tr} {per/2-tr} {per})
-X11 ref d11 b11 e11 vaux 0 bbpd
-Cl11 e11 0 5f   $ logic input
-Vd12 d12 0 pulse(0 {vdd} {t0+40p} {tr} {tr} {per/2-tr} {per})
-Vb12 b12 0 pulse({vdd} 0 {t0+40p} {tr} {tr} {per/2-tr} {per})
-X12 ref d12 b12 e12 vaux 0 bbpd
-Cl12 e12 0 5f   $ logic input
-Vd13 d13 0 pulse(0 {vdd} {t0+45p} {tr} {tr} {per/2-tr} {per})
-Vb13 b13 0 pulse({vdd} 0 {t0+45p} {tr} {tr} {per/2-tr} {per})
-X13 ref d13 b13 e13 vaux 0 bbpd
-Cl13 e13 0 5f   $ logic input
-Vd14 d14 0 pulse(0 {vdd} {t0+50p} {tr} {tr} {per/2-tr} {per})
-Vb14 b14 0 pulse({vdd} 0 {t0+50p} {tr} {tr} {per/2-tr} {per})
-X14 ref d14 b14 e14 vaux 0 bbpd
-Cl14 e14 0 5f   $ logic input
-Vd15 d15 0 pulse(0 {vdd} {t0+55p} {tr} {tr} {per/2-tr} {per})
-Vb15 b15 0 pulse({vdd} 0 {t0+55p} {tr} {tr} {per/2-tr} {per})
-X15 ref d15 b15 e15 vaux 0 bbpd
-Cl15 e15 0 5f   $ logic input
-Vd16 d16 0 pulse(0 {vdd} {t0+60p} {tr} {tr} {per/2-tr} {per})
-Vb16 b16 0 pulse({vdd} 0 {t0+60p} {tr} {tr} {per/2-tr} {per})
-X16 ref d16 b16 e16 vaux 0 bbpd
-Cl16 e16 0 5f   $ logic input
-Vd17 d17 0 pulse(0 {vdd} {t0+65p} {tr} {tr} {per/2-tr} {per})
-Vb17 b17 0 pulse({vdd} 0 {t0+65p} {tr} {tr} {per/2-tr} {per})
-X17 ref d17 b17 e17 vaux 0 bbpd
-Cl17 e17 0 5f   $ logic input
-Vd18 d18 0 pulse(0 {vdd} {t0+70p} {tr} {tr} {per/2-tr} {per})
-Vb18 b18 0 pulse({vdd} 0 {t0+70p} {tr} {tr} {per/2-tr} {per})
-X18 ref d18 b18 e18 vaux 0 bbpd
-Cl18 e18 0 5f   $ logic input
-Vd19 d19 0 pulse(0 {vdd} {t0+75p} {tr} {tr} {per/2-tr} {per})
-Vb19 b19 0 pulse({vdd} 0 {t0+75p} {tr} {tr} {per/2-tr} {per})
-X19 ref d19 b19 e19 vaux 0 bbpd
-Cl19 e19 0 5f   $ logic input
-Vd20 d20 0 pulse(0 {vdd} {t0+80p} {tr} {tr} {per/2-tr} {per})
-Vb20 b20 0 pulse({vdd} 0 {t0+80p} {tr} {tr} {per/2-tr} {per})
-X20 ref d20 b20 e20 vaux 0 bbpd
-Cl20 e20 0 5f   $ logic input
-Vd21 d21 0 pulse(0 {vdd} {t0+85p} {tr} {tr} {per/2-tr} {per})
-Vb21 b21 0 pulse({vdd} 0 {t0+85p} {tr} {tr} {per/2-tr} {per})
-X21 ref d21 b21 e21 vaux 0 bbpd
-Cl21 e21 0 5f   $ logic input
-Vd22 d22 0 pulse(0 {vdd} {t0+90p} {tr} {tr} {per/2-tr} {per})
-Vb22 b22 0 pulse({vdd} 0 {t0+90p} {tr} {tr} {per/2-tr} {per})
-X22 ref d22 b22 e22 vaux 0 bbpd
-Cl22 e22 0 5f   $ logic input
-Vd23 d23 0 pulse(0 {vdd} {t0+95p} {tr} {tr} {per/2-tr} {per})
-Vb23 b23 0 pulse({vdd} 0 {t0+95p} {tr} {tr} {per/2-tr} {per})
-X23 ref d23 b23 e23 vaux 0 bbpd
-Cl23 e23 0 5f   $ logic input
-Vd24 d24 0 pulse(0 {vdd} {t0+100p} {tr} {tr} {per/2-tr} {per})
-Vb24 b24 0 pulse({vdd} 0 {t0+100p} {tr} {tr} {per/2-tr} {per})
-X24 ref d24 b24 e24 vaux 0 bbpd
-Cl24 e24 0 5f   $ logic input
+Vd div 0 pwl(0 0
++ {t0+0*per+d0} 0 {t0+0*per+d0+tr} {vdd} {t0+0*per+d0+per/2} {vdd} {t0+0*per+d0+per/2+tr} 0
++ {t0+1*per+d1} 0 {t0+1*per+d1+tr} {vdd} {t0+1*per+d1+per/2} {vdd} {t0+1*per+d1+per/2+tr} 0
++ {t0+2*per+d2} 0 {t0+2*per+d2+tr} {vdd} {t0+2*per+d2+per/2} {vdd} {t0+2*per+d2+per/2+tr} 0
++ {t0+3*per+d3} 0 {t0+3*per+d3+tr} {vdd} {t0+3*per+d3+per/2} {vdd} {t0+3*per+d3+per/2+tr} 0
++ {t0+4*per+d4} 0 {t0+4*per+d4+tr} {vdd} {t0+4*per+d4+per/2} {vdd} {t0+4*per+d4+per/2+tr} 0
++ {t0+5*per+d5} 0 {t0+5*per+d5+tr} {vdd} {t0+5*per+d5+per/2} {vdd} {t0+5*per+d5+per/2+tr} 0
++ {t0+6*per+d6} 0 {t0+6*per+d6+tr} {vdd} {t0+6*per+d6+per/2} {vdd} {t0+6*per+d6+per/2+tr} 0
++ {t0+7*per+d7} 0 {t0+7*per+d7+tr} {vdd} {t0+7*per+d7+per/2} {vdd} {t0+7*per+d7+per/2+tr} 0)
+Vdb divb 0 pwl(0 {vdd} 1n {vdd})      $ divb is a port of the detector (unused inside)
+Vp vp 0 {vdd}
+X1 ref div divb early vp 0 bbpd
+Cl early 0 5f   $ logic input
 .control
 set num_threads=1
-tran 1p 28n 0 5p
-meas tran v0 find v(e0) at=26n
-meas tran v1 find v(e1) at=26n
-meas tran v2 find v(e2) at=26n
-meas tran v3 find v(e3) at=26n
-meas tran v4 find v(e4) at=26n
-meas tran v5 find v(e5) at=26n
-meas tran v6 find v(e6) at=26n
-meas tran v7 find v(e7) at=26n
-meas tran v8 find v(e8) at=26n
-meas tran v9 find v(e9) at=26n
-meas tran v10 find v(e10) at=26n
-meas tran v11 find v(e11) at=26n
-meas tran v12 find v(e12) at=26n
-meas tran v13 find v(e13) at=26n
-meas tran v14 find v(e14) at=26n
-meas tran v15 find v(e15) at=26n
-meas tran v16 find v(e16) at=26n
-meas tran v17 find v(e17) at=26n
-meas tran v18 find v(e18) at=26n
-meas tran v19 find v(e19) at=26n
-meas tran v20 find v(e20) at=26n
-meas tran v21 find v(e21) at=26n
-meas tran v22 find v(e22) at=26n
-meas tran v23 find v(e23) at=26n
-meas tran v24 find v(e24) at=26n
-meas tran ip avg i(vp) from=11n to=21n
-let flip = 99
-if (v0 > 0.9) & (v1 < 0.9)
-  let flip = -17.5
+* vectors that live across the runs are made here, in the constants plot, before the first run
+let lo = 0
+let hi = 0
+let mid = 0
+let split = 0
+let k = 0
+let c = 0
+let far = 50e-12
+let mfar = -50e-12
+let bal = 0
+let balps = 0
+let bracket = 0
+let sp1 = 0
+let sm1 = 0
+let worst = 0
+let badhold = 0
+let badbig = 0
+let pwr = 0
+let memory = 0
+let cnt = 0
+let big = 2e-9
+let mbig = -2e-9
+let tedge = 0
+let tnext = 0
+let want = 0
+let r = 0
+* ---- 1. bisection ----
+let lo = -20e-12
+let hi = 20e-12
+while k < 7
+  let mid = (lo+hi)/2
+  alterparam d0 = $&mfar
+  alterparam d1 = $&mid
+  alterparam d2 = $&far
+  alterparam d3 = $&mid
+  alterparam d4 = $&mfar
+  alterparam d5 = $&mid
+  alterparam d6 = $&far
+  alterparam d7 = $&mid
+  reset
+  tran 1p 81.1n 0 20p
+  let e1 = -1
+  let e3 = -1
+  let e5 = -1
+  let e7 = -1
+  meas tran e1 find v(early) at=21.02n
+  meas tran e3 find v(early) at=41.02n
+  meas tran e5 find v(early) at=61.02n
+  meas tran e7 find v(early) at=81.02n
+  if (e1 < -0.5) | (e3 < -0.5) | (e5 < -0.5) | (e7 < -0.5)
+    echo "ERROR: a bisection measure failed"
+    quit 1
+  end
+  let cnt = (e1 gt 0.9) + (e3 gt 0.9) + (e5 gt 0.9) + (e7 gt 0.9)
+  let sps = mid*1e12
+  echo "bisection step $&k: skew $&sps ps, early in $&cnt of 4"
+  if (cnt > 0) & (cnt < 4)
+    let split = split + 1
+  end
+  if cnt > 2
+    let lo = mid
+  else
+    let hi = mid
+  end
+  let k = k + 1
 end
-if (v1 > 0.9) & (v2 < 0.9)
-  let flip = -12.5
+let bal = (lo+hi)/2
+let balps = bal*1e12
+let bracket = (hi-lo)*1e12
+let memory = 0
+foreach dd -0.5e-12 0.5e-12
+  let mid = bal + $dd
+  alterparam d0 = $&mfar
+  alterparam d1 = $&mid
+  alterparam d2 = $&far
+  alterparam d3 = $&mid
+  alterparam d4 = $&mfar
+  alterparam d5 = $&mid
+  alterparam d6 = $&far
+  alterparam d7 = $&mid
+  reset
+  tran 1p 81.1n 0 20p
+  let e1 = -1
+  let e3 = -1
+  let e5 = -1
+  let e7 = -1
+  meas tran e1 find v(early) at=21.02n
+  meas tran e3 find v(early) at=41.02n
+  meas tran e5 find v(early) at=61.02n
+  meas tran e7 find v(early) at=81.02n
+  if (e1 < -0.5) | (e3 < -0.5) | (e5 < -0.5) | (e7 < -0.5)
+    echo "ERROR: a memory-check measure failed"
+    quit 1
+  end
+  let cnt = (e1 gt 0.9) + (e3 gt 0.9) + (e5 gt 0.9) + (e7 gt 0.9)
+  if (cnt > 0) & (cnt < 4)
+    let memory = memory + 1
+  end
 end
-if (v2 > 0.9) & (v3 < 0.9)
-  let flip = -7.5
+* ---- 2. resolve time and hold ----
+let sp1 = bal + 1e-12
+let sm1 = bal - 1e-12
+alterparam d0 = $&mfar
+alterparam d1 = $&sp1
+alterparam d2 = $&sm1
+alterparam d3 = $&sp1
+alterparam d4 = $&sm1
+alterparam d5 = $&sp1
+alterparam d6 = $&sm1
+alterparam d7 = $&sp1
+reset
+tran 1p 81.1n 0 20p
+let worst = 0
+let badhold = 0
+let c = 1
+while c < 8
+  let tedge = 1.02e-9 + c*10e-9
+  let tnext = tedge + 10e-9
+  let tx = -1
+  let eh = -1
+  if c % 2 = 1
+    meas tran tx when v(early)=0.9 fall=1 from=$&tedge
+    let want = 0
+  else
+    meas tran tx when v(early)=0.9 rise=1 from=$&tedge
+    let want = 1
+  end
+  meas tran eh find v(early) at=$&tnext
+  if (tx < tedge) | (eh < -0.5)
+    echo "ERROR: resolve or hold measure failed in cycle $&c"
+    quit 1
+  end
+  let r = (tx - tedge)*1e12
+  if r > worst
+    let worst = r
+  end
+  if (eh gt 0.9) ne want
+    let badhold = badhold + 1
+  end
+  let c = c + 1
 end
-if (v3 > 0.9) & (v4 < 0.9)
-  let flip = -2.5
+meas tran ip avg i(vp) from=11n to=81n
+meas tran vsup avg v(vp) from=11n to=81n
+let pwr = -ip*vsup*1e3
+* ---- 3. large skews ----
+alterparam d0 = $&mbig
+alterparam d1 = $&big
+alterparam d2 = $&mbig
+alterparam d3 = $&big
+alterparam d4 = $&mbig
+alterparam d5 = $&big
+alterparam d6 = $&mbig
+alterparam d7 = $&big
+reset
+tran 1p 81.1n 0 20p
+let badbig = 0
+let c = 0
+while c < 8
+  let tnext = 11.02e-9 + c*10e-9 - 2.1e-9
+  let eb = -1
+  meas tran eb find v(early) at=$&tnext
+  if eb < -0.5
+    echo "ERROR: large-skew measure failed in cycle $&c"
+    quit 1
+  end
+  if (eb gt 0.9) ne (c % 2 = 0)
+    let badbig = badbig + 1
+  end
+  let c = c + 1
 end
-if (v4 > 0.9) & (v5 < 0.9)
-  let flip = 2.5
-end
-if (v5 > 0.9) & (v6 < 0.9)
-  let flip = 7.5
-end
-if (v6 > 0.9) & (v7 < 0.9)
-  let flip = 12.5
-end
-if (v7 > 0.9) & (v8 < 0.9)
-  let flip = 17.5
-end
-if (v8 > 0.9) & (v9 < 0.9)
-  let flip = 22.5
-end
-if (v9 > 0.9) & (v10 < 0.9)
-  let flip = 27.5
-end
-if (v10 > 0.9) & (v11 < 0.9)
-  let flip = 32.5
-end
-if (v11 > 0.9) & (v12 < 0.9)
-  let flip = 37.5
-end
-if (v12 > 0.9) & (v13 < 0.9)
-  let flip = 42.5
-end
-if (v13 > 0.9) & (v14 < 0.9)
-  let flip = 47.5
-end
-if (v14 > 0.9) & (v15 < 0.9)
-  let flip = 52.5
-end
-if (v15 > 0.9) & (v16 < 0.9)
-  let flip = 57.5
-end
-if (v16 > 0.9) & (v17 < 0.9)
-  let flip = 62.5
-end
-if (v17 > 0.9) & (v18 < 0.9)
-  let flip = 67.5
-end
-if (v18 > 0.9) & (v19 < 0.9)
-  let flip = 72.5
-end
-if (v19 > 0.9) & (v20 < 0.9)
-  let flip = 77.5
-end
-if (v20 > 0.9) & (v21 < 0.9)
-  let flip = 82.5
-end
-if (v21 > 0.9) & (v22 < 0.9)
-  let flip = 87.5
-end
-if (v22 > 0.9) & (v23 < 0.9)
-  let flip = 92.5
-end
-if (v23 > 0.9) & (v24 < 0.9)
-  let flip = 97.5
-end
-if flip = 99
-  echo "ERROR: early does not flip inside -20..+100 ps"
+echo "bbpd_balance_ps = $&balps"
+echo "bbpd_balance_bracket_ps = $&bracket"
+echo "bbpd_split_steps = $&split"
+echo "bbpd_memory_at_0p5ps = $&memory"
+echo "bbpd_resolve_ps = $&worst"
+echo "bbpd_hold_failures = $&badhold"
+echo "bbpd_large_skew_failures = $&badbig"
+echo "bbpd_power_mw = $&pwr"
+if (badhold > 0) | (badbig > 0) | (memory > 0)
+  echo "ERROR: early does not hold, a large-skew decision is wrong, or a decision depends on the last one"
   quit 1
 end
-let p = -ip*1.8e3
-echo "bbpd_balance_ps = $&flip"
-echo "bbpd_power_mw = $&p"
-echo "early at -20 ps = $&v0"
-echo "early at -15 ps = $&v1"
-echo "early at -10 ps = $&v2"
-echo "early at -5 ps = $&v3"
-echo "early at 0 ps = $&v4"
-echo "early at 5 ps = $&v5"
-echo "early at 10 ps = $&v6"
-echo "early at 15 ps = $&v7"
-echo "early at 20 ps = $&v8"
-echo "early at 25 ps = $&v9"
-echo "early at 30 ps = $&v10"
-echo "early at 35 ps = $&v11"
-echo "early at 40 ps = $&v12"
-echo "early at 45 ps = $&v13"
-echo "early at 50 ps = $&v14"
-echo "early at 55 ps = $&v15"
-echo "early at 60 ps = $&v16"
-echo "early at 65 ps = $&v17"
-echo "early at 70 ps = $&v18"
-echo "early at 75 ps = $&v19"
-echo "early at 80 ps = $&v20"
-echo "early at 85 ps = $&v21"
-echo "early at 90 ps = $&v22"
-echo "early at 95 ps = $&v23"
-echo "early at 100 ps = $&v24"
 .endc
 .end

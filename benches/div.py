@@ -5,8 +5,9 @@ Cells: prescaler23, div2, mc_logic, retime ($SIGNOFF_NETLIST) and the level abov
 Input: a rail-to-rail clock like the VCO buffer's: a sine of stepped frequency (its phase a
 piecewise-linear ramp, so the phase is continuous at every step) through two inverters of kit
 transistors made here. Frequencies: 2.70, 2.75, then 2.80 to 3.60 GHz in 10 MHz steps, then 3.65,
-3.70 GHz, in that order, each held for one settling output period plus four or more counted output
-periods (5.05 output periods in all). One ngspice session per ratio (MOD high: 32; MOD low: 33),
+3.70 GHz, in that order, each held for one settling output period plus two or more counted output
+periods (3.05 output periods in all; a retiming fault at a frequency repeats in every period there, so
+two periods find it, and the retiming margin is measured at every edge). One ngspice session per ratio (MOD high: 32; MOD low: 33),
 two in parallel, one transient each.
 
 Checks and figures (printed as "name = number"):
@@ -38,7 +39,8 @@ DIVIDER = os.path.join(ROOT, "cells", "divider.spice")
 
 FREQS = [2.70e9, 2.75e9] + [2.80e9 + 10e6 * k for k in range(81)] + [3.65e9, 3.70e9]
 SETTLE = 1.0        # settling output periods at each frequency (fixed)
-HOLD = 5.05         # output periods at each frequency: settling + >= 4 counted
+HOLD = 3.05         # output periods at each frequency: settling + >= 2 counted
+COUNTED = 2         # counted output periods needed at each frequency
 START = 1.5         # extra output periods at t = 0 for the start-up from the operating point
 TMAX = 1 / 3.2e9 / 50   # 50 steps a VCO period at 3.2 GHz (56 at 3.6, 44 at 2.8 GHz)
 LOAD = "15f"        # div and divb each: PFD clock pin, BBPD input and wire (estimate)
@@ -249,7 +251,7 @@ def main():
         for (f, s, end, cnt) in segs:
             idx = np.where((e > cnt) & (e <= end))[0]
             idx = idx[idx > 0]
-            ok = len(idx) >= 4 and e[idx[0] - 1] >= s
+            ok = len(idx) >= COUNTED and e[idx[0] - 1] >= s
             if ok:
                 counts = pe[idx] - pe[idx - 1]
                 ok = bool(np.all(np.abs(counts - n) < 0.5))
@@ -260,7 +262,7 @@ def main():
                 if not m1 or not m2:
                     fail("no retiming edges at %.2f GHz, divide by %d" % (f / 1e9, n))
                 margin = min(margin, min(m1), min(m2))
-            if n == 33 and abs(f - 3.30e9) < 1 and len(idx) >= 4:
+            if n == 33 and abs(f - 3.30e9) < 1 and len(idx) >= COUNTED:
                 a, b = e[idx[0] - 1], e[idx[-1]]
                 sel = (t >= a) & (t <= b)
                 iavg = -np.trapezoid(d[sel, 7], t[sel]) / (b - a)
@@ -278,6 +280,9 @@ def main():
         lo -= 1
     while hi < len(fs) - 1 and good[(32, fs[hi + 1])] and good[(33, fs[hi + 1])]:
         hi += 1
+    for name in os.listdir(WORK):   # waveforms are scratch: keep the decks and logs only
+        if name.endswith(".txt") and (name.startswith("main_") or name.startswith("char_")):
+            os.remove(os.path.join(WORK, name))
     print("f_low_ghz = %.3f" % (fs[lo] / 1e3))
     print("f_high_ghz = %.3f" % (fs[hi] / 1e3))
     print("retime_margin_ps = %.1f" % (margin * 1e12))

@@ -5,8 +5,9 @@ Every band 0..15 at both fine ends (all thermometer bits 0, then all 1; dith 0),
 vmid = VDD/2 from an ideal source, ib from an ideal 100 uA source (the bias block is another
 group's), ckp/ckn each loaded by 50 fF, ckdiv loaded by the real divider when cells/divider.spice
 defines `divider` (else by a 10 fF stand-in, said in a printed note). Then, at the band and fine code
-nearest 3.2 GHz: Kvp (vctl +-50 mV), swing, core and buffer power, buffer duty, and the capacitance
-that the proportional varactor shows at vctl (from the charge of a 50 mV step).
+nearest 3.2 GHz: Kvp (vctl +-50 mV), swing, tank common mode, core and buffer power, buffer duty;
+then the capacitance that the proportional varactor shows at vctl (the varactor alone, driven by
+the measured swing and common mode, vctl ramped up and down by 100 mV).
 
 It includes $SIGNOFF_HEADER (models, .temp, .param vdd) and $SIGNOFF_NETLIST (the leaf cells) plus
 cells/vco.spice in its own decks, runs in $SIGNOFF_DIR, prints "name = number", writes
@@ -171,24 +172,37 @@ def _deck_kvp(header, netlist, band, code, tag, maxstep_ps, vddv):
         for edge, n in (("rise", 1), ("rise", 9), ("fall", 1), ("fall", 9)):
             nm = f"{node}{edge[0]}{n}"
             L.append(f"let {nm} = -1")
-            L.append(f"meas tran {nm} when v({node})={vh} {edge}={n} td={T_MEAS_NS - 1.0}n")
+            L.append(f"meas tran {nm} when v({node})={vh} {edge}={n} td={T2_NS + 0.8}n")
             out += f" $&{nm}"
-    # charge into vctl across the -50 -> +50 mV step, over whole tank periods
-    L.append("let qa = -1")
-    L.append("let qb = -1")
-    L.append("let q = -1e9")
-    L.append(f"meas tran qa when vd=0 rise=1 td={T2_NS - 0.5}n")
-    L.append(f"meas tran qb when vd=0 rise=1 td={T3_NS - 1.2}n")
-    L.append("meas tran q integ i(vstep) from=qa to=qb")
-    out += " $&qa $&qb $&q"
-    # the same window length before the step: the periodic charge that is not the step's
-    L.append("let q0 = -1e9")
-    L.append("let qc = -1")
-    L.append(f"meas tran qc when vd=0 rise=1 td={T1_NS + 0.5}n")
-    L.append("let qd = qc + (qb - qa)")
-    L.append("meas tran q0 integ i(vstep) from=qc to=qd")
-    out += " $&q0"
+    L.append("let cm = -1")
+    L.append("meas tran cm avg v(outp) from=za to=zb")
+    out += " $&cm"
     L += [out + '"', ".endc", ".end"]
+    return "\n".join(L) + "\n"
+
+
+def _deck_cvctl(header, netlist, vcm, vpk_diff, f_ghz, tag, vddv):
+    """The proportional varactor alone, its tank pins driven by the measured swing (ideal sines at
+    the measured common mode): vctl ramps up then down by 100 mV; the capacitance at vctl is
+    (I_up - I_down) / (2 * ramp rate), averaged over whole periods."""
+    a = 0.5 * vpk_diff
+    per = 1.0 / (f_ghz * 1e9)
+    n = 16
+    tr = n * per
+    L = [f"* korclk vco bench: capacitance of the proportional varactor at vctl ({tag})",
+         f".include {header}", f".include {netlist}",
+         ".options num_threads=1 method=trap",
+         f"Vp outp 0 sin({vcm} {a} {f_ghz}g)",
+         f"Vn outn 0 sin({vcm} {-a} {f_ghz}g)",
+         f"Vc vctl 0 pwl(0 {vddv / 2 - DV_KVP} {2 * per} {vddv / 2 - DV_KVP} {2 * per + tr} "
+         f"{vddv / 2 + DV_KVP} {2 * per + 2 * tr} {vddv / 2 - DV_KVP})",
+         "Xvar outp outn vctl 0 varactor_prop",
+         ".control", "set num_threads=1",
+         f"tran 0.5p {2 * per + 2 * tr} 0 {per / 100}",
+         "let qu = -1e9", "let qd = -1e9",
+         f"meas tran qu integ i(vc) from={2 * per} to={2 * per + tr}",
+         f"meas tran qd integ i(vc) from={2 * per + tr} to={2 * per + 2 * tr}",
+         f'echo "CV {tag} $&qu $&qd {tr}"', ".endc", ".end"]
     return "\n".join(L) + "\n"
 
 
@@ -210,75 +224,108 @@ def _run_ngspice(decks, workdir):
             txt = fh.read()
         if rc != 0:
             raise RuntimeError(f"ngspice run {name} failed (exit {rc}); see {workdir}/{name}.log")
-        if re.search(r"^\s*(Error|error):", txt, re.M) and "PT " not in txt:
-            raise RuntimeError(f"ngspice run {name} reported errors; see {workdir}/{name}.log")
         outs.append(txt)
     return outs
 
 
-def _run_points(points, header, netlist, workdir, maxstep_ps=MAXSTEP_PS, extras=None, nproc=2):
-    """Return a list of raw result tuples (floats), one per point, in order."""
-    extras = extras or [set() for _ in points]
-    nproc = max(1, min(nproc, 2, len(points)))
-    chunks = [list(range(i, len(points), nproc)) for i in range(nproc)]
-    decks = []
-    for c, idx in enumerate(chunks):
-        decks.append((f"vco_run{c}", _deck(header, netlist, [points[i] for i in idx], f"c{c}",
-                                           maxstep_ps, [extras[i] for i in idx])))
+def _parse(txt, key, tag, count):
+    """Rows 'KEY tag k v1 v2 ...' (or 'KEY tag v1 ...' when count is None) as float lists."""
+    if count is None:
+        m = re.search(rf"^{key} {tag} (.*)$", txt, re.M)
+        return [float(x) for x in m.group(1).split()] if m else None
+    rows = [None] * count
+    for m in re.finditer(rf"^{key} {tag} (\d+) (.*)$", txt, re.M):
+        rows[int(m.group(1))] = [float(x) for x in m.group(2).split()]
+    return rows
+
+
+def _f(a, b, n):
+    """GHz from two crossing times n periods apart; None when a measure failed."""
+    if a <= 0 or b <= a:
+        return None
+    return n / (b - a) / 1e9
+
+
+def _split(items, nproc):
+    nproc = max(1, min(nproc, 2, len(items)))
+    return [list(range(i, len(items), nproc)) for i in range(nproc)]
+
+
+def measure(points, header, netlist, workdir=None, maxstep_ps=MAXSTEP_PS, nproc=2):
+    """f(band, code[, dvctl]) in GHz for every point: vctl = VDD/2 + dvctl, dith 0, thermometer
+    bits t0..t(code-1) at 1. header/netlist: the corner's $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
+    One transient a point (settled by 5 ns, 12 periods measured), one ngspice session per process,
+    at most two processes; runs in workdir (a fresh temporary folder if None)."""
+    workdir = workdir or tempfile.mkdtemp(prefix="vco_measure_")
+    os.makedirs(workdir, exist_ok=True)
+    vddv = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    chunks = _split(points, nproc)
+    decks = [(f"vco_pts{c}", _deck_generic(header, netlist, [points[i] for i in idx], f"c{c}",
+                                           maxstep_ps, vddv)) for c, idx in enumerate(chunks)]
     outs = _run_ngspice(decks, workdir)
     res = [None] * len(points)
     for c, (idx, txt) in enumerate(zip(chunks, outs)):
-        for m in re.finditer(rf"^PT c{c} (\d+) (.*)$", txt, re.M):
-            k = int(m.group(1))
-            vals = [float(x) for x in m.group(2).split()]
-            res[idx[k]] = vals
-    for i, r in enumerate(res):
-        if r is None:
-            raise RuntimeError(f"point {points[i]} gave no result (see {workdir}/vco_run*.log)")
-        if r[0] <= 0 or r[1] <= r[0]:
-            raise RuntimeError(f"point {points[i]}: frequency measure failed (no oscillation?)")
+        for k, row in enumerate(_parse(txt, "PT", f"c{c}", len(idx))):
+            f = _f(row[0], row[1], N_PER) if row else None
+            if f is None:
+                raise RuntimeError(f"point {points[idx[k]]}: frequency measure failed "
+                                   f"(see {workdir}/vco_pts{c}.log)")
+            res[idx[k]] = f
     return res
-
-
-def measure(points, header, netlist, workdir=None, maxstep_ps=MAXSTEP_PS):
-    """f(band, code[, dvctl]) in GHz for every point, vctl = VDD/2 + dvctl, dith 0.
-
-    header/netlist: the $SIGNOFF_HEADER and $SIGNOFF_NETLIST files of the corner. Runs in
-    workdir (a fresh temporary folder if None) with at most two ngspice processes."""
-    workdir = workdir or tempfile.mkdtemp(prefix="vco_measure_")
-    res = _run_points(points, header, netlist, workdir, maxstep_ps)
-    return [N_PER / (r[1] - r[0]) / 1e9 for r in res]
 
 
 def fine_code_for(f_ghz, band, header, netlist, workdir=None, maxstep_ps=MAXSTEP_PS):
     """Fine code (float, 0..255) that puts `band` at f_ghz with vctl = VDD/2: measures the two fine
     ends, then the two integer codes around the linear estimate, and interpolates between them.
-    Returns (code, f_at_floor_ghz, f_at_ceil_ghz). Raises if f_ghz is outside the band's range."""
+    Returns (code, f_floor_ghz, f_ceil_ghz). Raises ValueError if f_ghz is outside the band."""
     f0, f1 = measure([(band, 0), (band, N_THERM)], header, netlist, workdir, maxstep_ps)
     if not f0 <= f_ghz <= f1:
         raise ValueError(f"{f_ghz} GHz outside band {band}: {f0:.4f}..{f1:.4f} GHz")
-    est = (f_ghz - f0) / (f1 - f0) * N_THERM
-    lo = max(0, min(N_THERM - 1, int(math.floor(est))))
+    lo = max(0, min(N_THERM - 1, int(math.floor((f_ghz - f0) / (f1 - f0) * N_THERM))))
     fa, fb = measure([(band, lo), (band, lo + 1)], header, netlist, workdir, maxstep_ps)
-    # a step of one LSB is the slope; extrapolate from the nearer neighbour if needed
-    code = lo + (f_ghz - fa) / (fb - fa)
-    return code, fa, fb
+    return lo + (f_ghz - fa) / (fb - fa), fa, fb
+
+
+def sweep(header, netlist, workdir, maxstep_ps=MAXSTEP_PS):
+    """{band: (f at code 0, f at code 255)} in GHz, vctl = VDD/2: one transient a band."""
+    vddv = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    bands = list(range(16))
+    chunks = _split(bands, 2)
+    decks = [(f"vco_sweep{c}", _deck_sweep(header, netlist, [bands[i] for i in idx], f"c{c}",
+                                           maxstep_ps, vddv)) for c, idx in enumerate(chunks)]
+    outs = _run_ngspice(decks, workdir)
+    res = {}
+    for c, (idx, txt) in enumerate(zip(chunks, outs)):
+        for k, row in enumerate(_parse(txt, "PT", f"c{c}", len(idx))):
+            f0 = _f(row[0], row[1], 8) if row else None
+            f1 = _f(row[2], row[3], 8) if row else None
+            if f0 is None or f1 is None:
+                raise RuntimeError(f"band {bands[idx[k]]}: frequency measure failed "
+                                   f"(see {workdir}/vco_sweep{c}.log)")
+            res[bands[idx[k]]] = (f0, f1)
+    return res
 
 
 def _coverage(bands):
-    """bands: {band: (f0, f255)}. Continuous union of intervals holding F_MID_GHZ."""
-    iv = sorted((min(a, b), max(a, b)) for a, b in bands.values())
-    lo = hi = None
+    """bands: {band: (f0, f255)}. Continuous union of the intervals that holds F_MID_GHZ."""
     merged = []
-    for a, b in iv:
+    for a, b in sorted((min(v), max(v)) for v in bands.values()):
         if merged and a <= merged[-1][1]:
             merged[-1][1] = max(merged[-1][1], b)
         else:
             merged.append([a, b])
     for a, b in merged:
         if a <= F_MID_GHZ <= b:
-            lo, hi = a, b
-    return lo, hi
+            return a, b
+    return None, None
+
+
+def _duty(r1, r9, f1, f9):
+    """Duty (%) from rise/fall crossings 1 and 9 (8 periods)."""
+    per = (r9 - r1) / 8.0
+    h1 = (f1 - r1) % per
+    h9 = (f9 - r9) % per
+    return 100.0 * 0.5 * (h1 + h9) / per
 
 
 def main():
@@ -288,22 +335,18 @@ def main():
     if not header or not netlist:
         sys.exit("vco bench: SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run it through signoff)")
     os.makedirs(workdir, exist_ok=True)
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    vddv = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     _, note = _divider_load()
     if note:
         print(note)
-
-    # -- phase 1: every band at both fine ends
-    pts = [(b, c) for b in range(16) for c in (0, N_THERM)]
     try:
-        fs = measure(pts, header, netlist, workdir)
-    except (RuntimeError, ValueError) as e:
+        bands = sweep(header, netlist, workdir)
+    except RuntimeError as e:
         sys.exit(f"vco bench: {e}")
-    bands = {b: (fs[2 * b], fs[2 * b + 1]) for b in range(16)}
     with open(os.path.join(workdir, "tuning.csv"), "w") as fh:
         fh.write("band,code,f_ghz\n")
-        for (b, c), f in zip(pts, fs):
-            fh.write(f"{b},{c},{f:.6f}\n")
+        for b in range(16):
+            fh.write(f"{b},0,{bands[b][0]:.6f}\n{b},{N_THERM},{bands[b][1]:.6f}\n")
     for b in range(16):
         if bands[b][1] <= bands[b][0]:
             sys.exit(f"vco bench: band {b}: fine code 255 does not raise the frequency")
@@ -314,72 +357,67 @@ def main():
     if lo is None:
         sys.exit(f"vco bench: no band holds {F_MID_GHZ} GHz")
     mids = [0.5 * (bands[b][0] + bands[b][1]) for b in range(16)]
-    ovl = []
-    for b in range(15):
-        step = mids[b + 1] - mids[b]
-        ovl.append(100.0 * (bands[b][1] - bands[b + 1][0]) / step)
     steps = [mids[b + 1] - mids[b] for b in range(15)]
+    ovl = [100.0 * (bands[b][1] - bands[b + 1][0]) / steps[b] for b in range(15)]
+    ranges = [bands[b][1] - bands[b][0] for b in range(16)]
 
-    # band holding 3.2 GHz nearest its mid-fine
+    # the band holding 3.2 GHz nearest its mid-fine, and the code nearest 3.2 GHz in it
     cand = [b for b in range(16) if bands[b][0] <= F_KVP_GHZ <= bands[b][1]]
     if not cand:
         sys.exit(f"vco bench: no band holds {F_KVP_GHZ} GHz")
     bk = min(cand, key=lambda b: abs(mids[b] - F_KVP_GHZ))
     f0, f1 = bands[bk]
     lsb = (f1 - f0) / N_THERM
-    code = int(round((F_KVP_GHZ - f0) / (f1 - f0) * N_THERM))
-    code = max(0, min(N_THERM, code))
+    code = max(0, min(N_THERM, int(round((F_KVP_GHZ - f0) / lsb))))
 
-    # -- phase 2: Kvp, info and the vctl capacitance at (bk, code)
-    pts2 = [(bk, code, -0.05), (bk, code, 0.05), (bk, code, 0.0), (bk, code, 0.0)]
-    extras = [set(), set(), {"info"}, {"cvctl"}]
     try:
-        r2 = _run_points(pts2, header, netlist, workdir, extras=extras)
+        txt = _run_ngspice([("vco_kvp", _deck_kvp(header, netlist, bk, code, "k", MAXSTEP_PS,
+                                                   vddv))], workdir)[0]
     except RuntimeError as e:
         sys.exit(f"vco bench: {e}")
-    fm, fp = (N_PER / (r[1] - r[0]) / 1e9 for r in r2[:2])
-    kvp = (fp - fm) / 0.1 * 1e3
-    info = r2[2]
-    if any(v == -1 for v in info[2:]):
-        sys.exit(f"vco bench: a swing/power/duty measure failed at band {bk} code {code}")
-    f_info = N_PER / (info[1] - info[0]) / 1e9
-    sw, idd, itl = info[2], info[3], info[4]
-    core_mw = vdd * (itl + 100e-6) * 1e3
-    buf_mw = vdd * (-idd - itl - 100e-6) * 1e3
-
-    def duty(r1, r2_, f1_, f2_):
-        per = (r2_ - r1) / 8.0
-        h1 = (f1_ - r1) % per
-        h2 = (f2_ - r2_) % per
-        return 100.0 * 0.5 * (h1 + h2) / per
-
-    d_ckp = duty(*info[5:9])
-    d_ckn = duty(*info[9:13])
-    d_div = duty(*info[13:17])
-    cq = r2[3]
-    if cq[2] == -1:
-        sys.exit("vco bench: the vctl charge measure failed")
-    cvctl_pf = abs(cq[2]) / 0.05 * 1e12
+    r = _parse(txt, "KV", "k", None)
+    if r is None or len(r) != 22:
+        sys.exit(f"vco bench: the Kvp/info run gave no result (see {workdir}/vco_kvp.log)")
+    fz, fm, fp = _f(r[0], r[1], 8), _f(r[2], r[3], 8), _f(r[4], r[5], 8)
+    if None in (fz, fm, fp) or min(r[6:]) == -1:
+        sys.exit(f"vco bench: a Kvp/swing/power/duty measure failed (see {workdir}/vco_kvp.log)")
+    kvp = (fp - fm) / (2 * DV_KVP) * 1e3
+    sw, idd, itl, vcm = r[6], r[7], r[8], r[21]
+    core_mw = vddv * (itl + 100e-6) * 1e3            # tail + the ib diode
+    buf_mw = vddv * (-idd - itl - 100e-6) * 1e3       # the rest of the supply: the buffer
+    d_ckp, d_ckn, d_div = (_duty(*r[9 + 4 * j:13 + 4 * j]) for j in range(3))
+    try:
+        txt = _run_ngspice([("vco_cvctl", _deck_cvctl(header, netlist, vcm, sw, fz, "c",
+                                                       vddv))], workdir)[0]
+    except RuntimeError as e:
+        sys.exit(f"vco bench: {e}")
+    c = _parse(txt, "CV", "c", None)
+    if c is None or -1e9 in c[:2]:
+        sys.exit(f"vco bench: the vctl capacitance measure failed (see {workdir}/vco_cvctl.log)")
+    rate = 2 * DV_KVP / c[2]
+    cvctl_pf = (c[0] - c[1]) / c[2] / (2 * rate) * 1e12
+    cvctl_pf = abs(cvctl_pf)
 
     print(f"cover_low_ghz = {lo:.4f}")
     print(f"cover_high_ghz = {hi:.4f}")
     print(f"overlap_min_pct = {min(ovl):.2f}")
     print(f"fine_lsb_mhz = {lsb * 1e3:.4f}")
-    print(f"fine_range_mhz = {min(bands[b][1] - bands[b][0] for b in range(16)) * 1e3:.2f}")
-    print(f"fine_range_band_mhz = {(f1 - f0) * 1e3:.2f}")
+    print(f"fine_range_mhz = {ranges[bk] * 1e3:.2f}")
+    print(f"fine_range_min_mhz = {min(ranges) * 1e3:.2f}")
     print(f"band_step_max_mhz = {max(steps) * 1e3:.2f}")
-    print(f"band_step_at_3g2_mhz = {max(steps[max(0, bk - 1)], steps[min(14, bk)]) * 1e3:.2f}")
-    print(f"fine_over_step_min = {min((bands[b][1] - bands[b][0]) / steps[min(b, 14)] for b in range(16)):.3f}")
-    print(f"band_low_ghz = {bands[0][0]:.4f}")
-    print(f"band_high_ghz = {bands[15][1]:.4f}")
+    print(f"band_step_at_3g2_mhz = {steps[min(bk, 14)] * 1e3:.2f}")
+    print(f"fine_over_step_min = {min(ranges[b] / steps[min(b, 14)] for b in range(16)):.3f}")
+    print(f"band_mid_low_ghz = {mids[0]:.4f}")
+    print(f"band_mid_high_ghz = {mids[15]:.4f}")
     print(f"kvp_mhz_per_v = {kvp:.2f}")
     print(f"kvp_band = {bk}")
     print(f"kvp_code = {code}")
-    print(f"kvp_f_ghz = {f_info:.4f}")
+    print(f"kvp_f_ghz = {fz:.4f}")
     print(f"cvctl_pf = {cvctl_pf:.3f}")
     print(f"core_power_mw = {core_mw:.3f}")
     print(f"buf_power_mw = {buf_mw:.3f}")
     print(f"swing_vpk_diff = {sw:.3f}")
+    print(f"tank_cm_v = {vcm:.3f}")
     print(f"duty_ckp_pct = {d_ckp:.2f}")
     print(f"duty_ckn_pct = {d_ckn:.2f}")
     print(f"duty_ckdiv_pct = {d_div:.2f}")

@@ -7,9 +7,9 @@
 *     MC = qb1 + qb2 + qb3 + qb4 + mod:  mod high -> 32, mod low -> 33.
 * The first div2 is clocked by the prescaler's qb (q falling), so the 1111 state starts one VCO
 * period after a prescaler output edge and MC has until the next-but-one q high to settle (see
-* prescaler23.spice). The counter counts up (stage k+1 is clocked by qb_k, so it toggles when q_k falls), so the
-* state 1111 that selects divide-by-3 is entered and left by stage 1 alone: MC then settles one
-* stage-1 delay plus two gates after the prescaler edge, whatever the ripple of stages 2-4.
+* prescaler23.spice). The counter counts up (stage k+1 is clocked by qb_k, so it toggles when
+* q_k falls), so the state 1111 that selects divide-by-3 is entered and left by stage 1 alone:
+* MC then settles one stage-1 delay plus two gates after the prescaler edge, whatever the ripple of stages 2-4.
 * Cascade retiming (design review DR-9): qb4 is retimed on qb1 (the second div2's clock), then on
 * the prescaler output qb (the first div2's clock).
 *

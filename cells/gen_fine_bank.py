@@ -20,7 +20,7 @@ def unit_line(name, bit, tank):
     ad = round(W_UM * 0.29, 4)           # drain/source diffusion: W x 0.29 um (contacted, unshared)
     pd = round(2 * (W_UM + 0.29), 4)
     return (f"X{name} {bit} {tank} {bit} vssa sky130_fd_pr__nfet_01v8 w={W_UM} l={L_UM} "
-            f"ad={ad} as={ad} pd={pd} ps={pd}   ; one LSB unit on {tank}")
+            f"ad={ad} as={ad} pd={pd} ps={pd}   ; LSB unit on {tank}: min W, L sets ~0.25 MHz")
 
 
 def main():

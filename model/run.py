@@ -277,7 +277,7 @@ def find_preset(mode, e):
 
 # --------------------------------------------------------------------------- closed loop
 
-WARMUP_NS = 30.0     # oscillator, bias and divider start before the reference arrives
+WARMUP_NS = 60.0     # oscillator, bias, divider and vctl (R*C2 = 15 ns) settle before the reference arrives
 WINDOW = 3           # fine-bank units kept as drawn on each side of the preset code (reduce_fine_bank)
 
 

@@ -1,0 +1,74 @@
+# korclk
+
+korclk is a 3.2/3.3 GHz hybrid LC PLL in SKY130 at 1.8 V (1.71 to 1.89 V, -40 to 125 °C): the
+transmit clock IP of a serial link running 6.4 and 6.6 Gb/s half-rate, with a built-in frequency and
+lock monitor. A 100 MHz reference divided by 32 or 33 gives 3.200 or 3.300 GHz. A tri-state PFD and
+a current-steering charge pump into a resistor to mid-rail form the proportional path on a varactor;
+a sense-amplifier bang-bang detector feeds a digital integral path (accumulator and first-order
+delta-sigma modulator) on a 255-unit thermometer fine bank; a 4-bit MIM band bank sets the range of
+a complementary cross-coupled LC oscillator. The divider is a TSPC 2/3 prescaler with a PMOS header
+on its first flip-flop, four TSPC divide-by-2 stages and cascade retiming. The analog blocks are
+transistor-level SPICE on the kit's devices; the logic is synthesisable SystemVerilog.
+
+This is the first closed loop (the analog blocks as first-cut transistors, the integral path as RTL).
+What is not met or not built yet is listed, with its reason, in `signoff/pending`.
+
+## Block diagram
+
+```
+ref 100 MHz ──┬──────────────► PFD ──► CP ──► vctl ── R to vmid ∥ C2 ──► proportional varactor ─┐
+              │                 ▲                                                               │
+              ├──► BBPD ─early──┼──► integral.sv @ ref/2: Σ(2 decisions)·Ki ─► accumulator 8.10 ─┬─► 255-unit thermometer ─► fine bank
+              │      ▲          │                                           first-order DSM ────┴─► 1 dither unit ─────► fine bank
+              │      │          │     band (4 bits, from the logic) ──────────────────────────────────► 4-bit MIM band bank
+              │      div ◄── cascade retime ◄── 4 × TSPC ÷2 ◄── TSPC 2/3 (MC) ◄── ckdiv ◄── vco_buf ◄── LC core + coil (pi model)
+              │                                                                     └──► ckp / ckn (3.2/3.3 GHz, rail to rail)
+              └──► monitor (not built yet)
+```
+
+Files: one block a file in `cells/` (leaf cells: bias, coil, vco_core, varactor_prop, band_bank,
+fine_bank, vco_buf, prescaler23, div2, mc_logic, retime, pfd, cp, lf_prop, bbpd; levels above:
+vco.spice, divider.spice, korclk_analog.spice), benches in `benches/`, the integral path in
+`rtl/integral.sv` with its bench in `tb/`, the loop runs in `model/run.py`, the sign-off
+configuration in `signoff/`.
+
+## Results
+
+RESULTS_TABLE
+
+## Set-up and use
+
+korclk needs the sign-off command `signoff` (this machine's tested sign-off tool), ngspice 45 with
+XSPICE d_cosim, Icarus Verilog, Python 3 with numpy (and matplotlib for plots), and the SKY130 kit
+under `$PDK_ROOT`. Every make target checks these first. `pip install -r requirements.txt` installs
+the Python packages.
+
+- `make lock`: the transistor loop at tt (`signoff sim signoff/korclk.toml loop --corner tt`, both
+  ratios), then `docs/plots/lock_tt.png`: phase error, vctl and fine code against reference cycles
+  for divide by 32.
+- `make test`: the integral path's Icarus bench, then `signoff run signoff/korclk.toml` (every bench
+  at every corner), then `signoff/pending`; it prints its wall time. CI (`.ci/run`) runs it.
+- `make rtl-test`: the integral path's Icarus bench alone.
+- `python3 model/run.py behav`: the same loop run on the behavioural analog half
+  (`model/behav_analog.spice`), which set the loop's numbers before the transistors existed;
+  `python3 model/loop_params.py`: the loop's equations.
+
+Only a last line of **SIGNOFF PASS** from `signoff run` is signed off. SIGNOFF OPEN means that every
+failing item is on the pending list, which is not a sign-off.
+
+## How the loop run works
+
+`model/run.py loop` (signoff bench `loop`) reads `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` at each
+corner and ratio. Short open-loop runs of the same netlist (pump off, no reference) find the band
+whose fine range holds N × 100 MHz and the fine code, with its fraction, that gives it at vctl = vmid:
+the state the band search and the integral path reach. A warm-up run without reference finds the
+divider's edges; the reference's first edge is placed 50 ps ahead of a divider edge. The closed-loop
+run then lasts 160 reference cycles, with rtl/integral.sv running inside ngspice through d_cosim
+(Icarus) in its tracking gear (Ki = 2^-8 LSB a decision) and the delta-sigma modulator running.
+Settling counts the cycles until the phase error stays within 5 ps of the mean of the last 50 cycles
+(DR-8). Power is every supply over the last 50 cycles, printed only when the run locked.
+
+Simulation time: the fine bank's 256 units are over half the loop's devices. In each run, the units
+whose bit holds still throughout are merged, per side and state, into one device with m = count (an
+exact reduction: parallel identical devices on the same nodes); the units within 3 LSB of the preset
+code and the dither unit stay as drawn, and the run fails if the code leaves that window.

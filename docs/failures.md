@@ -1,0 +1,62 @@
+# korclk: design failures, their causes and fixes
+
+One line each: what failed, why, and what fixed it. Newest block groups last.
+
+## Loop runs (model/run.py)
+- The first open-loop run of the whole transistor netlist took 100 s for 20 ns (about 70 minutes for a
+  loop run). Cause: SPARSE 1.3 as solver, and the fine bank's 256 units were 60 % of the load time.
+  Fix: KLU in the transistor decks (60 s for the same run), and the units whose bits hold still for a
+  whole run merged, per side and state, into one device with m = count (exact; the run fails if the
+  code leaves the window kept as drawn).
+- The behavioural VCO's phase node had no DC path: at the operating point its 1e15 Ohm leak turned the
+  frequency offset into a huge voltage and the divider never toggled. Fix: `.ic` holds the phase at 0.
+- The behavioural detector (XSPICE flip-flop behind adc_bridge) sees edges only at analogue time
+  points: at 20 ps steps a 4.5 ps lag read either way, the code drifted and the settled error was
+  4.5 ps. Fix: 5 ps steps in the behavioural loop (the transistor detector has no such quantisation).
+
+## Integral path and co-simulation (rtl/integral.sv, model/cosim.py)
+- One 256-bit d_cosim output port hung ngspice: Icarus's shim carries at most 32 bits a port.
+  Fix: eight 32-bit ports.
+- One dac_bridge over all 256 outputs aborted ngspice 45 (a realloc of -2^31 bytes; 129 bits pass,
+  200 fail). Fix: eight bridges of 32.
+- The preset was not taken at start-up: the harness drove the loading clock and the load from the
+  same signal (a race). Fix: a separate load signal, high before the clock edge.
+- A reset given as an initial value was never seen (no falling edge). Fix: start high, fall at 1 ps.
+- A 255-step loop for the thermometer made Icarus 15 times slower. Fix: a shift expression, checked
+  by the bench against another arithmetic form and bit by bit.
+- `<` in ngspice control lines is read as a file redirect. Fix: `lt` and `and`.
+
+## Pump group (pfd, cp, lf_prop, bbpd, bias)
+- Bias start-up took 1.7 us: the enable device was a source follower near threshold. Fix: a diode
+  from vgp with the enable switch sourced at vgn; 199 ns.
+- The V/R amplifier's pass PMOS sat in triode (ib_cp -1.7 %). Fix: low-Vt pass device and loads; +0.3 %.
+- Pump zero-charge skew of -145 ps: the idle PMOS switch opened before the out switch closed, and the
+  charge on the tail's drain went to out. Fix: upb = inv(Q), up = inv(upb), so the out switches lead
+  the idle switches on both edges.
+- Pump switches starved (tail VSD 0.46 V) with regular-Vt switches near mid-rail. Fix: low-Vt switches.
+- Poly-resistor tails in the replica amplifier moved the zero-charge skew by 59 ps (25 mV offset
+  between idle and out). Fix: back to ib-mirrored MOS tails.
+- dfrtp_2 flops, or dfrbp_1 with Q_N, made the skew worse (+35 / -120 ps). Kept dfrtp_1.
+- The first detector, a StrongARM sampler clocked by ref with data div/divb, balanced at +32.5 ps at
+  tt: a sampler decides some 30 ps after its clock edge. Fix: a symmetric sense-amplifier arbiter in
+  which ref and div each clock their own half (first rising edge wins); balance -0.16 ps at all three
+  corners (benches/bbpd_tt.sp).
+- The arbiter's first keeper PMOS, gated by oa with its drain on early, coupled early's swing back to
+  oa: about 0.3 ps of memory of the last decision. Fix: isolating inverters before the set/reset.
+- Set PMOS sourced from the opposite half could not overpower the keeper in time (the loser sagged to
+  1.3 V). Fix: inverters driving NMOS set/reset.
+- An inverter powered from the other half conducted during precharge and held oa at 0.36 V. Dropped.
+- The pump's zero-charge skew was first measured at 80-90 ns, before its replica loop settled: -3.1 ps
+  reported, about -43 ps after 200 ns. Cause: the up window runs late (a 400 ps rise on the idle
+  switch's gate) and the replica loop has two low poles and rings with each cycle's charge.
+  Under redesign (see signoff/pending while it stands).
+- NMOS switches on the up current had too little gate drive (source near vctl): -70 fC a cycle. Dropped.
+
+## Divider (prescaler23, div2, mc_logic, retime)
+- MC settled too late: stage 1 was clocked on the prescaler's q with M10 pulling q1 straight to ground
+  (as drawn in "Design and Analysis of Ultra Low Power True Single Phase Clock CMOS 2/3 Prescaler",
+  section VI), leaving MC one VCO period: 356 ps at ss_hot against 303 ps at 3.3 GHz. Fix: stage 1
+  clocked on qb, M10 in DFF1's clocked foot; the window became (T/2, 2T - wake-up).
+- Retiming on qb2 had -13 ps setup margin at 3.6 GHz ss_hot (two divide-by-2 delays plus R1's).
+  Fix: retime R1 on qb1; margin 149 ps (DR-9).
+- `wrdata char_$&k.txt` in an ngspice control loop is not expanded. Fix: the loop written out.

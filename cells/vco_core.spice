@@ -5,7 +5,7 @@
 XMd ib ib vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1     ; diode for ib; L=1 um for mirror matching, lower flicker and high rout
 XRf ib gt vssa sky130_fd_pr__res_xhigh_po_0p35 l=8.75          ; 50 kohm (25 sq x 2 kohm/sq): with Cf a 1.6 MHz pole filters the bias noise off the tail
 XCf gt vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30               ; ~1.9 pF filter capacitor of the tail gate
-XMt tail gt vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=40  ; tail: x40 the diode, ~3.8 mA: 1.17 V diff peak at tt, >0.8 V at ss_hot
+XMt tail gt vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=40  ; tail: x40 the diode, ~3.8 mA at tt: 1.16 V diff peak (only 2.5 mA, 0.72 V at ss_hot: tail headroom, open)
 XCt tail vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20             ; ~0.87 pF tail capacitor: shorts the tail's 2f0 noise to ground
 * -- cross-coupled pairs
 XMn1 outp outn tail vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=24   ; 48 um: Vgs stays low enough for the tail's headroom at 2 mA a side; gm >3x the ~5 mS tank loss at start-up

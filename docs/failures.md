@@ -60,3 +60,22 @@ One line each: what failed, why, and what fixed it. Newest block groups last.
 - Retiming on qb2 had -13 ps setup margin at 3.6 GHz ss_hot (two divide-by-2 delays plus R1's).
   Fix: retime R1 on qb1; margin 149 ps (DR-9).
 - `wrdata char_$&k.txt` in an ngspice control loop is not expanded. Fix: the loop written out.
+
+## VCO, banks and buffer (coil, vco_core, varactor_prop, band_bank, fine_bank, vco_buf)
+- The first core (20/40 um pairs) left the tail at 54 mV, drawing 1 mA of 4. Fix: pairs of 48/240 um.
+- With the tank's common mode at 0.97 V, vctl = VDD/2 sat on the falling side of the varactor's dC/dV.
+  Fix: a wider PMOS pair lifts the common mode to about 1.09 V, and a low-Vt varactor puts the dC/dV
+  peak near VDD/2 (Kvp 105.9 MHz/V at tt).
+- A supply node named `vdd` on the 269-port vco instance was read as the parameter and became a
+  floating node "{vdd}": the VCO was dead and the bench read a false 6.5 GHz. Fix: the bench's supply
+  node is named vsup (the loop's decks use vdda/vddd).
+- The first tank ran at 4.0-6.2 GHz. Fix: a fixed 1.34 pF MIM across the tank, fine units lengthened
+  from 0.45 to 0.65 um, band unit MIM from 8.1 to 7.6 um.
+- The first buffer's weak first stage and antiphase latch left ckp swinging 0.28-1.16 V. Fix: latch
+  removed, both stages enlarged.
+- Buffer duty read 67 %: the 50 kOhm x 160 fF self-bias (8 ns) was still settling. Fix: 10 kOhm, duty
+  measured late in the run.
+- The tuning bench took 9.3 minutes a corner. Fix: one transient per band covers both fine ends
+  (bits switch mid-run): 5-6 minutes.
+- The vctl capacitance from a 50 mV step's charge was swamped by the tank's common-mode drift. Fix:
+  measured on the varactor alone, driven by the measured swing and common mode.

@@ -275,6 +275,37 @@ def find_preset(mode, e):
     return band, code, trace
 
 
+# ------------------------------------------------------------------------- pump gain (DR-1)
+
+def pump_gain(e):
+    """Icp and R at this corner and ratio from the same leaf cells (bias, cp, lf_prop), DC: the pump
+    sourcing into vctl held at vmid gives Icp (the resistor then carries nothing); 20 mV across the
+    resistor with the pump idle gives R. The VCO tail's diode is stood in for by 0.75 V on ib_vco."""
+    vdd = e["vdd"]
+    r33 = "0" if e["ndiv"] == 32 else "{vdd}"
+    lines = ["* pump gain Icp*R", f".include {e['header']}", f".include {e['netlist']}",
+             "Vdda vdda 0 {vdd}", "Vssa vssa 0 0", "Ven en 0 {vdd}", "Vibv ib_vco vssa 0.75",
+             "Xbias en vmid ib_vco ib_cp vdda vssa bias", "Xlf vctl vmid vdda vssa lf_prop",
+             f"Vr33 r33 0 {r33}", "Xcp up upb dn dnb ib_cp r33 vctl vdda vssa cp",
+             # the down pair both off: a source steered into idle would overload the idle buffer
+             "Vup up 0 {vdd}", "Vupb upb 0 0", "Vdn dn 0 0", "Vdnb dnb 0 0",
+             "Ehold hold 0 vmid 0 1", "Voff hold hold2 0", "Vm hold2 vctl 0",
+             ".control", "set num_threads=1", "op", "let a = i(vm)", "echo \"pg_icp_a = $&a\"",
+             f"alter vup dc=0", f"alter vupb dc={vdd}", "alter voff dc=0.02", "op",
+             "let b = i(vm)", "echo \"pg_ir_a = $&b\"", "quit", ".endc"]
+    text = run_spice(lines, "pump_gain", e)
+    vals = {}
+    for ln in text.splitlines():
+        parts = ln.split("=")
+        if len(parts) == 2 and parts[0].strip() in ("pg_icp_a", "pg_ir_a"):
+            vals[parts[0].strip()] = float(parts[1])
+    if len(vals) != 2 or vals["pg_ir_a"] == 0:
+        raise RunError(f"pump gain run gave {vals}: a measure is missing")
+    icp = abs(vals["pg_icp_a"])
+    r = 0.02 / abs(vals["pg_ir_a"])
+    return icp, r
+
+
 # --------------------------------------------------------------------------- closed loop
 
 WARMUP_NS = 60.0     # oscillator, bias, divider and vctl (R*C2 = 15 ns) settle before the reference arrives
@@ -398,6 +429,10 @@ def run_loop(mode, e):
             f.write(f"{k},{t*1e9:.4f},{p:.4f},{v:.5f}\n")
     print(f"# corner {e['corner']}, divide by {e['ndiv']}: band {band}, preset code {code:.3f}; run in {r['dir']}")
     print(f"# phase error: start {eps[0]:.2f} ps, settled {settled:.3f} ps, last-50 spread {tail.min()-settled:.2f} to {tail.max()-settled:.2f} ps")
+    icp, res = pump_gain(e)
+    print(f"icp_ua = {icp*1e6:.2f}")
+    print(f"r_kohm = {res/1e3:.3f}")
+    print(f"icp_r_v = {icp*res:.4f}")
     print(f"band = {band}")
     print(f"preset_code = {code:.4f}")
     print(f"code_end = {acc['code'][-1]:.4f}")

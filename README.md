@@ -72,3 +72,23 @@ Simulation time: the fine bank's 256 units are over half the loop's devices. In 
 whose bit holds still throughout are merged, per side and state, into one device with m = count (an
 exact reduction: parallel identical devices on the same nodes); the units within 3 LSB of the preset
 code and the dither unit stay as drawn, and the run fails if the code leaves that window.
+
+## Design notes: where the first cut departs from the plan
+
+- **Detector.** The plan's detector was a StrongARM sense amplifier clocked by ref with data div/divb.
+  Built that way it balanced at +32.5 ps (a sampler decides some 30 ps after its clock edge). The
+  detector is a symmetric sense-amplifier arbiter: ref and div each clock their own half of a
+  StrongARM-type latch, the first rising edge wins, and the circuit maps onto itself when ref and div
+  swap, so its balance point is -0.16 ps at tt, ss_hot and ff_cold (benches/bbpd_tt.sp and its corner
+  copies). divb is kept as a port and no longer loaded.
+- **Pump.** Both currents are steered by identical low-Vt NMOS switches (m = 9 copies of the replica's
+  device), driven by make-before-break NAND pairs from the PFD's kit flip-flops; a resistor gives the
+  replica loop one dominant pole. The down driver is sized 0.93 of the up driver to cancel the
+  switches' unequal channel-charge split: zero-charge skew -0.01 ps at tt, -1.08 ps at ss_hot and
+  +1.44 ps at ff_cold (`ngspice -b benches/pfd_cp_tt.sp` and corner copies). The corners exceed the
+  1 ps budget and are on the pending list; PFD and pump have 109 MOS, over their share.
+- **Fine bank.** One MOS varactor per unit, units alternating between the tank's two sides, bits
+  driven straight from the logic's outputs: the per-unit drivers of the plan are not in the first cut
+  (pending `fine_bank_unit_drivers`), to keep the loop run's device count down.
+- **Bias.** The VCO buffer is self-biased, so the beta multiplier feeds the VCO tail (100 uA) and the
+  pump (vmid/Rref, 50 uA, Rref of the filter resistor's type) only.

@@ -49,8 +49,24 @@ One line each: what failed, why, and what fixed it. Newest block groups last.
 - The pump's zero-charge skew was first measured at 80-90 ns, before its replica loop settled: -3.1 ps
   reported, about -43 ps after 200 ns. Cause: the up window runs late (a 400 ps rise on the idle
   switch's gate) and the replica loop has two low poles and rings with each cycle's charge.
-  Under redesign (see signoff/pending while it stands).
+  Fixed in round three (below).
 - NMOS switches on the up current had too little gate drive (source near vctl): -70 fC a cycle. Dropped.
+- Round three, all-PMOS steering: the down switch (|VGS| 0.9 V) passed about 5 uA/um and starved the
+  sink. Fix: low-Vt NMOS switches for both currents.
+- Switch units of 1.33 um fell in a narrow-width model bin with a 0.37 V drop (0.65 V at ss_hot with
+  2 um units), pushing the PMOS source out of saturation. Fix: 4 um units.
+- The replica switch as one narrow device against a wide main switch: unequal drops, 4.8 uA net.
+  Fix: the main switches are m = 9 copies of the replica's device, so the 9:1 ratio is exact.
+- Complementary switch drive (two inverters against an inverter and a pass gate): the gates crossed
+  near 1.2 V, the switch nodes swung 0.4-0.5 V and the skew was -15 ps. Fix: a make-before-break
+  driver of two cross-coupled NANDs per flop (-4.9 ps).
+- The remaining -4.9 ps with equal drivers: the switches' channel charge splits unequally (out is the
+  up switch's source but the down switch's drain), and the skew is sensitive to the load on the
+  flop's Q. Fix: every width of the down driver is 0.93 of the up driver's (a fixed design sizing, not
+  a trim): -0.01 ps at tt, -1.08 ps at ss_hot and +1.44 ps at ff_cold (benches/pfd_cp_tt.sp and its
+  corner copies), so the corners stay on the pending list.
+- The idle buffer's offset was -5 mV with an NMOS input and -3.5 mV with a PMOS input and 4/1
+  mirror. Fix: 2/1 mirror (about 0.04 mV).
 
 ## Divider (prescaler23, div2, mc_logic, retime)
 - MC settled too late: stage 1 was clocked on the prescaler's q with M10 pulling q1 straight to ground

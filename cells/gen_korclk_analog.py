@@ -6,7 +6,7 @@ import os
 HERE = os.path.dirname(os.path.abspath(__file__))
 THERM = [f"t{k}" for k in range(255)]
 PORTS = ["ref", "en", "pfd_en", "mod", "r33", "b0", "b1", "b2", "b3"] + THERM + \
-        ["dith", "early", "div", "divb", "ckp", "ckn", "vctl", "vmid", "vdda", "vssa", "vddd", "vssd"]
+        ["dith", "early", "div", "divb", "ckp", "ckn", "vctl", "vmid", "outp", "outn", "vdda", "vssa", "vddd", "vssd"]
 
 
 def wrap(words, first):
@@ -27,7 +27,8 @@ HEAD = """* korclk_analog: the analog half of korclk, the level above the leaf c
 * vddd/vssd feed the PFD and the divider (architecture.md, "Blocks").
 * Ports: ref (100 MHz), en (bias and VCO enable, follows rst_n: DR-6), pfd_en, mod (high: divide by 32),
 * r33 (pump's divide-by-33 step), band b0..b3, fine bank t0..t254 and dith (from the logic), early (to the
-* logic), div/divb, the link clocks ckp/ckn, vctl and vmid (observation), supplies.
+* logic), div/divb, the link clocks ckp/ckn, vctl and vmid (observation), the tank nodes outp/outn
+* (observation, and the benches' start-up kick), supplies.
 """
 
 BODY = """Xbias en vmid ib_vco ib_cp vdda vssa bias

@@ -74,7 +74,7 @@ def env(mode):
 
 THERM = [f"t{k}" for k in range(255)]
 PORTS = ["ref", "en", "pfd_en", "mod", "r33", "b0", "b1", "b2", "b3"] + THERM + \
-        ["dith", "early", "div", "divb", "ckp", "ckn", "vctl", "vmid", "vdda", "vssa", "vddd", "vssd"]
+        ["dith", "early", "div", "divb", "ckp", "ckn", "vctl", "vmid", "outp", "outn", "vdda", "vssa", "vddd", "vssd"]
 
 # Behavioural numbers (the plan's, architecture.md "Loop"): used by `behav` only.
 BEHAV = dict(bv_kvp=100e6, bv_lsb=0.25e6, bv_icp=450e-6, bv_r=10e3, bv_c2=1.5e-12)
@@ -114,6 +114,12 @@ def code_sources(code):
 
 def xana():
     return "Xana " + " ".join(PORTS) + " korclk_analog"
+
+
+# The oscillator's start-up kick: 2 mA across the tank for 100 ps right after the operating point,
+# about 0.2 pC or 80 mV differential. (An .ic across the tank forces a large current through the
+# coil's DC path at the operating point; at ff_cold that operating point does not converge.)
+KICK = "Ikick outp outn PULSE(0 2m 10p 10p 10p 100p 1)"
 
 
 def run_spice(deck_lines, name, e):
@@ -226,7 +232,7 @@ def freq_runs(mode, e, points, name):
         reduce_fine_bank(e, c, c - 1, f"cells_{tag}.spice")
         lines = deck_head(mode, e, f"open-loop VCO frequency at band {b}, code {c}")
         lines += ["Vref ref 0 0", "Vpfd pfd_en 0 0"] + band_sources(b) + code_sources(c)
-        lines += [xana(), ".ic v(xana.outp)={vdd/2+0.1} v(xana.outn)={vdd/2-0.1}",
+        lines += [xana(), KICK,
                   ".save v(xana.ckdiv)",
                   ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                   f"tran 6p {WARM_NS + COUNT_NS}n 0 6p", f"wrdata {tag}.txt v(xana.ckdiv)", "quit", ".endc"]
@@ -334,7 +340,7 @@ def loop_lines(mode, e, band, code, ki_shift, gear, t_first_ref, tstop, with_ref
     if mode == "behav":
         lines.append(".ic v(xana.th)=0")   # the phase integrator starts at zero (it has no DC path)
     if mode == "loop":
-        lines.append(".ic v(xana.outp)={vdd/2+0.1} v(xana.outn)={vdd/2-0.1}")
+        lines.append(KICK)
     # behavioural: 5 ps, since the XSPICE detector sees edges only at time points
     step = "5p" if mode == "behav" else "6p"
     # xtrtol: XSPICE devices otherwise drop trtol from 7 to 1 for the whole run; save only what is read

@@ -61,7 +61,8 @@ failing item is on the pending list, which is not a sign-off.
 `model/run.py loop` (signoff bench `loop`) reads `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` at each
 corner and ratio. Short open-loop runs of the same netlist (pump off, no reference) find the band
 whose fine range holds N × 100 MHz and the fine code, with its fraction, that gives it at vctl = vmid:
-the state the band search and the integral path reach. A warm-up run without reference finds the
+the state the band search and the integral path reach. Every run starts the oscillator with a 2 mA,
+100 ps current pulse across the tank. A warm-up run of 60 ns without reference finds the
 divider's edges; the reference's first edge is placed 50 ps ahead of a divider edge. The closed-loop
 run then lasts 160 reference cycles, with rtl/integral.sv running inside ngspice through d_cosim
 (Icarus) in its tracking gear (Ki = 2^-8 LSB a decision) and the delta-sigma modulator running.

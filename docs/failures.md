@@ -8,6 +8,12 @@ One line each: what failed, why, and what fixed it. Newest block groups last.
   Fix: KLU in the transistor decks (60 s for the same run), and the units whose bits hold still for a
   whole run merged, per side and state, into one device with m = count (exact; the run fails if the
   code leaves the window kept as drawn).
+- At ff_cold the loop's operating point did not converge under signoff's start-up file
+  (ngbehavior=hsa), and ngspice's transient operating point then hung for 20 minutes: the start-up
+  kick was an .ic of +-0.1 V across the tank, which forces about 110 mA through the coil's 1.8 Ohm DC
+  path. Fix: the analog top exposes the tank nodes and the decks start the oscillator with a 2 mA,
+  100 ps current pulse across the tank after the operating point (tt frequency unchanged within
+  0.1 MHz). Manual runs now use signoff's start-up file too, since without it the failure did not show.
 - The behavioural VCO's phase node had no DC path: at the operating point its 1e15 Ohm leak turned the
   frequency offset into a huge voltage and the divider never toggled. Fix: `.ic` holds the phase at 0.
 - The behavioural detector (XSPICE flip-flop behind adc_bridge) sees edges only at analogue time

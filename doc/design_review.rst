@@ -27,8 +27,15 @@ the plan below and the case is on ``signoff/pending``), still open (listed), wro
      - The transistor loop run passes with the integral path's sign inverted: the tracking gear moves
        the code by under one LSB in 150 cycles, which the proportional path hides inside the 5 ps
        settling band.
-     - See the entry below this table, which is filled when the run exists.
-     - see below
+     - A project row, ``integral_sign`` (bench ``sign``: ``model/run.py sign``): two transistor-loop
+       runs at tt in the acquisition gear (Ki = 2^-2), the code preset 8 LSB above and below the
+       estimated locked code, 70 reference cycles each. With the right sign both codes walk to the
+       lock point between them and the 16 LSB gap closes; with the detector's sense inverted against
+       the RTL's they part. Limit: at least 75 % of the gap closed. First run (``signoff run``, tt,
+       divide by 32): the codes went from 130.98 and 114.98 to 125.11 and 125.29, 101.2 % of the gap
+       closed. The planted bug that inverts the sense is not run yet (pending
+       ``integral_sign_fault``): one more transistor run would push the signoff run past its time.
+     - fixed (row ``integral_sign``)
    * - 3
      - Temperature drift in normal use spends the two band hops and ends in CAL_FAIL, because the
        plan never clears the hop count.

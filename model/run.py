@@ -465,9 +465,11 @@ KI_ACQ = 2               # acquisition gear: Ki = 2^-2 LSB a decision
 
 def run_sign(mode, e):
     """The integral path's sign through the transistor loop (second review, case 2): two runs in the
-    acquisition gear with the code preset SIGN_OFFSET LSB above and below this corner's locked code.
-    With the right sign the detector's decisions walk the code back; with the detector's sense
-    inverted against the RTL's, it runs away. Figure: the smaller share of the offset taken back."""
+    acquisition gear with the code preset SIGN_OFFSET LSB above and below this corner's estimated
+    locked code (the open-loop estimate can miss the code at which the loop balances by a few LSB).
+    With the right sign each run's code walks toward the lock point, which lies between them, and the
+    gap between the two closes; with the detector's sense inverted against the RTL's both run away and
+    the gap grows. Figure: the share of the starting gap that closed (negative when it grew)."""
     from concurrent.futures import ThreadPoolExecutor
     band, code, trace = find_preset(mode, e)
     for n, f in trace:
@@ -479,16 +481,19 @@ def run_sign(mode, e):
         fut = {k: ex.submit(closed_run, mode, e, band, c, KI_ACQ, 0, SIGN_CYCLES, f"sign_{k}", SIGN_OFFSET + 4)
                for k, c in runs.items()}
         res = {k: f.result() for k, f in fut.items()}
-    shares = []
-    for k, r in res.items():
-        end = r["acc"]["code"][-8:].mean()          # the last 8 logic cycles, past the dither
-        # share of the start offset taken back: 100 % home, 0 % unmoved, negative when it ran away
-        share = 100.0 * (1.0 - (end - code) / (runs[k] - code))
-        shares.append(share)
-        print(f"# sign run {k}: preset {runs[k]:.3f}, end {end:.3f}, locked {code:.3f}: {share:.1f} % taken back")
-        print(f"sign_{k}_end_code = {end:.4f}")
-    print(f"locked_code = {code:.4f}")
-    print(f"sign_return_min_pct = {min(shares):.2f}")
+    print(f"estimated_code = {code:.4f}")
+    print(sign_figures(runs, {k: r["acc"]["code"] for k, r in res.items()}))
+
+
+def sign_figures(starts, codes):
+    """Lines of the sign run's figures from the two runs' start codes and code traces."""
+    ends = {k: float(np.mean(c[-8:])) for k, c in codes.items()}   # the last 8 logic cycles, past the dither
+    gap0 = starts["up"] - starts["down"]
+    gap1 = ends["up"] - ends["down"]
+    out = [f"# sign run {k}: preset {starts[k]:.3f}, end {ends[k]:.3f}" for k in ("up", "down")]
+    out += [f"sign_up_end_code = {ends['up']:.4f}", f"sign_down_end_code = {ends['down']:.4f}",
+            f"sign_gap_closed_pct = {100.0 * (1.0 - gap1 / gap0):.2f}"]
+    return "\n".join(out)
 
 
 def main():

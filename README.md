@@ -34,7 +34,31 @@ configuration in `signoff/`.
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/korclk.toml` (the whole run, every corner; `make test`) unless a
+row says otherwise. tt = 1.8 V, 27 °C; ss_hot = 1.71 V, 125 °C, resistors and capacitors high;
+ff_cold = 1.89 V, -40 °C, low. Pending = in `signoff/pending`, with its reason.
+
+| row or figure | limit | tt | ss_hot | ff_cold | bench | state |
+|---|---|---|---|---|---|---|
+| VCO coverage low (GHz) | <= 3.17 | 2.989 | 2.828 | 3.146 | vco | met |
+| VCO coverage high (GHz) | >= 3.33 | 3.583 | 3.423 | 3.741 | vco | met |
+| band overlap (% of a step) | >= 30 | 81.0 | 53.5 | 117.1 | vco | met |
+| fine LSB (MHz) | 0.25 +-15 % (budget) | 0.235 | 0.243 | 0.254 | vco | met |
+| Kvp at vmid, 3.2 GHz (MHz/V) | 100 +-15 % (budget) | 105.9 | 117.2 | 105.2 | vco | ss_hot pending |
+| core / buffer power (mW) | <= 12 / <= 10 (budget) | 6.94 / 3.12 | 4.45 / 1.90 | 8.05 / 3.56 | vco | met |
+| tank swing (V differential peak) | >= 0.8 at ss_hot (budget) | 1.16 | 0.72 | 1.30 | vco | ss_hot pending |
+| divider range, both ratios (GHz) | <= 2.8 to >= 3.6 | 2.70-3.70 | 2.70-3.70 | 2.70-3.70 | div | met (the bench's whole span) |
+| smallest retiming margin (ps) | >= 50 (DR-9) | 236.9 | 149.4 | 205.9 | div | met |
+| divider power at 3.3 GHz (mW) | <= 3 (budget) | 0.46 | 0.43 | 0.50 | div | met |
+LOOP_ROWS
+| pump zero-charge skew (ps) | <= 1 (budget, DR-8) | -0.01 | -1.08 | +1.44 | `ngspice -b benches/pfd_cp_tt.sp` (corner copies) | corners pending |
+| detector balance point (ps) | within 2 of the pump's | -0.16 | -0.16 | -0.16 | `ngspice -b benches/bbpd_tt.sp` (corner copies) | met |
+| jitter, spur, static phase error, bandwidth, peaking, monitor, logic, flow rows | see limits | - | - | - | not built yet | pending |
+
+The loop's equations (`python3 model/loop_params.py`, plan numbers, divide by 32): crossover 2.24
+MHz, closed-loop -3 dB 3.05 MHz, peaking 0.58 dB; the behavioural loop (`python3 model/run.py behav`)
+settles from 50 ps in 13 cycles (divide by 32) and 14 (divide by 33).
+
 
 ## Set-up and use
 

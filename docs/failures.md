@@ -14,6 +14,11 @@ One line each: what failed, why, and what fixed it. Newest block groups last.
   path. Fix: the analog top exposes the tank nodes and the decks start the oscillator with a 2 mA,
   100 ps current pulse across the tank after the operating point (tt frequency unchanged within
   0.1 MHz). Manual runs now use signoff's start-up file too, since without it the failure did not show.
+- The sign run's first figure, the share of the 8 LSB offset taken back toward the open-loop estimate
+  of the locked code, read 73.4 % (limit 75) although both runs converged: the loop balances 2.2 LSB
+  above that estimate (the open-loop runs have no pump, PFD or detector activity). Fix: the figure is
+  the share of the gap between the two runs that closes (101.2 % from the same traces); an inverted
+  sign parts them.
 - The behavioural VCO's phase node had no DC path: at the operating point its 1e15 Ohm leak turned the
   frequency offset into a huge voltage and the divider never toggled. Fix: `.ic` holds the phase at 0.
 - The behavioural detector (XSPICE flip-flop behind adc_bridge) sees edges only at analogue time

@@ -3,7 +3,7 @@
 .subckt vco_core outp outn ib vdda vssa
 * -- tail current: 4.0 mA = 40 x 100 uA
 XMd ib ib vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1     ; diode for ib; L=1 um for mirror matching, lower flicker and high rout
-XRf ib gt vssa sky130_fd_pr__res_xhigh_po_0p35 l=8.75          ; 50 kohm (25 sq x 2 kohm/sq): with Cf a 1.6 MHz pole filters the bias noise off the tail
+XRf ib gt vssa sky130_fd_pr__res_high_po_0p35 l=4.06           ; 5.0 kohm: with Cf a 17 MHz pole (tau 9.5 ns) filters the bias noise above the loop; 50 kohm left the VCO drifting 2 MHz for 0.6 us after start (see failures)
 XCf gt vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30               ; ~1.9 pF filter capacitor of the tail gate
 XMt tail gt vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=40  ; tail: x40 the diode, ~3.8 mA at tt: 1.16 V diff peak (only 2.5 mA, 0.72 V at ss_hot: tail headroom, open)
 XCt tail vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20             ; ~0.87 pF tail capacitor: shorts the tail's 2f0 noise to ground

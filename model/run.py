@@ -231,7 +231,9 @@ def freq_runs(mode, e, points, name):
         tag = f"{name}_{i}"
         reduce_fine_bank(e, c, c - 1, f"cells_{tag}.spice")
         lines = deck_head(mode, e, f"open-loop VCO frequency at band {b}, code {c}")
-        lines += ["Vref ref 0 0", "Vpfd pfd_en 0 0"] + band_sources(b) + code_sources(c)
+        # vctl held at vmid: the preset is the code that gives N x 100 MHz there (the pump, disabled,
+        # would otherwise leave vctl settling from its operating point through the count)
+        lines += ["Vref ref 0 0", "Vpfd pfd_en 0 0", "Evctl vctl 0 vmid 0 1"] + band_sources(b) + code_sources(c)
         lines += [xana(), KICK,
                   ".save v(xana.ckdiv)",
                   ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",

@@ -14,6 +14,15 @@ One line each: what failed, why, and what fixed it. Newest block groups last.
   path. Fix: the analog top exposes the tank nodes and the decks start the oscillator with a 2 mA,
   100 ps current pulse across the tank after the operating point (tt frequency unchanged within
   0.1 MHz). Manual runs now use signoff's start-up file too, since without it the failure did not show.
+- The first transistor loop runs at tt settled in 52 (divide by 32) and 47 (divide by 33) cycles,
+  against 13-14 in the behavioural loop; the fit of frequency on vctl over the run gave 22 MHz/V,
+  where vctl held by a source gives 106 MHz/V. Causes: (1) the VCO tail's bias filter (50 kOhm with
+  1.9 pF) settled for about 0.6 us after the oscillation started (the supply current fell from 6.34
+  to 6.05 mA), drifting the free-running frequency by about 2 MHz through the run, which the loop
+  followed; (2) the open-loop runs that find the preset code counted while vctl was still settling
+  from its operating point (0.94 V), so the preset was about 8 LSB low. Fixes: a 5 kOhm tail filter
+  (a 17 MHz pole, tau 9.5 ns: bias noise above the loop bandwidth is still filtered), and vctl held at
+  vmid in the open-loop runs.
 - The sign run's first figure, the share of the 8 LSB offset taken back toward the open-loop estimate
   of the locked code, read 73.4 % (limit 75) although both runs converged: the loop balances 2.2 LSB
   above that estimate (the open-loop runs have no pump, PFD or detector activity). Fix: the figure is

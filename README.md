@@ -34,26 +34,39 @@ configuration in `signoff/`.
 
 ## Results
 
-Figures from `signoff run signoff/korclk.toml` (the whole run, every corner; `make test`) unless a
-row says otherwise. tt = 1.8 V, 27 °C; ss_hot = 1.71 V, 125 °C, resistors and capacitors high;
+Figures from `make test` (`signoff run signoff/korclk.toml`, every bench at every corner), run by
+`.ci/run` on a clean clone on 2026-12-21, unless a row says otherwise. tt = 1.8 V, 27 °C; ss_hot = 1.71 V, 125 °C, resistors and capacitors high;
 ff_cold = 1.89 V, -40 °C, low. Pending = in `signoff/pending`, with its reason.
 
 | row or figure | limit | tt | ss_hot | ff_cold | bench | state |
 |---|---|---|---|---|---|---|
 | VCO coverage low (GHz) | <= 3.17 | 2.989 | 2.828 | 3.146 | vco | met |
-| VCO coverage high (GHz) | >= 3.33 | 3.583 | 3.423 | 3.741 | vco | met |
-| band overlap (% of a step) | >= 30 | 81.0 | 53.5 | 117.1 | vco | met |
-| fine LSB (MHz) | 0.25 +-15 % (budget) | 0.235 | 0.243 | 0.254 | vco | met |
-| Kvp at vmid, 3.2 GHz (MHz/V) | 100 +-15 % (budget) | 105.9 | 117.2 | 105.2 | vco | ss_hot pending |
-| core / buffer power (mW) | <= 12 / <= 10 (budget) | 6.94 / 3.12 | 4.45 / 1.90 | 8.05 / 3.56 | vco | met |
-| tank swing (V differential peak) | >= 0.8 at ss_hot (budget) | 1.16 | 0.72 | 1.30 | vco | ss_hot pending |
+| VCO coverage high (GHz) | >= 3.33 | 3.584 | 3.423 | 3.743 | vco | met |
+| band overlap (% of a step) | >= 30 | 82.2 | 54.3 | 120.2 | vco | met |
+| fine LSB (MHz) | 0.25 +-15 % (budget) | 0.237 | 0.244 | 0.259 | vco | met |
+| Kvp at vmid, 3.2 GHz (MHz/V) | 100 +-15 % (budget) | 109.0 | 117.8 | 112.8 | vco | ss_hot pending |
+| core / buffer power (mW) | <= 12 / <= 10 (budget) | 6.90 / 3.12 | 4.44 / 1.90 | 7.92 / 3.56 | vco | met |
+| tank swing (V differential peak) | >= 0.8 at ss_hot (budget) | 1.155 | 0.720 | 1.285 | vco | ss_hot pending |
+| band step at 3.2 GHz (MHz) | <= 37 (budget) | 33.3 | 38.8 | 28.8 | vco | ss_hot pending |
+| ckp duty (%) | 50 +-2 (budget) | 49.1 | 46.4 | 48.2 | vco | ss_hot pending |
 | divider range, both ratios (GHz) | <= 2.8 to >= 3.6 | 2.70-3.70 | 2.70-3.70 | 2.70-3.70 | div | met (the bench's whole span) |
 | smallest retiming margin (ps) | >= 50 (DR-9) | 236.9 | 149.4 | 205.9 | div | met |
 | divider power at 3.3 GHz (mW) | <= 3 (budget) | 0.46 | 0.43 | 0.50 | div | met |
-LOOP_ROWS
+| loop settling from 50 ps (cycles), divide by 32 / 33 | <= 40 | 10 / 18 | 18 / 21 | 13 / 14 | loop | met |
+| loop locked, settled phase error (ps), divide by 32 / 33 | for information | -37.9 / -49.2 | -9.2 / -10.1 | -57.8 / -59.8 | loop | see note |
+| power, every supply, locked (mW), divide by 32 / 33 | <= 36 at tt, 3.3 GHz | 11.42 / 11.47 | 9.34 / 9.47 | 12.95 / 12.98 | loop | met |
+| Icp*R, divide by 32 (V) | 4.5 +-10 % (budget, DR-1) | 4.53 | 4.29 | 4.78 | loop (DC run of bias, cp, lf_prop) | met |
+| integral sign: gap closed (%) | >= 75 (project row) | 85.9 from the traces; the run stops on its window check | - | - | sign | pending |
 | pump zero-charge skew (ps) | <= 1 (budget, DR-8) | -0.01 | -1.08 | +1.44 | `ngspice -b benches/pfd_cp_tt.sp` (corner copies) | corners pending |
 | detector balance point (ps) | within 2 of the pump's | -0.16 | -0.16 | -0.16 | `ngspice -b benches/bbpd_tt.sp` (corner copies) | met |
 | jitter, spur, static phase error, bandwidth, peaking, monitor, logic, flow rows | see limits | - | - | - | not built yet | pending |
+
+Note on the settled phase error: every loop run locks and settles, but about 10 LSB away from its
+lock point, so the proportional path holds a static error that the tracking gear removes only slowly.
+The preset code comes from separate open-loop runs, and the simulated VCO frequency differs between
+those decks and the loop deck by about 3 MHz (trapezoidal integration error depends on the deck's
+time steps: 3.1997 GHz at 6 ps against 3.2027 GHz at 3 ps). The next step measures the preset in the
+loop deck's own warm-up (docs/failures.md).
 
 The loop's equations (`python3 model/loop_params.py`, plan numbers, divide by 32): crossover 2.24
 MHz, closed-loop -3 dB 3.05 MHz, peaking 0.58 dB; the behavioural loop (`python3 model/run.py behav`)

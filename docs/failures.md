@@ -23,6 +23,14 @@ One line each: what failed, why, and what fixed it. Newest block groups last.
   from its operating point (0.94 V), so the preset was about 8 LSB low. Fixes: a 5 kOhm tail filter
   (a 17 MHz pole, tau 9.5 ns: bias noise above the loop bandwidth is still filtered), and vctl held at
   vmid in the open-loop runs.
+- Second attempt at tt (tail filter 5 kOhm, open-loop runs with vctl held at vmid; `.ci/run` on a
+  clean clone): the loop still starts away from its lock point; the code walks down every cycle.
+  Cause: the simulated VCO frequency depends on the deck's integration details: the same netlist at
+  the same code gives 3.19973 GHz at a 6 ps step and 3.20267 GHz at 3 ps in the open-loop deck, and
+  the loop deck (XSPICE bridges and d_cosim present) runs at about 3.2029 GHz in its warm-up. The
+  preset taken from separate open-loop decks is therefore about 3 MHz (12 LSB) off in the loop deck.
+  Fix, next: measure the divider's period in the loop deck's own warm-up and correct the preset
+  there before the closed-loop run (one more warm-up run, about 5 % of the run's time).
 - The sign run's first figure, the share of the 8 LSB offset taken back toward the open-loop estimate
   of the locked code, read 73.4 % (limit 75) although both runs converged: the loop balances 2.2 LSB
   above that estimate (the open-loop runs have no pump, PFD or detector activity). Fix: the figure is

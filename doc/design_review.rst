@@ -31,11 +31,14 @@ the plan below and the case is on ``signoff/pending``), still open (listed), wro
        runs at tt in the acquisition gear (Ki = 2^-2), the code preset 8 LSB above and below the
        estimated locked code, 70 reference cycles each. With the right sign both codes walk to the
        lock point between them and the 16 LSB gap closes; with the detector's sense inverted against
-       the RTL's they part. Limit: at least 75 % of the gap closed. First run (``signoff run``, tt,
-       divide by 32): the codes went from 130.98 and 114.98 to 125.11 and 125.29, 101.2 % of the gap
-       closed. The planted bug that inverts the sense is not run yet (pending
-       ``integral_sign_fault``): one more transistor run would push the signoff run past its time.
-     - fixed (row ``integral_sign``)
+       the RTL's they part. Limit: at least 75 % of the gap closed. In the whole run
+       (``make test`` on a clean clone, tt, divide by 32) the up run walked from 141.1 to 125.1 and
+       the down run held near 124.6: 85.9 % of the gap closed, so the sign is right; but the run
+       stopped on its own exactness check (the code left the window of the reduced fine bank,
+       because the loop locks about 12 LSB below the open-loop estimate), so the row has no figure
+       yet and is listed. The planted bug that inverts the sense is not run yet (pending
+       ``integral_sign_fault``).
+     - still open (row ``integral_sign`` listed on ``signoff/pending``)
    * - 3
      - Temperature drift in normal use spends the two band hops and ends in CAL_FAIL, because the
        plan never clears the hop count.

@@ -31,6 +31,10 @@ One line each: what failed, why, and what fixed it. Newest block groups last.
   preset taken from separate open-loop decks is therefore about 3 MHz (12 LSB) off in the loop deck.
   Fix, next: measure the divider's period in the loop deck's own warm-up and correct the preset
   there before the closed-loop run (one more warm-up run, about 5 % of the run's time).
+- The sign run in the whole run (`make test`, clean clone) stopped on its own check: the up run's
+  code left the window of units kept as drawn (preset +-12 LSB), since the loop locks about 12 LSB
+  below the open-loop estimate. The traces give 85.9 % of the gap closed. Fix, next: the preset from
+  the loop deck's warm-up, and a window that covers the path between preset and lock point.
 - The sign run's first figure, the share of the 8 LSB offset taken back toward the open-loop estimate
   of the locked code, read 73.4 % (limit 75) although both runs converged: the loop balances 2.2 LSB
   above that estimate (the open-loop runs have no pump, PFD or detector activity). Fix: the figure is

@@ -14,6 +14,12 @@
 // decision is taken on the falling edge of clk_ref (half a reference period of settling).
 // The two decisions of a logic cycle are those of the falling edges at +5 ns and +15 ns
 // after a clk_log rising edge; the accumulator takes them on the next clk_log rising edge.
+//
+// Not built yet (architecture.md, "Logic"): the band hop. When the code comes within 8 LSB of a
+// rail, one band toward it and re-acquire; CAL_FAIL at band 0 or 15 or after two hops. Rule from
+// the second plan review (case 3): the hop count clears once lock has been regained and held for
+// 1024 logic cycles (20 us), so the two-hop limit applies to one acquisition, not to a lifetime of
+// temperature drift (pending review2_hop_count_clear).
 `timescale 1ps / 1ps
 
 module integral #(

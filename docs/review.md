@@ -13,5 +13,5 @@ A figure names the run that made it. The second review's cases are in doc/design
 | DR-5 | lock-time budget leaves out the band check | `model.lock_time_us`: waits for the model | - | waits for the model |
 | DR-6 | a lost reference stops the clock that must report it | model runs and the port-gating planted bug: wait for watchdog, seq and the model. The analog top already takes `en` (bias and VCO enable) apart from the sequencer | - | waits for the logic and model |
 | DR-7 | the monitor flags every fresh lock | model run through start-up and rate writes: waits for the monitor and the model | - | waits for the logic and model |
-| DR-8 | 5 ps settling window smaller than allowed offsets | `loop` bench: 160 reference cycles, settled value = mean of the last 50, preset code with its fraction, DSM running, at every corner and both ratios | settle_cycles 10 / 18 (tt), 18 / 21 (ss_hot), 13 / 14 (ff_cold) for divide by 32 / 33, every run locked (`make test` on a clean clone). The settled values (-10 to -60 ps) show the preset about 10 LSB off its lock point (docs/failures.md); the settling row is met because it is judged against the settled value, as DR-8 set | run: met; preset accuracy is the next step |
+| DR-8 | 5 ps settling window smaller than allowed offsets | `loop` bench: 160 reference cycles, settled value = mean of the last 50, preset code with its fraction, DSM running, at every corner and both ratios | settle_cycles 10 / 18 (tt), 18 / 21 (ss_hot), 13 / 14 (ff_cold) for divide by 32 / 33, every run locked (`make test` on a clean clone). The settled values (-9.2 to -59.8 ps) show the preset about 10 LSB off its lock point (docs/failures.md); the settling row is met because it is judged against the settled value, as DR-8 set | run: met; preset accuracy is the next step |
 | DR-9 | one retiming flop samples a five-stage ripple | `div` bench in 10 MHz steps over 2.8-3.6 GHz at every corner, both ratios: retime_margin_ps, f_low_ghz, f_high_ghz, with cascade retiming (R1 samples qb4 on qb1, R2 samples R1 on the prescaler's qb) | margin 236.9 / 149.4 / 205.9 ps; every period counts right from 2.70 to 3.70 GHz (the bench's whole span) at all three corners (`signoff run`, div bench) | run: met |

@@ -6,7 +6,7 @@ CONFIG := signoff/korclk.toml
 .PHONY: help check lock test rtl-test clean
 
 help:
-	@echo "make lock      transistor loop at tt (divide by 32), writes docs/plots/lock_tt.png"
+	@echo "make lock      transistor loop at tt (divide by 32), writes doc/plots/lock_tt.png"
 	@echo "make test      signoff run of every bench and corner, then signoff/pending (prints wall time)"
 	@echo "make rtl-test  the integral path's Icarus bench"
 
@@ -28,7 +28,7 @@ rtl-test:
 lock:
 	$(call need,signoff ngspice iverilog vvp $(PYTHON))
 	signoff sim $(CONFIG) loop --corner tt
-	$(PYTHON) model/plot_lock.py build/signoff/korclk.sim.loop/spec/loop/tt_ndiv_32/track docs/plots/lock_tt.png
+	$(PYTHON) model/plot_lock.py build/signoff/korclk.sim.loop/spec/loop/tt_ndiv_32/track doc/plots/lock_tt.png
 
 test:
 	$(call need,signoff ngspice iverilog vvp $(PYTHON))

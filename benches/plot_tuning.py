@@ -2,7 +2,7 @@
 """Tuning plot of the VCO: each band's fine range, f(code 0) to f(code 255), at vctl = VDD/2.
 
 Reads the vco bench's tuning.csv (band, code, f_ghz) and writes a small PNG:
-    python3 benches/plot_tuning.py build/signoff/korclk.sim.vco/spec/vco/tt/tuning.csv docs/plots/tuning_tt.png
+    python3 benches/plot_tuning.py build/signoff/korclk.sim.vco/spec/vco/tt/tuning.csv doc/plots/tuning_tt.png
 """
 import csv
 import sys
@@ -14,7 +14,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 def main():
     src = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/korclk.sim.vco/spec/vco/tt/tuning.csv"
-    dst = sys.argv[2] if len(sys.argv) > 2 else "docs/plots/tuning_tt.png"
+    dst = sys.argv[2] if len(sys.argv) > 2 else "doc/plots/tuning_tt.png"
     f = {}
     with open(src) as fh:
         for row in csv.DictReader(fh):

@@ -1,16 +1,30 @@
-# tb: the integral path's benches. Run from anywhere; outputs go to build/ at the project root.
-#   make -C tb               Icarus bench of rtl/integral.sv (self-checking, "N passed, N failed")
-#   make -C tb cosim-demo    the RTL inside ngspice through d_cosim (tb/cosim_demo.sp), about 2 min
+# make -C tb              the integral path's own bench
+# make -C tb reset        every output known after reset, around the real-number model
+# make -C tb logic        the whole logic bench as signoff runs it (about 25 s)
+# make -C tb cosim-demo   the integral path inside ngspice through d_cosim (about 2 min)
 ROOT   := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 BUILD  := $(ROOT)/build/tb
 PYTHON ?= python3
+MODEL  := $(ROOT)/model/rn_pkg.sv $(sort $(wildcard $(ROOT)/model/*_rn.sv))
+RTL    := $(sort $(wildcard $(ROOT)/rtl/*.sv))
 
-.PHONY: integral cosim-demo
+.PHONY: integral reset logic cosim-demo
 
 integral:
 	@mkdir -p $(BUILD)
 	iverilog -g2012 -Wall -o $(BUILD)/integral_tb.vvp $(ROOT)/rtl/integral.sv $(ROOT)/tb/integral_tb.sv
-	vvp -n $(BUILD)/integral_tb.vvp
+	vvp -n $(BUILD)/integral_tb.vvp | tee $(BUILD)/integral_tb.log
+	@grep -q '^failures = 0$$' $(BUILD)/integral_tb.log
+
+reset:
+	@mkdir -p $(BUILD)
+	iverilog -g2012 -s reset_tb -o $(BUILD)/reset_tb.vvp $(MODEL) $(RTL) $(ROOT)/tb/reset_tb.sv
+	cd $(BUILD) && vvp -n reset_tb.vvp +params=$(ROOT)/model/nominal_params.txt | tee reset_tb.log
+	@grep -q '^failures = 0$$' $(BUILD)/reset_tb.log
+
+logic:
+	@mkdir -p $(BUILD)/logic
+	SIGNOFF_DIR=$(BUILD)/logic $(PYTHON) $(ROOT)/tb/logic_bench.py
 
 cosim-demo:
 	cd $(ROOT) && $(PYTHON) model/cosim.py build/cosim_demo --preset 100.25 --ki 2 --gear 1 --f-bits 10

@@ -9,11 +9,11 @@
 * Stimulus: 100 MHz reference (rising edges at 2, 12, 22 ... ns); clk_log = ref/2 rises at 2, 22, 42 ...
 * rst_n low until 50 ns (the preset 100.25 is loaded, the DSM runs). bb_early changes 0.3 ns after a
 * reference rising edge, as the detector resolves: early from 42.3 to 442.3 ns (20 updates of
-* -2 x 2^-2 = -0.5 LSB: code 100.25 -> 90.25), late to 1042.3 ns (30 updates of +0.5, the last at
-* 1042 ns: -> 105.25), then
+* -2 x 2^-2 = -0.5 LSB: code 100.25 -> 90.25), late to 1042.3 ns (30 updates of +0.5: -> 105.25), then
 * early and late on alternate reference cycles (each logic cycle sums to 0: the code holds at 105.25
-* and dith carries the fraction, 1 cycle in 4).
-* Checks: fine code (units at vdd) at 40, 440, 1040, 1050 and 1599 ns; dith mean over 24 logic
+* and dith carries the fraction, 1 cycle in 4). The decisions of one logic cycle move the code at the
+* end of the next, so the updates land at 82 to 462 ns and 482 to 1062 ns.
+* Checks: fine code (units at vdd) at 60, 460, 1060, 1070 and 1599 ns; dith mean over 24 logic
 * cycles (6 periods of the DSM at fraction 1/4); dith edges. Prints "name = number" and "cosim_demo: PASS" or exits 1.
 
 .param vdd=1.8
@@ -39,26 +39,26 @@ while k < 255
   let k = k + 1
 end
 let code = code / 1.8
-meas tran code_40 find code at=40n
-meas tran code_440 find code at=440n
-meas tran code_1040 find code at=1040n
-meas tran code_1050 find code at=1050n
+meas tran code_60 find code at=60n
+meas tran code_460 find code at=460n
+meas tran code_1060 find code at=1060n
+meas tran code_1070 find code at=1070n
 meas tran code_1600 find code at=1599n
-meas tran dith_avg avg v(dith) from=1063n to=1543n
+meas tran dith_avg avg v(dith) from=1083n to=1563n
 * dith rising edges in the hold phase: one each 4 logic cycles (80 ns)
 meas tran dith_period trig v(dith) val=0.9 td=1100n rise=1 targ v(dith) val=0.9 td=1100n rise=2
 let dith_mean = dith_avg / 1.8
 let dith_period_ns = dith_period * 1e9
-echo "code_40 = $&code_40"
-echo "code_440 = $&code_440"
-echo "code_1040 = $&code_1040"
-echo "code_1050 = $&code_1050"
+echo "code_60 = $&code_60"
+echo "code_460 = $&code_460"
+echo "code_1060 = $&code_1060"
+echo "code_1070 = $&code_1070"
 echo "code_1600 = $&code_1600"
 echo "dith_mean = $&dith_mean"
 echo "dith_period_ns = $&dith_period_ns"
 * (ngspice control lines take lt/and: '<' would redirect)
-let ok = abs(code_40 - 100) lt 0.01 and abs(code_440 - 90) lt 0.01 and abs(code_1040 - 104) lt 0.01
-let ok = ok and abs(code_1050 - 105) lt 0.01 and abs(code_1600 - 105) lt 0.01
+let ok = abs(code_60 - 100) lt 0.01 and abs(code_460 - 90) lt 0.01 and abs(code_1060 - 104) lt 0.01
+let ok = ok and abs(code_1070 - 105) lt 0.01 and abs(code_1600 - 105) lt 0.01
 let ok = ok and abs(dith_mean - 0.25) lt 0.01 and abs(dith_period_ns - 80) lt 0.1
 if ok
   echo "cosim_demo: PASS"

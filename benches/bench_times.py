@@ -1,0 +1,52 @@
+#!/usr/bin/env python3
+import os
+import sys
+
+
+def read_time(path):
+    values = {}
+    with open(path) as f:
+        for line in f:
+            parts = line.split()
+            if len(parts) != 2 or parts[0] not in ("wall_s", "cpu_s"):
+                raise ValueError(f"{path}: unreadable line {line.strip()!r}")
+            values[parts[0]] = float(parts[1])
+    if set(values) != {"wall_s", "cpu_s"}:
+        raise ValueError(f"{path}: wall_s or cpu_s missing")
+    return values["wall_s"], values["cpu_s"]
+
+
+def collect(build):
+    """Per bench: runs, summed wall, longest run's wall, summed CPU (seconds)."""
+    table = {}
+    for top, _, files in os.walk(build):
+        if "bench_time.txt" not in files:
+            continue
+        parts = os.path.relpath(top, build).split(os.sep)
+        if "spec" not in parts or parts.index("spec") + 1 >= len(parts):
+            continue
+        bench = parts[parts.index("spec") + 1]
+        wall, cpu = read_time(os.path.join(top, "bench_time.txt"))
+        runs, wall_sum, wall_max, cpu_sum = table.get(bench, (0, 0.0, 0.0, 0.0))
+        table[bench] = (runs + 1, wall_sum + wall, max(wall_max, wall), cpu_sum + cpu)
+    return table
+
+
+def main():
+    build = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/korclk"
+    if not os.path.isdir(build):
+        sys.exit(f"error: no run folder {build}")
+    table = collect(build)
+    if not table:
+        sys.exit(f"error: no bench_time.txt under {build}")
+    print(f"{'bench':<10} {'runs':>5} {'wall min (sum)':>15} {'longest run min':>16} {'CPU min':>8}")
+    total_cpu = 0.0
+    for bench in sorted(table, key=lambda b: -table[b][3]):
+        runs, wall_sum, wall_max, cpu = table[bench]
+        total_cpu += cpu
+        print(f"{bench:<10} {runs:>5} {wall_sum / 60:>15.1f} {wall_max / 60:>16.1f} {cpu / 60:>8.1f}")
+    print(f"{'all':<10} {'':>5} {'':>15} {'':>16} {total_cpu / 60:>8.1f}")
+
+
+if __name__ == "__main__":
+    main()

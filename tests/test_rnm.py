@@ -1,0 +1,221 @@
+import math
+import os
+import sys
+import tempfile
+import unittest
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import rnm  # noqa: E402
+
+NOMINAL = os.path.join(ROOT, "model", "nominal_params.txt")
+
+
+def case(name):
+    with open(os.path.join(CASES, name)) as f:
+        return f.read()
+
+
+class Output(unittest.TestCase):
+    def test_figures_and_notes(self):
+        figures, failures = rnm.parse_output(case("rnm_bench_output.txt"))
+        self.assertEqual(failures, [])
+        self.assertEqual(figures["lock_time_us"], 37.343)
+        self.assertEqual(figures["count_error"], 1)
+        self.assertEqual(figures["start_code"], 91)
+        self.assertNotIn("note", figures)
+
+    def test_garbled_value_fails(self):
+        with self.assertRaises(rnm.RnmError):
+            rnm.parse_output(case("rnm_bench_garbled.txt"))
+
+    def test_fail_line_is_kept(self):
+        figures, failures = rnm.parse_output(case("rnm_bench_failed.txt"))
+        self.assertEqual(len(failures), 1)
+        self.assertIn("5000 ppm", failures[0])
+        with self.assertRaises(rnm.RnmError):
+            rnm.need(figures, "flag_windows", "offset")
+
+    def test_empty_output_has_no_figure(self):
+        figures, failures = rnm.parse_output("")
+        with self.assertRaises(rnm.RnmError):
+            rnm.need(figures, "lock_time_us", "start")
+
+
+class Traces(unittest.TestCase):
+    def test_short_trace(self):
+        refs, divs = rnm.read_trace(os.path.join(CASES, "rnm_trace_short.txt"))
+        self.assertEqual(len(refs), 3)
+        errors = rnm.phase_errors(refs, divs)
+        self.assertTrue(np.allclose(errors, [100.0, -50.0]))
+
+    def test_garbled_trace_fails(self):
+        with self.assertRaises(rnm.RnmError):
+            rnm.read_trace(os.path.join(CASES, "rnm_trace_garbled.txt"))
+
+    def test_missing_trace_fails(self):
+        with self.assertRaises(OSError):
+            rnm.read_trace(os.path.join(CASES, "no_such_trace.txt"))
+
+    def test_late_divider_is_positive(self):
+        refs = 10000.0 * np.arange(20)
+        errors = rnm.phase_errors(refs, refs + 30.0)
+        self.assertTrue(np.allclose(errors, 30.0))
+        errors = rnm.phase_errors(refs, refs - 30.0)
+        self.assertTrue(np.allclose(errors, -30.0))
+
+    def test_slip_fails(self):
+        refs = 10000.0 * np.arange(20)
+        divs = np.delete(refs + 30.0, 10)
+        with self.assertRaises(rnm.RnmError):
+            rnm.phase_errors(refs, divs)
+
+
+class Transfer(unittest.TestCase):
+    freqs = [0.5e6, 1e6, 3e6]
+
+    def edges(self, gains, delays_ps):
+        k = np.arange(4000)
+        grid = 2500.0 + 10000.0 * k
+        t = grid * 1e-12
+        x = sum(2.0 * np.sin(2 * math.pi * f * t) for f in self.freqs)
+        y = sum(2.0 * g * np.sin(2 * math.pi * f * (t - d * 1e-12))
+                for f, g, d in zip(self.freqs, gains, delays_ps))
+        return grid + x, grid + y + 40.0
+
+    def test_known_gains(self):
+        refs, divs = self.edges([1.0, 0.5, 2.0], [0.0, 0.0, 0.0])
+        h = rnm.transfer(refs, divs, self.freqs)
+        self.assertTrue(np.allclose(np.abs(h), [1.0, 0.5, 2.0], rtol=1e-3))
+        self.assertTrue(np.allclose(np.angle(h), 0.0, atol=1e-3))
+
+    def test_lag_has_negative_phase(self):
+        refs, divs = self.edges([1.0, 1.0, 1.0], [0.0, 0.0, 50000.0])
+        h = rnm.transfer(refs, divs, self.freqs)
+        self.assertAlmostEqual(float(np.angle(h[2])), -2 * math.pi * 3e6 * 50e-9, places=3)
+
+    def test_fit_recovers_gains_and_delay(self):
+        params = rnm.read_params(NOMINAL)
+        freqs = np.array([0.2, 0.5, 1.0, 2.0, 3.0, 4.0, 6.0]) * 1e6
+        lp, li = rnm.open_loop_parts(params, 32, freqs)
+        loop = (1.2 * lp + 0.5 * li) * np.exp(-2j * math.pi * freqs * 1500e-12)
+        a, b, delay = rnm.fit_loop(freqs, loop / (1 + loop), lp, li)
+        self.assertAlmostEqual(a, 1.2, places=3)
+        self.assertAlmostEqual(b, 0.5, places=3)
+        self.assertEqual(delay, 1500.0)
+
+    def test_fitted_response_matches_linear_equations(self):
+        params = rnm.read_params(NOMINAL)
+        f, g = rnm.fitted_response(params, 32, 1.0, 1.0, 0.0)
+        self.assertAlmostEqual(rnm.bandwidth(f, g) / 1e6, 3.05, delta=0.02)
+        self.assertAlmostEqual(rnm.peaking(g), 0.58, delta=0.02)
+
+
+class Figures(unittest.TestCase):
+    def test_bandwidth_of_first_order(self):
+        f = np.logspace(5, 8, 300)
+        gain = -10 * np.log10(1 + (f / 3e6) ** 2)
+        self.assertAlmostEqual(rnm.bandwidth(f, gain) / 1e6, 3.0, delta=0.02)
+
+    def test_bandwidth_needs_a_crossing(self):
+        with self.assertRaises(rnm.RnmError):
+            rnm.bandwidth([1e6, 2e6, 3e6], [0.0, -1.0, -2.0])
+
+    def test_peaking_both_orders(self):
+        self.assertEqual(rnm.peaking([0.2, 1.1, -3.0]), 1.1)
+        self.assertEqual(rnm.peaking([-3.0, 1.1, 0.2]), 1.1)
+        self.assertEqual(rnm.peaking([-0.5, -3.0]), 0.0)
+        with self.assertRaises(rnm.RnmError):
+            rnm.peaking([])
+        with self.assertRaises(rnm.RnmError):
+            rnm.peaking([0.1, float("nan")])
+
+    def test_worst_flag_both_orders(self):
+        self.assertEqual(rnm.worst_flag({"plus": 0.6, "minus": 0.9, "missing": 0.01}), 0.9)
+        self.assertEqual(rnm.worst_flag({"plus": 0.9, "minus": 0.6, "missing": 0.01}), 0.9)
+        with self.assertRaises(rnm.RnmError):
+            rnm.worst_flag({"plus": 0.6, "missing": 0.01})
+
+    def test_rms_jitter_of_sine_and_drift(self):
+        k = np.arange(4000)
+        errors = 3.0 * np.sin(2 * math.pi * k / 37.0) + 0.01 * k - 20.0
+        self.assertAlmostEqual(rnm.rms_jitter(errors), 3.0 / math.sqrt(2), delta=0.01)
+        with self.assertRaises(rnm.RnmError):
+            rnm.rms_jitter([1.0, 2.0])
+
+    def test_settle_cycles(self):
+        k = np.arange(200)
+        errors = 50.0 * 0.8 ** k - 3.0
+        cycles, settled = rnm.settle_cycles(errors)
+        self.assertEqual(cycles, 11)
+        self.assertAlmostEqual(settled, -3.0, places=6)
+        cycles, settled = rnm.settle_cycles(-errors)
+        self.assertEqual(cycles, 11)
+        self.assertAlmostEqual(settled, 3.0, places=6)
+
+    def test_settle_needs_enough_cycles(self):
+        with self.assertRaises(rnm.RnmError):
+            rnm.settle_cycles(np.zeros(100))
+
+    def test_rail_distance(self):
+        self.assertEqual(rnm.rail_distance(7), 7)
+        self.assertEqual(rnm.rail_distance(250), 5)
+
+
+class Parameters(unittest.TestCase):
+    def test_round_trip_and_ratio_flag(self):
+        params = rnm.read_params(NOMINAL)
+        params.pop("icp_r33")
+        with tempfile.TemporaryDirectory() as folder:
+            path = rnm.write_params(params, 33, os.path.join(folder, "p.txt"))
+            back = rnm.read_params(path)
+        self.assertEqual(back["icp_r33"], 1)
+        self.assertEqual(back["icp_a"], 450e-6)
+
+    def test_missing_parameter_fails(self):
+        params = rnm.read_params(NOMINAL)
+        params.pop("kvp_hz_per_v")
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(rnm.RnmError):
+                rnm.write_params(params, 32, os.path.join(folder, "p.txt"))
+
+    def test_garbled_parameter_file_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "p.txt")
+            with open(path, "w") as f:
+                f.write("icp_a 450u\n")
+            with self.assertRaises(rnm.RnmError):
+                rnm.read_params(path)
+
+    def test_pump_current_by_ratio(self):
+        params = rnm.read_params(NOMINAL)
+        self.assertAlmostEqual(rnm.pump_current(params, 32), 450e-6)
+        self.assertAlmostEqual(rnm.pump_current(params, 33), 423e-6)
+        measured = dict(params, icp_a=423e-6, icp_r33=1)
+        self.assertAlmostEqual(rnm.pump_current(measured, 33), 423e-6)
+        self.assertAlmostEqual(rnm.pump_current(measured, 32), 450e-6)
+
+    def test_preset_for_each_ratio(self):
+        params = rnm.read_params(NOMINAL)
+        band, code = rnm.preset_for(params, 32)
+        self.assertEqual(band, 7)
+        self.assertAlmostEqual(code, 91.68, delta=0.05)
+        self.assertAlmostEqual(rnm.vco_frequency(params, band, code), 3.2e9, delta=1.0)
+        band, code = rnm.preset_for(params, 33)
+        self.assertAlmostEqual(rnm.vco_frequency(params, band, code), 3.3e9, delta=1.0)
+
+    def test_vco_table(self):
+        params = rnm.read_params(NOMINAL)
+        band = params["lock_band"]
+        self.assertAlmostEqual(rnm.vco_frequency(params, band, 64) / params["f_lock_c64_hz"], 1.0, places=9)
+        self.assertAlmostEqual(rnm.vco_frequency(params, band, 192) / params["f_lock_c192_hz"], 1.0, places=9)
+        self.assertAlmostEqual(rnm.vco_frequency(params, 0, 128) / 2.99e9, 1.0, places=6)
+        self.assertAlmostEqual(rnm.vco_frequency(params, 15, 128) / 3.53e9, 1.0, places=6)
+        self.assertAlmostEqual(rnm.lsb_hz(params) / 0.25e6, 1.0, places=3)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -58,7 +58,7 @@ def quantise(preset_code, f_bits):
     return raw
 
 
-def _wrapper(raw, ki_shift, gear, f_bits, trace_path):
+def _wrapper(raw, ki_shift, gear, f_bits, trace_path, ki_later=None):
     outs = ["{dith, therm[254:224]}"] + [f"therm[{hi}:{hi - 31}]" for hi in range(223, 0, -32)]
     decl = "\n".join(f"  output logic [31:0] o{i}{',' if i < len(outs) - 1 else ' '}  // {o}"
                      for i, o in enumerate(outs))
@@ -73,6 +73,10 @@ module integral_cosim (
   localparam int F = {f_bits};
   localparam logic [8+F-1:0] PRESET = {8 + f_bits}'d{raw};  // {raw / (1 << f_bits):.6f} fine units
   localparam logic [3:0] KI = 4'd{ki_shift};                 // Ki = 2^-{ki_shift} LSB a decision, both gears
+  localparam logic [3:0] KI_LATER = 4'd{ki_later[1] if ki_later else ki_shift};
+  localparam longint KI_LATER_PS = {int(ki_later[0] * 1e12) if ki_later else 0};
+  logic [3:0] ki_now = KI;
+  initial if (KI_LATER_PS > 0) #(KI_LATER_PS) ki_now = KI_LATER;
   localparam logic GEAR = 1'b{gear};
 
   logic rst_n, bb_early, clk_ref;
@@ -100,9 +104,10 @@ module integral_cosim (
 
   integral #(.F(F)) u_integral (
     .clk_ref(clk_ref), .clk_log(clk_log_q | boot), .rst_n(por_n), .bb_early(bb_early),
-    .hold(1'b0), .gear(GEAR), .ki_acq(KI), .ki_trk(KI),
+    .hold(1'b0), .ki(ki_now), .hop_enable(1'b0), .band(4'd8), .locked(1'b0),
     .load(boot_ld | ~rst_n), .preset(PRESET),
-    .therm(therm), .dith(dith), .acc(acc)
+    .therm(therm), .dith(dith), .acc(acc),
+    .decisions(), .decisions_valid(), .hop_up(), .hop_down(), .hop_fail()
   );
 
 {assigns}
@@ -128,7 +133,7 @@ def _vec(nodes, per_line=16):
         if len(rows) > 1 else ["+ [ " + rows[0] + " ]"]
 
 
-def integral_cosim(run_dir, *, preset_code, ki_shift, gear=1, f_bits, clk_ref_node, early_node,
+def integral_cosim(run_dir, *, preset_code, ki_shift, gear=1, f_bits, clk_ref_node, early_node, ki_later=None,
                    rstn_node, therm_prefix="t", dith_node="dith", vdd_param="vdd",
                    out_delay_ps=200.0, edge_ps=20.0):
     """Write and compile the wrapper in run_dir; return the ngspice lines (see the module doc)."""
@@ -143,7 +148,7 @@ def integral_cosim(run_dir, *, preset_code, ki_shift, gear=1, f_bits, clk_ref_no
     os.makedirs(run_dir, exist_ok=True)
     src, vvp, trace = (os.path.join(run_dir, n) for n in (WRAPPER, VVP, TRACE))
     with open(src, "w") as f:
-        f.write(_wrapper(raw, int(ki_shift), gear, int(f_bits), trace))
+        f.write(_wrapper(raw, int(ki_shift), gear, int(f_bits), trace, ki_later))
     cmd = ["iverilog", "-g2012", "-s", "integral_cosim", "-o", vvp, src, RTL]
     try:
         r = subprocess.run(cmd, capture_output=True, text=True)

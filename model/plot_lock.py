@@ -1,10 +1,8 @@
 #!/usr/bin/env python3
-"""Plots a loop run: phase error, vctl and the fine code against reference cycles.
+"""Phase error, vctl and fine code of a loop run against reference cycles.
 
     python3 model/plot_lock.py RUN_DIR OUT.png
-
-RUN_DIR is a `loop` run folder of signoff (it holds lock_trace.csv from model/run.py and the
-integral path's accumulator trace from model/cosim.py)."""
+"""
 import os
 import sys
 
@@ -14,32 +12,39 @@ import numpy as np
 def main():
     if len(sys.argv) != 3:
         sys.exit("usage: plot_lock.py RUN_DIR OUT.png")
-    run, out = sys.argv[1:]
-    path = os.path.join(run, "lock_trace.csv")
+    run_dir, out = sys.argv[1:]
+    path = os.path.join(run_dir, "lock_trace.csv")
     if not os.path.exists(path):
-        sys.exit(f"error: {path} is missing: run `make lock` (signoff sim ... loop --corner tt) first")
+        sys.exit(f"error: {path} is missing: run `make lock` first")
     d = np.genfromtxt(path, delimiter=",", names=True)
+    if d.dtype.names is None or "vctl_mean_v" not in d.dtype.names or len(d) < 50:
+        sys.exit(f"error: {path} does not hold a whole run with each cycle's mean vctl")
     sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
     import cosim
     import run as loop_run
-    tr = cosim.read_acc_trace(run, loop_run.F_BITS)
-    acc_t, acc = tr["t"], tr["code"]
+    trace = cosim.read_acc_trace(run_dir, loop_run.F_BITS)
+
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     fig, ax = plt.subplots(3, 1, figsize=(7, 6.5), sharex=True)
-    settled = d["phase_error_ps"][-50:].mean()
+
+    settled = d["phase_error_ps"][-loop_run.SETTLED_LAST:].mean()
     ax[0].plot(d["cycle"], d["phase_error_ps"], ".-", ms=3)
     ax[0].axhspan(settled - 5, settled + 5, color="g", alpha=0.15, label="settled value +-5 ps")
     ax[0].set_ylabel("phase error (ps)")
     ax[0].legend(loc="upper right", fontsize=8)
-    ax[1].plot(d["cycle"], d["vctl_v"] * 1e3, ".-", ms=3)
-    ax[1].set_ylabel("vctl at ref edge (mV)")
+
+    ax[1].plot(d["cycle"], d["vctl_mean_v"] * 1e3, ".-", ms=3)
+    ax[1].set_ylabel("vctl, cycle mean (mV)")
+
     t0 = d["t_ns"][0]
-    ax[2].step((acc_t * 1e9 - t0) / 10.0, acc, where="post")
+    ax[2].step((trace["t"] * 1e9 - t0) / 10.0, trace["code"], where="post")
+    ax[2].set_xlim(d["cycle"][0] - 1, d["cycle"][-1] + 1)
     ax[2].set_ylabel("fine code (LSB)")
     ax[2].set_xlabel("reference cycles from the 50 ps start")
-    fig.suptitle(os.path.normpath(run).split(os.sep)[-2] + ": loop from a 50 ps start (tracking gear)")
+
+    fig.suptitle(os.path.normpath(run_dir).split(os.sep)[-2] + ": loop from a 50 ps start, tracking gear")
     fig.tight_layout()
     fig.savefig(out, dpi=80)
     print(f"wrote {out}")

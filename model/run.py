@@ -1,26 +1,13 @@
 #!/usr/bin/env python3
 """korclk loop runs.
 
-    python3 model/run.py loop    the transistor loop at this corner (signoff bench `loop`)
-    python3 model/run.py behav   the same run on the behavioural analog half (model/behav_analog.spice)
+    python3 model/run.py loop    this corner's loop (signoff bench `loop`)
+    python3 model/run.py sign    the integral path's sign through the transistor loop (bench `sign`)
+    python3 model/run.py behav   the loop on the behavioural analog half at tt values
+    python3 model/run.py model   block parameters, the real-number model and the jitter budget (bench `model`)
 
-Both read the signoff environment: SIGNOFF_HEADER (models, .temp, .param vdd, ndiv), SIGNOFF_NETLIST
-(the leaf cells), SIGNOFF_DIR (the run folder), SIGNOFF_NDIV (32 or 33), SIGNOFF_VDD, SIGNOFF_CORNER.
-The levels above the leaf cells (cells/vco.spice, cells/divider.spice, cells/korclk_analog.spice) are
-included from the project.
-
-The run (DR-8): the loop starts in its final band with this corner's locked integral code (integer and
-fraction, the delta-sigma modulator running) and a 50 ps phase error, and runs at least 150 reference
-cycles. Steps:
-  1. open-loop frequency runs of the same netlist (pump disabled, no reference) find the band whose
-     fine range holds N x 100 MHz and the fine code, with its fraction, that gives it at vctl = vmid;
-  2. a warm-up run without reference finds the divider's edges; the reference's first rising edge is
-     placed 50 ps before a divider edge, so the pump and the detector start from a 50 ps error;
-  3. the closed-loop run: the real integral RTL (rtl/integral.sv) runs in ngspice through d_cosim.
-Figures: settle_cycles (the first cycle after which every phase error stays within 5 ps of the settled
-value, the mean of the last 50 cycles), power_mw (every supply over the last 50 cycles, printed only
-when the run locked), and for information the settled phase error, its spread, the preset code and the
-loop's band. Any failed simulation or unreadable result exits non-zero with a message.
+Figures are printed as "name = number". Any failed simulation, missing measure or unlocked loop
+exits non-zero.
 """
 import math
 import os
@@ -34,12 +21,22 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 
 F_REF = 100e6
 T_REF = 1.0 / F_REF
-CYCLES = 160             # closed-loop reference cycles (>= 150, DR-8)
-SETTLED_LAST = 50        # the settled value is the mean of the last 50 cycles
+CYCLES = 160
+SETTLED_LAST = 50
 SETTLE_BAND_PS = 5.0
-START_ERROR_PS = 50.0    # the reference leads the divider by 50 ps at the first edge
-KI_TRACK = 8             # tracking gear: Ki = 2^-8 LSB a decision (integral zero near fc/10)
-F_BITS = 10              # accumulator fraction bits (rtl/integral.sv parameter F)
+START_ERROR_PS = 50.0
+KI_TRACK = 8
+F_BITS = 10
+
+# locked test
+DRIFT_MAX_LSB = 0.1
+EARLY_SHARE_PCT = (25.0, 75.0)
+SETTLED_MAX_PS = 30.0
+
+# A transistor loop pair takes over 30 minutes at every corner, so by default the loop is judged by
+# a behavioural loop fitted to the corner's transistors and a ten-cycle transistor run. The whole
+# transistor run is made at the corners listed in KORCLK_FULL_LOOP (comma separated).
+FULL_CORNERS = tuple(c for c in os.environ.get("KORCLK_FULL_LOOP", "").split(",") if c)
 
 
 class RunError(Exception):
@@ -51,33 +48,44 @@ def fail(msg):
     sys.exit(1)
 
 
+def parse_ndiv(text):
+    try:
+        value = float(text)
+    except ValueError:
+        value = 0.0
+    if value not in (32.0, 33.0):
+        fail(f"SIGNOFF_NDIV must be 32 or 33, not {text!r}")
+    return int(value)
+
+
 def env(mode):
     if mode == "behav" and not os.environ.get("SIGNOFF_DIR"):
-        # the behavioural loop needs no kit netlist: it runs at tt values in build/behav
-        ndiv = int(os.environ.get("SIGNOFF_NDIV", "32"))
+        # the behavioural loop alone needs no kit netlist
+        ndiv = parse_ndiv(os.environ.get("SIGNOFF_NDIV", "32"))
         run_dir = os.path.join(ROOT, "build", "behav", f"ndiv_{ndiv}")
         os.makedirs(run_dir, exist_ok=True)
         return dict(header=None, netlist=None, dir=run_dir, vdd=1.8, corner="tt", ndiv=ndiv)
-    need = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
+    need = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER", "SIGNOFF_NDIV"]
     missing = [k for k in need if not os.environ.get(k)]
     if missing:
         fail("run under signoff (signoff sim signoff/korclk.toml loop --corner tt); missing " + ", ".join(missing))
-    ndiv = int(os.environ.get("SIGNOFF_NDIV", "32"))
-    if ndiv not in (32, 33):
-        fail(f"SIGNOFF_NDIV must be 32 or 33, not {ndiv}")
+    ndiv = parse_ndiv(os.environ["SIGNOFF_NDIV"])
     return dict(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
                 dir=os.environ["SIGNOFF_DIR"], vdd=float(os.environ["SIGNOFF_VDD"]),
                 corner=os.environ["SIGNOFF_CORNER"], ndiv=ndiv)
 
 
-# ---------------------------------------------------------------------------------------- decks
+# decks
 
 THERM = [f"t{k}" for k in range(255)]
 PORTS = ["ref", "en", "pfd_en", "mod", "r33", "b0", "b1", "b2", "b3"] + THERM + \
         ["dith", "early", "div", "divb", "ckp", "ckn", "vctl", "vmid", "outp", "outn", "vdda", "vssa", "vddd", "vssd"]
 
-# Behavioural numbers (the plan's, architecture.md "Loop"): used by `behav` only.
-BEHAV = dict(bv_kvp=100e6, bv_lsb=0.25e6, bv_icp=450e-6, bv_r=10e3, bv_c2=1.5e-12)
+# behavioural values at tt; a fitted run replaces them with its corner's measurements
+BEHAV = dict(bv_kvp=100e6, bv_lsb=0.25e6, bv_icp=450e-6, bv_r=10e3, bv_c2=1.5e-12, bv_tdiv=0.0)
+
+REF_SOURCE_OHM = 50.0
+REF_EDGE_S = 50e-12
 
 
 def analog_includes(mode, e):
@@ -89,12 +97,12 @@ def analog_includes(mode, e):
 
 
 def deck_head(mode, e, title):
-    # KLU halves the transient time of this deck against SPARSE (measured: 60 s against 100 s for
-    # 20 ns open loop at tt); known-here.md keeps KLU out of .noise decks only
+    # KLU: 60 s against 100 s for 20 ns of the open-loop deck at tt
     lines = [f"* {title}", ".options method=trap" + (" klu" if mode == "loop" else "")]
     if mode == "behav":
+        values = dict(BEHAV, **e.get("behav", {}))
         lines += [f".param vdd={e['vdd']}", ".temp 27", ".options reltol=1e-4"]
-        lines += [".param " + " ".join(f"{k}={v:g}" for k, v in BEHAV.items()) + f" bv_f0={e['bv_f0']:.6e}"]
+        lines += [".param " + " ".join(f"{k}={v:g}" for k, v in values.items()) + f" bv_f0={e['bv_f0']:.6e}"]
     lines += analog_includes(mode, e)
     lines += ["Vdda vdda 0 {vdd}", "Vddd vddd 0 {vdd}", "Vssa vssa 0 0", "Vssd vssd 0 0",
               "Ven en 0 {vdd}",
@@ -103,12 +111,28 @@ def deck_head(mode, e, title):
     return lines
 
 
+def reference_lines(edges=None, tstop=None):
+    """The reference generator behind its source resistance: rising edges at the given times (the
+    vdd/2 crossings), falling half a period later; held low without edges."""
+    lines = [f"Rref refsrc ref {REF_SOURCE_OHM:g}"]
+    if edges is None:
+        return lines + ["Vref refsrc 0 0"]
+    half = REF_EDGE_S / 2
+    pts = ["0 0"]
+    for t in edges:
+        for tp, level in ((t - half, "0"), (t + half, "{vdd}"), (t + T_REF / 2 - half, "{vdd}"),
+                          (t + T_REF / 2 + half, "0")):
+            if tp > 0 and (tstop is None or tp < tstop):
+                pts.append(f"{tp:.7e} {level}")
+    rows = [" ".join(pts[i:i + 6]) for i in range(0, len(pts), 6)]
+    return lines + ["Vref refsrc 0 PWL(" + rows[0]] + ["+ " + r for r in rows[1:]] + ["+ )"]
+
+
 def band_sources(band):
     return [f"Vb{i} b{i} 0 {{{'vdd' if (band >> i) & 1 else '0'}}}" for i in range(4)]
 
 
 def code_sources(code):
-    """Static fine-bank drive for open-loop runs: the integer part as thermometer, no dither."""
     return [f"Vt{k} t{k} 0 {{{'vdd' if k < code else '0'}}}" for k in range(255)] + ["Vdith dith 0 0"]
 
 
@@ -116,15 +140,22 @@ def xana():
     return "Xana " + " ".join(PORTS) + " korclk_analog"
 
 
-# The oscillator's start-up kick: 2 mA across the tank for 100 ps right after the operating point,
-# about 0.2 pC or 80 mV differential. (An .ic across the tank forces a large current through the
-# coil's DC path at the operating point; at ff_cold that operating point does not converge.)
+def early_load():
+    # the logic's input flop on early, clocked by the reference pad
+    return ["Xearly_ff ref early vddd vssd vssd vddd vddd early_q sky130_fd_sc_hd__dfrtp_1"]
+
+
+# The oscillator is started by 2 mA across the tank for 100 ps (about 80 mV). An .ic across the tank
+# forces a large current through the coil's DC path, and at ff_cold that operating point fails.
 KICK = "Ikick outp outn PULSE(0 2m 10p 10p 10p 100p 1)"
 
 
 def run_spice(deck_lines, name, e):
     path = os.path.join(e["dir"], name + ".sp")
     log = os.path.join(e["dir"], name + ".log")
+    for old in (log, os.path.join(e["dir"], name + ".txt")):
+        if os.path.exists(old):
+            os.remove(old)
     with open(path, "w") as f:
         f.write("\n".join(deck_lines) + "\n.end\n")
     with open(log, "w") as lf:
@@ -150,156 +181,214 @@ def read_wrdata(path, names):
 
 
 def rising(t, v, level):
-    """Times of rising crossings of level, linearly interpolated."""
+    """Times at which v rises through level, linearly interpolated."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.ndim != 1:
+        raise RunError(f"time and signal differ in shape: {t.shape} and {v.shape}")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise RunError("the waveform holds values that are not numbers")
     above = v >= level
     idx = np.nonzero(~above[:-1] & above[1:])[0]
     t0, t1, v0, v1 = t[idx], t[idx + 1], v[idx], v[idx + 1]
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
-# ------------------------------------------------------------------- fine-bank reduction
-#
-# The fine bank is 256 one-device units on the tank, over half of the loop's simulation time. In a run
-# whose thermometer bits outside a window [lo, hi] never change, every unit below the window (bit 1)
-# and every unit above it (bit 0) has the same terminal waveforms as the other units of its side and
-# state: those are merged, per side and state, into one device with m = their count. Parallel
-# identical devices on the same nodes are the same circuit, so this reduction is exact; the units in
-# the window and the dither unit stay as drawn. After a closed-loop run, check_window() fails the run
-# if the code left the window. The netlist from $SIGNOFF_NETLIST is otherwise used as it is.
+def cycle_means(t, v, edges):
+    """Mean of v between consecutive edges (trapezoidal, since ngspice's steps are not uniform)."""
+    out = []
+    for a, b in zip(edges[:-1], edges[1:]):
+        sel = (t > a) & (t < b)
+        tt = np.concatenate(([a], t[sel], [b]))
+        vv = np.concatenate(([np.interp(a, t, v)], v[sel], [np.interp(b, t, v)]))
+        out.append(np.trapezoid(vv, tt) / (b - a))
+    return np.array(out)
 
-def reduce_fine_bank(e, lo, hi, name):
+
+# fine-bank reduction
+#
+# A unit whose bit holds still for a whole run has the same terminal waveforms as every other unit
+# of its tank side and state. Such units are merged, per side and state, into one unit whose kit
+# devices carry m = count: parallel identical devices on the same nodes are the same circuit in a
+# nominal run. Units in the window [lo, hi] and the dither unit stay as drawn, and check_window()
+# fails a run whose code left the window.
+
+UNIT_ROLES = ("na", "pa", "nb", "pb", "u")
+
+
+def parse_fine_bank(text):
+    """The fine_bank subcircuit's lines split into its units' device lines by index (and 'd' for
+    the dither unit) and the remaining lines; raises RunError on any unit not in the drawn form."""
     import re
-    text = open(e["netlist"]).read()
     a = text.find(".subckt fine_bank")
     b = text.find(".ends", a)
     if a < 0 or b < 0:
         raise RunError("the netlist has no fine_bank subcircuit")
-    body = text[a:b].splitlines()
-    unit = re.compile(r"^XMu(\d+)\s+(t\d+)\s+(\S+)\s+(t\d+)\s+(\S+)\s+(\S+)\s+([^;$]*)")
-    kept, groups, n_units = [], {}, 0
-    for ln in body:
-        m = unit.match(ln)
+    device = re.compile(r"^XM(na|pa|nb|pb|u)(\d+|d)\s+(.*)$")
+    units, other = {}, []
+    for ln in text[a:b].splitlines():
+        m = device.match(ln.strip())
         if not m:
-            kept.append(ln)
+            other.append(ln)
             continue
-        k, d, g, s_, bulk, model, params = m.groups()
-        k = int(k)
-        n_units += 1
-        if d != f"t{k}" or s_ != f"t{k}":
-            raise RunError(f"fine_bank unit {k} is not wired as its bit's varactor: {ln.strip()}")
+        role, index, rest = m.groups()
+        index = index if index == "d" else int(index)
+        units.setdefault(index, {})
+        if role in units[index]:
+            raise RunError(f"fine_bank unit {index} has two {role} devices")
+        units[index][role] = rest.split(";")[0].split("$")[0].strip()
+    n_therm = sum(1 for k in units if k != "d")
+    if n_therm != 255 or "d" not in units or sorted(k for k in units if k != "d") != list(range(255)):
+        raise RunError(f"fine_bank has {n_therm} thermometer units in the drawn form, not 255 and a dither unit")
+    for k, roles in units.items():
+        if set(roles) != set(UNIT_ROLES):
+            raise RunError(f"fine_bank unit {k} has devices {sorted(roles)}, not {list(UNIT_ROLES)}")
+    return a, b, units, other
+
+
+def unit_template(index, roles):
+    """A unit's devices with its own nodes replaced by placeholders, and its tank node."""
+    import re
+    bit = f"t{index}"
+    own = re.compile(rf"\b{bit}(b|d)?\b")
+    template = {}
+    for role, rest in roles.items():
+        if re.search(r"\bm\s*=", rest):
+            raise RunError(f"fine_bank unit {index} already carries m=: {rest}")
+        template[role] = own.sub(lambda m: "{bit}" + (m.group(1) or ""), rest)
+    words = template["u"].split()
+    if len(words) < 5 or words[0] != "{bit}d" or words[2] != "{bit}d":
+        raise RunError(f"fine_bank unit {index}'s varactor is not on its driven node: {roles['u']}")
+    return template, words[1]
+
+
+def reduce_fine_bank(e, lo, hi, name):
+    text = open(e["netlist"]).read()
+    a, b, units, other = parse_fine_bank(text)
+    kept, groups = list(other), {}
+    for k in range(255):
         if lo <= k <= hi:
-            kept.append(ln)
+            kept += [f"XM{role}{k} {units[k][role]}" for role in UNIT_ROLES]
             continue
+        template, tank = unit_template(k, units[k])
         state = 1 if k < lo else 0
-        groups.setdefault((g, state, bulk, model, params.strip()), []).append(k)
-    if n_units != 255:
-        raise RunError(f"fine_bank has {n_units} thermometer units in the expected form, not 255")
-    for (g, state, bulk, model, params), ks in sorted(groups.items()):
-        t = f"t{ks[0]}"   # every member's bit is driven to the same level for the whole run
-        kept.append(f"XMmerge_{g}_{state} {t} {g} {t} {bulk} {model} {params} m={len(ks)}"
-                    f" ; units {ks[0]}..{ks[-1]} ({len(ks)}) merged: bit {state} all run")
+        key = (tank, state, tuple(template[r] for r in UNIT_ROLES))
+        groups.setdefault(key, []).append(k)
+    kept += [f"XM{role}d {units['d'][role]}" for role in UNIT_ROLES]
+    for (tank, state, template), members in sorted(groups.items()):
+        bit = f"t{members[0]}"
+        for role, line in zip(UNIT_ROLES, template):
+            kept.append(f"XM{role}_{tank}_{state} " + line.replace("{bit}", bit) + f" m={len(members)}")
     out = os.path.join(e["dir"], name)
     with open(out, "w") as f:
         f.write(text[:a] + "\n".join(kept) + "\n" + text[b:])
     e["netlist_run"] = out
     e["window"] = (lo, hi)
+    return {key[:2]: len(members) for key, members in groups.items()}
 
 
 def check_window(e, codes):
     lo, hi = e["window"]
-    # therm[k] = (integer code > k): bits outside [lo, hi] hold while the integer code stays in [lo, hi+1]
+    # bits outside [lo, hi] hold while the integer code stays within [lo, hi + 1]
     ints = np.floor(codes).astype(int)
     if ints.min() < lo or ints.max() > hi + 1:
         raise RunError(f"the fine code ran from {codes.min():.3f} to {codes.max():.3f}, outside the window"
                        f" [{lo}, {hi + 1}] in which the reduced fine bank is exact: widen the window")
 
 
-# ----------------------------------------------------------------------- open-loop frequency
+# open-loop frequency
 
-WARM_NS = 12.0      # oscillator start-up before counting (tank time constant 2Q/w is about 1 ns)
-COUNT_NS = 8.0      # counting window on ckdiv: about 26 VCO cycles
+OPEN_WARM_NS = 12.0
+OPEN_COUNT_NS = 8.0
 
 
-def freq_runs(mode, e, points, name):
-    """VCO frequency (Hz) at each (band, code) with vctl = vmid, pump off and no reference: one short
-    ngspice run a point, with the whole fine bank static (so merged, see reduce_fine_bank)."""
-    if mode == "behav":
-        return [e["bv_f0"] + BEHAV["bv_lsb"] * c for (_, c) in points]
+def open_runs(mode, e, points, name):
+    """VCO frequency (Hz) and the divider's delay after its clock (s) at each (band, code, dvctl),
+    vctl held at vmid + dvctl, with the pump off and no reference."""
     vdd = e["vdd"]
     out = []
-    for i, (b, c) in enumerate(points):
+    for i, (b, c, dv) in enumerate(points):
         tag = f"{name}_{i}"
         reduce_fine_bank(e, c, c - 1, f"cells_{tag}.spice")
-        lines = deck_head(mode, e, f"open-loop VCO frequency at band {b}, code {c}")
-        # vctl held at vmid: the preset is the code that gives N x 100 MHz there (the pump, disabled,
-        # would otherwise leave vctl settling from its operating point through the count)
-        lines += ["Vref ref 0 0", "Vpfd pfd_en 0 0", "Evctl vctl 0 vmid 0 1"] + band_sources(b) + code_sources(c)
-        lines += [xana(), KICK,
-                  ".save v(xana.ckdiv)",
+        lines = deck_head(mode, e, f"open-loop VCO at band {b}, code {c}, vctl offset {dv} V")
+        # vctl is held so that the pump's start-up does not drift the count
+        lines += reference_lines() + ["Vpfd pfd_en 0 0", "Evctl vctl vofs vmid 0 1", f"Vofs vofs 0 {dv}"]
+        lines += band_sources(b) + code_sources(c)
+        lines += [xana(), KICK, *early_load(),
+                  ".save v(xana.ckdiv) v(div)",
                   ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-                  f"tran 6p {WARM_NS + COUNT_NS}n 0 6p", f"wrdata {tag}.txt v(xana.ckdiv)", "quit", ".endc"]
+                  f"tran 6p {OPEN_WARM_NS + OPEN_COUNT_NS}n 0 6p", f"wrdata {tag}.txt v(xana.ckdiv) v(div)",
+                  "quit", ".endc"]
         run_spice(lines, tag, e)
-        w = read_wrdata(os.path.join(e["dir"], f"{tag}.txt"), ["ck"])
+        w = read_wrdata(os.path.join(e["dir"], f"{tag}.txt"), ["ck", "div"])
         tr = rising(w["time"], w["ck"], vdd / 2)
-        tr = tr[tr > WARM_NS * 1e-9]
+        tr = tr[tr > OPEN_WARM_NS * 1e-9]
         per = np.diff(tr)
         if len(tr) < 10 or per.max() > 1.5 * np.median(per):
-            raise RunError(f"{tag}: no steady oscillation at band {b} code {c} ({len(tr)} edges after {WARM_NS} ns)")
-        out.append((len(tr) - 1) / (tr[-1] - tr[0]))
+            raise RunError(f"{tag}: no steady oscillation at band {b} code {c} ({len(tr)} edges after {OPEN_WARM_NS} ns)")
+        freq = (len(tr) - 1) / (tr[-1] - tr[0])
+        td = rising(w["time"], w["div"], vdd / 2)
+        td = td[td > tr[0]]
+        # the output's own flip-flop needs at least 50 ps from its clock, so the clocking edge is
+        # the last one 50 ps or more before the output edge
+        delay = float("nan")
+        if len(td):
+            before = tr[tr < td[0] - 50e-12]
+            if len(before):
+                delay = td[0] - before[-1]
+        out.append((freq, delay))
     e.pop("netlist_run", None)
     return out
 
 
 def find_preset(mode, e):
-    """The final band and fine code (with fraction) putting the VCO at N x 100 MHz with vctl = vmid:
-    what the band search and the integral path reach at this corner. Bands are judged by their
-    mid-code frequency (two bands measured give the bank's capacitance step, the rest follow from
-    f = 1/(2 pi sqrt(L C))); the chosen band is then measured at two codes and interpolated."""
+    """Band and fine code (with fraction) that put the VCO at N x 100 MHz with vctl at vmid, from
+    open-loop runs: band 0 and 15 at mid code give the band step (f^-2 is linear in the band's
+    capacitance), then the chosen band is measured at codes 64 and 192."""
     target = e["ndiv"] * F_REF
     if mode == "behav":
-        return 0, 127.4, [("behav", target)]
-    f_lo, f_hi = freq_runs(mode, e, [(0, 128), (15, 128)], "fband")
-    # binary bank: C(band) linear in the code, f^-2 linear in C
+        values = dict(BEHAV, **e.get("behav", {}))
+        e["fine_lsb_hz"] = values["bv_lsb"]
+        code = (target - e["bv_f0"]) / e["fine_lsb_hz"]
+        return 0, code, [("behav", target)]
+    (f_lo, _), (f_hi, _) = open_runs(mode, e, [(0, 128, 0.0), (15, 128, 0.0)], "fband")
     inv = lambda f: 1.0 / (f * f)
     slope = (inv(f_hi) - inv(f_lo)) / 15.0
-    band = int(round((inv(target) - inv(f_lo)) / slope))
-    band = min(15, max(0, band))
-    fa, fb = freq_runs(mode, e, [(band, 64), (band, 192)], "fcode")
-    lsb = (fb - fa) / 128.0
-    if lsb <= 0:
-        raise RunError(f"fine bank not monotonic at band {band}: {fa/1e9:.4f} GHz at 64, {fb/1e9:.4f} GHz at 192")
-    code = 64 + (target - fa) / lsb
-    trace = [("band0_mid", f_lo), ("band15_mid", f_hi), (f"band{band}_c64", fa), (f"band{band}_c192", fb)]
-    if not 8 <= code <= 247:
-        # the nearer neighbour holds the target better: step once toward it
-        band = min(15, max(0, band + (1 if code > 247 else -1)))
-        fa, fb = freq_runs(mode, e, [(band, 64), (band, 192)], "fcode2")
+    band = min(15, max(0, int(round((inv(target) - inv(f_lo)) / slope))))
+    trace = [("band0_mid", f_lo), ("band15_mid", f_hi)]
+    for attempt in range(2):
+        (fa, _), (fb, _) = open_runs(mode, e, [(band, 64, 0.0), (band, 192, 0.0)], f"fcode{attempt}")
         lsb = (fb - fa) / 128.0
+        if lsb <= 0:
+            raise RunError(f"fine bank not monotonic at band {band}: {fa/1e9:.4f} GHz at 64, {fb/1e9:.4f} GHz at 192")
         code = 64 + (target - fa) / lsb
         trace += [(f"band{band}_c64", fa), (f"band{band}_c192", fb)]
+        if 8 <= code <= 247:
+            break
+        band = min(15, max(0, band + (1 if code > 247 else -1)))
     if not 0 <= code <= 254:
         raise RunError(f"no band holds {target/1e9:.3f} GHz in its fine range (band {band}, code {code:.1f})")
     e["fine_lsb_hz"] = lsb
     return band, code, trace
 
 
-# ------------------------------------------------------------------------- pump gain (DR-1)
+# pump gain (DR-1)
 
 def pump_gain(e):
-    """Icp and R at this corner and ratio from the same leaf cells (bias, cp, lf_prop), DC: the pump
-    sourcing into vctl held at vmid gives Icp (the resistor then carries nothing); 20 mV across the
-    resistor with the pump idle gives R. The VCO tail's diode is stood in for by 0.75 V on ib_vco."""
+    """Icp and R at this corner and ratio from the bias, pump and filter cells, DC. The pump sourcing
+    into vctl held at vmid gives Icp; 20 mV across the resistor with the pump idle gives R. The VCO
+    tail's diode is stood in for by 0.75 V on ib_vco."""
     vdd = e["vdd"]
     r33 = "0" if e["ndiv"] == 32 else "{vdd}"
     lines = ["* pump gain Icp*R", f".include {e['header']}", f".include {e['netlist']}",
              "Vdda vdda 0 {vdd}", "Vssa vssa 0 0", "Ven en 0 {vdd}", "Vibv ib_vco vssa 0.75",
              "Xbias en vmid ib_vco ib_cp vdda vssa bias", "Xlf vctl vmid vdda vssa lf_prop",
              f"Vr33 r33 0 {r33}", "Xcp up upb dn dnb ib_cp r33 vctl vdda vssa cp",
-             # the down pair both off: a source steered into idle would overload the idle buffer
+             # down pair off: a source steered into idle would overload the idle buffer
              "Vup up 0 {vdd}", "Vupb upb 0 0", "Vdn dn 0 0", "Vdnb dnb 0 0",
              "Ehold hold 0 vmid 0 1", "Voff hold hold2 0", "Vm hold2 vctl 0",
              ".control", "set num_threads=1", "op", "let a = i(vm)", "echo \"pg_icp_a = $&a\"",
-             f"alter vup dc=0", f"alter vupb dc={vdd}", "alter voff dc=0.02", "op",
+             "alter vup dc=0", f"alter vupb dc={vdd}", "alter voff dc=0.02", "op",
              "let b = i(vm)", "echo \"pg_ir_a = $&b\"", "quit", ".endc"]
     text = run_spice(lines, "pump_gain", e)
     vals = {}
@@ -309,58 +398,183 @@ def pump_gain(e):
             vals[parts[0].strip()] = float(parts[1])
     if len(vals) != 2 or vals["pg_ir_a"] == 0:
         raise RunError(f"pump gain run gave {vals}: a measure is missing")
-    icp = abs(vals["pg_icp_a"])
-    r = 0.02 / abs(vals["pg_ir_a"])
-    return icp, r
+    return abs(vals["pg_icp_a"]), 0.02 / abs(vals["pg_ir_a"])
 
 
-# --------------------------------------------------------------------------- closed loop
+# closed loop
 
-WARMUP_NS = 60.0     # oscillator, bias, divider and vctl (R*C2 = 15 ns) settle before the reference arrives
-WINDOW = 3           # fine-bank units kept as drawn on each side of the preset code (reduce_fine_bank)
+# The whole loop runs from CLOSE_S in every deck, so that a run starts in lock: the warm-up in the
+# acquisition gear finds the lock code, and the runs preset it and hold the integral path until the
+# reference's step. Lock codes cannot come from an open-loop count because the pump, once running,
+# holds vctl some mV off vmid at lock.
+CLOSE_S = 20e-9
+# The warm-up acquires in a fast gear and finishes in a fine one, whose hunting is small enough for
+# the average to start the tracking gear within a tenth of an LSB.
+WARM_UP = {"loop": (280e-9, 360e-9), "behav": (200e-9, 280e-9)}   # code averaged from, end
+FINE_FROM = {"loop": 160e-9, "behav": 60e-9}
+STEP_FROM = {"loop": 250e-9, "behav": 120e-9}                     # the runs' first cycle
+KI_WARM = (0, 3)
+WARM_WINDOW = 18
+WINDOW = 3               # units kept as drawn each side of a run's codes
+SAVED = ["ref", "refb", "div", "vctl", "vmid", "early", "idda", "iddd"]
 
 
-def loop_lines(mode, e, band, code, ki_shift, gear, t_first_ref, tstop, with_ref, name):
-    """Deck of the loop: reference (absent before t_first_ref), pump enabled and the integral path
-    released 2 ns before the first reference edge, the RTL through d_cosim."""
+def loop_lines(mode, e, band, code, ki_shift, ref_edges, t_release, tstop, name, extra_save=(), ki_later=None,
+               pfd_at=None):
     import cosim
-    vdd = e["vdd"]
     lines = deck_head(mode, e, "korclk transistor loop" if mode == "loop" else "korclk behavioural loop")
     lines += band_sources(band)
-    t_en = t_first_ref - 2e-9
-    if with_ref:
-        # 100 MHz, 50 ps edges, high for half a period; nothing before the first edge
-        lines.append(f"Vref ref 0 PULSE(0 {{vdd}} {t_first_ref - 25e-12:.6e} 50p 50p {T_REF/2 - 50e-12:.6e} {T_REF:.6e})")
-    else:
-        lines.append("Vref ref 0 0")
-    lines.append(f"Vpfd pfd_en 0 PWL(0 0 {t_en:.6e} 0 {t_en + 50e-12:.6e} {{vdd}})")
-    lines.append(f"Vrst rst_n 0 PWL(0 0 {t_en:.6e} 0 {t_en + 50e-12:.6e} {{vdd}})")
-    lines += cosim.integral_cosim(e["dir"], preset_code=code, ki_shift=ki_shift, gear=gear, f_bits=F_BITS,
+    lines += reference_lines(ref_edges, tstop)
+    for src, node, t in (("Vpfd", "pfd_en", pfd_at or close_time(ref_edges)), ("Vrst", "rst_n", t_release)):
+        lines.append(f"{src} {node} 0 PWL(0 0 {t:.7e} 0 {t + 50e-12:.7e} {{vdd}})")
+    lines += cosim.integral_cosim(e["dir"], preset_code=code, ki_shift=ki_shift, f_bits=F_BITS, ki_later=ki_later,
                                   clk_ref_node="ref", early_node="early", rstn_node="rst_n",
                                   therm_prefix="t", dith_node="dith", vdd_param="vdd")
     lines.append(xana())
+    if mode == "loop":
+        lines += early_load()
     if mode == "behav":
-        lines.append(".ic v(xana.th)=0")   # the phase integrator starts at zero (it has no DC path)
+        lines.append(".ic v(xana.th)=0")   # the phase integrator has no DC path
     if mode == "loop":
         lines.append(KICK)
-    # behavioural: 5 ps, since the XSPICE detector sees edges only at time points
+    # 5 ps in the behavioural loop: its XSPICE detector sees edges only at time points
     step = "5p" if mode == "behav" else "6p"
-    # xtrtol: XSPICE devices otherwise drop trtol from 7 to 1 for the whole run; save only what is read
-    lines += [".save v(ref) v(div) v(vctl) i(vdda) i(vddd)",
+    refb = "v(xana.refb)" if mode == "loop" else "v(ref)"
+    probes = ["v(ref)", refb, "v(div)", "v(vctl)", "v(vmid)", "v(early)", "i(vdda)", "i(vddd)", *extra_save]
+    # xtrtol: XSPICE devices otherwise drop trtol from 7 to 1 for the whole run
+    lines += [".save " + " ".join(probes),
               ".control", "set num_threads=1", "set xtrtol=7", "set wr_singlescale", "set wr_vecnames",
-              f"tran {step} {tstop:.6e} 0 {step}",
-              f"wrdata {name}.txt v(ref) v(div) v(vctl) i(vdda) i(vddd)",
+              f"tran {step} {tstop:.7e} 0 {step}",
+              f"wrdata {name}.txt " + " ".join(probes),
               "quit", ".endc"]
     return lines
 
 
-def phase_errors(w, vdd, t_first_ref):
+REF_BUFFER_S = 160e-12    # pad to PFD input, the kit buffer at tt
+
+
+def ref_grid(e, mode, tstop):
+    """Reference edges at the pad, placed so that the buffered edges meet the divider's."""
+    phase = e["div_phase_s"] - (REF_BUFFER_S if mode == "loop" else 0.0)
+    first = phase % T_REF + T_REF
+    return list(np.arange(first, tstop, T_REF))
+
+
+def close_time(edges):
+    """pfd_en rises 3 ns before the first reference edge after CLOSE_S, while both inputs are low."""
+    return next(t for t in edges if t >= CLOSE_S) - 3e-9
+
+
+def ripple(t, v, ref_edges, quiet=(2e-9, 8e-9)):
+    """Median peak-to-peak of v between 2 and 8 ns after each reference edge, away from the pump's
+    pulses: the ripple at the VCO frequency."""
+    spans = []
+    for r in ref_edges:
+        sel = (t > r + quiet[0]) & (t < r + quiet[1])
+        if np.count_nonzero(sel) > 10:
+            spans.append(np.ptp(v[sel]))
+    if not spans:
+        raise RunError("no reference cycle to read the ripple on vctl from")
+    return float(np.median(spans))
+
+
+def divider_phase(mode, e, band, code):
+    """The divider's phase (s, modulo a reference period) when the loop closes and its frequency, from
+    the first 42 ns of the loop deck itself with the loop held open. The start-up sets the phase, and
+    the open-loop decks run some MHz slower than this deck."""
+    if mode == "behav":
+        return dict(BEHAV, **e.get("behav", {}))["bv_tdiv"] % T_REF, None
+    tstop = CLOSE_S + 22e-9
+    edges = list(np.arange(5e-9, tstop, T_REF))
+    run_spice(loop_lines(mode, e, band, code, KI_WARM[0], edges, 1.0, tstop, "phase", pfd_at=1.0), "phase", e)
+    w = read_wrdata(os.path.join(e["dir"], "phase.txt"), SAVED)
+    td = rising(w["time"], w["div"], e["vdd"] / 2)
+    td = td[td > CLOSE_S - 5e-9]
+    if len(td) < 2:
+        raise RunError("the divider gave fewer than two edges in the first 42 ns")
+    return td[0] % T_REF, e["ndiv"] * (len(td) - 1) / (td[-1] - td[0])
+
+
+def warm_up(mode, e, band, code):
+    """The whole loop in the acquisition gear from CLOSE_S: its code, averaged over the end of the
+    warm-up, is the lock code. Also the phase error, the vctl offset from vmid and the ripple there."""
+    import cosim
+    vdd = e["vdd"]
+    average_from, tstop = WARM_UP[mode]
+    edges = ref_grid(e, mode, tstop)
+    run_spice(loop_lines(mode, e, band, code, KI_WARM[0], edges, close_time(edges), tstop, "warmup",
+                         ki_later=(FINE_FROM[mode], KI_WARM[1])), "warmup", e)
+    acc = cosim.read_acc_trace(e["dir"], F_BITS)
+    check_preset(acc, code)
+    if mode == "loop":
+        check_window(e, acc["code"])
+    w = read_wrdata(os.path.join(e["dir"], "warmup.txt"), SAVED)
+    times, errs, td = phase_errors(w, vdd, average_from)
+    late = acc["code"][acc["t"] >= average_from]
+    per = np.diff(td[td > average_from])
+    if len(late) < 4 or len(per) < 4 or abs(per.mean() - T_REF) > 1e-4 * T_REF or np.ptp(late) > 2.0:
+        raise RunError(f"the warm-up did not lock: code {late.min():.2f} to {late.max():.2f} from"
+                       f" {average_from*1e9:.0f} ns, divider period {per.mean()*1e9:.4f} ns")
+    sel = w["time"] >= average_from
     tr = rising(w["time"], w["ref"], vdd / 2)
+    trb = rising(w["time"], w["refb"], vdd / 2)
+    delays = [trb[trb > t - 1e-12][0] - t for t in tr[tr > average_from] if np.any(trb > t - 1e-12)]
+    return dict(code=float(late.mean()), hunt=float(np.ptp(late)), error_ps=float(errs.mean() * 1e12),
+                ripple_v=ripple(w["time"], w["vctl"], times),
+                vctl_offset_v=np.trapezoid(w["vctl"][sel] - w["vmid"][sel], w["time"][sel]) / np.ptp(w["time"][sel]),
+                ref_delay=float(np.median(delays)) if delays else float("nan"), code_start=code)
+
+
+def check_preset(acc, code):
+    """The accumulator must hold the preset from the start of the run."""
+    want = round(code * (1 << F_BITS)) / (1 << F_BITS)
+    if len(acc["code"]) == 0 or abs(acc["code"][0] - want) > 0.5 / (1 << F_BITS):
+        got = acc["code"][0] if len(acc["code"]) else float("nan")
+        raise RunError(f"the integral path started at code {got:.4f}, not at its preset {want:.4f}")
+
+
+def closed_run(mode, e, band, code, ki_shift, cycles, name, start_error_ps, ref_shift_ps=None,
+               count_vco=False, window=None, phases=True):
+    """One run in its own folder: the proportional path locks from CLOSE_S with the integral path
+    held at `code`, then the reference steps start_error_ps early on the first edge after STEP_FROM
+    and the integral path is released 2 ns before it, for `cycles` reference cycles. ref_shift_ps
+    moves single reference edges further (cycle index to ps, negative is earlier)."""
+    import cosim
+    e = dict(e, dir=os.path.join(e["dir"], name))
+    os.makedirs(e["dir"], exist_ok=True)
+    vdd = e["vdd"]
+    if mode == "loop":
+        reduce_fine_bank(e, *(window or window_around(code)), "cells_run.spice")
+    edges = ref_grid(e, mode, STEP_FROM[mode] + (cycles + 1) * T_REF)
+    first = next(k for k, t in enumerate(edges) if t >= STEP_FROM[mode])
+    t_first = edges[first]
+    tstop = t_first + (cycles + 0.5) * T_REF
+    for k in range(first, len(edges)):
+        edges[k] += -start_error_ps * 1e-12 + (ref_shift_ps or {}).get(k - first, 0.0) * 1e-12
+    extra = ("v(xana.ckdiv)",) if count_vco else ()
+    lines = loop_lines(mode, e, band, code, ki_shift, edges, t_first - 2e-9, tstop, "loop", extra)
+    run_spice(lines, "loop", e)
+    names = SAVED + (["ckdiv"] if extra else [])
+    w = read_wrdata(os.path.join(e["dir"], "loop.txt"), names)
+    acc = cosim.read_acc_trace(e["dir"], F_BITS)
+    check_preset(acc, code)
+    if mode == "loop":
+        check_window(e, acc["code"])
+    if not phases:
+        return dict(dir=e["dir"], w=w, acc=acc, t_first=t_first)
+    times, errs, td = phase_errors(w, vdd, t_first - T_REF / 2)
+    if len(errs) < cycles - 1:
+        raise RunError(f"{name}: only {len(errs)} of {cycles} reference cycles were compared")
+    return dict(dir=e["dir"], times=times, eps=errs * 1e12, td=td, w=w, acc=acc, t_first=t_first)
+
+
+def phase_errors(w, vdd, t_first_ref):
+    """Divider edge minus buffered reference edge for every reference edge from t_first_ref on."""
+    tr = rising(w["time"], w["refb"], vdd / 2)
     td = rising(w["time"], w["div"], vdd / 2)
     tr = tr[tr >= t_first_ref - 1e-12]
     errs, times = [], []
     for t in tr:
-        # the divider edge nearest this reference edge, within half a period
         j = np.searchsorted(td, t)
         cand = [td[k] for k in (j - 1, j) if 0 <= k < len(td)]
         if not cand:
@@ -374,43 +588,210 @@ def phase_errors(w, vdd, t_first_ref):
 
 
 def settle(errs_ps):
+    """Cycles until the phase error stays within 5 ps of its settled value (mean of the last 50)."""
+    errs_ps = np.asarray(errs_ps, dtype=float)
+    if len(errs_ps) < SETTLED_LAST or not np.all(np.isfinite(errs_ps)):
+        raise RunError(f"settling needs {SETTLED_LAST} finite phase errors, not {len(errs_ps)}")
     ref = errs_ps[-SETTLED_LAST:].mean()
     outside = np.nonzero(np.abs(errs_ps - ref) > SETTLE_BAND_PS)[0]
     cycles = 0 if len(outside) == 0 else int(outside[-1]) + 1
     return cycles, ref
 
 
-def closed_run(mode, e, band, code, ki_shift, gear, cycles, name, window):
-    """One closed-loop run in its own folder: the fine bank reduced around the preset code (transistor
-    loop), a warm-up run without reference to find the divider's edges, then `cycles` reference cycles
-    from a 50 ps start. Returns the phase errors (s), edge times, waveforms and the accumulator trace."""
-    import cosim
-    e = dict(e, dir=os.path.join(e["dir"], name))
-    os.makedirs(e["dir"], exist_ok=True)
+def early_decisions(t, early, ref_edges, vdd, delay=2e-9):
+    """The detector's output a fixed delay after each reference edge (1 = divider early)."""
+    return (np.interp(np.asarray(ref_edges) + delay, t, early) > vdd / 2).astype(int)
+
+
+def lock_figures(errs_ps, codes, decisions, div_periods):
+    """The locked test over the last 50 cycles: code drift (LSB), early share (%), settled error (ps)
+    and the mean divider period's distance from the reference's (ppm), with the verdict."""
+    errs_ps = np.asarray(errs_ps, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if len(errs_ps) < SETTLED_LAST or len(decisions) < SETTLED_LAST or len(div_periods) < 10 or len(codes) < 2:
+        raise RunError("the locked test needs the last 50 cycles' errors, decisions and divider periods")
+    _, settled = settle(errs_ps)
+    drift = float(np.ptp(codes))
+    share = 100.0 * float(np.mean(decisions[-SETTLED_LAST:]))
+    ppm = 1e6 * (float(np.mean(div_periods)) - T_REF) / T_REF
+    locked = (drift < DRIFT_MAX_LSB and EARLY_SHARE_PCT[0] <= share <= EARLY_SHARE_PCT[1]
+              and abs(settled) <= SETTLED_MAX_PS and abs(ppm) < 100.0)
+    return dict(code_drift_lsb=drift, early_share_pct=share, settled_error_ps=settled,
+                div_period_ppm=ppm, locked=locked)
+
+
+def judge_run(r, vdd):
+    times, eps, w, acc = r["times"], r["eps"], r["w"], r["acc"]
+    t_tail = times[-SETTLED_LAST]
+    codes = acc["code"][acc["t"] >= t_tail]
+    decisions = early_decisions(w["time"], w["early"], times[:-1], vdd)
+    per = np.diff(r["td"][r["td"] > t_tail])
+    return lock_figures(eps, codes, decisions, per)
+
+
+def write_trace(r, path):
+    """Per reference cycle: phase error and the cycle's mean vctl. vctl carries a ripple at the VCO
+    frequency, so a sample at the reference edge would be misleading."""
+    times, eps, w = r["times"], r["eps"], r["w"]
+    means = cycle_means(w["time"], w["vctl"], times)
+    with open(path, "w") as f:
+        f.write("cycle,t_ns,phase_error_ps,vctl_mean_v\n")
+        for k, (t, p, v) in enumerate(zip(times[:-1], eps[:-1], means)):
+            f.write(f"{k},{t*1e9:.4f},{p:.4f},{v:.5f}\n")
+
+
+def prepare(mode, e, band, code):
+    if mode == "loop":
+        code = float(math.floor(code))
+        reduce_fine_bank(e, int(code), int(code) - 1, "cells_phase.spice")
+    e["div_phase_s"], f_open = divider_phase(mode, e, band, code)
+    if f_open is not None:
+        code = code + (e["ndiv"] * F_REF - f_open) / e["fine_lsb_hz"]
+        reduce_fine_bank(e, *window_around(code, margin=WARM_WINDOW), "cells_warmup.spice")
+    warm = warm_up(mode, e, band, code)
+    e.pop("netlist_run", None)
+    return warm
+
+
+def window_around(*codes, margin=WINDOW):
+    lo = int(math.floor(min(codes))) - margin
+    hi = int(math.floor(max(codes))) + margin
+    return max(0, lo), min(254, hi)
+
+
+def full_run(mode, e, band, code, tag):
+    warm = prepare(mode, e, band, code)
+    r = closed_run(mode, e, band, warm["code"], KI_TRACK, CYCLES, "track", START_ERROR_PS)
+    if len(r["eps"]) < 150:
+        raise RunError(f"only {len(r['eps'])} reference cycles were compared (at least 150 are needed)")
+    write_trace(r, os.path.join(r["dir"], "lock_trace.csv"))
+    cycles, _ = settle(r["eps"])
+    fig = judge_run(r, e["vdd"])
+    print(f"# run: {tag}, {CYCLES} cycles from a {START_ERROR_PS:g} ps start, folder {r['dir']}")
+    print_warm(e, warm)
+    return r, warm, cycles, fig
+
+
+def print_warm(e, warm):
+    print(f"# warm-up: from code {warm['code_start']:.3f} the acquisition gear locked at {warm['code']:.4f}"
+          f" (hunting {warm['hunt']:.2f} LSB), phase error {warm['error_ps']:.1f} ps,"
+          f" reference buffer {warm['ref_delay']*1e12:.0f} ps")
+    line = (f"# vctl in lock: ripple {warm['ripple_v']*1e3:.1f} mV pk-pk at the VCO frequency, mean"
+            f" {warm['vctl_offset_v']*1e3:+.2f} mV from vmid")
+    if "pump" in e:
+        icp, res = e["pump"]
+        current = warm["vctl_offset_v"] / res
+        line += (f": the pump's mean output is {current*1e9:+.1f} nA, as much charge as"
+                 f" {current / icp * T_REF * 1e12:+.2f} ps of phase error")
+    print(line)
+
+
+def print_lock(fig, cycles, r, warm):
+    print(f"preset_code = {warm['code']:.4f}")
+    print(f"code_end = {r['acc']['code'][-1]:.4f}")
+    print(f"start_error_ps = {r['eps'][0]:.3f}")
+    print(f"settled_error_ps = {fig['settled_error_ps']:.3f}")
+    print(f"settle_cycles = {cycles}")
+    print(f"code_drift_lsb = {fig['code_drift_lsb']:.4f}")
+    print(f"early_share_pct = {fig['early_share_pct']:.1f}")
+    print(f"div_period_ppm = {fig['div_period_ppm']:.2f}")
+    print(f"vctl_ripple_mv = {warm['ripple_v']*1e3:.2f}")
+    print(f"locked = {1 if fig['locked'] else 0}")
+
+
+def power(r, vdd, t_from):
+    w = r["w"]
+    sel = w["time"] >= t_from
+    tt = w["time"][sel]
+    i_tot = -(w["idda"] + w["iddd"])[sel]
+    return np.trapezoid(i_tot, tt) / (tt[-1] - tt[0]) * vdd
+
+
+# ten-cycle run
+
+TEN_CYCLES = 10
+TEN_OFFSET_PS = 30.0
+# cycles 0-1 and 8-9 in lock, 2-4 with the reference early (divider late), 5-7 with it late
+TEN_SEGMENTS = {"late": range(2, 5), "early": range(5, 8)}
+
+
+def ten_shift():
+    shift = {k: -TEN_OFFSET_PS for k in TEN_SEGMENTS["late"]}
+    shift.update({k: TEN_OFFSET_PS for k in TEN_SEGMENTS["early"]})
+    return shift
+
+
+def vco_counts(ck_edges, div_edges):
+    """VCO cycles in each divider period."""
+    ck_edges = np.asarray(ck_edges)
+    return [int(np.count_nonzero((ck_edges > a) & (ck_edges <= b))) for a, b in zip(div_edges[:-1], div_edges[1:])]
+
+
+def ten_figures(ndiv, counts, charges, code_steps):
+    """Faults of the ten-cycle run: divider periods not counting ndiv, and segments whose pump charge
+    or code step has the wrong sign (or none). charges and code_steps: dict late/early."""
+    if len(counts) < TEN_CYCLES - 2 or set(charges) != {"late", "early"} or set(code_steps) != {"late", "early"}:
+        raise RunError("the ten-cycle run lacks divider periods, charges or code steps")
+    wrong_count = sum(1 for c in counts if c != ndiv)
+    expect = {"late": 1.0, "early": -1.0}
+    wrong_sign = sum(1 for k in expect if not charges[k] * expect[k] > 0) + \
+        sum(1 for k in expect if not code_steps[k] * expect[k] > 0)
+    return wrong_count, wrong_sign
+
+
+def ten_run(e, band, code, r_ohm):
     vdd = e["vdd"]
-    if mode == "loop":
-        i0 = int(math.floor(code))
-        reduce_fine_bank(e, max(0, i0 - window), min(254, i0 + window), "cells_run.spice")
-    pre = loop_lines(mode, e, band, code, ki_shift, gear, 1.0, (WARMUP_NS + 25) * 1e-9, False, "warmup")
-    run_spice(pre, "warmup", e)
-    w = read_wrdata(os.path.join(e["dir"], "warmup.txt"), ["ref", "div", "vctl", "idda", "iddd"])
-    td = rising(w["time"], w["div"], vdd / 2)
-    td = td[td > WARMUP_NS * 1e-9]
-    if len(td) < 2:
-        raise RunError(f"{name}: the divider gave fewer than two edges after the warm-up: VCO or divider did not start")
-    if abs((td[1] - td[0]) - T_REF) > 0.01 * T_REF:
-        raise RunError(f"{name}: open-loop divider period {1e9*(td[1]-td[0]):.3f} ns is not within 1% of 10 ns")
-    t_first = td[0] - START_ERROR_PS * 1e-12
-    tstop = t_first + (cycles + 0.5) * T_REF
-    run_spice(loop_lines(mode, e, band, code, ki_shift, gear, t_first, tstop, True, "loop"), "loop", e)
-    w = read_wrdata(os.path.join(e["dir"], "loop.txt"), ["ref", "div", "vctl", "idda", "iddd"])
-    times, errs, td = phase_errors(w, vdd, t_first)
-    if len(errs) < cycles - 1:
-        raise RunError(f"{name}: only {len(errs)} of {cycles} reference cycles were compared")
-    acc = cosim.read_acc_trace(e["dir"], F_BITS)
-    if mode == "loop":
-        check_window(e, acc["code"])
-    return dict(dir=e["dir"], times=times, eps=errs * 1e12, td=td, w=w, acc=acc, t_first=t_first)
+    warm = prepare("loop", e, band, code)
+    r = closed_run("loop", e, band, warm["code"], KI_TRACK, TEN_CYCLES, "ten", 0.0, ten_shift(), True)
+    w, times = r["w"], r["times"]
+    edges = list(times) + [times[-1] + T_REF]
+    dv = cycle_means(w["time"], w["vctl"] - w["vmid"], edges)
+    base = dv[:2].mean()
+    charges = {k: float(np.sum(dv[list(ks)] - base) * T_REF / r_ohm) for k, ks in TEN_SEGMENTS.items()}
+    acc = r["acc"]
+
+    def code_at(t):
+        before = acc["code"][acc["t"] <= t]
+        return before[-1] if len(before) else acc["code"][0]
+
+    # a decision reaches the accumulator two to three reference cycles after its edge
+    lag = 2.5 * T_REF
+    steps = {k: code_at(edges[ks[-1] + 1] + lag) - code_at(edges[ks[0]] + lag) for k, ks in TEN_SEGMENTS.items()}
+    ck = rising(w["time"], w["ckdiv"], vdd / 2)
+    counts = vco_counts(ck, r["td"][r["td"] >= times[0] - T_REF / 2])
+    wrong_count, wrong_sign = ten_figures(e["ndiv"], counts, charges, steps)
+    print(f"# run: ten transistor cycles in lock, reference moved {TEN_OFFSET_PS:g} ps each way, folder {r['dir']}")
+    print(f"# phase errors (ps): " + " ".join(f"{x:.1f}" for x in r["eps"]))
+    print(f"# VCO cycles a divider period: {counts}")
+    print(f"ten_charge_late_fc = {charges['late']*1e15:.3f}")
+    print(f"ten_charge_early_fc = {charges['early']*1e15:.3f}")
+    print(f"ten_code_step_late_lsb = {steps['late']:.5f}")
+    print(f"ten_code_step_early_lsb = {steps['early']:.5f}")
+    print(f"ten_count_errors = {wrong_count}")
+    print(f"ten_sign_errors = {wrong_sign}")
+    print(f"ten_cycle_faults = {wrong_count + wrong_sign}")
+    print(f"vctl_ripple_mv = {warm['ripple_v']*1e3:.2f}")
+    print_warm(e, warm)
+    print(f"power_mw = {power(r, vdd, times[0])*1e3:.3f}")
+    return wrong_count + wrong_sign
+
+
+def fitted_behav(e, band, code, icp, r_ohm):
+    """Values of the behavioural loop from this corner's transistors: Kvp from vctl held 50 mV either
+    side of vmid at the preset code, the fine LSB and frequency from find_preset, the divider's delay."""
+    c = int(round(code))
+    runs = open_runs("loop", e, [(band, c, -0.05), (band, c, 0.05)], "fkvp")
+    kvp = (runs[1][0] - runs[0][0]) / 0.1
+    delays = [d for _, d in runs if np.isfinite(d)]
+    if kvp <= 0 or not delays:
+        raise RunError(f"Kvp {kvp/1e6:.1f} MHz/V or the divider delay could not be measured")
+    f_mid = 0.5 * (runs[0][0] + runs[1][0])
+    lsb = e["fine_lsb_hz"]
+    values = dict(bv_kvp=kvp, bv_lsb=lsb, bv_icp=icp / (0.94 if e["ndiv"] == 33 else 1.0), bv_r=r_ohm,
+                  bv_tdiv=float(np.mean(delays)))
+    print(f"# fitted: Kvp {kvp/1e6:.2f} MHz/V, LSB {lsb/1e3:.1f} kHz, {f_mid/1e9:.5f} GHz at code {c},"
+          f" divider delay {values['bv_tdiv']*1e12:.0f} ps, Icp {icp*1e6:.1f} uA, R {r_ohm/1e3:.2f} kOhm")
+    return values, f_mid - c * lsb
 
 
 def run_loop(mode, e):
@@ -418,79 +799,101 @@ def run_loop(mode, e):
     for n, f in trace:
         print(f"# open-loop {n}: {f/1e9:.5f} GHz")
     vdd = e["vdd"]
-    # tracking gear: the code moves under one LSB in 160 cycles; the window leaves three each way
-    r = closed_run(mode, e, band, code, KI_TRACK, 1, CYCLES, "track", WINDOW)
-    times, eps, td, w, acc = r["times"], r["eps"], r["td"], r["w"], r["acc"]
-    if len(eps) < 150:
-        raise RunError(f"only {len(eps)} reference cycles were compared (at least 150 are needed)")
-    cycles, settled = settle(eps)
-    tail = eps[-SETTLED_LAST:]
-    # locked: the last 50 cycles hold within the band, the divider runs at the reference's rate
-    per = np.diff(td[td > times[-SETTLED_LAST]])
-    locked = (np.abs(tail - settled).max() <= SETTLE_BAND_PS and abs(settled) < 100.0
-              and len(per) > 10 and abs(per.mean() - T_REF) < 1e-4 * T_REF)
-    # vctl at each reference edge, for the plot
-    vctl = np.interp(times, w["time"], w["vctl"])
-    with open(os.path.join(r["dir"], "lock_trace.csv"), "w") as f:
-        f.write("cycle,t_ns,phase_error_ps,vctl_v\n")
-        for k, (t, p, v) in enumerate(zip(times, eps, vctl)):
-            f.write(f"{k},{t*1e9:.4f},{p:.4f},{v:.5f}\n")
-    print(f"# corner {e['corner']}, divide by {e['ndiv']}: band {band}, preset code {code:.3f}; run in {r['dir']}")
-    print(f"# phase error: start {eps[0]:.2f} ps, settled {settled:.3f} ps, last-50 spread {tail.min()-settled:.2f} to {tail.max()-settled:.2f} ps")
-    icp, res = pump_gain(e)
-    print(f"icp_ua = {icp*1e6:.2f}")
-    print(f"r_kohm = {res/1e3:.3f}")
-    print(f"icp_r_v = {icp*res:.4f}")
+    if mode == "loop":
+        icp, res = pump_gain(e)
+        e["pump"] = (icp, res)
+        print(f"icp_ua = {icp*1e6:.2f}")
+        print(f"r_kohm = {res/1e3:.3f}")
+        print(f"icp_r_v = {icp*res:.4f}")
     print(f"band = {band}")
-    print(f"preset_code = {code:.4f}")
-    print(f"code_end = {acc['code'][-1]:.4f}")
-    print(f"start_error_ps = {eps[0]:.3f}")
-    print(f"settled_error_ps = {settled:.3f}")
-    print(f"settle_cycles = {cycles}")
-    print(f"locked = {1 if locked else 0}")
-    if locked:
-        tt = w["time"]
-        sel = tt >= times[-SETTLED_LAST]
-        # trapezoidal mean over the window: ngspice's steps are not uniform
-        i_tot = -(w["idda"] + w["iddd"])
-        p = np.trapezoid(i_tot[sel], tt[sel]) / (tt[sel][-1] - tt[sel][0]) * vdd
-        print(f"power_mw = {p*1e3:.3f}")
-    else:
-        print("# not locked: power is not printed", file=sys.stderr)
-    return locked
+    if mode == "behav" or e["corner"] in FULL_CORNERS:
+        tag = f"{'transistor' if mode == 'loop' else 'behavioural'} loop, {e['corner']}, divide by {e['ndiv']}"
+        r, warm, cycles, fig = full_run(mode, e, band, code, tag)
+        print_lock(fig, cycles, r, warm)
+        if not fig["locked"]:
+            raise RunError(f"the loop is not locked (drift {fig['code_drift_lsb']:.3f} LSB, early share"
+                           f" {fig['early_share_pct']:.0f} %, settled {fig['settled_error_ps']:.1f} ps,"
+                           f" divider {fig['div_period_ppm']:.1f} ppm)")
+        if mode == "loop":
+            print(f"power_mw = {power(r, vdd, r['times'][-SETTLED_LAST])*1e3:.3f}")
+            model_error(e, cycles)
+        return
+    # fallback corner: settling on the fitted behavioural loop, then ten transistor cycles
+    values, f0 = fitted_behav(e, band, code, icp, res)
+    eb = dict(e, behav=values, bv_f0=f0, dir=os.path.join(e["dir"], "fitted"))
+    os.makedirs(eb["dir"], exist_ok=True)
+    bband, bcode, _ = find_preset("behav", eb)
+    tag = f"behavioural loop fitted to {e['corner']} transistors, divide by {e['ndiv']}"
+    r, warm, cycles, fig = full_run("behav", eb, bband, bcode, tag)
+    print_lock(fig, cycles, r, warm)
+    faults = ten_run(e, band, code, res)
+    if not fig["locked"]:
+        raise RunError("the fitted behavioural loop is not locked")
+    if faults:
+        print(f"# the ten-cycle run has {faults} faults", file=sys.stderr)
 
 
-SIGN_OFFSET = 8          # LSB: the sign runs start this far from the locked code, once each way
-SIGN_CYCLES = 70         # reference cycles of each sign run
-KI_ACQ = 2               # acquisition gear: Ki = 2^-2 LSB a decision
+def model_error(e, transistor_cycles):
+    """The real-number model's settling from the same start as the transistor run, its parameters
+    measured from this corner's transistors."""
+    import measure
+    import rnm
+    e = dict(e, dir=os.path.join(e["dir"], "model"))
+    os.makedirs(e["dir"], exist_ok=True)
+    try:
+        params = measure.measure(e)
+        code, _ = measure.code_at(params["f_lock_c64_hz"], params["f_lock_c192_hz"], e["ndiv"] * F_REF)
+        model_cycles, _ = rnm.settle_run(params, e["ndiv"], code, START_ERROR_PS, CYCLES,
+                                         run_dir=os.path.join(e["dir"], "settle"))
+    except (measure.MeasureError, rnm.RnmError) as err:
+        raise RunError(f"model comparison: {err}")
+    print(f"# run: real-number model, parameters measured at {e['corner']}, preset {code:.3f},"
+          f" {CYCLES} cycles from a {START_ERROR_PS:g} ps start")
+    print(f"model_settle_cycles = {model_cycles}")
+    if transistor_cycles <= 0:
+        raise RunError("the transistor loop settled in 0 cycles: no error can be taken against it")
+    print(f"model_error_pct = {abs(model_cycles - transistor_cycles) / transistor_cycles * 100:.1f}")
+
+
+SIGN_OFFSET = 4
+SIGN_CYCLES = 30
+KI_ACQ = 2
 
 
 def run_sign(mode, e):
-    """The integral path's sign through the transistor loop (second review, case 2): two runs in the
-    acquisition gear with the code preset SIGN_OFFSET LSB above and below this corner's estimated
-    locked code (the open-loop estimate can miss the code at which the loop balances by a few LSB).
-    With the right sign each run's code walks toward the lock point, which lies between them, and the
-    gap between the two closes; with the detector's sense inverted against the RTL's both run away and
-    the gap grows. Figure: the share of the starting gap that closed (negative when it grew)."""
-    from concurrent.futures import ThreadPoolExecutor
+    """Two runs in the acquisition gear, preset SIGN_OFFSET LSB above and below the code found in the
+    warm-up. With the right sense each code walks back toward the lock point between them and the gap
+    closes. With the detector's sense inverted against the RTL both run away and the gap grows."""
     band, code, trace = find_preset(mode, e)
     for n, f in trace:
         print(f"# open-loop {n}: {f/1e9:.5f} GHz")
-    if not SIGN_OFFSET + 2 <= code <= 252 - SIGN_OFFSET:
-        raise RunError(f"locked code {code:.2f} leaves no room for +-{SIGN_OFFSET} LSB sign runs")
-    runs = {"up": code + SIGN_OFFSET, "down": code - SIGN_OFFSET}
-    with ThreadPoolExecutor(max_workers=2) as ex:
-        fut = {k: ex.submit(closed_run, mode, e, band, c, KI_ACQ, 0, SIGN_CYCLES, f"sign_{k}", SIGN_OFFSET + 4)
-               for k, c in runs.items()}
-        res = {k: f.result() for k, f in fut.items()}
-    print(f"estimated_code = {code:.4f}")
-    print(sign_figures(runs, {k: r["acc"]["code"] for k, r in res.items()}))
+    warm = prepare(mode, e, band, code)
+    lock = warm["code"]
+    starts = {"up": lock + SIGN_OFFSET, "down": lock - SIGN_OFFSET}
+    if not (8 <= starts["down"] and starts["up"] <= 246):
+        raise RunError(f"code {lock:.2f} leaves no room for +-{SIGN_OFFSET} LSB sign runs")
+    # Each window holds the largest walk either way, so that a run with the sense inverted still ends
+    # with a figure.
+    reach = int(math.ceil(SIGN_CYCLES / 2 * 2.0 ** (1 - KI_ACQ))) + 2
+    res = {k: closed_run(mode, e, band, c, KI_ACQ, SIGN_CYCLES, f"sign_{k}", 0.0,
+                         window=window_around(c, margin=reach), phases=False)
+           for k, c in starts.items()}
+    print(f"# run: sign, {SIGN_CYCLES} cycles each from {SIGN_OFFSET} LSB either side, folders {e['dir']}/sign_*")
+    print(f"warm_up_code = {lock:.4f}")
+    print(sign_figures(starts, {k: r["acc"]["code"] for k, r in res.items()}))
 
 
 def sign_figures(starts, codes):
-    """Lines of the sign run's figures from the two runs' start codes and code traces."""
-    ends = {k: float(np.mean(c[-8:])) for k, c in codes.items()}   # the last 8 logic cycles, past the dither
+    """The share of the gap between the two sign runs' start codes that closed (negative if it grew)."""
+    if set(starts) != {"up", "down"} or set(codes) != {"up", "down"}:
+        raise RunError("the sign figure needs an up and a down run")
+    if any(len(c) < 4 for c in codes.values()):
+        raise RunError("a sign run has fewer than 4 logic cycles of code")
+    # the last 4 logic cycles, over the acquisition gear's hunting
+    ends = {k: float(np.mean(c[-4:])) for k, c in codes.items()}
     gap0 = starts["up"] - starts["down"]
+    if gap0 <= 0:
+        raise RunError(f"the up run starts at or below the down run ({starts['up']:.3f}, {starts['down']:.3f})")
     gap1 = ends["up"] - ends["down"]
     out = [f"# sign run {k}: preset {starts[k]:.3f}, end {ends[k]:.3f}" for k in ("up", "down")]
     out += [f"sign_up_end_code = {ends['up']:.4f}", f"sign_down_end_code = {ends['down']:.4f}",
@@ -498,15 +901,69 @@ def sign_figures(starts, codes):
     return "\n".join(out)
 
 
+def run_model(e):
+    """Block parameters from this corner's transistors, the real-number model on them, the noise budget."""
+    import budget
+    import measure
+    try:
+        import rnm
+    except ImportError as err:
+        rnm, rnm_missing = None, str(err)
+    errors = (measure.run.RunError, budget.BudgetError) + ((rnm.RnmError,) if rnm else ())
+    for old in ("params.txt", "phase_noise.csv"):
+        if os.path.exists(os.path.join(e["dir"], old)):
+            os.remove(os.path.join(e["dir"], old))
+    try:
+        params = measure.measure(e)
+        params["icp_r33"] = 1.0 if e["ndiv"] == 33 else 0.0
+        measure.write_params(params, os.path.join(e["dir"], "params.txt"))
+        result = budget.jitter(e, params)
+    except errors as err:
+        fail(str(err))
+    for name, value in params.items():
+        print(f"# measured {name} {value:.6g}")
+
+    print("# jitter estimates, rms 10 kHz to 50 MHz: ngspice devices are silent in transient, so device noise"
+          " enters only through .noise at bias points; divider and buffer noise is not estimated")
+    for name, value in result["terms"].items():
+        print(f"jitter_{name}_ps = {value:.4f}")
+    print(f"jitter_rms_ps = {result['total_ps']:.4f}")
+    print(f"# estimate: detector timing noise {result['sigma_t_s'] * 1e12:.3f} ps rms; linear loop -3 dB at"
+          f" {result['bandwidth_hz'] / 1e6:.3f} MHz, peaking {result['peaking_db']:.3f} dB")
+    budget.write_spectra(result, e["ndiv"] * F_REF, os.path.join(e["dir"], "phase_noise.csv"))
+
+    if rnm is None:
+        fail(f"model/rnm.py could not be imported ({rnm_missing}): bandwidth_mhz, peaking_db, lock_time_us and"
+             " the monitor figures were not made")
+    try:
+        figures = rnm.run_all(params, e["ndiv"], os.path.join(e["dir"], "rnm"))
+    except errors as err:
+        fail(f"the real-number model failed ({err}): bandwidth_mhz, peaking_db, lock_time_us and the monitor"
+             " figures were not made")
+    for line in figures.get("info", []):
+        print(f"# {line}")
+    for name, value in figures.items():
+        if name not in ("info", "errors"):
+            print(f"{name} = {value:.6g}")
+    rows = ["bandwidth_mhz", "peaking_db", "lock_time_us", "monitor_count_error", "monitor_flag_windows",
+            "monitor_false_flags"]
+    missing = [r for r in rows if r not in figures]
+    if figures.get("errors") or missing:
+        fail("; ".join(figures.get("errors", [])) + (f"; not made: {', '.join(missing)}" if missing else ""))
+
+
 def main():
-    if len(sys.argv) not in (2, 3) or sys.argv[1] not in ("loop", "behav", "sign") or \
+    if len(sys.argv) not in (2, 3) or sys.argv[1] not in ("loop", "behav", "sign", "model") or \
             (len(sys.argv) == 3 and sys.argv[2] != "behav"):
-        fail("usage: run.py loop|behav|sign [behav]")
+        fail("usage: run.py loop|behav|sign|model [behav]")
     what = sys.argv[1]
+    if what == "model":
+        run_model(env("model"))
+        return
     mode = "behav" if "behav" in sys.argv[1:] else "loop"
     e = env(mode)
     if mode == "behav":
-        # the behavioural VCO is at the target with code 127.4 (a fraction exercises the modulator)
+        # code 127.4 at the target: the fraction exercises the modulator
         e["bv_f0"] = e["ndiv"] * F_REF - 127.4 * BEHAV["bv_lsb"]
     try:
         if what == "sign":

@@ -1,0 +1,246 @@
+import os
+import sys
+import tempfile
+import unittest
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+
+import run  # noqa: E402
+
+VDD = 1.8
+BANK = os.path.join(ROOT, "cells", "fine_bank.spice")
+
+
+def square(edges, t):
+    """A 0/VDD clock with 20 ps ramps, rising at the given edges, high for 5 ns."""
+    v = np.zeros_like(t)
+    for e in edges:
+        v = np.maximum(v, np.clip((t - e + 10e-12) / 20e-12, 0, 1) * np.clip((e + 5e-9 + 10e-12 - t) / 20e-12, 0, 1))
+    return v * VDD
+
+
+class Rising(unittest.TestCase):
+    def test_ramp_crossing(self):
+        t = np.array([0.0, 1e-9, 2e-9, 3e-9])
+        v = np.array([0.0, 0.0, 1.8, 1.8])
+        np.testing.assert_allclose(run.rising(t, v, 0.9), [1.5e-9], rtol=0, atol=1e-15)
+
+    def test_falling_edge_is_not_rising(self):
+        t = np.array([0.0, 1e-9, 2e-9, 3e-9])
+        v = np.array([1.8, 1.8, 0.0, 0.0])
+        self.assertEqual(len(run.rising(t, v, 0.9)), 0)
+
+    def test_interpolates_off_grid(self):
+        t = np.linspace(0, 10e-9, 1001)
+        v = VDD / 2 * (1 + np.sin(2 * np.pi * 1e9 * (t - 0.3e-9)))
+        got = run.rising(t, v, VDD / 2)
+        np.testing.assert_allclose(got[:3], [0.3e-9, 1.3e-9, 2.3e-9], atol=0.2e-12)
+
+    def test_garbled_waveform_fails(self):
+        with self.assertRaises(run.RunError):
+            run.rising([0, 1, 2], [0, float("nan"), 1.8], 0.9)
+        with self.assertRaises(run.RunError):
+            run.rising([0, 1, 2], [0, 1.8], 0.9)
+
+
+class PhaseErrors(unittest.TestCase):
+    def waves(self, lag_ps):
+        t = np.arange(0, 60e-9, 2e-12)
+        ref = [5e-9 + k * 10e-9 for k in range(5)]
+        div = [x + lag_ps * 1e-12 for x in ref]
+        return {"time": t, "refb": square(ref, t), "div": square(div, t)}
+
+    def test_late_divider_is_positive(self):
+        times, errs, _ = run.phase_errors(self.waves(20.0), VDD, 4e-9)
+        self.assertEqual(len(errs), 5)
+        np.testing.assert_allclose(errs * 1e12, 20.0, atol=0.05)
+
+    def test_early_divider_is_negative(self):
+        _, errs, _ = run.phase_errors(self.waves(-35.0), VDD, 4e-9)
+        np.testing.assert_allclose(errs * 1e12, -35.0, atol=0.05)
+
+    def test_slip_fails(self):
+        t = np.arange(0, 40e-9, 2e-12)
+        w = {"time": t, "refb": square([5e-9, 15e-9, 25e-9], t), "div": square([5e-9], t)}
+        with self.assertRaises(run.RunError):
+            run.phase_errors(w, VDD, 4e-9)
+
+
+class Settle(unittest.TestCase):
+    def test_known_cycles(self):
+        errs = np.concatenate(([50.0, 30.0, 12.0, 7.0], np.full(60, 1.0)))
+        cycles, settled = run.settle(errs)
+        self.assertEqual(cycles, 4)
+        self.assertAlmostEqual(settled, 1.0)
+
+    def test_late_excursion_counts_in_either_direction(self):
+        base = np.full(80, -2.0)
+        for sign in (1.0, -1.0):
+            errs = base.copy()
+            errs[0] = 40.0 * sign
+            errs[20] = -2.0 + 6.0 * sign
+            self.assertEqual(run.settle(errs)[0], 21)
+
+    def test_too_short_or_garbled_fails(self):
+        with self.assertRaises(run.RunError):
+            run.settle(np.ones(20))
+        with self.assertRaises(run.RunError):
+            run.settle(np.concatenate((np.ones(60), [np.nan])))
+
+
+class LockFigures(unittest.TestCase):
+    def inputs(self, settled=3.0, share=0.5, drift=0.05, period=10e-9):
+        errs = np.concatenate(([50.0, 20.0], np.full(100, settled)))
+        decisions = (np.arange(100) % 10 < share * 10).astype(int)
+        codes = np.array([130.0, 130.0 + drift])
+        return errs, codes, decisions, np.full(49, period)
+
+    def test_locked(self):
+        fig = run.lock_figures(*self.inputs())
+        self.assertTrue(fig["locked"])
+        self.assertAlmostEqual(fig["early_share_pct"], 50.0)
+        self.assertAlmostEqual(fig["settled_error_ps"], 3.0)
+        self.assertAlmostEqual(fig["code_drift_lsb"], 0.05)
+
+    def test_each_condition_unlocks(self):
+        for kwargs in (dict(drift=0.15), dict(share=0.9), dict(share=0.1), dict(settled=-31.0),
+                       dict(settled=31.0), dict(period=10.01e-9)):
+            with self.subTest(**kwargs):
+                self.assertFalse(run.lock_figures(*self.inputs(**kwargs))["locked"])
+
+    def test_drift_either_way(self):
+        up = run.lock_figures(*self.inputs(drift=0.3))
+        down = run.lock_figures(*self.inputs(drift=-0.3))
+        self.assertAlmostEqual(up["code_drift_lsb"], 0.3)
+        self.assertAlmostEqual(down["code_drift_lsb"], 0.3)
+
+    def test_missing_input_fails(self):
+        errs, codes, decisions, periods = self.inputs()
+        with self.assertRaises(run.RunError):
+            run.lock_figures(errs[:30], codes, decisions, periods)
+        with self.assertRaises(run.RunError):
+            run.lock_figures(errs, codes, decisions, periods[:3])
+
+
+class SignFigures(unittest.TestCase):
+    def figure(self, text, name):
+        for line in text.splitlines():
+            if line.startswith(name + " = "):
+                return float(line.split("=")[1])
+        self.fail(f"{name} not printed")
+
+    def test_gap_closing(self):
+        text = run.sign_figures({"up": 108.0, "down": 92.0},
+                                {"up": np.full(10, 101.0), "down": np.full(10, 99.0)})
+        self.assertAlmostEqual(self.figure(text, "sign_gap_closed_pct"), 87.5)
+
+    def test_inverted_sense_is_negative(self):
+        text = run.sign_figures({"down": 92.0, "up": 108.0},
+                                {"down": np.full(10, 85.0), "up": np.full(10, 115.0)})
+        self.assertAlmostEqual(self.figure(text, "sign_gap_closed_pct"), -87.5)
+
+    def test_swapped_runs_fail(self):
+        with self.assertRaises(run.RunError):
+            run.sign_figures({"up": 92.0, "down": 108.0}, {"up": np.ones(10), "down": np.ones(10)})
+        with self.assertRaises(run.RunError):
+            run.sign_figures({"up": 108.0}, {"up": np.ones(10)})
+        with self.assertRaises(run.RunError):
+            run.sign_figures({"up": 108.0, "down": 92.0}, {"up": np.ones(2), "down": np.ones(10)})
+
+
+class TenCycle(unittest.TestCase):
+    def test_counts(self):
+        ck = np.arange(0, 30e-9, 10e-9 / 32) + 1e-12
+        self.assertEqual(run.vco_counts(ck, [0.0, 10e-9, 20e-9]), [32, 32])
+
+    def test_faults(self):
+        good = run.ten_figures(33, [33] * 9, {"late": 1e-15, "early": -1e-15}, {"late": 0.004, "early": -0.004})
+        self.assertEqual(good, (0, 0))
+        swapped = run.ten_figures(32, [32] * 8 + [33], {"late": -1e-15, "early": 1e-15},
+                                  {"late": 0.004, "early": 0.0})
+        self.assertEqual(swapped, (1, 3))
+        with self.assertRaises(run.RunError):
+            run.ten_figures(32, [32] * 3, {"late": 1.0, "early": -1.0}, {"late": 1.0, "early": -1.0})
+
+    def test_cycle_means(self):
+        t = np.linspace(0, 20e-9, 2001)
+        v = np.where(t < 10e-9, 0.9, 1.1) + 0.035 * np.sin(2 * np.pi * 3.2e9 * t)
+        np.testing.assert_allclose(run.cycle_means(t, v, [0.0, 10e-9, 20e-9]), [0.9, 1.1], atol=2e-3)
+
+    def test_ripple_ignores_pump_pulses(self):
+        t = np.linspace(0, 30e-9, 30001)
+        v = 0.9 + 0.035 * np.sin(2 * np.pi * 3.2e9 * t)
+        v = v + np.where((t % 10e-9) < 0.5e-9, 0.2, 0.0)
+        self.assertAlmostEqual(run.ripple(t, v, [0.0, 10e-9]), 0.070, delta=0.002)
+        self.assertAlmostEqual(run.ripple(t, 0.9 + 0.5 * (v - 0.9), [0.0, 10e-9]), 0.035, delta=0.002)
+
+    def test_ripple_without_cycles_fails(self):
+        t = np.linspace(0, 1e-9, 100)
+        with self.assertRaises(run.RunError):
+            run.ripple(t, np.zeros_like(t), [0.5e-9])
+
+    def test_decisions(self):
+        t = np.array([0.0, 1e-9, 3e-9, 11e-9, 13e-9, 20e-9])
+        early = np.array([0.0, 0.0, 1.8, 1.8, 0.0, 0.0])
+        self.assertEqual(list(run.early_decisions(t, early, [0.0, 10e-9], VDD)), [1, 0])
+
+
+class Preset(unittest.TestCase):
+    def test_taken(self):
+        run.check_preset({"code": np.array([118.826171875, 118.834])}, 118.8262)
+
+    def test_missed_either_way(self):
+        for first in (128.0, 118.81):
+            with self.subTest(first=first):
+                with self.assertRaises(run.RunError):
+                    run.check_preset({"code": np.array([first])}, 118.8262)
+        with self.assertRaises(run.RunError):
+            run.check_preset({"code": np.array([])}, 118.8262)
+
+
+class FineBankReduction(unittest.TestCase):
+    def setUp(self):
+        self.dir = tempfile.mkdtemp()
+
+    def reduce(self, path, lo, hi):
+        e = {"netlist": path, "dir": self.dir}
+        groups = run.reduce_fine_bank(e, lo, hi, "reduced.spice")
+        return groups, open(e["netlist_run"]).read()
+
+    def test_merge_counts_and_bits(self):
+        groups, text = self.reduce(BANK, 100, 132)
+        self.assertEqual(groups, {("outp", 1): 50, ("outn", 1): 50, ("outp", 0): 61, ("outn", 0): 61})
+        self.assertIn("XMu_outp_1 t0d outp t0d vssa", text)
+        self.assertIn("XMna_outn_0 t133b t133 vssa", text)
+        self.assertEqual(text.count(" m=61"), 10)
+        self.assertEqual(text.count("\nXMu1"), 33)
+        self.assertIn("XMud dithd outn dithd", text)
+
+    def bank_without(self, prefix):
+        lines = [ln for ln in open(BANK).read().splitlines() if not ln.startswith(prefix)]
+        path = os.path.join(self.dir, "bank.spice")
+        with open(path, "w") as f:
+            f.write("\n".join(lines) + "\n")
+        return path
+
+    def test_unit_without_driver_fails(self):
+        with self.assertRaises(run.RunError):
+            self.reduce(self.bank_without("XMnb7 "), 100, 132)
+
+    def test_missing_bank_fails(self):
+        with self.assertRaises(run.RunError):
+            self.reduce(self.bank_without(".subckt fine_bank"), 100, 132)
+
+    def test_window_check(self):
+        e = {"window": (120, 140)}
+        run.check_window(e, np.array([120.0, 141.9]))
+        for codes in ([119.9, 130.0], [130.0, 142.0]):
+            with self.assertRaises(run.RunError):
+                run.check_window(e, np.array(codes))
+
+
+if __name__ == "__main__":
+    unittest.main()

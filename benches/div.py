@@ -1,292 +1,336 @@
-"""div: the divider bench (transistors), a signoff command bench.
-
-Cells: prescaler23, div2, mc_logic, retime ($SIGNOFF_NETLIST) and the level above, cells/divider.spice.
-
-Input: a rail-to-rail clock like the VCO buffer's: a sine of stepped frequency (its phase a
-piecewise-linear ramp, so the phase is continuous at every step) through two inverters of kit
-transistors made here. Frequencies: 2.70, 2.75, then 2.80 to 3.60 GHz in 10 MHz steps, then 3.65,
-3.70 GHz, in that order, each held for one settling output period plus two or more counted output
-periods (3.05 output periods in all; a retiming fault at a frequency repeats in every period there, so
-two periods find it, and the retiming margin is measured at every edge). One ngspice session per ratio (MOD high: 32; MOD low: 33),
-two in parallel, one transient each.
-
-Checks and figures (printed as "name = number"):
-  f_low_ghz, f_high_ghz  the contiguous input range around 3.2 GHz over which every counted output
-                         period (rising edge of div to the next) holds exactly 32 (or 33) input
-                         periods, for both ratios; the input periods are counted from the phase
-  retime_margin_ps       smallest setup or hold slack over all data edges at both retiming flops
-                         (R1: qb4 sampled on qb1; R2: R1's output sampled on the prescaler's qb)
-                         over 2.8-3.6 GHz and both ratios; slack = distance of the data edge from
-                         the sampling clock edge (mid-supply) less the flop's own setup or hold
-                         time, which a first small deck measures at this corner (the clock-to-data
-                         skew at which the captured value flips)
-  power_mw               divider supply power over the counted periods at 3.30 GHz, divide by 33
-                         (the input inverters have their own supply and are not counted)
-Exits non-zero when an ngspice run fails, a needed edge or measure is missing, or a file is short.
-"""
+#!/usr/bin/env python3
 import os
 import subprocess
 import sys
 
 import numpy as np
 
-ROOT = os.getcwd()
-HEADER = os.environ["SIGNOFF_HEADER"]
-NETLIST = os.environ["SIGNOFF_NETLIST"]
-WORK = os.environ.get("SIGNOFF_DIR", ".")
-VDD = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-DIVIDER = os.path.join(ROOT, "cells", "divider.spice")
-
-FREQS = [2.70e9, 2.75e9] + [2.80e9 + 10e6 * k for k in range(81)] + [3.65e9, 3.70e9]
-SETTLE = 1.0        # settling output periods at each frequency (fixed)
-HOLD = 3.05         # output periods at each frequency: settling + >= 2 counted
-COUNTED = 2         # counted output periods needed at each frequency
-START = 1.5         # extra output periods at t = 0 for the start-up from the operating point
-TMAX = 1 / 3.2e9 / 50   # 50 steps a VCO period at 3.2 GHz (56 at 3.6, 44 at 2.8 GHz)
-LOAD = "15f"        # div and divb each: PFD clock pin, BBPD input and wire (estimate)
-
-DRIVER = """* input: stepped-frequency sine through two inverters of kit transistors (like the VCO buffer)
-Vdrv vdrv 0 {vdd}
-Bsin sin 0 V = {vdd}/2 + {vdd}/2*sin(v(phi))
-XPa cka sin vdrv vdrv sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNa cka sin 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPb ck cka vdrv vdrv sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XNb ck cka 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-"""
-
-
-def run(cmd, log):
-    with open(log, "w") as f:
-        return subprocess.Popen(cmd, stdout=f, stderr=subprocess.STDOUT, cwd=WORK)
-
-
-def fail(msg):
-    print("div bench: " + msg, file=sys.stderr)
-    sys.exit(1)
-
-
-def load(path, ncol):
-    if not os.path.exists(path):
-        fail("no output file %s" % path)
-    d = np.loadtxt(path, skiprows=1)
-    if d.ndim != 2 or d.shape[1] != ncol:
-        fail("output file %s has the wrong shape" % path)
-    return d
-
-
-def cross(t, y, level, rising):
-    a, b = y[:-1] - level, y[1:] - level
-    i = np.where((a < 0) & (b >= 0))[0] if rising else np.where((a > 0) & (b <= 0))[0]
-    return t[i] + (t[i + 1] - t[i]) * (level - y[i]) / (y[i + 1] - y[i])
-
-
-# ---------- 1. setup and hold of the two retiming flops at this corner ----------
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+F_START, F_STOP = 2.75e9, 3.65e9
+LOW_BOUND, HIGH_BOUND = 2.8e9, 3.6e9
+PERIODS = 95
+START = 1.5
+STEP = 1 / 3.2e9 / 50
+TANK_OHM = 115
+SWING = 0.8
 SKEWS = [-120e-12 + 4e-12 * k for k in range(61)]
+EDGE = 40e-12
 
 
-def char_deck():
-    # A: R1 alone (d against ck1). B: R2 (r1 against ck2), r1 launched by ck1.
-    # Edges 40 ps (0-100 %). The skew is clock mid-crossing minus data mid-crossing.
-    tr = 40e-12
-    loop = "".join("alterparam sk = %.4e\nreset\ntran 2p 1.4n\nwrdata char_%d.txt v(da) v(ca) v(xa.r1) "
-                   "v(xb.r1) v(cb2) v(xb.r2)\n" % (s, k) for k, s in enumerate(SKEWS))
-    return f"""div bench: setup and hold of the retiming flops
-.include {HEADER}
-.include {NETLIST}
-.param sk=0
-Vdd vddd 0 {{vdd}}
-Vss vssd 0 0
-* A: ck1 edge at 0.15 ns sets r1 = 1 (d low); d rises at 0.6 ns; ck1 rises at 0.6 ns + sk
-Vda da 0 pwl(0 0 {0.6e-9 - tr/2} 0 {0.6e-9 + tr/2} {{vdd}})
-Vca ca 0 pwl(0 0 {0.15e-9 - tr/2} 0 {0.15e-9 + tr/2} {{vdd}} 0.35n {{vdd}} {0.35e-9 + tr} 0
-+ {{0.6n - {tr/2} + sk}} 0 {{0.6n + {tr/2} + sk}} {{vdd}})
-Xa da ca 0 diva divba vddd vssd retime
-* B: ck1 edge at 0.15 ns sets r1 = 1, ck2 edge at 0.3 ns sets r2 = 0; d rises at 0.4 ns;
-* ck1 edge at 0.6 ns makes r1 fall; ck2 rises at 0.6 ns + 60 ps + sk (60 ps ~ R1 clock-to-q)
-Vdb db 0 pwl(0 0 {0.4e-9 - tr/2} 0 {0.4e-9 + tr/2} {{vdd}})
-Vcb1 cb1 0 pwl(0 0 {0.15e-9 - tr/2} 0 {0.15e-9 + tr/2} {{vdd}} 0.35n {{vdd}} {0.35e-9 + tr} 0
-+ {0.6e-9 - tr/2} 0 {0.6e-9 + tr/2} {{vdd}})
-Vcb2 cb2 0 pwl(0 0 {0.3e-9 - tr/2} 0 {0.3e-9 + tr/2} {{vdd}} 0.45n {{vdd}} {0.45e-9 + tr} 0
-+ {{0.66n - {tr/2} + sk}} 0 {{0.66n + {tr/2} + sk}} {{vdd}})
-Xb db cb1 cb2 divb2 divbb vddd vssd retime
-Cla diva 0 {LOAD}
-Clb divb2 0 {LOAD}
-.options method=trap
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-{loop}quit
-.endc
-.end
-"""
+# measurement
+
+def crossings(t, y, level, rising):
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if t.ndim != 1 or t.shape != y.shape or len(t) < 2:
+        raise ValueError("time and signal must be equal 1-D arrays of two points or more")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(y))):
+        raise ValueError("signal holds a non-finite value")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("time does not increase")
+    a = y[:-1] - level
+    b = y[1:] - level
+    i = np.where((a < 0) & (b >= 0))[0] if rising else np.where((a > 0) & (b <= 0))[0]
+    return t[i] + (t[i + 1] - t[i]) * a[i] / (a[i] - b[i])
 
 
-def characterise():
-    with open(os.path.join(WORK, "char.sp"), "w") as f:
-        f.write(char_deck())
-    p = run(["ngspice", "-b", "char.sp"], os.path.join(WORK, "char.log"))
-    return p
+def period_counts(edges, t, phase):
+    """Input periods between successive output edges, from the input's phase in radians."""
+    if len(edges) < 2:
+        raise ValueError("fewer than two output edges")
+    cycles = np.interp(edges, t, phase) / (2 * np.pi)
+    return np.diff(cycles)
 
 
-def char_result():
-    h = VDD / 2
-    newa, newb, ska, skb = [], [], [], []
-    for k, s in enumerate(SKEWS):
-        d = load(os.path.join(WORK, "char_%d.txt" % k), 7)
-        t = d[:, 0]
-        if t[-1] < 1.39e-9:
-            fail("characterisation run %d stopped early" % k)
-        # A: new value of d (high) captured -> r1 low at the end
-        newa.append(d[-1, 3] < h)
-        td = cross(t, d[:, 1], h, True)
-        tc = cross(t, d[:, 2], h, True)
-        ska.append(tc[-1] - td[-1])
-        # B: new value of r1 (low) captured -> r2 high at the end
-        newb.append(d[-1, 6] > h)
-        tr1 = cross(t, d[:, 4], h, False)
-        tc2 = cross(t, d[:, 5], h, True)
-        if len(tr1) == 0 or len(tc2) < 2:
-            fail("characterisation run %d: missing edge" % k)
-        skb.append(tc2[-1] - tr1[-1])
-    # flip points, expressed as measured clock-minus-data skew
-    if not (newa[-1] and newb[-1]):
-        fail("setup/hold characterisation: the latest data is never captured")
-    ia = [i for i in range(len(SKEWS)) if all(newa[i:])][0]
-    ib = [i for i in range(len(SKEWS)) if all(newb[i:])][0]
-    if ia == 0 or ib == 0 or not all(newa[ia:]) or any(newa[:ia]) or any(newb[:ib]):
-        fail("setup/hold characterisation: no single flip point")
-    setup_a = 0.5 * (ska[ia] + ska[ia - 1])
-    setup_b = 0.5 * (skb[ib] + skb[ib - 1])
-    return setup_a, setup_b
+def period_frequencies(edges, t, phase):
+    """Mean input frequency over each output period."""
+    cycles = np.interp(edges, t, phase) / (2 * np.pi)
+    return np.diff(cycles) / np.diff(edges)
 
 
-# ---------- 2. the divider at stepped frequencies, one session per ratio ----------
-def schedule():
-    """Segment start times and the phase PWL (continuous phase, stepped frequency)."""
-    t, ph = 0.0, 0.0
-    segs, pts = [], [(0.0, 0.0)]
-    for i, f in enumerate(FREQS):
-        n_out = HOLD + (START if i == 0 else 0.0)
-        dur = n_out * 33 / f
-        segs.append((f, t, t + dur, t + (SETTLE + (START if i == 0 else 0.0)) * 33 / f))
-        t += dur
-        ph += 2 * np.pi * f * dur
-        pts.append((t, ph))
-    return segs, pts, t
+def contiguous(freqs, good, centre):
+    """Lowest and highest frequency of the run of good periods that holds the period nearest
+    `centre`; None when that period miscounts."""
+    if len(freqs) != len(good) or len(freqs) == 0:
+        raise ValueError("one verdict a period")
+    if any(b <= a for a, b in zip(freqs, freqs[1:])):
+        raise ValueError("frequencies must rise")
+    k = int(np.argmin(np.abs(np.asarray(freqs) - centre)))
+    if not good[k]:
+        return None
+    low = high = k
+    while low > 0 and good[low - 1]:
+        low -= 1
+    while high < len(freqs) - 1 and good[high + 1]:
+        high += 1
+    return freqs[low], freqs[high]
 
 
-def main_deck(mod, tstop, pts, tag):
-    pwl = " ".join("%.6e %.6e" % p for p in pts)
-    return f"""div bench: divider, MOD = {mod}
-.include {HEADER}
-.include {NETLIST}
-.include {DIVIDER}
-Vdd vddd 0 {{vdd}}
-Vss vssd 0 0
-Vmod mod 0 {{{mod}*vdd}}
-Vphi phi 0 pwl({pwl})
-{DRIVER}
-Xdut ck mod div divb vddd vssd divider
-Cl1 div 0 {LOAD}
-Cl2 divb 0 {LOAD}
-.options method=trap
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save v(phi) v(div) v(divb) v(xdut.qb4) v(xdut.qb1) v(xdut.xrt.r1) v(xdut.pqb) vdd#branch
-tran {TMAX:.4e} {tstop:.6e} 0 {TMAX:.4e}
-wrdata main_{tag}.txt v(phi) v(div) v(xdut.qb4) v(xdut.qb1) v(xdut.xrt.r1) v(xdut.pqb) vdd#branch v(divb)
-quit
-.endc
-.end
-"""
-
-
-def slacks(t, data, clk, h, lo, hi, setup):
-    """Setup and hold slack of every data edge in [lo, hi] against the rising edges of clk."""
-    de = np.sort(np.concatenate([cross(t, data, h, True), cross(t, data, h, False)]))
-    ce = cross(t, clk, h, True)
+def slacks(data_edges, clock_edges, setup):
+    """Setup and hold slack of each data edge against the clock's rising edges; `setup` is the
+    clock-minus-data skew at which the flop stops capturing the new value."""
     out = []
-    for x in de[(de > lo) & (de < hi)]:
-        before, after = ce[ce < x], ce[ce > x]
+    for x in data_edges:
+        before, after = clock_edges[clock_edges < x], clock_edges[clock_edges > x]
         if len(before) == 0 or len(after) == 0:
             continue
         out.append(min((after[0] - x) - setup, (x - before[-1]) + setup))
     return out
 
 
-def main():
-    segs, pts, tstop = schedule()
-    pc = characterise()
-    procs = {}
-    for mod, n in ((1, 32), (0, 33)):
-        with open(os.path.join(WORK, "main_%d.sp" % n), "w") as f:
-            f.write(main_deck(mod, tstop, pts, n))
-    # at most two ngspice processes: the short characterisation first, then the two ratios
-    procs[32] = run(["ngspice", "-b", "main_32.sp"], os.path.join(WORK, "main_32.log"))
-    if pc.wait() != 0:
-        fail("ngspice failed in the setup/hold characterisation (see char.log)")
-    procs[33] = run(["ngspice", "-b", "main_33.sp"], os.path.join(WORK, "main_33.log"))
-    for n, p in procs.items():
-        if p.wait() != 0:
-            fail("ngspice failed for divide by %d (see main_%d.log)" % (n, n))
-    su1, su2 = char_result()
-    print("setup_r1_ps = %.1f" % (su1 * 1e12))
-    print("setup_r2_ps = %.1f" % (su2 * 1e12))
+def flip_point(skews, captured):
+    """Skew between the last miss and the first capture; the captures must form one run at the
+    end of the sweep."""
+    if len(skews) != len(captured) or not captured or not captured[-1]:
+        raise ValueError("the latest data is never captured")
+    first = len(captured) - 1
+    while first > 0 and captured[first - 1]:
+        first -= 1
+    if first == 0 or any(captured[:first]):
+        raise ValueError("no single flip point")
+    return 0.5 * (skews[first] + skews[first - 1])
 
-    h = VDD / 2
-    good = {}
+
+# decks
+
+def chirp(ratio_max=33):
+    """Input phase as a piecewise-linear function of time: a lead-in at F_START, then a linear
+    frequency ramp to F_STOP over about PERIODS output periods."""
+    lead = START * ratio_max / F_START
+    ramp = PERIODS * ratio_max / (0.5 * (F_START + F_STOP))
+    points = [(0.0, 0.0), (lead, 2 * np.pi * F_START * lead)]
+    count = int(ramp / 1e-9) + 1
+    for k in range(1, count + 1):
+        x = ramp * k / count
+        phase = 2 * np.pi * (F_START * x + 0.5 * (F_STOP - F_START) / ramp * x * x)
+        points.append((lead + x, points[1][1] + phase))
+    return points, lead, lead + ramp
+
+
+def main_deck(header, netlist, mod, stop, points, name):
+    pwl = " ".join(f"{t:.6e} {p:.6e}" for t, p in points)
+    amplitude = SWING / 2
+    return f"""* korclk divider bench, mod = {mod}
+.include {header}
+.include {netlist}
+.include {os.path.join(ROOT, 'cells', 'divider.spice')}
+.options method=trap
+
+* supplies
+Vana vana 0 {{vdd}}
+Vdig vdig 0 {{vdd}}
+Vdiv vdiv 0 {{vdd}}
+
+* tank stand-in: the weakest swing allowed behind the tank's loss resistance
+Vphi phi 0 pwl({pwl})
+Bp sp 0 V = 0.6*{{vdd}} + {amplitude}*sin(v(phi))
+Bn sn 0 V = 0.6*{{vdd}} - {amplitude}*sin(v(phi))
+Rp sp inp {TANK_OHM}
+Rn sn inn {TANK_OHM}
+
+* buffer and divider
+Xbuf inp inn ckp ckn ck vana 0 vco_buf
+Cckp ckp 0 50f
+Cckn ckn 0 50f
+Vmod mod 0 {{{mod}*vdd}}
+Xdut ck mod div divb vdiv 0 divider
+
+* reference through its source resistance and a kit buffer
+Vref refsrc 0 pulse(0 {{vdd}} 1n 100p 100p 4.9n 10n)
+Rref refsrc refin 1k
+Xrefbuf refin 0 0 vdig vdig ref sky130_fd_sc_hd__buf_1
+
+* detector, phase detector and the logic's input flop
+Xpfd ref div vdig up upb dn dnb vdig 0 pfd
+Cup up 0 70f
+Cupb upb 0 70f
+Cdn dn 0 70f
+Cdnb dnb 0 70f
+Xbb ref div divb early vana 0 bbpd
+Xflop ref early vdig 0 0 vdig vdig earlyq sky130_fd_sc_hd__dfrtp_1
+
+.control
+set num_threads=1
+set wr_singlescale
+tran {STEP:.4e} {stop:.6e} 0 {STEP:.4e}
+wrdata {name}.txt v(phi) v(div) v(xdut.qb4) v(xdut.qb1) v(xdut.xrt.r1) v(xdut.pqb) i(vdiv) v(ck)
+quit
+.endc
+.end
+"""
+
+
+def char_deck(header, netlist):
+    loop = "".join(f"alterparam sk = {s:.4e}\nreset\ntran 2p 1.4n\nwrdata div_char_{k}.txt v(da) "
+                   f"v(ca) v(xa.r1) v(xb.r1) v(cb2) v(xb.r2)\n" for k, s in enumerate(SKEWS))
+    tr = EDGE
+    return f"""* korclk divider bench, setup and hold of the retiming flops
+.include {header}
+.include {netlist}
+.param sk=0
+Vdd vddd 0 {{vdd}}
+
+* first flop: ck1 at 0.15 ns sets r1 high, d rises at 0.6 ns, ck1 rises again at 0.6 ns + sk
+Vda da 0 pwl(0 0 {0.6e-9 - tr / 2} 0 {0.6e-9 + tr / 2} {{vdd}})
+Vca ca 0 pwl(0 0 {0.15e-9 - tr / 2} 0 {0.15e-9 + tr / 2} {{vdd}} 0.35n {{vdd}} {0.35e-9 + tr} 0
++ {{0.6n - {tr / 2} + sk}} 0 {{0.6n + {tr / 2} + sk}} {{vdd}})
+Xa da ca 0 diva divba vddd 0 retime
+
+* second flop: r1 falls after the ck1 edge at 0.6 ns, ck2 rises 60 ps + sk later
+Vdb db 0 pwl(0 0 {0.4e-9 - tr / 2} 0 {0.4e-9 + tr / 2} {{vdd}})
+Vcb1 cb1 0 pwl(0 0 {0.15e-9 - tr / 2} 0 {0.15e-9 + tr / 2} {{vdd}} 0.35n {{vdd}} {0.35e-9 + tr} 0
++ {0.6e-9 - tr / 2} 0 {0.6e-9 + tr / 2} {{vdd}})
+Vcb2 cb2 0 pwl(0 0 {0.3e-9 - tr / 2} 0 {0.3e-9 + tr / 2} {{vdd}} 0.45n {{vdd}} {0.45e-9 + tr} 0
++ {{0.66n - {tr / 2} + sk}} 0 {{0.66n + {tr / 2} + sk}} {{vdd}})
+Xb db cb1 cb2 divb2 divbb vddd 0 retime
+Cla diva 0 15f
+Clb divb2 0 15f
+.options method=trap
+.control
+set num_threads=1
+set wr_singlescale
+{loop}quit
+.endc
+.end
+"""
+
+
+# runs
+
+def start(workdir, name, text):
+    with open(os.path.join(workdir, name + ".sp"), "w") as fh:
+        fh.write(text)
+    log = open(os.path.join(workdir, name + ".log"), "w")
+    return subprocess.Popen(["ngspice", "-b", name + ".sp"], stdout=log, stderr=subprocess.STDOUT,
+                            cwd=workdir), log
+
+
+def finish(job, name):
+    proc, log = job
+    code = proc.wait()
+    log.close()
+    if code != 0:
+        raise RuntimeError(f"ngspice failed on {name} (exit {code}, see {name}.log)")
+
+
+def load(workdir, name, columns, stop):
+    path = os.path.join(workdir, name + ".txt")
+    if not os.path.exists(path):
+        raise RuntimeError(f"{name}: no waveform written")
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[1] != columns:
+        raise RuntimeError(f"{name}: {data.shape[1]} columns, expected {columns}")
+    if data[-1, 0] < 0.999 * stop:
+        raise RuntimeError(f"{name}: the transient stopped at {data[-1, 0]:.4e} s")
+    return data
+
+
+def setup_times(workdir, vdd):
+    half = vdd / 2
+    first, second, skew_first, skew_second = [], [], [], []
+    for k in range(len(SKEWS)):
+        d = load(workdir, f"div_char_{k}", 7, 1.4e-9)
+        t = d[:, 0]
+        first.append(d[-1, 3] < half)
+        second.append(d[-1, 6] > half)
+        data_first = crossings(t, d[:, 1], half, True)
+        clock_first = crossings(t, d[:, 2], half, True)
+        data_second = crossings(t, d[:, 4], half, False)
+        clock_second = crossings(t, d[:, 5], half, True)
+        if min(len(data_first), len(clock_first), len(data_second), len(clock_second)) == 0:
+            raise RuntimeError(f"characterisation run {k}: an edge is missing")
+        skew_first.append(clock_first[-1] - data_first[-1])
+        skew_second.append(clock_second[-1] - data_second[-1])
+    return flip_point(skew_first, first), flip_point(skew_second, second)
+
+
+def clean(workdir):
+    for name in os.listdir(workdir):
+        if name.startswith("div_") and name.endswith((".sp", ".log", ".txt")):
+            os.remove(os.path.join(workdir, name))
+
+
+def bench():
+    missing = [k for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(k)]
+    if missing:
+        raise RuntimeError(f"{', '.join(missing)} not set (run it through signoff)")
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    workdir = os.environ["SIGNOFF_DIR"]
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    os.makedirs(workdir, exist_ok=True)
+    clean(workdir)
+
+    # the short characterisation runs beside the first ratio, then the second ratio
+    points, lead, stop = chirp()
+    jobs = {}
+    jobs["div_char"] = start(workdir, "div_char", char_deck(header, netlist))
+    jobs["div_main_32"] = start(workdir, "div_main_32", main_deck(header, netlist, 1, stop, points,
+                                                                  "div_main_32"))
+    finish(jobs.pop("div_char"), "div_char")
+    jobs["div_main_33"] = start(workdir, "div_main_33", main_deck(header, netlist, 0, stop, points,
+                                                                  "div_main_33"))
+    for name, job in jobs.items():
+        finish(job, name)
+    setup_first, setup_second = setup_times(workdir, vdd)
+
+    # counts, range and retiming margin of each ratio over the ramp
+    half = vdd / 2
+    ramp = stop - lead
+    judged = (lead + (LOW_BOUND - F_START) / (F_STOP - F_START) * ramp,
+              lead + (HIGH_BOUND - F_START) / (F_STOP - F_START) * ramp)
+    spans, bounds = [], []
     margin = np.inf
     power = None
-    for n in (32, 33):
-        d = load(os.path.join(WORK, "main_%d.txt" % n), 9)
+    for ratio in (32, 33):
+        d = load(workdir, f"div_main_{ratio}", 9, stop)
         t = d[:, 0]
-        if t[-1] < tstop * 0.999:
-            fail("divide by %d: the transient stopped at %.3g s" % (n, t[-1]))
-        phi, div = d[:, 1], d[:, 2]
-        e = cross(t, div, h, True)
-        pe = np.interp(e, t, phi) / (2 * np.pi)
-        for (f, s, end, cnt) in segs:
-            idx = np.where((e > cnt) & (e <= end))[0]
-            idx = idx[idx > 0]
-            ok = len(idx) >= COUNTED and e[idx[0] - 1] >= s
-            if ok:
-                counts = pe[idx] - pe[idx - 1]
-                ok = bool(np.all(np.abs(counts - n) < 0.5))
-            good[(n, round(f / 1e6))] = ok
-            if 2.8e9 - 1 < f < 3.6e9 + 1:
-                m1 = slacks(t, d[:, 3], d[:, 4], h, cnt, end, su1)
-                m2 = slacks(t, d[:, 5], d[:, 6], h, cnt, end, su2)
-                if not m1 or not m2:
-                    fail("no retiming edges at %.2f GHz, divide by %d" % (f / 1e9, n))
-                margin = min(margin, min(m1), min(m2))
-            if n == 33 and abs(f - 3.30e9) < 1 and len(idx) >= COUNTED:
-                a, b = e[idx[0] - 1], e[idx[-1]]
-                sel = (t >= a) & (t <= b)
-                iavg = -np.trapezoid(d[sel, 7], t[sel]) / (b - a)
-                power = iavg * VDD * 1e3
-        bad = [f for (m, f), v in good.items() if m == n and not v]
-        print("div bench: divide by %d fails at %s MHz" % (n, bad if bad else "none"), file=sys.stderr)
-    if power is None:
-        fail("no counted periods at 3.30 GHz, divide by 33")
-    fs = [round(f / 1e6) for f in FREQS]
-    i0 = fs.index(3200)
-    if not (good[(32, 3200)] and good[(33, 3200)]):
-        fail("the divider does not count right at 3.2 GHz")
-    lo = hi = i0
-    while lo > 0 and good[(32, fs[lo - 1])] and good[(33, fs[lo - 1])]:
-        lo -= 1
-    while hi < len(fs) - 1 and good[(32, fs[hi + 1])] and good[(33, fs[hi + 1])]:
-        hi += 1
-    for name in os.listdir(WORK):   # waveforms are scratch: keep the decks and logs only
-        if name.endswith(".txt") and (name.startswith("main_") or name.startswith("char_")):
-            os.remove(os.path.join(WORK, name))
-    print("f_low_ghz = %.3f" % (fs[lo] / 1e3))
-    print("f_high_ghz = %.3f" % (fs[hi] / 1e3))
-    print("retime_margin_ps = %.1f" % (margin * 1e12))
-    print("power_mw = %.3f" % power)
+        edges = crossings(t, d[:, 2], half, True)
+        edges = edges[edges >= lead]
+        counts = period_counts(edges, t, d[:, 1])
+        freqs = period_frequencies(edges, t, d[:, 1])
+        good = [abs(c - ratio) < 0.5 for c in counts]
+        bad = [round(f / 1e6) for f, ok in zip(freqs, good) if not ok]
+        print(f"# divide by {ratio}: {len(counts)} periods from {freqs[0] / 1e9:.3f} to "
+              f"{freqs[-1] / 1e9:.3f} GHz, miscounts at {bad if bad else 'no period'} (MHz)")
+        span = contiguous(list(freqs), good, 3.2e9)
+        if span is None:
+            raise RuntimeError(f"divide by {ratio} miscounts at 3.2 GHz")
+        spans.append(span)
+        bounds.append((span[0] == freqs[0], span[1] == freqs[-1]))
+
+        for data, clock, setup in ((3, 4, setup_first), (5, 6, setup_second)):
+            data_edges = np.sort(np.concatenate([crossings(t, d[:, data], half, True),
+                                                 crossings(t, d[:, data], half, False)]))
+            data_edges = data_edges[(data_edges > judged[0]) & (data_edges < judged[1])]
+            found = slacks(data_edges, crossings(t, d[:, clock], half, True), setup)
+            if not found:
+                raise RuntimeError(f"no retiming edges, divide by {ratio}")
+            margin = min(margin, min(found))
+        if ratio == 33:
+            k = int(np.argmin(np.abs(freqs - 3.3e9)))
+            inside = (t >= edges[k]) & (t <= edges[k + 1])
+            power = -np.trapezoid(d[inside, 7], t[inside]) / (edges[k + 1] - edges[k]) * vdd
+    for name in os.listdir(workdir):
+        if name.startswith("div_") and name.endswith(".txt"):
+            os.remove(os.path.join(workdir, name))
+
+    print(f"setup_r1_ps = {setup_first * 1e12:.1f}")
+    print(f"setup_r2_ps = {setup_second * 1e12:.1f}")
+    print(f"f_low_ghz = {max(s[0] for s in spans) / 1e9:.3f}")
+    print(f"f_high_ghz = {min(s[1] for s in spans) / 1e9:.3f}")
+    if all(b[0] for b in bounds):
+        print("# f_low_ghz is the first period of the ramp: a bound, not the end of the range")
+    if all(b[1] for b in bounds):
+        print("# f_high_ghz is the last period of the ramp: a bound, not the end of the range")
+    print(f"retime_margin_ps = {margin * 1e12:.1f}")
+    print(f"power_mw = {power * 1e3:.3f}")
+
+
+def main():
+    try:
+        bench()
+    except (RuntimeError, ValueError) as error:
+        sys.exit(f"div bench: {error}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,238 @@
+#!/usr/bin/env python3
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+PERIOD = 10e-9
+EDGE = 40e-12
+WARM_CYCLES = 6
+
+# the fine staircase serves the nominal run, the coarse one the mismatch samples
+FINE_STEPS_PS = [0, 0.25, 0.5, 0.75, 1, 1.5, 2, 3, 4, 6, 10, 20]
+COARSE_STEPS_PS = [0, 0.5, 1, 1.5, 2, 3, 4, 6, 8, 12, 20]
+FIT_SPAN_PS = 20.0
+
+# The acquisition pair runs last, because the pump needs about five cycles to recover from a 2 ns
+# pulse (several fC a cycle off the line). A wrong decision there leaves no bracket.
+ACQUISITION_PS = [2000.0, -2000.0]
+
+
+class BenchError(Exception):
+    pass
+
+
+def staircase(steps_ps):
+    """Skews in ps, widest pair first, the two signs alternating, zero last."""
+    magnitudes = sorted({abs(s) for s in steps_ps if s != 0}, reverse=True)
+    order = []
+    for index, value in enumerate(magnitudes):
+        pair = [value, -value] if index % 2 == 0 else [-value, value]
+        order += pair
+    if 0 in steps_ps:
+        order.append(0.0)
+    return [float(s) for s in order]
+
+
+def clock_sources(skews_ps):
+    """PWL text of ref and div: warm-up cycles at zero skew, then one cycle a skew."""
+    all_skews = [0.0] * WARM_CYCLES + list(skews_ps)
+    ref, div = ["0 0"], ["0 0"]
+    for cycle, skew in enumerate(all_skews):
+        start = (cycle + 0.5) * PERIOD
+        for points, shift in ((ref, 0.0), (div, skew * 1e-12)):
+            rise = start + shift
+            fall = rise + PERIOD / 2
+            points.append(f"{rise:.6e} 0 {rise + EDGE:.6e} {{vdd}} {fall:.6e} {{vdd}} {fall + EDGE:.6e} 0")
+    stop = (len(all_skews) + 0.5) * PERIOD
+    return " ".join(ref), " ".join(div), stop
+
+
+def deck(header, netlist, skews_ps, data_file, max_step_ps, options=""):
+    ref, div, stop = clock_sources(skews_ps)
+    return f"""pump and detector bench
+.include {header}
+.include {netlist}
+
+Vddd vddd 0 {{vdd}}
+Vdda vdda 0 {{vdd}}
+Vaux vaux 0 {{vdd}}
+Ven en 0 {{vdd}}
+Vr33 r33 0 0
+
+* clocks
+Vrefs refs 0 pwl({ref})
+Vdivs divs 0 pwl({div})
+Rrefs refs refi 50
+Rdivs divs divi 50
+Xbref refi 0 0 vaux vaux ref sky130_fd_sc_hd__buf_1
+Xbdiv divi 0 0 vaux vaux div sky130_fd_sc_hd__buf_1
+Vdivb divb 0 0
+
+* blocks
+Xpfd ref div en up upb dn dnb vddd 0 pfd
+Xcp up upb dn dnb ib r33 out vdda 0 cp
+Xbias en vmid ibvco ib vaux 0 bias
+Rvco ibvco 0 5k
+Xlf vctl vmid vaux 0 lf_prop
+Vhold out 0 {{vdd/2}}
+Xbbpd ref div divb early vdda 0 bbpd
+
+* early loaded by the logic's input flop, clocked apart so that ref and div carry equal loads
+Vclk clk 0 0
+Xflop clk early vaux 0 0 vaux vaux q sky130_fd_sc_hd__dfrtp_1
+
+.options method=trap {options}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(ref) v(div) v(early) i(vhold)
+tran 1p {stop:.6e} 0 {max_step_ps}p
+wrdata {data_file} v(ref) v(div) v(early) i(vhold)
+quit
+.endc
+.end
+"""
+
+
+def crossings(time, signal, level, rising=True):
+    """Times at which signal crosses level, linearly interpolated."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape or len(time) < 2:
+        raise BenchError("crossings: time and signal must be equal 1-D arrays")
+    below = signal[:-1] < level
+    above = signal[1:] >= level
+    index = np.where(below & above)[0] if rising else np.where(~below & ~above)[0]
+    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def bracket(skews, decisions):
+    """Balance bracket (low, high) from decisions: 1 early, 0 late, None unresolved.
+    low is the largest skew below which every decision was early, high the smallest skew above
+    which every decision was late. Raises when the staircase does not hold the balance point."""
+    if len(skews) != len(decisions) or not skews:
+        raise BenchError("bracket: skews and decisions must be equal, non-empty lists")
+    for d in decisions:
+        if d not in (0, 1, None):
+            raise BenchError(f"bracket: decision {d!r} is neither 0, 1 nor None")
+    pairs = sorted(zip(skews, decisions), key=lambda pair: pair[0])
+    low = None
+    for skew, decision in pairs:
+        if decision != 1:
+            break
+        low = skew
+    high = None
+    for skew, decision in reversed(pairs):
+        if decision != 0:
+            break
+        high = skew
+    if low is None or high is None:
+        raise BenchError("bracket: the balance point lies outside the staircase")
+    if high <= low:
+        raise BenchError("bracket: decisions overlap")
+    return low, high
+
+
+def zero_skew(skews, charges, span=FIT_SPAN_PS):
+    """Skew at which the straight line fitted to (skew, charge) crosses zero, using the points
+    within span of zero skew. The slope must be positive (more up time, more charge)."""
+    skews = np.asarray(skews, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if skews.shape != charges.shape or skews.ndim != 1:
+        raise BenchError("zero_skew: skews and charges must be equal 1-D arrays")
+    if not (np.all(np.isfinite(skews)) and np.all(np.isfinite(charges))):
+        raise BenchError("zero_skew: a value is not finite")
+    used = np.abs(skews) <= span
+    if len(np.unique(skews[used])) < 2:
+        raise BenchError("zero_skew: fewer than two distinct skews in the fit span")
+    slope, offset = np.polyfit(skews[used], charges[used], 1)
+    if slope <= 0:
+        raise BenchError("zero_skew: charge does not rise with skew")
+    return -offset / slope, slope
+
+
+def integrate(values, time):
+    values = np.asarray(values, dtype=float)
+    time = np.asarray(time, dtype=float)
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(time)))
+
+
+def read_data(path):
+    if not os.path.exists(path):
+        raise BenchError(f"no output file {path}")
+    data = np.loadtxt(path, skiprows=1)
+    if data.ndim != 2 or data.shape[1] != 5 or len(data) < 100:
+        raise BenchError(f"output file {path} has the wrong shape")
+    return data
+
+
+def cycles(data, vdd, skews_ps):
+    """Per staircase cycle: skew at the pins (ps), net charge into out (fC), decision.
+    Skew is div's rising edge minus ref's, so a negative skew means div is early, which the
+    detector reports as early = 1 and the pump answers with a net sink."""
+    time, ref, div, early, current = data.T
+    ref_edges = crossings(time, ref, vdd / 2)
+    div_edges = crossings(time, div, vdd / 2)
+    total = WARM_CYCLES + len(skews_ps)
+    if len(ref_edges) != total or len(div_edges) != total:
+        raise BenchError(f"expected {total} edges on ref and div, found {len(ref_edges)} and {len(div_edges)}")
+    skews, charges, decisions = [], [], []
+    for cycle in range(WARM_CYCLES, total):
+        edge = ref_edges[cycle]
+        skews.append((div_edges[cycle] - edge) * 1e12)
+        window = (time >= edge - 0.25 * PERIOD) & (time <= edge + 0.75 * PERIOD)
+        charges.append(integrate(current[window], time[window]) * 1e15)
+        level = np.interp(edge + 0.5 * PERIOD, time, early)
+        decisions.append(1 if level > 0.9 * vdd else 0 if level < 0.1 * vdd else None)
+    return skews, charges, decisions
+
+
+def simulate(header, netlist, workdir, steps_ps, max_step_ps, tag="pump", options="", last=()):
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    skews = staircase(steps_ps) + list(last)
+    data_file = f"{tag}.txt"
+    for name in (data_file, f"{tag}.sp", f"{tag}.log"):
+        path = os.path.join(workdir, name)
+        if os.path.exists(path):
+            os.remove(path)
+    with open(os.path.join(workdir, f"{tag}.sp"), "w") as handle:
+        handle.write(deck(header, netlist, skews, data_file, max_step_ps, options))
+    with open(os.path.join(workdir, f"{tag}.log"), "w") as log:
+        code = subprocess.call(["ngspice", "-b", f"{tag}.sp"], stdout=log, stderr=subprocess.STDOUT, cwd=workdir)
+    if code != 0:
+        raise BenchError(f"ngspice failed (exit {code}), see {workdir}/{tag}.log")
+    return cycles(read_data(os.path.join(workdir, data_file)), vdd, skews)
+
+
+def environment():
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run it through signoff)")
+    return header, netlist, os.environ.get("SIGNOFF_DIR", os.getcwd())
+
+
+def main():
+    try:
+        header, netlist, workdir = environment()
+        # The ff_cold skew moved by 0.08 ps from reltol 1e-4 at 10 ps to 1e-5 at 5 ps, most of its
+        # margin, so the nominal run is made at the tighter setting.
+        skews, charges, decisions = simulate(header, netlist, workdir, FINE_STEPS_PS, 5, options="reltol=1e-5",
+                                             last=ACQUISITION_PS)
+        zero, slope = zero_skew(skews, charges)
+        low, high = bracket(skews, decisions)
+    except BenchError as error:
+        sys.exit(f"pump bench: {error}")
+    print(f"cp_zero_skew_ps = {zero:.3f}")
+    print(f"cp_charge_slope_fc_per_ps = {slope:.4f}")
+    print(f"bbpd_bracket_low_ps = {low:.3f}")
+    print(f"bbpd_bracket_high_ps = {high:.3f}")
+    print(f"bbpd_from_pump_ps = {max(abs(low - zero), abs(high - zero)):.3f}")
+
+
+if __name__ == "__main__":
+    main()

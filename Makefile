@@ -3,12 +3,15 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/korclk.toml
 
-.PHONY: help check lock test rtl-test clean
+.PHONY: help check lock test rtl-test unit-test model-sweep clean
 
 help:
-	@echo "make lock      transistor loop at tt (divide by 32), writes doc/plots/lock_tt.png"
-	@echo "make test      signoff run of every bench and corner, then signoff/pending (prints wall time)"
-	@echo "make rtl-test  the integral path's Icarus bench"
+	@echo "make lock         the whole transistor loop at tt, divide by 32 (about 36 min), writes doc/plots/lock_tt.png"
+	@echo "make test         unit tests, RTL benches, signoff run of every bench and corner, signoff/pending,"
+	@echo "                  then wall and CPU time per bench"
+	@echo "make rtl-test     the integral path's bench and the reset test in Icarus"
+	@echo "make unit-test    the Python tests of every measurement the project writes"
+	@echo "make model-sweep  the model's VCO table shifted across two band steps in 1 MHz steps, both ratios"
 
 # check NAME...: fail with a clear message when PDK_ROOT or a tool is missing
 define need
@@ -22,23 +25,37 @@ check:
 	@echo "PDK_ROOT, signoff, ngspice, iverilog and $(PYTHON) with numpy are here"
 
 rtl-test:
-	$(call need,iverilog vvp)
-	@$(MAKE) --no-print-directory -C tb
+	$(call need,iverilog vvp $(PYTHON))
+	@$(MAKE) --no-print-directory -C tb integral
+	@$(MAKE) --no-print-directory -C tb reset
+
+unit-test:
+	$(call need,iverilog vvp $(PYTHON))
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
+
+model-sweep:
+	$(call need,iverilog vvp $(PYTHON))
+	$(PYTHON) model/rnm.py sweep --full --ndiv 32
+	$(PYTHON) model/rnm.py sweep --full --ndiv 33
 
 lock:
 	$(call need,signoff ngspice iverilog vvp $(PYTHON))
-	signoff sim $(CONFIG) loop --corner tt
-	$(PYTHON) model/plot_lock.py build/signoff/korclk.sim.loop/spec/loop/tt_ndiv_32/track doc/plots/lock_tt.png
+	KORCLK_FULL_LOOP=tt signoff sim $(CONFIG) loop --corner tt --at ndiv=32
+	$(PYTHON) model/plot_lock.py $$(ls -d build/signoff/korclk.sim.loop/spec/loop/tt_ndiv_32*/track | head -n 1) doc/plots/lock_tt.png
 
 test:
 	$(call need,signoff ngspice iverilog vvp $(PYTHON))
 	@start=$$(date +%s); \
+	$(MAKE) --no-print-directory unit-test; unit=$$?; \
 	$(MAKE) --no-print-directory rtl-test; rtl=$$?; \
 	signoff run $(CONFIG); rc=$$?; \
 	echo "---- signoff/pending (what is not met or not built yet) ----"; \
 	grep -v '^\s*$$' signoff/pending; \
+	echo "---- wall and CPU time per bench ----"; \
+	$(PYTHON) benches/bench_times.py build/signoff/korclk || rc=1; \
 	echo "make test wall time: $$(( $$(date +%s) - start )) s"; \
-	exit $$(( rc != 0 ? rc : rtl ))
+	echo "make test CPU time (user, system of every process it ran):"; times | tail -n 1; \
+	exit $$(( rc != 0 ? rc : (rtl != 0 ? rtl : unit) ))
 
 clean:
 	rm -rf build

@@ -1,9 +1,4 @@
 #!/usr/bin/env python3
-"""Tuning plot of the VCO: each band's fine range, f(code 0) to f(code 255), at vctl = VDD/2.
-
-Reads the vco bench's tuning.csv (band, code, f_ghz) and writes a small PNG:
-    python3 benches/plot_tuning.py build/signoff/korclk.sim.vco/spec/vco/tt/tuning.csv doc/plots/tuning_tt.png
-"""
 import csv
 import sys
 

@@ -1,426 +1,537 @@
 #!/usr/bin/env python3
-"""vco: the VCO tuning bench (command bench of signoff; started in the project root).
-
-Every band 0..15 at both fine ends (all thermometer bits 0, then all 1; dith 0), vctl at
-vmid = VDD/2 from an ideal source, ib from an ideal 100 uA source (the bias block is another
-group's), ckp/ckn each loaded by 50 fF, ckdiv loaded by the real divider when cells/divider.spice
-defines `divider` (else by a 10 fF stand-in, said in a printed note). Then, at the band and fine code
-nearest 3.2 GHz: Kvp (vctl +-50 mV), swing, tank common mode, core and buffer power, buffer duty;
-then the capacitance that the proportional varactor shows at vctl (the varactor alone, driven by
-the measured swing and common mode, vctl ramped up and down by 100 mV).
-
-It includes $SIGNOFF_HEADER (models, .temp, .param vdd) and $SIGNOFF_NETLIST (the leaf cells) plus
-cells/vco.spice in its own decks, runs in $SIGNOFF_DIR, prints "name = number", writes
-tuning.csv (band, code, f_ghz) there, and exits non-zero when a run or a measure fails.
-
-The tank frequency is measured from the differential zero crossings of outp-outn over 20 periods
-after the start-up kick has settled. Reusable from other scripts:
-
-    from benches.vco import measure, fine_code_for
-    f = measure([(band, code), (band, code, dvctl), ...], header, netlist)   # GHz list
-
-Each point is (band 0..15, fine code 0..255 = number of thermometer bits at 1, optional vctl offset
-from VDD/2 in volts). One ngspice session per process serves many points (alter + tran loop);
-at most two processes.
-"""
-import math
 import os
-import re
 import subprocess
 import sys
-import tempfile
+
+import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+from run import RunError, reduce_fine_bank  # noqa: E402
+
 N_THERM = 255
-F_MID_GHZ = 3.25          # coverage must hold this frequency
-F_KVP_GHZ = 3.2           # Kvp, LSB and power are taken at the band and code nearest this
-T_STOP_NS = 10.5          # per point: kick at 0, amplitude and frequency settled by ~5 ns
-T_MEAS_NS = 6.0           # measure window starts here
-N_PER = 12                # periods measured (per-period scatter ~0.05 MHz)
-MAXSTEP_PS = 6.0          # ~50 steps a cycle at 3.2 GHz (project rule for frequency runs)
-C_CK_F = 50e-15           # link clock loads (outside the cell)
-
-
-def _divider_load():
-    """Real divider if cells/divider.spice defines it, else the 10 fF stand-in."""
-    path = os.path.join(ROOT, "cells", "divider.spice")
-    if os.path.exists(path):
-        with open(path) as fh:
-            if re.search(r"^\s*\.subckt\s+divider\b", fh.read(), re.I | re.M):
-                return (f".include {path}\n"
-                        "Vmod mod 0 {vdd}   ; MOD high: divide by 32\n"
-                        "Xdiv ckdiv mod div divb vsup 0 divider   ; the real divider loads ckdiv\n"), None
-    return ("Cdiv ckdiv 0 10f   ; STAND-IN: cells/divider.spice defines no `divider` yet; 10 fF "
-            "in place of the prescaler's clock input\n"), \
-        "note: ckdiv loaded by a 10 fF stand-in (cells/divider.spice has no `divider` subcircuit)"
-
-
-def _preamble(header, netlist, tag, tsrc):
-    """Deck head: models, cells, sources, the VCO and its loads. tsrc(i) gives the source of t<i>."""
-    divload, _ = _divider_load()
-    tports = " ".join(f"t{i}" for i in range(N_THERM))
-    L = [f"* korclk vco bench deck ({tag})",
-         f".include {header}",
-         f".include {netlist}",
-         f".include {os.path.join(ROOT, 'cells', 'vco.spice')}",
-         ".options num_threads=1 method=trap",
-         "Vdd vsup 0 {vdd}   ; supply node not named vdd: on the long vco line ngspice would read the .param",
-         "Iib vsup ib 100u   ; ideal 100 uA: stands for the bias block (another group's)",
-         "Vmid vmid 0 {vdd/2}"]
-    for b in range(4):
-        L.append(f"Vb{b} b{b} 0 0")
-    for i in range(N_THERM):
-        L.append(f"Vt{i} t{i} 0 {tsrc(i)}")
-    L += ["Vdith dith 0 0",
-          f"Xvco outp outn ckp ckn ckdiv vctl ib b0 b1 b2 b3 {tports} dith vsup 0 vco",
-          "Cckp ckp 0 50f   ; link clock load",
-          "Cckn ckn 0 50f   ; link clock load",
-          divload.rstrip(),
-          "Ik outp outn pulse(0 1m 0 10p 10p 50p 1)   ; start-up kick, 50 fC"]
-    return L
-
-
-def _freq_meas(L, name, td_ns, n_per=N_PER):
-    """Two crossing times of outp-outn, n_per periods apart, after td_ns (each reset first)."""
-    L.append(f"let {name}a = -1")
-    L.append(f"let {name}b = -1")
-    L.append(f"meas tran {name}a when vd=0 rise=1 td={td_ns}n")
-    L.append(f"meas tran {name}b when vd=0 rise={1 + n_per} td={td_ns}n")
-    return f" $&{name}a $&{name}b"
-
-
-def _band_alters(L, band, vddv):
-    for b in range(4):
-        L.append(f"alter vb{b} dc = {((band >> b) & 1) * vddv}")
-
-
-def _deck_generic(header, netlist, points, tag, maxstep_ps, vddv):
-    """Any (band, code[, dvctl]) points, one transient each, bits set by alter."""
-    L = _preamble(header, netlist, tag, lambda i: "0")
-    L.append("Vstep vctl vmid 0   ; vctl offset from vmid (altered per point)")
-    L.append(".save v(outp) v(outn)")
-    L += [".control", "set num_threads=1"]
-    cur = None
-    for k, pt in enumerate(points):
-        band, code = int(pt[0]), int(pt[1])
-        dv = float(pt[2]) if len(pt) > 2 else 0.0
-        _band_alters(L, band, vddv)
-        if cur is None:
-            rng = range(N_THERM)
-        else:
-            rng = range(min(cur, code), max(cur, code))
-        for i in rng:
-            L.append(f"alter vt{i} dc = {vddv if i < code else 0}")
-        cur = code
-        L.append(f"alter vstep dc = {dv}")
-        L.append(f"tran 1p {T_STOP_NS}n 0 {maxstep_ps}p")
-        L.append("let vd = v(outp) - v(outn)")
-        out = f'echo "PT {tag} {k}' + _freq_meas(L, "m", T_MEAS_NS) + '"'
-        L += [out, "destroy all"]
-    L += [".endc", ".end"]
-    return "\n".join(L) + "\n"
-
-
-# sweep: one transient per band, fine code 0 until T_SW, then 255
-T_SW_NS = 9.0
-T_SWEEP_NS = 13.0
-
-
-def _deck_sweep(header, netlist, bands, tag, maxstep_ps, vddv):
-    pwl = f"pwl(0 0 {T_SW_NS}n 0 {T_SW_NS + 0.03}n {vddv})"
-    L = _preamble(header, netlist, tag, lambda i: pwl)
-    L.append("Vstep vctl vmid 0")
-    L.append(".save v(outp) v(outn)")
-    L += [".control", "set num_threads=1"]
-    for k, band in enumerate(bands):
-        _band_alters(L, band, vddv)
-        L.append(f"tran 1p {T_SWEEP_NS}n 0 {maxstep_ps}p")
-        L.append("let vd = v(outp) - v(outn)")
-        out = f'echo "PT {tag} {k}' + _freq_meas(L, "lo", T_MEAS_NS - 1.0, 8) \
-            + _freq_meas(L, "hi", T_SW_NS + 0.8, 8) + '"'
-        L += [out, "destroy all"]
-    L += [".endc", ".end"]
-    return "\n".join(L) + "\n"
-
-
-# Kvp and info run: vctl = vmid (start-up, info) until T1, vmid-50 mV until T2, vmid+50 mV after
-T1_NS, T2_NS, T3_NS = 9.0, 13.0, 17.0
+F_COVER_HZ = 3.25e9
+F_KVP_HZ = 3.2e9
+# the off band switches settle through 40 kohm (tau up to 20 ns near 3.2 GHz), so the run that
+# repeats vmid warms up for 80 ns; the sweep keeps 10 ns and about 1 MHz of drift common to both ends
+WARMUP = 80e-9
+SWEEP_WARMUP = 10e-9
+MEASURE = 2.5e-9
+SETTLE_CODE = 0.5e-9
+STEP = 6e-12
+EDGE = 30e-12
 DV_KVP = 0.05
+SEGMENT = 3.0e-9
+REPEAT_TOLERANCE_HZ = 0.1e6
+HALVES = [list(range(0, 16, 2)), list(range(1, 16, 2))]
+
+# each stair visits its codes up and back down (c, c+1, c+2, c+1, c) in equal slots, so a linear
+# drift adds the same offset to the mean of every code and leaves the steps alone. A curved drift
+# is not removed and reads the first step of a stair high, so the stairs warm up as long as the
+# Kvp run.
+STAIR_CODES = [0, 127, 253]
+STAIR_WARMUP = WARMUP
+STAIR_SETTLE = 1e-9
+STAIR_SLOT = 6e-9
+# a single-LSB step must rise by more than a quarter of the band's mean LSB
+MIN_STEP_LSB = 0.25
+
+# simulators a corner runs at once
+JOBS = int(os.environ.get("KORCLK_VCO_JOBS", "2"))
 
 
-def _deck_kvp(header, netlist, band, code, tag, maxstep_ps, vddv):
-    L = _preamble(header, netlist, tag, lambda i: f"{vddv if i < code else 0}")
-    L.append(f"Vstep vctl vmid pwl(0 0 {T1_NS}n 0 {T1_NS + 0.05}n {-DV_KVP} "
-             f"{T2_NS}n {-DV_KVP} {T2_NS + 0.05}n {DV_KVP})   ; vmid, then -50 mV, then +50 mV")
-    itail = "@m.xvco.xcore.xmt.msky130_fd_pr__nfet_01v8[id]"
-    L.append(f".save v(outp) v(outn) v(ckp) v(ckn) v(ckdiv) i(vdd) i(vstep) {itail}")
-    L += [".control", "set num_threads=1"]
-    _band_alters(L, band, vddv)
-    L.append(f"tran 1p {T3_NS}n 0 {maxstep_ps}p")
-    L.append("let vd = v(outp) - v(outn)")
-    out = f'echo "KV {tag}'
-    out += _freq_meas(L, "z", T_MEAS_NS - 1.0, 8)
-    out += _freq_meas(L, "m", T1_NS + 0.8, 8)
-    out += _freq_meas(L, "p", T2_NS + 0.8, 8)
-    # info at vmid: swing, supply and tail current over the 8 periods z
-    for nm, expr in (("sw", "max vd"), ("idd", "avg i(vdd)"), ("itl", f"avg {itail}")):
-        L.append(f"let {nm} = -1")
-        L.append(f"meas tran {nm} {expr} from=za to=zb")
-        out += f" $&{nm}"
-    vh = 0.5 * vddv
-    for node in ("ckp", "ckn", "ckdiv"):
-        for edge, n in (("rise", 1), ("rise", 9), ("fall", 1), ("fall", 9)):
-            nm = f"{node}{edge[0]}{n}"
-            L.append(f"let {nm} = -1")
-            L.append(f"meas tran {nm} when v({node})={vh} {edge}={n} td={T2_NS + 0.8}n")
-            out += f" $&{nm}"
-    L.append("let cm = -1")
-    L.append("meas tran cm avg v(outp) from=za to=zb")
-    out += " $&cm"
-    L += [out + '"', ".endc", ".end"]
-    return "\n".join(L) + "\n"
+# measurement
+
+def crossings(t, y, level=0.0, rising=True):
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if t.ndim != 1 or t.shape != y.shape or len(t) < 2:
+        raise ValueError("time and signal must be equal 1-D arrays of two points or more")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(y))):
+        raise ValueError("signal holds a non-finite value")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("time does not increase")
+    a = y[:-1] - level
+    b = y[1:] - level
+    i = np.where((a < 0) & (b >= 0))[0] if rising else np.where((a > 0) & (b <= 0))[0]
+    return t[i] + (t[i + 1] - t[i]) * a[i] / (a[i] - b[i])
 
 
-def _deck_cvctl(header, netlist, vcm, vpk_diff, f_ghz, tag, vddv):
-    """The proportional varactor alone, its tank pins driven by the measured swing (ideal sines at
-    the measured common mode): vctl ramps up then down by 100 mV; the capacitance at vctl is
-    (I_up - I_down) / (2 * ramp rate), averaged over whole periods."""
-    a = 0.5 * vpk_diff
-    per = 1.0 / (f_ghz * 1e9)
-    n = 16
-    tr = n * per
-    L = [f"* korclk vco bench: capacitance of the proportional varactor at vctl ({tag})",
-         f".include {header}", f".include {netlist}",
-         ".options num_threads=1 method=trap",
-         f"Vp outp 0 sin({vcm} {a} {f_ghz}g)",
-         f"Vn outn 0 sin({vcm} {-a} {f_ghz}g)",
-         f"Vc vctl 0 pwl(0 {vddv / 2 - DV_KVP} {2 * per} {vddv / 2 - DV_KVP} {2 * per + tr} "
-         f"{vddv / 2 + DV_KVP} {2 * per + 2 * tr} {vddv / 2 - DV_KVP})",
-         "Xvar outp outn vctl 0 varactor_prop",
-         ".control", "set num_threads=1",
-         f"tran 0.5p {2 * per + 2 * tr} 0 {per / 100}",
-         "let qu = -1e9", "let qd = -1e9",
-         f"meas tran qu integ i(vc) from={2 * per} to={2 * per + tr}",
-         f"meas tran qd integ i(vc) from={2 * per + tr} to={2 * per + 2 * tr}",
-         f'echo "CV {tag} $&qu $&qd {tr}"', ".endc", ".end"]
-    return "\n".join(L) + "\n"
+def window(edges, start, stop):
+    return edges[(edges >= start) & (edges <= stop)]
 
 
-def _run_ngspice(decks, workdir):
-    """Run up to two decks at once; return the stdout text of each; raise on failure."""
-    procs = []
-    for name, text in decks:
-        path = os.path.join(workdir, name + ".sp")
-        with open(path, "w") as fh:
-            fh.write(text)
-        log = open(os.path.join(workdir, name + ".log"), "w")
-        procs.append((name, subprocess.Popen(["ngspice", "-b", path], stdout=log,
-                                             stderr=subprocess.STDOUT, cwd=workdir), log))
-    outs = []
-    for name, p, log in procs:
-        rc = p.wait()
-        log.close()
-        with open(os.path.join(workdir, name + ".log")) as fh:
-            txt = fh.read()
-        if rc != 0:
-            raise RuntimeError(f"ngspice run {name} failed (exit {rc}); see {workdir}/{name}.log")
-        outs.append(txt)
-    return outs
+def frequency(t, v, start, stop, min_periods=6):
+    rise = window(crossings(t, v, 0.0, True), start, stop)
+    if len(rise) < min_periods + 1:
+        raise ValueError(f"{len(rise)} rising crossings in {start:.3e}..{stop:.3e} s")
+    return (len(rise) - 1) / (rise[-1] - rise[0])
 
 
-def _parse(txt, key, tag, count):
-    """Rows 'KEY tag k v1 v2 ...' (or 'KEY tag v1 ...' when count is None) as float lists."""
-    if count is None:
-        m = re.search(rf"^{key} {tag} (.*)$", txt, re.M)
-        return [float(x) for x in m.group(1).split()] if m else None
-    rows = [None] * count
-    for m in re.finditer(rf"^{key} {tag} (\d+) (.*)$", txt, re.M):
-        rows[int(m.group(1))] = [float(x) for x in m.group(2).split()]
-    return rows
+def duty(t, v, level, start, stop, min_periods=4):
+    rise = window(crossings(t, v, level, True), start, stop)
+    fall = crossings(t, v, level, False)
+    high = []
+    for first, second in zip(rise[:-1], rise[1:]):
+        inside = fall[(fall > first) & (fall < second)]
+        if len(inside) != 1:
+            raise ValueError(f"{len(inside)} falling edges in one period")
+        high.append((inside[0] - first) / (second - first))
+    if len(high) < min_periods:
+        raise ValueError(f"{len(high)} whole periods for the duty cycle")
+    return 100.0 * float(np.mean(high))
 
 
-def _f(a, b, n):
-    """GHz from two crossing times n periods apart; None when a measure failed."""
-    if a <= 0 or b <= a:
-        return None
-    return n / (b - a) / 1e9
+def swing(t, vd, start, stop, min_periods=4):
+    t = np.asarray(t, dtype=float)
+    vd = np.asarray(vd, dtype=float)
+    rise = window(crossings(t, vd, 0.0, True), start, stop)
+    if len(rise) < min_periods + 1:
+        raise ValueError(f"{len(rise)} rising crossings for the swing")
+    peaks = []
+    for first, second in zip(rise[:-1], rise[1:]):
+        period = vd[(t >= first) & (t < second)]
+        peaks.append(0.5 * (period.max() - period.min()))
+    return float(np.mean(peaks))
 
 
-def _split(items, nproc):
-    nproc = max(1, min(nproc, 2, len(items)))
-    return [list(range(i, len(items), nproc)) for i in range(nproc)]
+def average(t, y, start, stop):
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    inside = (t >= start) & (t <= stop)
+    if inside.sum() < 2:
+        raise ValueError("no samples to average")
+    return float(np.trapezoid(y[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
 
 
-def measure(points, header, netlist, workdir=None, maxstep_ps=MAXSTEP_PS, nproc=2):
-    """f(band, code[, dvctl]) in GHz for every point: vctl = VDD/2 + dvctl, dith 0, thermometer
-    bits t0..t(code-1) at 1. header/netlist: the corner's $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
-    One transient a point (settled by 5 ns, 12 periods measured), one ngspice session per process,
-    at most two processes; runs in workdir (a fresh temporary folder if None)."""
-    workdir = workdir or tempfile.mkdtemp(prefix="vco_measure_")
-    os.makedirs(workdir, exist_ok=True)
-    vddv = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    chunks = _split(points, nproc)
-    decks = [(f"vco_pts{c}", _deck_generic(header, netlist, [points[i] for i in idx], f"c{c}",
-                                           maxstep_ps, vddv)) for c, idx in enumerate(chunks)]
-    outs = _run_ngspice(decks, workdir)
-    res = [None] * len(points)
-    for c, (idx, txt) in enumerate(zip(chunks, outs)):
-        for k, row in enumerate(_parse(txt, "PT", f"c{c}", len(idx))):
-            f = _f(row[0], row[1], N_PER) if row else None
-            if f is None:
-                raise RuntimeError(f"point {points[idx[k]]}: frequency measure failed "
-                                   f"(see {workdir}/vco_pts{c}.log)")
-            res[idx[k]] = f
-    return res
+def check_order(ends):
+    if len(ends) < 2:
+        raise ValueError("fewer than two bands")
+    for band, (low, high) in enumerate(ends):
+        if not high > low:
+            raise ValueError(f"band {band}: fine code {N_THERM} does not raise the frequency")
+    for band in range(len(ends) - 1):
+        if not ends[band + 1][0] > ends[band][0]:
+            raise ValueError(f"band {band + 1} is not above band {band}")
 
 
-def fine_code_for(f_ghz, band, header, netlist, workdir=None, maxstep_ps=MAXSTEP_PS):
-    """Fine code (float, 0..255) that puts `band` at f_ghz with vctl = VDD/2: measures the two fine
-    ends, then the two integer codes around the linear estimate, and interpolates between them.
-    Returns (code, f_floor_ghz, f_ceil_ghz). Raises ValueError if f_ghz is outside the band."""
-    f0, f1 = measure([(band, 0), (band, N_THERM)], header, netlist, workdir, maxstep_ps)
-    if not f0 <= f_ghz <= f1:
-        raise ValueError(f"{f_ghz} GHz outside band {band}: {f0:.4f}..{f1:.4f} GHz")
-    lo = max(0, min(N_THERM - 1, int(math.floor((f_ghz - f0) / (f1 - f0) * N_THERM))))
-    fa, fb = measure([(band, lo), (band, lo + 1)], header, netlist, workdir, maxstep_ps)
-    return lo + (f_ghz - fa) / (fb - fa), fa, fb
+def band_figures(ends):
+    check_order(ends)
+    mids = [0.5 * (low + high) for low, high in ends]
+    steps = [mids[k + 1] - mids[k] for k in range(len(ends) - 1)]
+    overlaps = [100.0 * (ends[k][1] - ends[k + 1][0]) / steps[k] for k in range(len(ends) - 1)]
+    ranges = [high - low for low, high in ends]
+    return mids, steps, overlaps, ranges
 
 
-def sweep(header, netlist, workdir, maxstep_ps=MAXSTEP_PS):
-    """{band: (f at code 0, f at code 255)} in GHz, vctl = VDD/2: one transient a band."""
-    vddv = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    bands = list(range(16))
-    chunks = _split(bands, 2)
-    decks = [(f"vco_sweep{c}", _deck_sweep(header, netlist, [bands[i] for i in idx], f"c{c}",
-                                           maxstep_ps, vddv)) for c, idx in enumerate(chunks)]
-    outs = _run_ngspice(decks, workdir)
-    res = {}
-    for c, (idx, txt) in enumerate(zip(chunks, outs)):
-        for k, row in enumerate(_parse(txt, "PT", f"c{c}", len(idx))):
-            f0 = _f(row[0], row[1], 8) if row else None
-            f1 = _f(row[2], row[3], 8) if row else None
-            if f0 is None or f1 is None:
-                raise RuntimeError(f"band {bands[idx[k]]}: frequency measure failed "
-                                   f"(see {workdir}/vco_sweep{c}.log)")
-            res[bands[idx[k]]] = (f0, f1)
-    return res
-
-
-def _coverage(bands):
-    """bands: {band: (f0, f255)}. Continuous union of the intervals that holds F_MID_GHZ."""
-    merged = []
-    for a, b in sorted((min(v), max(v)) for v in bands.values()):
-        if merged and a <= merged[-1][1]:
-            merged[-1][1] = max(merged[-1][1], b)
+def coverage(ends, f_hold):
+    """Ends of the continuous union of the bands' fine ranges that holds f_hold, each as
+    (frequency, band, code)."""
+    check_order(ends)
+    spans = []
+    for band, (low, high) in enumerate(ends):
+        if spans and low <= spans[-1][1][0]:
+            if high > spans[-1][1][0]:
+                spans[-1][1] = (high, band, N_THERM)
         else:
-            merged.append([a, b])
-    for a, b in merged:
-        if a <= F_MID_GHZ <= b:
-            return a, b
-    return None, None
+            spans.append([(low, band, 0), (high, band, N_THERM)])
+    for low, high in spans:
+        if low[0] <= f_hold <= high[0]:
+            return low, high
+    raise ValueError(f"no band holds {f_hold / 1e9:.3f} GHz")
 
 
-def _duty(r1, r9, f1, f9):
-    """Duty (%) from rise/fall crossings 1 and 9 (8 periods)."""
-    per = (r9 - r1) / 8.0
-    h1 = (f1 - r1) % per
-    h9 = (f9 - r9) % per
-    return 100.0 * 0.5 * (h1 + h9) / per
+def kvp(f_down_first, f_up, f_down_second, dv):
+    return (f_up - 0.5 * (f_down_first + f_down_second)) / (2.0 * dv)
+
+
+def repeat_error(f_first, f_second):
+    return f_second - f_first
+
+
+def monotonic(codes, freqs, min_step=0.0):
+    if len(codes) != len(freqs) or len(codes) < 2:
+        raise ValueError("codes and frequencies must be equal lists of two or more")
+    if any(b <= a for a, b in zip(codes, codes[1:])):
+        raise ValueError("codes must rise")
+    if not all(np.isfinite(freqs)):
+        raise ValueError("a frequency is not a number")
+    return all(b - a > min_step for a, b in zip(freqs, freqs[1:]))
+
+
+def palindrome(first, count=3):
+    """Codes of a stair that rises by one LSB count - 1 times and comes back down."""
+    up = list(range(first, first + count))
+    return up + up[-2::-1]
+
+
+def code_means(sequence, freqs):
+    """Codes of an up-and-down stair in rising order and the mean frequency of each."""
+    if len(sequence) != len(freqs) or len(sequence) < 3 or len(sequence) % 2 == 0:
+        raise ValueError("a stair needs an odd number of slots, three or more, one frequency each")
+    if list(sequence) != list(sequence)[::-1]:
+        raise ValueError("the stair does not come back down the way it went up")
+    half = len(sequence) // 2
+    codes = list(sequence[:half + 1])
+    if any(b - a != 1 for a, b in zip(codes, codes[1:])):
+        raise ValueError("the stair must rise one code a slot")
+    if not all(np.isfinite(freqs)):
+        raise ValueError("a frequency is not a number")
+    means = [0.5 * (freqs[k] + freqs[-1 - k]) for k in range(half)] + [freqs[half]]
+    return codes, means
+
+
+# decks
+
+def trap_corrected(f, step):
+    """Frequency of the tank that trapezoidal integration at a fixed step shows as f."""
+    return np.tan(np.pi * f * step) / (np.pi * step)
+
+
+def pwl(levels, start_level):
+    """Source text for a level that changes at the given times: [(time, level), ...]."""
+    points = [f"0 {start_level}"]
+    before = start_level
+    for time, level in levels:
+        if level != before:
+            points.append(f"{time:.4e} {before} {time + EDGE:.4e} {level}")
+            before = level
+    return f"pwl({' '.join(points)})" if len(points) > 1 else f"{start_level}"
+
+
+def bit_sources(schedule, vdd):
+    """Sources of t0..t254 for a code schedule [(time, code), ...] that starts at time 0."""
+    lines = []
+    for bit in range(N_THERM):
+        levels = [(time, vdd if code > bit else 0.0) for time, code in schedule]
+        lines.append(f"Vt{bit} t{bit} 0 {pwl(levels[1:], levels[0][1])}")
+    return lines
+
+
+def preamble(header, netlist, title, band_sources, fine_sources, tports, vctl):
+    lines = [f"* korclk vco bench: {title}",
+             f".include {header}",
+             f".include {netlist}",
+             f".include {os.path.join(ROOT, 'cells', 'vco.spice')}",
+             f".include {os.path.join(ROOT, 'cells', 'divider.spice')}",
+             ".options method=trap",
+             "",
+             "* supplies; the node is not named vdd because ngspice would read the parameter",
+             "Vsup vsup 0 {vdd}",
+             "Vana vana 0 {vdd}",
+             "Vdig vdig 0 {vdd}",
+             "",
+             "* bias and filter",
+             "Xbias vana vmid ibv ibc vana 0 bias",
+             "XMcp ibc ibc 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58",
+             "Xlf vctl vmid vana 0 lf_prop",
+             f"Vctl vctl 0 {vctl}",
+             "",
+             "* codes"]
+    lines += band_sources + fine_sources
+    lines += ["Vdith dith 0 0",
+              "",
+              "* oscillator and its loads",
+              f"Xvco outp outn ckp ckn ckdiv vctl ibv b0 b1 b2 b3 {tports} dith vsup 0 vco",
+              "Cckp ckp 0 50f",
+              "Cckn ckn 0 50f",
+              "Xdiv ckdiv vdig div divb vdig 0 divider",
+              "Cdiv div 0 15f",
+              "Cdivb divb 0 15f",
+              "",
+              "* a 1 pC kick starts the tank near its final swing, since at ss_hot it grows for 15 ns",
+              "* from a small one",
+              "Ik outp outn pulse(0 20m 0 10p 10p 40p 1)"]
+    return lines
+
+
+def sweep_plan():
+    """Windows at code 0 and at full code, the time of the code change and the stop time."""
+    low = (SWEEP_WARMUP, SWEEP_WARMUP + MEASURE)
+    switch = low[1] + 0.1e-9
+    high = (switch + SETTLE_CODE, switch + SETTLE_CODE + MEASURE)
+    return low, high, switch, high[1] + 0.1e-9
+
+
+def sweep_deck(header, netlist, vdd, bands, name):
+    low, high, switch, stop = sweep_plan()
+    band_sources = [f"Vb{bit} b{bit} 0 {vdd if (bands[0] >> bit) & 1 else 0.0}" for bit in range(4)]
+    fine = [f"Vfine fine 0 {pwl([(switch, vdd)], 0.0)}"]
+    lines = preamble(header, netlist, "bands at both fine ends", band_sources, fine,
+                     " ".join(["fine"] * N_THERM), "{vdd/2}")
+    lines += [".save v(outp) v(outn)", ".control", "set num_threads=1", "set wr_singlescale"]
+    for band in bands:
+        lines += [f"alter vb{bit} dc = {vdd if (band >> bit) & 1 else 0.0}" for bit in range(4)]
+        lines += [f"tran 1p {stop:.4e} 0 {STEP:.1e}",
+                  f"wrdata {name}_{band}.txt v(outp)-v(outn)", "destroy all"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", low, high, stop
+
+
+def kvp_plan(vdd):
+    """Segments of the settled oscillator (vmid, down, up, down, vmid) and the vctl source."""
+    levels = [0.0, -DV_KVP, DV_KVP, -DV_KVP, 0.0]
+    starts = [WARMUP + k * SEGMENT for k in range(len(levels))]
+    vctl = pwl([(start, vdd / 2 + level) for start, level in zip(starts[1:], levels[1:])], vdd / 2)
+    return starts, vctl
+
+
+def band_lines(vdd, band):
+    return [f"Vb{bit} b{bit} 0 {vdd if (band >> bit) & 1 else 0.0}" for bit in range(4)]
+
+
+def kvp_deck(header, netlist, vdd, band, code, name):
+    starts, vctl = kvp_plan(vdd)
+    stop = starts[-1] + SEGMENT + 0.1e-9
+    lines = preamble(header, netlist, f"Kvp, band {band}, code {code}", band_lines(vdd, band),
+                     bit_sources([(0.0, code)], vdd), " ".join(f"t{i}" for i in range(N_THERM)), vctl)
+    tail = "@m.xvco.xcore.xmt.msky130_fd_pr__nfet_01v8[id]"
+    diode = "@m.xvco.xcore.xmd.msky130_fd_pr__nfet_01v8[id]"
+    lines += [f".save v(outp) v(outn) v(ckp) v(ckn) v(ckdiv) i(vsup) {tail} {diode}",
+              ".control", "set num_threads=1", "set wr_singlescale",
+              f"tran 1p {stop:.4e} 0 {STEP:.1e}",
+              f"wrdata {name}.txt v(outp)-v(outn) v(outp)+v(outn) v(ckp) v(ckn) v(ckdiv) "
+              f"i(vsup) {tail} {diode}",
+              "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", starts, stop
+
+
+def stair_plan(sequence):
+    """Start of each slot of a stair, its counting windows and the stop time."""
+    starts = [STAIR_WARMUP + k * STAIR_SLOT for k in range(len(sequence))]
+    windows = [(start + STAIR_SETTLE, start + STAIR_SLOT) for start in starts]
+    return starts, windows, starts[-1] + STAIR_SLOT + 0.1e-9
+
+
+def stair_deck(header, netlist, vdd, band, sequence, name):
+    starts, windows, stop = stair_plan(sequence)
+    schedule = [(0.0, sequence[0])] + list(zip(starts[1:], sequence[1:]))
+    lines = preamble(header, netlist, f"fine steps from code {sequence[0]}, band {band}",
+                     band_lines(vdd, band), bit_sources(schedule, vdd),
+                     " ".join(f"t{i}" for i in range(N_THERM)), "{vdd/2}")
+    lines += [".save v(outp) v(outn)", ".control", "set num_threads=1", "set wr_singlescale",
+              f"tran 1p {stop:.4e} 0 {STEP:.1e}",
+              f"wrdata {name}.txt v(outp)-v(outn)", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", windows, stop
+
+
+def stair_frequencies(t, vd, windows):
+    return [trap_corrected(frequency(t, vd, *w), STEP) for w in windows]
+
+
+def cvctl_deck(header, netlist, vdd, vcm, vpk_diff, f_hz, name):
+    """The proportional varactor alone, its tank pins driven with the measured swing and common
+    mode, while vctl ramps up and down by 2 dv."""
+    period = 1.0 / f_hz
+    ramp = 16 * period
+    low, high = vdd / 2 - DV_KVP, vdd / 2 + DV_KVP
+    lines = ["* korclk vco bench: capacitance of the proportional varactor at vctl",
+             f".include {header}", f".include {netlist}",
+             ".options method=trap",
+             f"Vp outp 0 sin({vcm:.4f} {vpk_diff / 2:.4f} {f_hz:.6e})",
+             f"Vn outn 0 sin({vcm:.4f} {-vpk_diff / 2:.4f} {f_hz:.6e})",
+             f"Vc vctl 0 pwl(0 {low} {2 * period:.4e} {low} {2 * period + ramp:.4e} {high} "
+             f"{2 * period + 2 * ramp:.4e} {low})",
+             "Xvar outp outn vctl 0 varactor_prop",
+             ".control", "set num_threads=1", "set wr_singlescale",
+             f"tran 0.5p {2 * period + 2 * ramp:.4e} 0 {period / 100:.4e}",
+             f"wrdata {name}.txt i(vc)", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", 2 * period, ramp
+
+
+def settled_figures(data, starts, vdd):
+    """Figures of the settled run: Kvp with the drift removed, the repeated point, swing, common
+    mode, duty cycles and supply currents."""
+    t = data[:, 0]
+    segment = [trap_corrected(frequency(t, data[:, 1], s + SETTLE_CODE, s + SEGMENT), STEP)
+               for s in starts]
+    first = (starts[0], starts[0] + SEGMENT)
+    return {"f": segment[0],
+            "repeat": repeat_error(segment[0], segment[4]),
+            "kvp": kvp(segment[1], segment[2], segment[3], DV_KVP),
+            "swing": swing(t, data[:, 1], *first),
+            "cm": 0.5 * average(t, data[:, 2], *first),
+            "duty": [duty(t, data[:, k], vdd / 2, *first) for k in (3, 4, 5)],
+            "supply": -average(t, data[:, 6], *first),
+            "tail": average(t, data[:, 7], *first),
+            "diode": average(t, data[:, 8], *first)}
+
+
+# runs
+
+def run_decks(decks, workdir, parallel=JOBS):
+    """Write and run (name, text) decks, at most `parallel` at a time; fail on any error."""
+    pending = list(decks)
+    running = []
+    while pending or running:
+        while pending and len(running) < parallel:
+            name, text = pending.pop(0)
+            with open(os.path.join(workdir, name + ".sp"), "w") as fh:
+                fh.write(text)
+            log = open(os.path.join(workdir, name + ".log"), "w")
+            proc = subprocess.Popen(["ngspice", "-b", name + ".sp"], stdout=log,
+                                    stderr=subprocess.STDOUT, cwd=workdir)
+            running.append((name, proc, log))
+        name, proc, log = running.pop(0)
+        code = proc.wait()
+        log.close()
+        if code != 0:
+            raise RuntimeError(f"ngspice failed on {name} (exit {code}, see {name}.log)")
+
+
+def load(workdir, name, columns, stop):
+    path = os.path.join(workdir, name + ".txt")
+    if not os.path.exists(path):
+        raise RuntimeError(f"{name}: no waveform written (see {name}.log)")
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[1] != columns:
+        raise RuntimeError(f"{name}: {data.shape[1]} columns, expected {columns}")
+    if data[-1, 0] < 0.999 * stop:
+        raise RuntimeError(f"{name}: the transient stopped at {data[-1, 0]:.4e} s")
+    return data
+
+
+def clean(workdir):
+    for name in os.listdir(workdir):
+        if name.startswith("vco_") and name.endswith((".sp", ".log", ".txt", ".spice")):
+            os.remove(os.path.join(workdir, name))
+    csv = os.path.join(workdir, "tuning.csv")
+    if os.path.exists(csv):
+        os.remove(csv)
+
+
+def environment():
+    missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+               if not os.environ.get(key)]
+    if missing:
+        raise RuntimeError(f"{', '.join(missing)} not set (run it through signoff)")
+    return (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+            os.environ["SIGNOFF_DIR"], float(os.environ.get("SIGNOFF_VDD", "1.8")))
+
+
+def bench():
+    header, netlist, workdir, vdd = environment()
+    os.makedirs(workdir, exist_ok=True)
+    clean(workdir)
+
+    # every band at both fine ends
+    # all 255 bits of a sweep share one source, so every unit of a tank side sees the same waveform
+    # and the units merge into one per side, driven from the shared node.
+    swept = reduce_fine_bank({"netlist": netlist, "dir": workdir}, N_THERM, N_THERM - 1,
+                             "vco_sweep_bank.spice")
+    if sorted(swept.values()) != [127, 128]:
+        raise RuntimeError(f"the swept fine bank merged into {swept}, not 128 and 127 units a side")
+    sweep_netlist = os.path.join(workdir, "vco_sweep_bank.spice")
+    decks = []
+    for k, bands in enumerate(HALVES):
+        text, low_window, high_window, stop = sweep_deck(header, sweep_netlist, vdd, bands,
+                                                         f"vco_sweep{k}")
+        decks.append((f"vco_sweep{k}", text))
+    run_decks(decks, workdir)
+    ends = []
+    for band in range(16):
+        data = load(workdir, f"vco_sweep{band % 2}_{band}", 2, stop)
+        ends.append(tuple(trap_corrected(frequency(data[:, 0], data[:, 1], *w), STEP)
+                          for w in (low_window, high_window)))
+    with open(os.path.join(workdir, "tuning.csv"), "w") as fh:
+        fh.write("band,code,f_ghz\n")
+        for band, (low, high) in enumerate(ends):
+            fh.write(f"{band},0,{low / 1e9:.6f}\n{band},{N_THERM},{high / 1e9:.6f}\n")
+    mids, steps, overlaps, ranges = band_figures(ends)
+    low, high = coverage(ends, F_COVER_HZ)
+
+    # band and code nearest 3.2 GHz
+    holding = [b for b in range(16) if ends[b][0] <= F_KVP_HZ <= ends[b][1]]
+    if not holding:
+        raise RuntimeError(f"no band holds {F_KVP_HZ / 1e9:.2f} GHz")
+    band = min(holding, key=lambda b: abs(mids[b] - F_KVP_HZ))
+    lsb = ranges[band] / N_THERM
+    code = int(round((F_KVP_HZ - ends[band][0]) / lsb))
+
+    # settled Kvp, power, swing and duty, and single-LSB stairs in that band
+    # units whose bit holds for the whole deck are merged per side and state, and the stepped
+    # units stay as drawn.
+    decks = []
+    reduced = {"netlist": netlist, "dir": workdir}
+    reduce_fine_bank(reduced, code, code - 1, "vco_kvp_bank.spice")
+    text, starts, kvp_stop = kvp_deck(header, reduced["netlist_run"], vdd, band, code, "vco_kvp")
+    decks.append(("vco_kvp", text))
+    stairs = []
+    for first in STAIR_CODES:
+        sequence = palindrome(first)
+        name = f"vco_stair{first}"
+        reduced = {"netlist": netlist, "dir": workdir}
+        reduce_fine_bank(reduced, first, sequence[len(sequence) // 2] - 1, name + "_bank.spice")
+        text, windows, stair_stop = stair_deck(header, reduced["netlist_run"], vdd, band, sequence,
+                                               name)
+        decks.append((name, text))
+        stairs.append((name, sequence, windows, stair_stop))
+    run_decks(decks, workdir)
+    data = load(workdir, "vco_kvp", 9, kvp_stop)
+    settled = settled_figures(data, starts, vdd)
+    stair_codes, stair_freqs = [], []
+    for name, sequence, windows, stair_stop in stairs:
+        data = load(workdir, name, 2, stair_stop)
+        codes, means = code_means(sequence, stair_frequencies(data[:, 0], data[:, 1], windows))
+        stair_codes += codes
+        stair_freqs += means
+    single = [b - a for (ca, a), (cb, b) in zip(zip(stair_codes, stair_freqs),
+                                                zip(stair_codes[1:], stair_freqs[1:]))
+              if cb - ca == 1]
+
+    # capacitance at vctl
+    text, ramp_start, ramp = cvctl_deck(header, netlist, vdd, settled["cm"], settled["swing"],
+                                        settled["f"], "vco_cvctl")
+    run_decks([("vco_cvctl", text)], workdir)
+    data = load(workdir, "vco_cvctl", 2, ramp_start + 2 * ramp)
+    rising = average(data[:, 0], data[:, 1], ramp_start, ramp_start + ramp)
+    falling = average(data[:, 0], data[:, 1], ramp_start + ramp, ramp_start + 2 * ramp)
+    cvctl = abs(rising - falling) / (2 * (2 * DV_KVP / ramp))
+
+    rising = monotonic(stair_codes, stair_freqs, MIN_STEP_LSB * lsb)
+    figures = [
+        ("cover_low_ghz", low[0] / 1e9, 4), ("cover_high_ghz", high[0] / 1e9, 4),
+        ("overlap_min_pct", min(overlaps), 2),
+        ("fine_lsb_mhz", lsb / 1e6, 4), ("fine_range_mhz", ranges[band] / 1e6, 2),
+        ("fine_range_min_mhz", min(ranges) / 1e6, 2),
+        ("fine_lsb_min_mhz", min(single) / 1e6, 4),
+        ("fine_lsb_max_mhz", max(single) / 1e6, 4),
+        ("fine_monotonic", 1 if rising else 0, 0),
+        ("band_step_max_mhz", max(steps) / 1e6, 2),
+        ("band_step_at_3g2_mhz", steps[min(band, 14)] / 1e6, 2),
+        ("fine_over_step_min", min(ranges[b] / steps[min(b, 14)] for b in range(16)), 3),
+        ("band_mid_low_ghz", mids[0] / 1e9, 4), ("band_mid_high_ghz", mids[15] / 1e9, 4),
+        ("kvp_mhz_per_v", settled["kvp"] / 1e6, 2), ("kvp_band", band, 0), ("kvp_code", code, 0),
+        ("kvp_f_ghz", settled["f"] / 1e9, 4), ("vmid_repeat_mhz", settled["repeat"] / 1e6, 3),
+        ("cvctl_pf", cvctl * 1e12, 3),
+        ("core_power_mw", vdd * (settled["tail"] + settled["diode"]) * 1e3, 3),
+        ("buf_power_mw", vdd * (settled["supply"] - settled["tail"]) * 1e3, 3),
+        ("ib_vco_ua", settled["diode"] * 1e6, 1),
+        ("swing_vpk_diff", settled["swing"], 3), ("tank_cm_v", settled["cm"], 3),
+        ("duty_ckp_pct", settled["duty"][0], 2), ("duty_ckn_pct", settled["duty"][1], 2),
+        ("duty_ckdiv_pct", settled["duty"][2], 2)]
+    for name, value, digits in figures:
+        print(f"{name} = {value:.{digits}f}")
+
+    failures = []
+    if not rising:
+        text = ", ".join(f"{c}:{f / 1e9:.6f}" for c, f in zip(stair_codes, stair_freqs))
+        failures.append(f"the fine bank is not monotonic: a step is below {MIN_STEP_LSB} of the "
+                        f"{lsb / 1e6:.4f} MHz LSB (code:GHz {text})")
+    repeat = settled["repeat"]
+    if abs(repeat) > REPEAT_TOLERANCE_HZ:
+        failures.append(f"the repeated point at vmid moved {repeat / 1e6:.3f} MHz "
+                        f"(at most {REPEAT_TOLERANCE_HZ / 1e6:.1f}): the oscillator is not settled")
+    return failures
 
 
 def main():
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    workdir = os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="vco_bench_")
-    if not header or not netlist:
-        sys.exit("vco bench: SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run it through signoff)")
-    os.makedirs(workdir, exist_ok=True)
-    vddv = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    _, note = _divider_load()
-    if note:
-        print(note)
     try:
-        bands = sweep(header, netlist, workdir)
-    except RuntimeError as e:
-        sys.exit(f"vco bench: {e}")
-    with open(os.path.join(workdir, "tuning.csv"), "w") as fh:
-        fh.write("band,code,f_ghz\n")
-        for b in range(16):
-            fh.write(f"{b},0,{bands[b][0]:.6f}\n{b},{N_THERM},{bands[b][1]:.6f}\n")
-    for b in range(16):
-        if bands[b][1] <= bands[b][0]:
-            sys.exit(f"vco bench: band {b}: fine code 255 does not raise the frequency")
-    for b in range(15):
-        if bands[b + 1][0] <= bands[b][0]:
-            sys.exit(f"vco bench: band {b + 1} is not above band {b} (code up must be frequency up)")
-    lo, hi = _coverage(bands)
-    if lo is None:
-        sys.exit(f"vco bench: no band holds {F_MID_GHZ} GHz")
-    mids = [0.5 * (bands[b][0] + bands[b][1]) for b in range(16)]
-    steps = [mids[b + 1] - mids[b] for b in range(15)]
-    ovl = [100.0 * (bands[b][1] - bands[b + 1][0]) / steps[b] for b in range(15)]
-    ranges = [bands[b][1] - bands[b][0] for b in range(16)]
-
-    # the band holding 3.2 GHz nearest its mid-fine, and the code nearest 3.2 GHz in it
-    cand = [b for b in range(16) if bands[b][0] <= F_KVP_GHZ <= bands[b][1]]
-    if not cand:
-        sys.exit(f"vco bench: no band holds {F_KVP_GHZ} GHz")
-    bk = min(cand, key=lambda b: abs(mids[b] - F_KVP_GHZ))
-    f0, f1 = bands[bk]
-    lsb = (f1 - f0) / N_THERM
-    code = max(0, min(N_THERM, int(round((F_KVP_GHZ - f0) / lsb))))
-
-    try:
-        txt = _run_ngspice([("vco_kvp", _deck_kvp(header, netlist, bk, code, "k", MAXSTEP_PS,
-                                                   vddv))], workdir)[0]
-    except RuntimeError as e:
-        sys.exit(f"vco bench: {e}")
-    r = _parse(txt, "KV", "k", None)
-    if r is None or len(r) != 22:
-        sys.exit(f"vco bench: the Kvp/info run gave no result (see {workdir}/vco_kvp.log)")
-    fz, fm, fp = _f(r[0], r[1], 8), _f(r[2], r[3], 8), _f(r[4], r[5], 8)
-    if None in (fz, fm, fp) or min(r[6:]) == -1:
-        sys.exit(f"vco bench: a Kvp/swing/power/duty measure failed (see {workdir}/vco_kvp.log)")
-    kvp = (fp - fm) / (2 * DV_KVP) * 1e3
-    sw, idd, itl, vcm = r[6], r[7], r[8], r[21]
-    core_mw = vddv * (itl + 100e-6) * 1e3            # tail + the ib diode
-    buf_mw = vddv * (-idd - itl - 100e-6) * 1e3       # the rest of the supply: the buffer
-    d_ckp, d_ckn, d_div = (_duty(*r[9 + 4 * j:13 + 4 * j]) for j in range(3))
-    try:
-        txt = _run_ngspice([("vco_cvctl", _deck_cvctl(header, netlist, vcm, sw, fz, "c",
-                                                       vddv))], workdir)[0]
-    except RuntimeError as e:
-        sys.exit(f"vco bench: {e}")
-    c = _parse(txt, "CV", "c", None)
-    if c is None or -1e9 in c[:2]:
-        sys.exit(f"vco bench: the vctl capacitance measure failed (see {workdir}/vco_cvctl.log)")
-    rate = 2 * DV_KVP / c[2]
-    cvctl_pf = (c[0] - c[1]) / c[2] / (2 * rate) * 1e12
-    cvctl_pf = abs(cvctl_pf)
-
-    print(f"cover_low_ghz = {lo:.4f}")
-    print(f"cover_high_ghz = {hi:.4f}")
-    print(f"overlap_min_pct = {min(ovl):.2f}")
-    print(f"fine_lsb_mhz = {lsb * 1e3:.4f}")
-    print(f"fine_range_mhz = {ranges[bk] * 1e3:.2f}")
-    print(f"fine_range_min_mhz = {min(ranges) * 1e3:.2f}")
-    print(f"band_step_max_mhz = {max(steps) * 1e3:.2f}")
-    print(f"band_step_at_3g2_mhz = {steps[min(bk, 14)] * 1e3:.2f}")
-    print(f"fine_over_step_min = {min(ranges[b] / steps[min(b, 14)] for b in range(16)):.3f}")
-    print(f"band_mid_low_ghz = {mids[0]:.4f}")
-    print(f"band_mid_high_ghz = {mids[15]:.4f}")
-    print(f"kvp_mhz_per_v = {kvp:.2f}")
-    print(f"kvp_band = {bk}")
-    print(f"kvp_code = {code}")
-    print(f"kvp_f_ghz = {fz:.4f}")
-    print(f"cvctl_pf = {cvctl_pf:.3f}")
-    print(f"core_power_mw = {core_mw:.3f}")
-    print(f"buf_power_mw = {buf_mw:.3f}")
-    print(f"swing_vpk_diff = {sw:.3f}")
-    print(f"tank_cm_v = {vcm:.3f}")
-    print(f"duty_ckp_pct = {d_ckp:.2f}")
-    print(f"duty_ckn_pct = {d_ckn:.2f}")
-    print(f"duty_ckdiv_pct = {d_div:.2f}")
+        failures = bench()
+    except (RuntimeError, ValueError, RunError) as error:
+        sys.exit(f"vco bench: {error}")
+    if failures:
+        sys.exit("vco bench: " + "; ".join(failures))
 
 
 if __name__ == "__main__":

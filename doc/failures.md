@@ -1,6 +1,7 @@
-# korclk: design failures, their causes and fixes
+# Design failures
 
-One line each: what failed, why, and what fixed it. Newest block groups last.
+Each entry gives the change or symptom, its cause, the fix and the run that showed it. Runs named
+`signoff sim ... BENCH --corner C` are `signoff sim signoff/korclk.toml BENCH --corner C`.
 
 ## Loop runs (model/run.py)
 - The first open-loop run of the whole transistor netlist took 100 s for 20 ns (about 70 minutes for a
@@ -29,17 +30,36 @@ One line each: what failed, why, and what fixed it. Newest block groups last.
   the same code gives 3.19973 GHz at a 6 ps step and 3.20267 GHz at 3 ps in the open-loop deck, and
   the loop deck (XSPICE bridges and d_cosim present) runs at about 3.2029 GHz in its warm-up. The
   preset taken from separate open-loop decks is therefore about 3 MHz (12 LSB) off in the loop deck.
-  Fix, next: measure the divider's period in the loop deck's own warm-up and correct the preset
-  there before the closed-loop run (one more warm-up run, about 5 % of the run's time).
+  Fix: the preset is taken in the loop deck itself (below).
 - The sign run in the whole run (`make test`, clean clone) stopped on its own check: the up run's
   code left the window of units kept as drawn (preset +-12 LSB), since the loop locks about 12 LSB
-  below the open-loop estimate. The traces give 85.9 % of the gap closed. Fix, next: the preset from
-  the loop deck's warm-up, and a window that covers the path between preset and lock point.
+  below the open-loop estimate. The traces give 85.9 % of the gap closed. Fix: the preset from the
+  loop deck's own closed-loop warm-up (below); the sign run then read 93.75 % (`signoff sim ... sign
+  --corner tt`).
 - The sign run's first figure, the share of the 8 LSB offset taken back toward the open-loop estimate
   of the locked code, read 73.4 % (limit 75) although both runs converged: the loop balances 2.2 LSB
   above that estimate (the open-loop runs have no pump, PFD or detector activity). Fix: the figure is
   the share of the gap between the two runs that closes (101.2 % from the same traces); an inverted
   sign parts them.
+- A preset taken from the divider period of the same deck with the loop open still missed the lock
+  code by about 12 LSB. Cause: in closed loop the pump holds vctl 16 to 25 mV below vmid (its mean
+  output is -2.47 uA at divide by 32), while the idle pump leaves it within 0.3 mV. Fix: the warm-up
+  closes the loop and acquires the code itself (Ki 2^0, then 2^-3 from 160 ns, averaged over 280 to
+  360 ns), and that code is the preset. Run: tt, divide by 33, ten transistor cycles, vctl 8 to 19 mV
+  low after release with the open-loop preset.
+- The closed warm-up started at a random reference phase: 610 ps of initial error, and the integral
+  overshot by 8 LSB. Fix: a 42 ns open pre-run of the same deck gives the divider's phase and
+  frequency, and the reference is placed on that phase.
+- The full transistor loop at tt, divide by 32, is still not locked by the strict test: drift 0.19 LSB
+  over the last 50 cycles (limit 0.1) and 100 % early decisions, settling 11 cycles, settled error
+  1.4 ps (`KORCLK_FULL_LOOP=tt signoff sim ... loop --corner tt --at ndiv=32`, 36 minutes). Cause:
+  vctl still rises after the warm-up (-37.8 mV at 80 ns, -22.7 mV at 300 ns), because the pump's
+  replica loop settles slowly in closed loop. Open: a longer warm-up or a faster replica loop.
+- ngspice lowercases the d_cosim library path, so in a folder with capitals the RTL never loaded and
+  the run went on without an error. Fix: lowercase run folders, and every run checks that the
+  accumulator holds its preset (check_preset).
+- The first warm-up loaded code 128 instead of its preset while the integral's ports were changing.
+  Fix: the same preset check.
 - The behavioural VCO's phase node had no DC path: at the operating point its 1e15 Ohm leak turned the
   frequency offset into a huge voltage and the divider never toggled. Fix: `.ic` holds the phase at 0.
 - The behavioural detector (XSPICE flip-flop behind adc_bridge) sees edges only at analogue time
@@ -57,6 +77,50 @@ One line each: what failed, why, and what fixed it. Newest block groups last.
 - A 255-step loop for the thermometer made Icarus 15 times slower. Fix: a shift expression, checked
   by the bench against another arithmetic form and bit by bit.
 - `<` in ngspice control lines is read as a file redirect. Fix: `lt` and `and`.
+
+## Logic (rtl/, tb/)
+- The logic bench hung in its reset case and Icarus grew to 3.5 GB: it waited for a clk_log edge
+  while rst_n held clk_log low. Fix: release after a clk_ref edge. Run: `make -C tb logic`.
+- Icarus 13 reports `$isunknown` true for a 268-bit concatenation of known outputs, so the reset test
+  failed falsely. Fix: each output is checked on its own.
+- `signoff sim ... logic` crashed (no command.log): the bench deleted every log in its run folder,
+  signoff's own too. Fix: the bench deletes only its own files.
+- With the decisions registered in clk_log, a pair taken during the preset load moved the code after
+  release (cosim demo ended at 105.75). Fix: decisions_valid is cleared during load or hold. Run:
+  `make -C tb cosim-demo`, PASS.
+- The first reference-step case stepped the reference while a restart was still crossing, so lock fell
+  for another reason and a lock detector without the count check passed. Fix: the case waits for the
+  relock before the step; the planted fault lock_without_count then gives 4 failures.
+- The R-9 case passed without the configuration copy, because the parity of the last write toggle
+  carried the configuration anyway. Fix: a CTRL write between two rst_n pulses; without the copy
+  request the case fails 3 checks.
+
+## Real-number model (model/*_rn.sv, model/rnm.py)
+- The first detector model paired each input's first edge with the other input's next edge, so one
+  stale divider edge shifted the pairing by a period and every later decision read early. Fix: decide
+  while both inputs are high and rearm when both are low. Run: `python3 model/rnm.py settle --ndiv
+  32`, 14 cycles.
+- The transfer fit used the measured reference edges as its time axis, which cancelled the
+  modulation. Fix: the nominal 10 ns grid.
+- A `case` on a string failed at run time in Icarus 13 (width mismatch). Fix: an if/else chain.
+
+## Model bench (model/measure.py, model/budget.py)
+- Bands 0, 15 and 0 in one VCO transient read band 15 at 3.4586 GHz against 3.4913 GHz settled, so the
+  lock band came out 6 instead of 7 (tt, divide by 33). Cause: the band switches' 40 kOhm bias
+  resistors settle for several ns. Fix: one static run per band.
+- The detector deck stalled with "timestep too small" at a 4 ps step ceiling when ref fell while div
+  was high. Fix: 20 ps ceiling.
+- The flip-flop on `early`, clocked from ref, delayed ref by 4.7 ps against div, so every decision
+  went early. Fix: the flop has its own clock buffers.
+- The pump's .noise operating point with both currents on converged with vctl at 0.02 V at ff_cold,
+  reading the noise about 400 times low. Fix: a 1 kH choke from vmid holds vctl's DC level in that
+  deck only (mismatch current 0.23 uA).
+- Pump flicker weighted by the pulse duty gave a pump term of 0.98 ps (total 1.075 ps at tt, divide by
+  33). Cause: flicker stays correlated over each pulse. Fix: the slow part weighted by duty squared
+  (0.57 ps).
+- A first circuit fault (the varactor at twice its width, Kvp 201 MHz/V) put the bandwidth above the
+  model's 6 MHz tone range, so the bench stopped without a figure, which is a crash and no catch.
+  Fix: the pump-mirror fault, which fails the bandwidth row (1.41 MHz at tt, divide by 32).
 
 ## Pump group (pfd, cp, lf_prop, bbpd, bias)
 - Bias start-up took 1.7 us: the enable device was a source follower near threshold. Fix: a diode
@@ -81,9 +145,9 @@ One line each: what failed, why, and what fixed it. Newest block groups last.
 - The pump's zero-charge skew was first measured at 80-90 ns, before its replica loop settled: -3.1 ps
   reported, about -43 ps after 200 ns. Cause: the up window runs late (a 400 ps rise on the idle
   switch's gate) and the replica loop has two low poles and rings with each cycle's charge.
-  Fixed in round three (below).
+  Fixed by the switch and driver changes below.
 - NMOS switches on the up current had too little gate drive (source near vctl): -70 fC a cycle. Dropped.
-- Round three, all-PMOS steering: the down switch (|VGS| 0.9 V) passed about 5 uA/um and starved the
+- All-PMOS steering: the down switch (|VGS| 0.9 V) passed about 5 uA/um and starved the
   sink. Fix: low-Vt NMOS switches for both currents.
 - Switch units of 1.33 um fell in a narrow-width model bin with a 0.37 V drop (0.65 V at ss_hot with
   2 um units), pushing the PMOS source out of saturation. Fix: 4 um units.
@@ -95,8 +159,38 @@ One line each: what failed, why, and what fixed it. Newest block groups last.
 - The remaining -4.9 ps with equal drivers: the switches' channel charge splits unequally (out is the
   up switch's source but the down switch's drain), and the skew is sensitive to the load on the
   flop's Q. Fix: every width of the down driver is 0.93 of the up driver's (a fixed design sizing, not
-  a trim): -0.01 ps at tt, -1.08 ps at ss_hot and +1.44 ps at ff_cold (benches/pfd_cp_tt.sp and its
-  corner copies), so the corners stay on the pending list.
+  a trim). The corner figures of -1.08 ps (ss_hot) and +1.44 ps (ff_cold) came from hand-run decks
+  without signoff's start-up file (ngbehavior=hsa); the pump bench under signoff gives +0.038,
+  -0.122 and +0.889 ps at tt, ss_hot and ff_cold (`signoff sim ... pump`).
+- Three attempts on the corner skew, run by hand without signoff's start-up file, were not kept:
+  dummy switches on upb (-5.63 ps ss_hot, +0.78 ff_cold), dummy switches on dnb (+8.54, +5.84), idle
+  NANDs widened 1.4 and 1.17 times (+14.7, +17.4, +13.8 at tt).
+- The tolerance moved the ff_cold skew by up to 0.08 ps (0.901, 0.969, 0.889 ps at reltol 1e-3, 1e-4,
+  1e-5). Fix: the pump bench runs at reltol 1e-5 and a 5 ps step.
+- A +-2 ns acquisition pair at the start of the staircase disturbed the next five cycles (slope 0.70
+  instead of 0.58 fC/ps at tt). Fix: the pair runs last.
+- The pump's m=9 switches drew one mismatch for nine units. Fix: nine instances each.
+- The static phase error under mismatch misses 30 ps at every corner: worst 55.07 ps at tt, 78.60 at
+  ss_hot, 41.74 at ff_cold (`signoff sim ... spe`, 30 samples a corner). Cause, traced at tt sample 1
+  (pump zero -17.2 ps): the up window is 21 ps longer than the down window, 13.7 ps of it from the
+  kit flip-flops' clock-to-Q mismatch, 4.6 ps from reset-to-Q and about 3 ps from the drivers; the
+  currents match. A 9-unit replica did not help. Open: PFD flip-flops sized for matching.
+- Attempts on the static phase error, each run in a copy of the tree with `signoff sim ... spe` and
+  `signoff sim ... pump`: (1) the kit flip-flops replaced by two-stage dynamic flops with main devices
+  at L = 0.3 um: worst 53.3 ps of 10 samples at tt (sigma of the zero-charge point 17.1 ps), the longer
+  devices slowed the flops; (2) down driver at 0.85 of the up driver: nominal skew moved only 1.2 ps;
+  (3) the dynamic flops at L = 0.15 um and 6 um main devices, the driver input inverters and every
+  detector device three times wider: worst 44.9 ps of 10 samples at tt and 61.0 at ss_hot; (4) the
+  down flop's output pull-down trimmed to 2.54 um for the nominal skew (-0.131, -0.744, +0.733 ps at
+  tt, ss_hot, ff_cold); (5) that design with 30 samples: worst 40.38 ps at tt (5 over) and 53.75 at
+  ss_hot (7 over). With the pump's mismatch switched off in the sample decks (MC_MM_SWITCH=0 on its
+  instance) the zero-charge point keeps a sigma of only 2.3 ps at tt and 3.0 at ss_hot, and the pump
+  gives 27 to 32 ps in the worst tt samples, about 40 % of it from the idle buffer's input pair
+  (XMb1, XMb2). The row stays open with the kit-flop PFD, which the loop runs were made with; the
+  next step is a pump with a larger idle-buffer pair and smaller charge on its tail nodes.
+- The spur bench's band search in one transient picked band 9 (3.277 GHz at tt), because a band
+  switch settles for about 2 ns; with a 5 ns warm-up Kvp read 67.8 MHz/V against 85.9 with 10 ns.
+  Fix: bands 0 and 15 in separate runs, a 10 ns warm-up and low-high-low vctl steps.
 - The idle buffer's offset was -5 mV with an NMOS input and -3.5 mV with a PMOS input and 4/1
   mirror. Fix: 2/1 mirror (about 0.04 mV).
 
@@ -108,6 +202,9 @@ One line each: what failed, why, and what fixed it. Newest block groups last.
 - Retiming on qb2 had -13 ps setup margin at 3.6 GHz ss_hot (two divide-by-2 delays plus R1's).
   Fix: retime R1 on qb1; margin 149 ps (DR-9).
 - `wrdata char_$&k.txt` in an ngspice control loop is not expanded. Fix: the loop written out.
+- A divider bench stepped in frequency with the real loads would have taken about 23 CPU-minutes a
+  corner. Fix: a linear chirp from 2.75 to 3.65 GHz over about 95 output periods, every period
+  checked (12 to 14 CPU-minutes).
 
 ## VCO, banks and buffer (coil, vco_core, varactor_prop, band_bank, fine_bank, vco_buf)
 - The first core (20/40 um pairs) left the tail at 54 mV, drawing 1 mA of 4. Fix: pairs of 48/240 um.
@@ -127,3 +224,26 @@ One line each: what failed, why, and what fixed it. Newest block groups last.
   (bits switch mid-run): 5-6 minutes.
 - The vctl capacitance from a 50 mV step's charge was swamped by the tank's common-mode drift. Fix:
   measured on the varactor alone, driven by the measured swing and common mode.
+- At ss_hot the swing was 0.720 V, the ckp duty 46.4 %, Kvp 117.8 MHz/V and the band step 38.8 MHz.
+  First change: tail 160 to 320 um with its diode doubled, band unit MIM 7.6 to 7.3 um with the fixed
+  MIM 25.7 to 26.35 um, varactor 15 to 14 fingers, tail filter 5 to 2 kOhm: swing 1.067 V, Kvp 104.68,
+  step 35.17 MHz, duty still 47.79 % (`signoff sim ... vco --corner ss_hot`). The buffer's output PMOS
+  at 13 um overshot the duty to 52.90 %; at 12 um (P/N 2.4) every ss_hot budget is met, duty 50.43 %.
+- The repeated vmid point moved 0.12 MHz at tt after a 50 ns warm-up: the tail gate filter and the
+  off band switches (40 kOhm, 10 to 20 ns) were still settling. Fix: 2 kOhm filter and 80 ns warm-up;
+  repeat 0.002 MHz at ss_hot.
+- At ss_hot band 0 was still growing 15 ns after a 50 fC start-up kick. Fix: a 1 pC kick.
+- A band change inside one transient moved the frequency by up to 5 MHz for over 40 ns. Fix: a fresh
+  operating point for each band.
+- The fine bank's unit drivers (1280 devices) made a VCO transient 6.5 times slower per ns, and a
+  VCO bench corner took 28 to 30 CPU-minutes. Fix: every VCO deck merges the units whose bits hold
+  still (and, in the band sweep, all units of a side, which share one bit waveform) into one group
+  with m on the kit devices; 227 to 255 CPU-s a corner, the same Kvp and sweep waveforms as the
+  as-drawn bank at tt (`signoff sim ... vco --corner tt,ss_hot,ff_cold`).
+- The fine-bank monotonicity check failed at ff_cold (-0.010 MHz at 127 to 128, -0.083 MHz at 253 to
+  254). Cause: 2 ns windows after a 0.5 ns settle, where scatter and drift were near one LSB. Fix:
+  three stairs of their own (codes c, c+1, c+2, c+1, c in 6 ns slots after an 80 ns warm-up, each
+  code's two visits averaged) and a step must exceed a quarter LSB; single-LSB steps 0.230 to 0.262
+  MHz at the three corners.
+- A 40 ns stair warm-up left 0.19 to 0.27 MHz of curved drift across a tt stair, which the up-and-down
+  order does not remove. Fix: 80 ns; drift 0.009 MHz or less at tt.

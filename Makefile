@@ -54,7 +54,7 @@ test:
 	echo "---- wall and CPU time per bench ----"; \
 	$(PYTHON) benches/bench_times.py build/signoff/korclk || rc=1; \
 	echo "make test wall time: $$(( $$(date +%s) - start )) s"; \
-	echo "make test CPU time (user, system of every process it ran):"; times | tail -n 1; \
+	echo "make test CPU time (this shell, then every process it ran, user and system):"; times; \
 	exit $$(( rc != 0 ? rc : (rtl != 0 ? rtl : unit) ))
 
 clean:

@@ -72,7 +72,7 @@ Plan review
      - medium
      - Settling is judged against the settled value, the preset is this corner's locked code, and
        the pump skew budget is 1 ps.
-     - Settling judged against the settled value; pump zero-charge skew +0.038 / -0.122 / +0.889 ps (``pump`` bench, row pump_skew) and the detector within 1.16 ps of it (row detector_balance). Met. The loop row itself is open (R-1).
+     - Settling judged against the settled value; pump zero-charge skew +0.038 / -0.122 / +0.889 ps (``pump`` bench, row pump_skew) and the detector within 1.16 ps of it (row detector_balance). Met. The settling row is met at five of six corner and ratio runs (10 to 12 cycles, fitted behavioural loop) and open at ss_hot, divide by 32 (R-1, R-12).
    * - DR-9
      - One retiming flop samples a five-stage ripple, which crosses a whole VCO period somewhere in
        2.8 to 3.6 GHz.
@@ -155,7 +155,7 @@ Review of the first closed loop and of the revised plan
      - medium
      - Longest runs first, split sweeps, the two-run fallback where a corner's loop takes over 30
        minutes.
-     - ``make test`` prints wall and CPU time per bench. The two-run fallback serves every corner in CI. {{R4X}} Open (pending ci_cpu_budget).
+     - ``make test`` prints wall and CPU time per bench. The two-run fallback serves every corner in CI. The whole run on a clean clone took 61 minutes on 8 cores and 296 CPU-minutes (loop 93, model with its fault 61, div 40, spe 38, sign 28). Open (pending ci_cpu_budget).
    * - R-5
      - The planned detector balanced at +32.5 ps.
      - high
@@ -201,7 +201,7 @@ Review of the first closed loop and of the revised plan
      - medium
      - Its own test: every divider period counts right and an imposed offset of either sign gets a
        correction of the right sign.
-     - Project row ten_cycle_loop: every divider period counts the ratio, and the reference moved 30 ps early and late for three cycles each gets pump charge and a code step of the right sign. 0 faults at tt, divide by 33 (+21.8 fC late, -27.0 fC early, code +-0.0078 LSB). {{R12X}}
+     - Project row ten_cycle_loop: every divider period counts the ratio, and the reference moved 30 ps early and late for three cycles each gets pump charge and a code step of the right sign. 0 faults at tt, divide by 33 (+21.8 fC late, -27.0 fC early, code +-0.0078 LSB). 0 faults at tt and ff_cold at both ratios and at ss_hot, divide by 33 (tt, divide by 33: +24.9 fC late, -26.6 fC early, code steps +-0.0078 LSB; `.ci/run` on a clean clone). At ss_hot, divide by 32, the run stops before its ten cycles because the closed-loop warm-up has not locked by 280 ns. Open (pending korclk:spec:ten_cycle_loop).
    * - R-13
      - Re-measuring every block in every model run breaks the CPU cap.
      - medium

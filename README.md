@@ -1,132 +1,187 @@
 # korclk
 
-korclk is a 3.2/3.3 GHz hybrid LC PLL in SKY130 at 1.8 V (1.71 to 1.89 V, -40 to 125 °C): the
+korclk is a 3.2/3.3 GHz hybrid LC PLL in SKY130 at 1.8 V (1.71 to 1.89 V, -40 to 125 °C). It is the
 transmit clock IP of a serial link running 6.4 and 6.6 Gb/s half-rate, with a built-in frequency and
-lock monitor. A 100 MHz reference divided by 32 or 33 gives 3.200 or 3.300 GHz. A tri-state PFD and
-a current-steering charge pump into a resistor to mid-rail form the proportional path on a varactor;
-a sense-amplifier bang-bang detector feeds a digital integral path (accumulator and first-order
-delta-sigma modulator) on a 255-unit thermometer fine bank; a 4-bit MIM band bank sets the range of
-a complementary cross-coupled LC oscillator. The divider is a TSPC 2/3 prescaler with a PMOS header
-on its first flip-flop, four TSPC divide-by-2 stages and cascade retiming. The analog blocks are
-transistor-level SPICE on the kit's devices; the logic is synthesisable SystemVerilog.
+lock monitor. A 100 MHz reference divided by 32 or 33 gives 3.200 or 3.300 GHz.
 
-This is the first closed loop (the analog blocks as first-cut transistors, the integral path as RTL).
-What is not met or not built yet is listed, with its reason, in `signoff/pending`.
+A tri-state PFD and a current-steering charge pump drive a resistor to mid-rail with a ripple
+capacitor, which tunes a varactor and forms the proportional path. A sense-amplifier bang-bang
+detector feeds the digital integral path, an accumulator with a first-order delta-sigma modulator on
+a 255-unit thermometer fine bank. A 4-bit MIM band bank sets the range of a complementary
+cross-coupled LC oscillator. The divider is a TSPC 2/3 prescaler whose PMOS header takes its first
+flip-flop off the supply in divide-by-2, four TSPC divide-by-2 stages and cascade retiming. The logic
+(sequencer, band search, integral path, lock detection, watchdog, monitor and APB registers) runs at
+50 MHz, the reference halved. The analog blocks are transistor-level SPICE on the PDK's devices and
+the logic is synthesisable SystemVerilog.
 
 ## Block diagram
 
 ```
-ref 100 MHz ──┬──────────────► PFD ──► CP ──► vctl ── R to vmid ∥ C2 ──► proportional varactor ─┐
-              │                 ▲                                                               │
-              ├──► BBPD ─early──┼──► integral.sv @ ref/2: Σ(2 decisions)·Ki ─► accumulator 8.10 ─┬─► 255-unit thermometer ─► fine bank
-              │      ▲          │                                           first-order DSM ────┴─► 1 dither unit ─────► fine bank
-              │      │          │     band (4 bits, from the logic) ──────────────────────────────────► 4-bit MIM band bank
-              │      div ◄── cascade retime ◄── 4 × TSPC ÷2 ◄── TSPC 2/3 (MC) ◄── ckdiv ◄── vco_buf ◄── LC core + coil (pi model)
-              │                                                                     └──► ckp / ckn (3.2/3.3 GHz, rail to rail)
-              └──► monitor (not built yet)
+ref 100 MHz ─► buffer ─┬──────────► PFD ──► CP ──► vctl ── R to vmid ∥ C2 ──► proportional varactor ─┐
+                       │             ▲                                                                │
+                       ├──► BBPD ─early─► korclk_logic @ ref/2: integral (Σ decisions · Ki, 8.10 accumulator) ─┬─► 255 thermometer units ─► fine bank
+                       │      ▲      │                                      first-order DSM ──────────────┴─► dither unit ────────► fine bank
+                       │      │      │     band search, band hop ─────────────────────────────────────────────► 4-bit MIM band bank
+                       │      div ◄── cascade retime ◄── 4 × TSPC ÷2 ◄── TSPC 2/3 (MC) ◄── vco_buf ◄── LC core + coil (pi model)
+                       │      │                                                               └──► ckp / ckn (3.2/3.3 GHz)
+                       └──────┴──► monitor (div/2 over 8192 reference cycles), watchdog on div, lock detect
 ```
 
-Files: one block a file in `cells/` (leaf cells: bias, coil, vco_core, varactor_prop, band_bank,
-fine_bank, vco_buf, prescaler23, div2, mc_logic, retime, pfd, cp, lf_prop, bbpd; levels above:
-vco.spice, divider.spice, korclk_analog.spice), benches in `benches/`, the integral path in
-`rtl/integral.sv` with its bench in `tb/`, the loop runs in `model/run.py`, the sign-off
-configuration in `signoff/`.
+## Files
+
+| path | contents |
+|---|---|
+| `cells/` | one leaf block a file (bias, coil, vco_core, varactor_prop, band_bank, fine_bank, vco_buf, prescaler23, div2, mc_logic, retime, pfd, cp, lf_prop, bbpd); levels above: vco, divider, korclk_analog; generators of fine_bank and korclk_analog |
+| `rtl/` | korclk_logic and its modules (clkgen, seq, band_search, integral, lock_detect, watchdog, freq_count, monitor, regs) |
+| `tb/` | the integral path's bench, the reset test and the logic bench |
+| `model/` | real-number models of the analog half (`*_rn.sv`), their testbench and runner (`rnm.py`), block measurement (`measure.py`), noise budget (`budget.py`), loop runs (`run.py`), the RTL inside ngspice (`cosim.py`) |
+| `benches/` | VCO, divider, pump, spur and static phase error benches |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `tests/` | unit tests of every measurement, their inputs (`cases/`) and planted faults (`faults/`) |
+| `doc/` | design review, failures, crossings and plots |
 
 ## Results
 
-Figures from `make test` (`signoff run signoff/korclk.toml`, every bench at every corner), run by
-`.ci/run` on a clean clone on 2026-12-21, unless a row says otherwise. tt = 1.8 V, 27 °C; ss_hot = 1.71 V, 125 °C, resistors and capacitors high;
-ff_cold = 1.89 V, -40 °C, low. Pending = in `signoff/pending`, with its reason.
+Figures from `.ci/run` on a clean clone of this work (2026-12-22), which runs `make test`, unless a row names another run. Corners: tt is 1.8 V and 27 °C; ss_hot is
+1.71 V, 125 °C with resistors and capacitors high; ff_cold is 1.89 V, -40 °C with them low. The
+source column says whether a figure comes from transistors (schematic with estimated wire loads),
+the real-number model or a model estimate. Pending means listed in `signoff/pending` with its reason.
 
-| row or figure | limit | tt | ss_hot | ff_cold | bench | state |
+### Rows of the specification
+
+| row | limit | tt | ss_hot | ff_cold | source | state |
 |---|---|---|---|---|---|---|
-| VCO coverage low (GHz) | <= 3.17 | 2.989 | 2.828 | 3.146 | vco | met |
-| VCO coverage high (GHz) | >= 3.33 | 3.584 | 3.423 | 3.743 | vco | met |
-| band overlap (% of a step) | >= 30 | 82.2 | 54.3 | 120.2 | vco | met |
-| fine LSB (MHz) | 0.25 +-15 % (budget) | 0.237 | 0.244 | 0.259 | vco | met |
-| Kvp at vmid, 3.2 GHz (MHz/V) | 100 +-15 % (budget) | 109.0 | 117.8 | 112.8 | vco | ss_hot pending |
-| core / buffer power (mW) | <= 12 / <= 10 (budget) | 6.90 / 3.12 | 4.44 / 1.90 | 7.92 / 3.56 | vco | met |
-| tank swing (V differential peak) | >= 0.8 at ss_hot (budget) | 1.155 | 0.720 | 1.285 | vco | ss_hot pending |
-| band step at 3.2 GHz (MHz) | <= 37 (budget) | 33.3 | 38.8 | 28.8 | vco | ss_hot pending |
-| ckp duty (%) | 50 +-2 (budget) | 49.1 | 46.4 | 48.2 | vco | ss_hot pending |
-| divider range, both ratios (GHz) | <= 2.8 to >= 3.6 | 2.70-3.70 | 2.70-3.70 | 2.70-3.70 | div | met (the bench's whole span) |
-| smallest retiming margin (ps) | >= 50 (DR-9) | 236.9 | 149.4 | 205.9 | div | met |
-| divider power at 3.3 GHz (mW) | <= 3 (budget) | 0.46 | 0.43 | 0.50 | div | met |
-| loop settling from 50 ps (cycles), divide by 32 / 33 | <= 40 | 10 / 18 | 18 / 21 | 13 / 14 | loop | met |
-| loop locked, settled phase error (ps), divide by 32 / 33 | for information | -37.9 / -49.2 | -9.2 / -10.1 | -57.8 / -59.8 | loop | see note |
-| power, every supply, locked (mW), divide by 32 / 33 | <= 36 at tt, 3.3 GHz | 11.42 / 11.47 | 9.34 / 9.47 | 12.95 / 12.98 | loop | met |
-| Icp*R, divide by 32 (V) | 4.5 +-10 % (budget, DR-1) | 4.53 | 4.29 | 4.78 | loop (DC run of bias, cp, lf_prop) | met |
-| integral sign: gap closed (%) | >= 75 (project row) | 85.9 from the traces; the run stops on its window check | - | - | sign | pending |
-| pump zero-charge skew (ps) | <= 1 (budget, DR-8) | -0.01 | -1.08 | +1.44 | `ngspice -b benches/pfd_cp_tt.sp` (corner copies) | corners pending |
-| detector balance point (ps) | within 2 of the pump's | -0.16 | -0.16 | -0.16 | `ngspice -b benches/bbpd_tt.sp` (corner copies) | met |
-| jitter, spur, static phase error, bandwidth, peaking, monitor, logic, flow rows | see limits | - | - | - | not built yet | pending |
+| range_low: coverage low (GHz) | <= 3.17 | 2.9925 | 2.8369 | 3.1530 | transistors, `vco` | met |
+| range_high: coverage high (GHz) | >= 3.33 | 3.5316 | 3.3704 | 3.6973 | transistors, `vco` | met |
+| band_overlap (% of a step) | >= 30 | 98.12 | 71.13 | 138.15 | transistors, `vco` | met |
+| jitter, 10 kHz to 50 MHz (ps rms), divide by 32 / 33 | <= 1.5 (stretch 1.1) | 0.703 / 0.726 | 0.902 / 0.932 | 0.609 / 0.627 | model estimate, `model` | met |
+| power, locked at 3.3 GHz (mW) | <= 36 at tt | 11.87 | 10.21 | 13.14 | transistors, `loop` ten-cycle run | met |
+| ref_spur (dBc) | <= -42 | -54.35 | -56.18 | -51.59 | transistors, `spur` | met |
+| static_phase_error, worst of 30 samples (ps) | <= 30 | 55.07 | 78.60 | 41.74 | transistors under mismatch, `spe` | pending |
+| bandwidth, -3 dB (MHz), divide by 32 / 33 | 2 to 4.5 | 2.95 / 2.79 | 3.03 / 2.89 | 3.07 / 3.05 | model, `model` | met |
+| peaking (dB), divide by 32 / 33 | <= 1.5 | 0.28 / 0.36 | 0.33 / 0.38 | 0.33 / 0.38 | model, `model` | met |
+| divider_low (GHz) | <= 2.8 | <= 2.766 | <= 2.757 | <= 2.761 | transistors (schematic), `div` | met (bound: the chirp's end) |
+| divider_high (GHz) | >= 3.6 | >= 3.638 | >= 3.639 | >= 3.642 | transistors (schematic), `div` | met (bound: the chirp's end) |
+| monitor_count (counts) | <= 2 | 0 / 0 | 0 / 0 | 1 / 1 | model with the real logic | met |
+| monitor_flag (windows) | <= 1 | 0.625 | 0.625 | 0.625 | model with the real logic | met |
+| monitor_false_flags | 0 | 0 | 0 | 0 | model with the real logic | met |
+| settling (cycles), divide by 32 / 33 | <= 40 | 12 / 12 | stops / 11 | 10 / 10 | behavioural loop fitted to the corner's transistors, `loop` | pending (ss_hot, 32) |
+| model_agreement (%) | <= 20 | - | - | - | needs a locked whole transistor loop | pending |
+| calibration_fail (errors) | 0 | 0 | | | logic bench | met |
+| logic_bench (failures) | 0 | 0 | | | logic bench | met |
+| setup_slack, hold_slack, flow_drc | see limits | - | | | OpenROAD flow, not built | pending |
+| lock_time (us), stretch | <= 40 | 37.34 | 37.34 | 37.34 | model with the real logic | met |
 
-Note on the settled phase error: every loop run locks and settles, but about 10 LSB away from its
-lock point, so the proportional path holds a static error that the tracking gear removes only slowly.
-The preset code comes from separate open-loop runs, and the simulated VCO frequency differs between
-those decks and the loop deck by about 3 MHz (trapezoidal integration error depends on the deck's
-time steps: 3.1997 GHz at 6 ps against 3.2027 GHz at 3 ps). The next step measures the preset in the
-loop deck's own warm-up (docs/failures.md).
+Project rows:
 
-The loop's equations (`python3 model/loop_params.py`, plan numbers, divide by 32): crossover 2.24
-MHz, closed-loop -3 dB 3.05 MHz, peaking 0.58 dB; the behavioural loop (`python3 model/run.py behav`)
-settles from 50 ps in 13 cycles (divide by 32) and 14 (divide by 33).
+| row | limit | tt | ss_hot | ff_cold | source | state |
+|---|---|---|---|---|---|---|
+| ten_cycle_loop (faults), divide by 32 / 33 | 0 | 0 / 0 | stops / 0 | 0 / 0 | transistors, `loop` | pending (ss_hot, 32) |
+| integral_sign (% of the gap closed) | >= 75 | 93.75 | | | transistors, `sign` | met |
+| pump_skew, zero-charge skew (ps) | -1 to 1 | +0.038 | -0.122 | +0.889 | transistors, `pump` | met |
+| detector_balance, distance from the pump's (ps) | <= 2 | 0.298 | 0.136 | 1.162 | transistors, `pump` | met |
 
+Every jitter figure is an estimate. ngspice's devices are silent in transient, so `model/budget.py`
+combines .noise of the pump, filter and VCO with the VCO's impulse sensitivity function (from charge
+kicks in one transient), the -150 dBc/Hz reference floor, and the modulator and bang-bang terms, each
+shaped by the loop (`doc/plots/phase_noise_tt.png`). Divider and buffer noise is not estimated.
+
+The settling figure at ss_hot, divide by 32, is missing because the run stops after its fitted
+behavioural run (10 cycles): the ten-cycle transistor run's closed-loop warm-up had not locked by
+280 ns. The whole transistor loop (`make lock`) at tt, divide by 32, settles in 11 cycles with a
+settled error of 1.4 ps but fails the locked test (code drift 0.19 LSB, every decision early), so no
+transistor settling is compared with the model's. The spur bench measures its own Kvp after a 10 ns
+warm-up (85.9 MHz/V at tt against 99.7 settled in the VCO bench); with the settled value the tt spur
+would read about 1.3 dB higher, still met.
+
+### Design budgets
+
+| figure | budget | tt | ss_hot | ff_cold | bench |
+|---|---|---|---|---|---|
+| Kvp at vmid near 3.2 GHz (MHz/V) | 100 +-15 % | 99.66 | 105.00 | 102.55 | `vco` |
+| fine LSB (MHz) | 0.25 +-15 % | 0.2423 | 0.2355 | 0.2575 | `vco` |
+| fine range over the largest band step | >= 1.3 | 1.95 | 1.69 | 2.35 | `vco` |
+| band step at 3.2 GHz (MHz) | <= 37 | 30.33 | 35.22 | 26.58 | `vco` |
+| fine bank monotonic | yes | yes | yes | yes | `vco` |
+| tank swing (V differential peak) | >= 0.8 at ss_hot | 1.179 | 1.063 | 1.220 | `vco` |
+| ckp duty (%) | 50 +-2 | 50.50 | 50.43 | 49.01 | `vco` |
+| core / buffer power (mW) | <= 12 / <= 10 | 6.97 / 2.61 | 6.18 / 2.18 | 7.35 / 2.98 | `vco` |
+| smallest retiming margin (ps) | >= 50 (DR-9) | 237.8 | 149.6 | 205.9 | `div` |
+| divider power at 3.3 GHz (mW) | <= 3 | 0.449 | 0.411 | 0.489 | `div` |
+| Icp*R, divide by 32 (V) | 4.5 +-10 % | 4.53 | 4.29 | 4.78 | `loop` |
+| vctl ripple at the VCO frequency, divide by 32 / 33 (mV pk-pk) | - | 80.9 / 87.4 | - / 65.2 | 100.8 / 108.7 | `loop` |
+| detector balance under mismatch, worst bracket edge (ps) | <= 10 | 14.0 | 14.5 | 7.3 | `spe` (pending) |
+
+### Run time
+
+`make test` on the clean clone took 61 minutes (3666 s) on this 8-core machine and ended SIGNOFF
+OPEN. Its time per bench, as it printed them (runs include the faults' reruns of the model, pump and
+logic benches):
+
+| bench | runs | wall, summed (min) | longest run (min) | CPU (min) |
+|---|---|---|---|---|
+| loop | 6 | 107.3 | 20.6 | 93.2 |
+| model | 12 | 54.8 | 6.1 | 61.1 |
+| div | 3 | 26.6 | 9.2 | 40.3 |
+| spe | 90 | 38.9 | 0.6 | 38.1 |
+| sign | 1 | 28.0 | 28.0 | 27.9 |
+| vco | 3 | 12.8 | 4.4 | 13.8 |
+| pump | 6 | 10.6 | 1.9 | 10.6 |
+| spur | 3 | 9.1 | 3.4 | 10.4 |
+| logic | 2 | 0.7 | 0.4 | 0.7 |
+| all | | | | 296.1 |
+
+The CPU time is over the 180-minute aim that lets a 2-core machine finish within CI's 120 minutes,
+and is listed in `signoff/pending` (ci_cpu_budget).
 
 ## Set-up and use
 
-korclk needs the sign-off command `signoff` (this machine's tested sign-off tool), ngspice 45 with
-XSPICE d_cosim, Icarus Verilog, Python 3 with numpy (and matplotlib for plots), and the SKY130 kit
-under `$PDK_ROOT`. Every make target checks these first. `pip install -r requirements.txt` installs
-the Python packages.
+korclk needs `signoff`, the sign-off command installed on this machine, ngspice 45 with XSPICE
+d_cosim, Icarus Verilog, Python 3 with numpy and matplotlib, and the SKY130 PDK under `$PDK_ROOT`.
+Every make target checks these first, and `pip install -r requirements.txt` installs the Python
+packages. Only a last line of **SIGNOFF PASS** from `signoff run` is signed off. SIGNOFF OPEN means
+that every failing item is on the pending list, which is not a sign-off.
 
-- `make lock`: the transistor loop at tt (`signoff sim signoff/korclk.toml loop --corner tt`, both
-  ratios), then `docs/plots/lock_tt.png`: phase error, vctl and fine code against reference cycles
-  for divide by 32.
-- `make test`: the integral path's Icarus bench, then `signoff run signoff/korclk.toml` (every bench
-  at every corner), then `signoff/pending`; it prints its wall time. CI (`.ci/run`) runs it.
-- `make rtl-test`: the integral path's Icarus bench alone.
-- `python3 model/run.py behav`: the same loop run on the behavioural analog half
-  (`model/behav_analog.spice`), which set the loop's numbers before the transistors existed;
-  `python3 model/loop_params.py`: the loop's equations.
+| target | what it runs |
+|---|---|
+| `make test` | the unit tests, the RTL benches, `signoff run signoff/korclk.toml`, then `signoff/pending` and the wall and CPU time per bench (CI runs it through `.ci/run`) |
+| `make lock` | the whole transistor loop at tt, divide by 32 (about 36 minutes), and `doc/plots/lock_tt.png` |
+| `make rtl-test` | the integral path's bench and the reset test in Icarus |
+| `make unit-test` | the Python tests of every measurement |
+| `make model-sweep` | the model's VCO table shifted -35 to +35 MHz in 1 MHz steps at both ratios (DR-4) |
 
-Only a last line of **SIGNOFF PASS** from `signoff run` is signed off. SIGNOFF OPEN means that every
-failing item is on the pending list, which is not a sign-off.
+## Loop runs
 
-## How the loop run works
+The `loop` bench (`model/run.py loop`) starts every run from the same deck's own state. A 42 ns open
+pre-run gives the divider's phase and frequency, the reference is placed on that phase, and a
+closed-loop warm-up acquires the integral code (Ki 2^0, then 2^-3) and averages it over 280 to 360
+ns. That code is the preset. A run counts as locked only when the code moves less than 0.1 LSB over
+the last 50 cycles, 25 to 75 % of the decisions are early, the settled phase error is within 30 ps
+and the divider period equals the reference's. An unlocked run exits non-zero.
 
-`model/run.py loop` (signoff bench `loop`) reads `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` at each
-corner and ratio. Short open-loop runs of the same netlist (pump off, no reference) find the band
-whose fine range holds N × 100 MHz and the fine code, with its fraction, that gives it at vctl = vmid:
-the state the band search and the integral path reach. Every run starts the oscillator with a 2 mA,
-100 ps current pulse across the tank. A warm-up run of 60 ns without reference finds the
-divider's edges; the reference's first edge is placed 50 ps ahead of a divider edge. The closed-loop
-run then lasts 160 reference cycles, with rtl/integral.sv running inside ngspice through d_cosim
-(Icarus) in its tracking gear (Ki = 2^-8 LSB a decision) and the delta-sigma modulator running.
-Settling counts the cycles until the phase error stays within 5 ps of the mean of the last 50 cycles
-(DR-8). Power is every supply over the last 50 cycles, printed only when the run locked.
+A transistor loop pair takes over 30 minutes at every corner, so CI uses the two runs that the
+specification allows at every corner. The settling run uses a behavioural oscillator and divider
+fitted to that corner's transistors (Kvp, fine LSB, frequency, divider delay, measured in the same
+command). A ten-cycle transistor run started in lock checks that every divider period counts the
+ratio and that a reference moved 30 ps early or late for three cycles gets pump charge and a code
+step of the right sign (row ten_cycle_loop). `make lock` runs the whole transistor loop at tt.
 
-Simulation time: the fine bank's 256 units are over half the loop's devices. In each run, the units
-whose bit holds still throughout are merged, per side and state, into one device with m = count (an
-exact reduction: parallel identical devices on the same nodes); the units within 3 LSB of the preset
-code and the dither unit stay as drawn, and the run fails if the code leaves that window.
+vctl carries 65 to 109 mV peak to peak of ripple at the VCO frequency (81 and 87 mV at tt), coupled
+through the proportional varactor. The lock plot therefore shows each reference cycle's mean of
+vctl. Through the pump's finite output resistance the ripple leaves a mean pump current of -2.47 uA
+(divide by 32) and -1.63 uA (33) in lock, as much charge as -54 and -38 ps of phase error, which
+the integral path takes up with a code offset.
 
-## Design notes: where the first cut departs from the plan
+## Design notes
 
-- **Detector.** The plan's detector was a StrongARM sense amplifier clocked by ref with data div/divb.
-  Built that way it balanced at +32.5 ps (a sampler decides some 30 ps after its clock edge). The
-  detector is a symmetric sense-amplifier arbiter: ref and div each clock their own half of a
-  StrongARM-type latch, the first rising edge wins, and the circuit maps onto itself when ref and div
-  swap, so its balance point is -0.16 ps at tt, ss_hot and ff_cold (benches/bbpd_tt.sp and its corner
-  copies). divb is kept as a port and no longer loaded.
-- **Pump.** Both currents are steered by identical low-Vt NMOS switches (m = 9 copies of the replica's
-  device), driven by make-before-break NAND pairs from the PFD's kit flip-flops; a resistor gives the
-  replica loop one dominant pole. The down driver is sized 0.93 of the up driver to cancel the
-  switches' unequal channel-charge split: zero-charge skew -0.01 ps at tt, -1.08 ps at ss_hot and
-  +1.44 ps at ff_cold (`ngspice -b benches/pfd_cp_tt.sp` and corner copies). The corners exceed the
-  1 ps budget and are on the pending list; PFD and pump have 109 MOS, over their share.
-- **Fine bank.** One MOS varactor per unit, units alternating between the tank's two sides, bits
-  driven straight from the logic's outputs: the per-unit drivers of the plan are not in the first cut
-  (pending `fine_bank_unit_drivers`), to keep the loop run's device count down.
-- **Bias.** The VCO buffer is self-biased, so the beta multiplier feeds the VCO tail (100 uA) and the
-  pump (vmid/Rref, 50 uA, Rref of the filter resistor's type) only.
+- **Detector.** The detector is a symmetric arbiter. Each input clocks its own half of a StrongARM
+  latch, and the first rising edge wins, so the balance point does not depend on the latch delay.
+- **Pump.** Both currents are steered by identical low-Vt NMOS switches (nine instances of the
+  replica's device each), driven by make-before-break NAND pairs from the PFD's kit flip-flops. The
+  down driver is 0.93 of the up driver, because out is the up switch's source but the down switch's
+  drain.
+- **Fine bank.** Every unit is an inversion-mode NMOS varactor driven by its own two-inverter buffer
+  on vdda. The loop runs merge the units whose bits hold still into one device group with m on the
+  kit devices, which is exact for a nominal run.
+- **Model.** The real-number model runs in Icarus, not Verilator, so that the logic bench, the reset test and
+  the model share one simulator.

@@ -135,8 +135,8 @@ Each entry gives the change or symptom, its cause, the fix and the run that show
 - dfrtp_2 flops, or dfrbp_1 with Q_N, made the skew worse (+35 / -120 ps). Kept dfrtp_1.
 - The first detector, a StrongARM sampler clocked by ref with data div/divb, balanced at +32.5 ps at
   tt: a sampler decides some 30 ps after its clock edge. Fix: a symmetric sense-amplifier arbiter in
-  which ref and div each clock their own half (first rising edge wins); balance -0.16 ps at all three
-  corners (benches/bbpd_tt.sp).
+  which ref and div each clock their own half (first rising edge wins); its bracket is -0.26 to 0 ps
+  at every corner (`signoff sim ... pump`).
 - The arbiter's first keeper PMOS, gated by oa with its drain on early, coupled early's swing back to
   oa: about 0.3 ps of memory of the last decision. Fix: isolating inverters before the set/reset.
 - Set PMOS sourced from the opposite half could not overpower the keeper in time (the loser sagged to

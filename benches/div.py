@@ -5,6 +5,8 @@ import sys
 
 import numpy as np
 
+from waveforms import load
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 F_START, F_STOP = 2.75e9, 3.65e9
 LOW_BOUND, HIGH_BOUND = 2.8e9, 3.6e9
@@ -213,16 +215,6 @@ def finish(job, name):
         raise RuntimeError(f"ngspice failed on {name} (exit {code}, see {name}.log)")
 
 
-def load(workdir, name, columns, stop):
-    path = os.path.join(workdir, name + ".txt")
-    if not os.path.exists(path):
-        raise RuntimeError(f"{name}: no waveform written")
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
-    if data.shape[1] != columns:
-        raise RuntimeError(f"{name}: {data.shape[1]} columns, expected {columns}")
-    if data[-1, 0] < 0.999 * stop:
-        raise RuntimeError(f"{name}: the transient stopped at {data[-1, 0]:.4e} s")
-    return data
 
 
 def setup_times(workdir, vdd):

@@ -5,6 +5,8 @@ import sys
 
 import numpy as np
 
+from waveforms import load
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 from run import RunError, reduce_fine_bank  # noqa: E402
@@ -379,16 +381,6 @@ def run_decks(decks, workdir, parallel=JOBS):
             raise RuntimeError(f"ngspice failed on {name} (exit {code}, see {name}.log)")
 
 
-def load(workdir, name, columns, stop):
-    path = os.path.join(workdir, name + ".txt")
-    if not os.path.exists(path):
-        raise RuntimeError(f"{name}: no waveform written (see {name}.log)")
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
-    if data.shape[1] != columns:
-        raise RuntimeError(f"{name}: {data.shape[1]} columns, expected {columns}")
-    if data[-1, 0] < 0.999 * stop:
-        raise RuntimeError(f"{name}: the transient stopped at {data[-1, 0]:.4e} s")
-    return data
 
 
 def clean(workdir):

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from waveforms import load
+from waveforms import crossings, load
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
@@ -43,21 +43,6 @@ JOBS = int(os.environ.get("KORCLK_VCO_JOBS", "2"))
 
 
 # measurement
-
-def crossings(t, y, level=0.0, rising=True):
-    t = np.asarray(t, dtype=float)
-    y = np.asarray(y, dtype=float)
-    if t.ndim != 1 or t.shape != y.shape or len(t) < 2:
-        raise ValueError("time and signal must be equal 1-D arrays of two points or more")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(y))):
-        raise ValueError("signal holds a non-finite value")
-    if np.any(np.diff(t) <= 0):
-        raise ValueError("time does not increase")
-    a = y[:-1] - level
-    b = y[1:] - level
-    i = np.where((a < 0) & (b >= 0))[0] if rising else np.where((a > 0) & (b <= 0))[0]
-    return t[i] + (t[i + 1] - t[i]) * a[i] / (a[i] - b[i])
-
 
 def window(edges, start, stop):
     return edges[(edges >= start) & (edges <= stop)]

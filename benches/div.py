@@ -8,11 +8,13 @@ import numpy as np
 from waveforms import crossings, load
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-F_START, F_STOP = 2.75e9, 3.65e9
+F_START, F_STOP = 2.74e9, 3.66e9
 LOW_BOUND, HIGH_BOUND = 2.8e9, 3.6e9
-PERIODS = 95
+PERIODS = 50
 START = 1.5
-STEP = 1 / 3.2e9 / 50
+# the input's frequency comes from the source's phase, not from the step: edges at 10 ps lie
+# within 1.1 ps of those at 6.25 ps, and the slacks are differences of such edges
+STEP = 10e-12
 TANK_OHM = 115
 SWING = 0.8
 SKEWS = [-120e-12 + 4e-12 * k for k in range(61)]
@@ -139,6 +141,7 @@ Xflop ref early vdig 0 0 vdig vdig earlyq sky130_fd_sc_hd__dfrtp_1
 .control
 set num_threads=1
 set wr_singlescale
+save v(phi) v(div) v(xdut.qb4) v(xdut.qb1) v(xdut.xrt.r1) v(xdut.pqb) i(vdiv) v(ck)
 tran {STEP:.4e} {stop:.6e} 0 {STEP:.4e}
 wrdata {name}.txt v(phi) v(div) v(xdut.qb4) v(xdut.qb1) v(xdut.xrt.r1) v(xdut.pqb) i(vdiv) v(ck)
 quit

@@ -9,9 +9,7 @@ PERIOD = 10e-9
 EDGE = 40e-12
 WARM_CYCLES = 6
 
-# the fine staircase serves the nominal run, the coarse one the mismatch samples
 FINE_STEPS_PS = [0, 0.25, 0.5, 0.75, 1, 1.5, 2, 3, 4, 6, 10, 20]
-COARSE_STEPS_PS = [0, 0.5, 1, 1.5, 2, 3, 4, 6, 8, 12, 20]
 FIT_SPAN_PS = 20.0
 
 # The acquisition pair runs last, because the pump needs about five cycles to recover from a 2 ns
@@ -35,9 +33,9 @@ def staircase(steps_ps):
     return [float(s) for s in order]
 
 
-def clock_sources(skews_ps):
+def clock_sources(skews_ps, warm=WARM_CYCLES):
     """PWL text of ref and div: warm-up cycles at zero skew, then one cycle a skew."""
-    all_skews = [0.0] * WARM_CYCLES + list(skews_ps)
+    all_skews = [0.0] * warm + list(skews_ps)
     ref, div = ["0 0"], ["0 0"]
     for cycle, skew in enumerate(all_skews):
         start = (cycle + 0.5) * PERIOD
@@ -49,8 +47,8 @@ def clock_sources(skews_ps):
     return " ".join(ref), " ".join(div), stop
 
 
-def deck(header, netlist, skews_ps, data_file, max_step_ps, options=""):
-    ref, div, stop = clock_sources(skews_ps)
+def deck(header, netlist, skews_ps, data_file, max_step_ps, options="", warm=WARM_CYCLES):
+    ref, div, stop = clock_sources(skews_ps, warm)
     return f"""pump and detector bench
 .include {header}
 .include {netlist}
@@ -138,21 +136,37 @@ def bracket(skews, decisions):
 
 
 def zero_skew(skews, charges, span=FIT_SPAN_PS):
-    """Skew at which the straight line fitted to (skew, charge) crosses zero, using the points
-    within span of zero skew. The slope must be positive (more up time, more charge)."""
+    """Skew at which the pump's net charge crosses zero, and the charge slope there (fC/ps).
+    The crossing must lie between two measured skews, one with negative charge and the next with
+    zero or positive charge. The line is fitted to that pair and to every other skew within span
+    of the crossing, and its zero must fall inside the fitted skews."""
     skews = np.asarray(skews, dtype=float)
     charges = np.asarray(charges, dtype=float)
-    if skews.shape != charges.shape or skews.ndim != 1:
-        raise BenchError("zero_skew: skews and charges must be equal 1-D arrays")
+    if skews.shape != charges.shape or skews.ndim != 1 or len(skews) < 2:
+        raise BenchError("zero_skew: skews and charges must be equal 1-D arrays of two or more")
     if not (np.all(np.isfinite(skews)) and np.all(np.isfinite(charges))):
         raise BenchError("zero_skew: a value is not finite")
-    used = np.abs(skews) <= span
-    if len(np.unique(skews[used])) < 2:
-        raise BenchError("zero_skew: fewer than two distinct skews in the fit span")
+    order = np.argsort(skews, kind="stable")
+    skews, charges = skews[order], charges[order]
+
+    rising = np.where((charges[:-1] < 0) & (charges[1:] >= 0) & (skews[1:] > skews[:-1]))[0]
+    if len(rising) == 0:
+        raise BenchError(f"zero_skew: no pair of skews brackets the zero charge (charge {charges.min():.3f} "
+                         f"to {charges.max():.3f} fC over skews {skews[0]:.3f} to {skews[-1]:.3f} ps)")
+    estimates = [skews[i] - charges[i] * (skews[i + 1] - skews[i]) / (charges[i + 1] - charges[i]) for i in rising]
+    estimate = float(np.mean(estimates))
+
+    # the bracketing pairs stay in the fit even when the steps there are wider than the span
+    used = np.abs(skews - estimate) <= span
+    used[rising] = True
+    used[rising + 1] = True
     slope, offset = np.polyfit(skews[used], charges[used], 1)
     if slope <= 0:
         raise BenchError("zero_skew: charge does not rise with skew")
-    return -offset / slope, slope
+    zero = -offset / slope
+    if not skews[used].min() <= zero <= skews[used].max():
+        raise BenchError(f"zero_skew: the fitted zero {zero:.3f} ps lies outside the fitted skews")
+    return zero, slope
 
 
 def integrate(values, time):
@@ -170,18 +184,18 @@ def read_data(path):
     return data
 
 
-def cycles(data, vdd, skews_ps):
+def cycles(data, vdd, skews_ps, warm=WARM_CYCLES):
     """Per staircase cycle: skew at the pins (ps), net charge into out (fC), decision.
     Skew is div's rising edge minus ref's, so a negative skew means div is early, which the
     detector reports as early = 1 and the pump answers with a net sink."""
     time, ref, div, early, current = data.T
     ref_edges = crossings(time, ref, vdd / 2)
     div_edges = crossings(time, div, vdd / 2)
-    total = WARM_CYCLES + len(skews_ps)
+    total = warm + len(skews_ps)
     if len(ref_edges) != total or len(div_edges) != total:
         raise BenchError(f"expected {total} edges on ref and div, found {len(ref_edges)} and {len(div_edges)}")
     skews, charges, decisions = [], [], []
-    for cycle in range(WARM_CYCLES, total):
+    for cycle in range(warm, total):
         edge = ref_edges[cycle]
         skews.append((div_edges[cycle] - edge) * 1e12)
         window = (time >= edge - 0.25 * PERIOD) & (time <= edge + 0.75 * PERIOD)
@@ -191,7 +205,7 @@ def cycles(data, vdd, skews_ps):
     return skews, charges, decisions
 
 
-def simulate(header, netlist, workdir, steps_ps, max_step_ps, tag="pump", options="", last=()):
+def simulate(header, netlist, workdir, steps_ps, max_step_ps, tag="pump", options="", last=(), warm=WARM_CYCLES):
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     skews = staircase(steps_ps) + list(last)
     data_file = f"{tag}.txt"
@@ -200,12 +214,12 @@ def simulate(header, netlist, workdir, steps_ps, max_step_ps, tag="pump", option
         if os.path.exists(path):
             os.remove(path)
     with open(os.path.join(workdir, f"{tag}.sp"), "w") as handle:
-        handle.write(deck(header, netlist, skews, data_file, max_step_ps, options))
+        handle.write(deck(header, netlist, skews, data_file, max_step_ps, options, warm))
     with open(os.path.join(workdir, f"{tag}.log"), "w") as log:
         code = subprocess.call(["ngspice", "-b", f"{tag}.sp"], stdout=log, stderr=subprocess.STDOUT, cwd=workdir)
     if code != 0:
         raise BenchError(f"ngspice failed (exit {code}), see {workdir}/{tag}.log")
-    return cycles(read_data(os.path.join(workdir, data_file)), vdd, skews)
+    return cycles(read_data(os.path.join(workdir, data_file)), vdd, skews, warm)
 
 
 def environment():

@@ -3,8 +3,15 @@ import sys
 
 import pump
 
-# a 20 ps step keeps a sample near 25 s and moves the zero-charge skew by about 0.1 ps from 10 ps
-MAX_STEP_PS = 20
+# Wide steps out to 100 ps put pump zeros of mismatch samples between two measured skews, and the
+# fine ones near zero resolve the detector's bracket.
+STEPS_PS = [0, 0.5, 1, 1.5, 2, 3, 4, 6, 8, 12, 20, 35, 60, 100]
+WARM_CYCLES = 4
+
+# The step is left to the truncation error with the charge tolerance at 0.1 fC (default 10 fC),
+# which resolves the pump's pulses at about half the time of a fixed 20 ps step.
+MAX_STEP_PS = 200
+OPTIONS = "chgtol=1e-16"
 
 
 def static_phase_error(low, high, zero):
@@ -17,8 +24,8 @@ def static_phase_error(low, high, zero):
 def main():
     try:
         header, netlist, workdir = pump.environment()
-        skews, charges, decisions = pump.simulate(header, netlist, workdir, pump.COARSE_STEPS_PS,
-                                                  MAX_STEP_PS, tag="spe")
+        skews, charges, decisions = pump.simulate(header, netlist, workdir, STEPS_PS, MAX_STEP_PS, tag="spe",
+                                                  options=OPTIONS, warm=WARM_CYCLES)
         zero, slope = pump.zero_skew(skews, charges)
         low, high = pump.bracket(skews, decisions)
         figure = static_phase_error(low, high, zero)

@@ -58,6 +58,29 @@ def quantise(preset_code, f_bits):
     return raw
 
 
+def ki_schedule(ki_later):
+    """Gear steps as a list of (time s, ki_shift), in time order; one (time, ki_shift) pair is taken
+    as a list of one."""
+    if not ki_later:
+        return []
+    steps = [tuple(ki_later)] if isinstance(ki_later[0], (int, float)) else [tuple(s) for s in ki_later]
+    for t, ki in steps:
+        if not (t > 0 and 0 <= int(ki) <= 15):
+            raise ValueError(f"gear step {t}, {ki}: the time must be positive and Ki a 4-bit shift")
+    if any(b[0] <= a[0] for a, b in zip(steps, steps[1:])):
+        raise ValueError("gear steps must be in time order")
+    return steps
+
+
+def _ki_steps(ki_later):
+    lines, now = [], 0
+    for t, ki in ki_schedule(ki_later):
+        at = int(round(t * 1e12))
+        lines.append(f"    #({at - now}) ki_now = 4'd{int(ki)};")
+        now = at
+    return "  initial begin\n" + "\n".join(lines) + "\n  end" if lines else ""
+
+
 def _wrapper(raw, ki_shift, gear, f_bits, trace_path, ki_later=None):
     outs = ["{dith, therm[254:224]}"] + [f"therm[{hi}:{hi - 31}]" for hi in range(223, 0, -32)]
     decl = "\n".join(f"  output logic [31:0] o{i}{',' if i < len(outs) - 1 else ' '}  // {o}"
@@ -73,10 +96,8 @@ module integral_cosim (
   localparam int F = {f_bits};
   localparam logic [8+F-1:0] PRESET = {8 + f_bits}'d{raw};  // {raw / (1 << f_bits):.6f} fine units
   localparam logic [3:0] KI = 4'd{ki_shift};                 // Ki = 2^-{ki_shift} LSB a decision, both gears
-  localparam logic [3:0] KI_LATER = 4'd{ki_later[1] if ki_later else ki_shift};
-  localparam longint KI_LATER_PS = {int(ki_later[0] * 1e12) if ki_later else 0};
   logic [3:0] ki_now = KI;
-  initial if (KI_LATER_PS > 0) #(KI_LATER_PS) ki_now = KI_LATER;
+{_ki_steps(ki_later)}
   localparam logic GEAR = 1'b{gear};
 
   logic rst_n, bb_early, clk_ref;

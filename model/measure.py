@@ -8,13 +8,19 @@ import numpy as np
 
 import run
 
-STEP_S = 3e-12
+# 6 ps reads 3.9 MHz low at 3.2 GHz; trap_correction() brings it within 30 kHz of a 3 ps run
+STEP_S = 6e-12
 WARM_NS = 12.0
 WINDOW_NS = 3.5
 SETTLE_NS = 1.5
+CODE_WINDOW_NS = 2.5
+CODE_SETTLE_NS = 1.0
+# the bias still drifts the frequency by about 0.2 MHz/ns at tt: the fine-bank frequencies are
+# extrapolated along the drift to this time after start-up
+FREQUENCY_AT_NS = 18.75
 KVP_STEP_V = 0.05
 CODE_LOW, CODE_HIGH, CODE_KVP = 64, 192, 128
-KICKS = 20
+KICKS = 12
 KICK_SPACING_NS = 2.3
 KICK_CHARGE_C = 50e-15
 KICK_WIDTH_S = 20e-12
@@ -59,6 +65,16 @@ def trap_correction(f, step):
 def drift_removed(first, middle, last):
     """Middle segment against the mean of the two around it (equal spacing): linear drift cancels."""
     return middle - 0.5 * (first + last)
+
+
+def drift_referred(first, middle, last, times, at):
+    """Frequencies of the outer pair and of the middle segment, each moved along the drift that the
+    outer pair shows to the time at. times are the three segments' centres, equally spaced."""
+    t_first, t_middle, t_last = times
+    if not t_first < t_middle < t_last or abs((t_middle - t_first) - (t_last - t_middle)) > 1e-12:
+        raise MeasureError("the three segments are not equally spaced in time")
+    slope = (last - first) / (t_last - t_first)
+    return 0.5 * (first + last) + slope * (at - t_middle), middle + slope * (at - t_middle)
 
 
 # detector
@@ -170,16 +186,24 @@ def pwl(levels, times, edge=20e-12):
     return "PWL(" + " ".join(points) + ")"
 
 
-def segments():
-    """(start, end) of the three measuring windows and the two switching times, in seconds."""
-    t1 = WARM_NS * 1e-9
+def segments(t0=WARM_NS * 1e-9, window_ns=WINDOW_NS, settle_ns=SETTLE_NS):
+    """(start, end) of three measuring windows from t0 and the three switching times after them, in
+    seconds."""
     out, switches = [], []
     for k in range(3):
-        start = t1 + (0 if k == 0 else SETTLE_NS * 1e-9)
-        out.append((start, start + WINDOW_NS * 1e-9))
-        t1 = start + WINDOW_NS * 1e-9
-        switches.append(t1)
-    return out, switches[:2]
+        start = t0 + (0 if k == 0 else settle_ns * 1e-9)
+        out.append((start, start + window_ns * 1e-9))
+        t0 = start + window_ns * 1e-9
+        switches.append(t0)
+    return out, switches
+
+
+def code_segments():
+    return segments(WARM_NS * 1e-9, CODE_WINDOW_NS, CODE_SETTLE_NS)
+
+
+def kvp_segments():
+    return segments(code_segments()[1][2] + SETTLE_NS * 1e-9)
 
 
 def vco_deck(e, title, band, code_groups, code_source, vctl_steps, kicks, tstop, name):
@@ -209,10 +233,8 @@ def static_code(code):
     return lambda k: f"{'{vdd}' if k < code else 0}"
 
 
-def three_windows(w):
-    edges = crossings(w["time"], w["outp"] - w["outn"])
-    windows, _ = segments()
-    return [frequency(edges, a, b) for a, b in windows], edges
+def three_windows(edges, windows):
+    return [frequency(edges, a, b) for a, b in windows]
 
 
 def band_point(e, band):
@@ -225,42 +247,50 @@ def band_point(e, band):
     return frequency(crossings(w["time"], w["outp"] - w["outn"]), start, stop)
 
 
-def code_run(e, band):
-    vdd = e["vdd"]
-    _, switches = segments()
-    stop = segments()[0][2][1]
-    low = static_code(CODE_LOW)
-    switched = pwl([0, vdd, 0], switches)
-    w = vco_deck(e, f"VCO at band {band}, codes {CODE_LOW} and {CODE_HIGH}", band,
-                 [(0, CODE_LOW - 1), (CODE_LOW, CODE_HIGH - 1), (CODE_HIGH, 254)],
-                 lambda k: switched if k == CODE_LOW else low(k), ([0], []), [], stop, f"vco_codes_b{band}")
-    (fa, fb, fc), _ = three_windows(w)
-    return dict(f_low=0.5 * (fa + fc), f_high=fb)
-
-
 def kick_times(f_estimate):
     """Kick instants after the Kvp windows, whole periods apart plus a golden-ratio share of a period,
     so that the phases spread over the cycle even when the estimate is a little off."""
     period = 1.0 / f_estimate
-    start = segments()[0][2][1] + SETTLE_NS * 1e-9 + 1e-9
+    start = kvp_segments()[1][2] + SETTLE_NS * 1e-9 + 1e-9
     whole = round(KICK_SPACING_NS * 1e-9 / period) * period
     return [start + j * whole + ((j * 0.6180339887) % 1.0) * period for j in range(KICKS)]
 
 
-def kvp_isf_run(e, band, f_estimate):
-    _, switches = segments()
-    kvp_end = segments()[0][2][1]
-    kicks = kick_times(f_estimate)
-    stop = kicks[-1] + KICK_SPACING_NS * 1e-9
-    offsets = [-KVP_STEP_V, KVP_STEP_V, -KVP_STEP_V, 0]
-    w = vco_deck(e, f"VCO at band {band}, code {CODE_KVP}: Kvp and impulse sensitivity", band,
-                 [(0, CODE_KVP - 1), (CODE_KVP, 254)], static_code(CODE_KVP),
-                 (offsets, switches + [kvp_end]), kicks, stop, f"vco_kvp_b{band}")
-    (fa, fb, fc), edges = three_windows(w)
-    kvp = drift_removed(fa, fb, fc) / (2 * KVP_STEP_V)
-    # the phase settles within 1 ns of a kick (four crossings): each fitted line keeps clear of that
-    phases, shifts = isf_from_edges(edges, kicks, KICK_CHARGE_C, (0.05e-9, 1.05e-9), (0.9e-9, 1.95e-9))
-    return dict(kvp=kvp, w=w, edges=edges, kicks=kicks, isf_phase=phases, isf=shifts)
+def locked_band_run(e, band, f_estimate, kvp=True):
+    """One run at the locked band: codes 64, 192 and 64 at vmid, then code 128 at vmid - 50 mV,
+    + 50 mV and - 50 mV for Kvp, then kicks into the tank at vmid. The code windows come first
+    because a vctl step leaves a slow tail of a few tenths of a MHz per ns."""
+    vdd = e["vdd"]
+    code_windows, code_switches = code_segments()
+    kvp_windows, kvp_switches = kvp_segments()
+    if kvp:
+        kicks = kick_times(f_estimate)
+        stop = kicks[-1] + KICK_SPACING_NS * 1e-9
+        offsets = [0, -KVP_STEP_V, KVP_STEP_V, -KVP_STEP_V, 0]
+        vctl = (offsets, code_switches[2:] + kvp_switches)
+        first_group = pwl([0, vdd, 0, vdd], code_switches)
+        second_group = pwl([0, vdd, 0], code_switches[:2])
+        name, what = f"vco_lock_b{band}", f"codes {CODE_LOW}, {CODE_HIGH} and Kvp, impulse sensitivity at {CODE_KVP}"
+    else:
+        kicks, stop, vctl = [], code_switches[2], ([0], [])
+        first_group = second_group = pwl([0, vdd, 0], code_switches[:2])
+        name, what = f"vco_codes_b{band}", f"codes {CODE_LOW} and {CODE_HIGH}"
+    low = static_code(CODE_LOW)
+    w = vco_deck(e, f"VCO at band {band}: {what}", band,
+                 [(0, CODE_LOW - 1), (CODE_LOW, CODE_KVP - 1), (CODE_KVP, CODE_HIGH - 1), (CODE_HIGH, 254)],
+                 lambda k: first_group if k == CODE_LOW else second_group if k == CODE_KVP else low(k),
+                 vctl, kicks, stop, name)
+    edges = crossings(w["time"], w["outp"] - w["outn"])
+    centres = [0.5 * (a + b) for a, b in code_windows]
+    f_low, f_high = drift_referred(*three_windows(edges, code_windows), centres, FREQUENCY_AT_NS * 1e-9)
+    out = dict(f_low=f_low, f_high=f_high, w=w, edges=edges)
+    if kvp:
+        fa, fb, fc = three_windows(edges, kvp_windows)
+        # the phase settles within 1 ns of a kick (four crossings): each fitted line keeps clear of that
+        phases, shifts = isf_from_edges(edges, kicks, KICK_CHARGE_C, (0.05e-9, 1.05e-9), (0.9e-9, 1.95e-9))
+        out.update(kvp=drift_removed(fa, fb, fc) / (2 * KVP_STEP_V), f_osc=fa, kicks=kicks, isf_phase=phases,
+                   isf=shifts)
+    return out
 
 
 def divider_delay(w, vdd):
@@ -411,7 +441,7 @@ def parse_prints(text, names):
 
 def bias_points(w, edges, count):
     """Tank voltages at count evenly spaced phases of one settled cycle before the kicks."""
-    t_end = segments()[0][2][1] + SETTLE_NS * 1e-9
+    t_end = kvp_segments()[1][2] + SETTLE_NS * 1e-9
     start = latest_before(edges, t_end)
     period = start - latest_before(edges, start - 1e-15)
     points = []
@@ -487,22 +517,22 @@ def measure(e):
         f_b0 = trap_correction(low_job.result(), STEP_S)
         f_b15 = trap_correction(high_job.result(), STEP_S)
         band = lock_band(f_b0, f_b15, target)
-        codes_job = pool.submit(code_run, e, band)
-        kvp_job = pool.submit(kvp_isf_run, e, band, band_frequency(f_b0, f_b15, band))
+        lock_job = pool.submit(locked_band_run, e, band, band_frequency(f_b0, f_b15, band))
         detector, (icp, r_ohm) = detector_job.result(), pump_job.result()
-        codes, kvp = codes_job.result(), kvp_job.result()
+        kvp = lock_job.result()
+    codes = kvp
     code, lsb = code_at(trap_correction(codes["f_low"], STEP_S), trap_correction(codes["f_high"], STEP_S), target)
     if not 8 <= code <= 247:
         # only the codes are measured again: Kvp and the impulse sensitivity stay those of the first band
         band = min(15, max(0, band + (1 if code > 247 else -1)))
-        codes = code_run(e, band)
+        codes = locked_band_run(e, band, None, kvp=False)
         code, lsb = code_at(trap_correction(codes["f_low"], STEP_S), trap_correction(codes["f_high"], STEP_S), target)
     if not 0 <= code <= 254:
         raise MeasureError(f"no band holds {target / 1e9:.3f} GHz in its fine range (band {band}, code {code:.1f})")
 
     w = kvp["w"]
     tank_cm = float(np.mean(0.5 * (w["outp"] + w["outn"])[w["time"] > WARM_NS * 1e-9]))
-    f_osc = frequency(kvp["edges"], *segments()[0][0])
+    f_osc = kvp["f_osc"]
     points = bias_points(w, kvp["edges"], BIAS_POINTS)
     with ThreadPoolExecutor(max_workers=2) as pool:
         pump_job = pool.submit(pump_noise_deck, e, tank_cm)

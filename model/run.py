@@ -415,6 +415,11 @@ FINE_FROM = {"loop": 160e-9, "behav": 60e-9}
 STEP_FROM = {"loop": 250e-9, "behav": 120e-9}                     # the runs' first cycle
 KI_WARM = (0, 3)
 WARM_WINDOW = 18
+# In closed loop the pump's mean output holds vctl 17 to 25 mV below vmid at every corner, while the
+# phase deck runs with the pump idle, so the warm-up starts that far times Kvp above its count.
+LOCK_VCTL_OFFSET_V = -0.022
+KVP_NOMINAL_HZ_V = 125e6   # where the corner's Kvp is not measured in the run
+START_SLIP_S = 100e-12   # a start-up phase further than this from the phase deck's is retried
 WINDOW = 3               # units kept as drawn each side of a run's codes
 SAVED = ["ref", "refb", "div", "vctl", "vmid", "early", "idda", "iddd"]
 
@@ -495,34 +500,71 @@ def divider_phase(mode, e, band, code):
     return td[0] % T_REF, e["ndiv"] * (len(td) - 1) / (td[-1] - td[0])
 
 
-def warm_up(mode, e, band, code):
+class WarmUpError(RunError):
+    """A warm-up that did not lock, with the divider's phase that its own deck started with."""
+
+    def __init__(self, message, div_phase_s):
+        super().__init__(message)
+        self.div_phase_s = div_phase_s
+
+
+def warm_up(mode, e, band, code, ten=False):
     """The whole loop in the acquisition gear from CLOSE_S: its code, averaged over the end of the
-    warm-up, is the lock code. Also the phase error, the vctl offset from vmid and the ripple there."""
+    warm-up, is the lock code. Also the phase error, the vctl offset from vmid and the ripple there.
+    With ten, the same deck goes on in the tracking gear for the ten-cycle run."""
     import cosim
     vdd = e["vdd"]
-    average_from, tstop = WARM_UP[mode]
+    average_from, t_end = WARM_UP[mode]
+    tstop = t_end + ((TEN_CYCLES + 0.5) * T_REF if ten else 0.0)
     edges = ref_grid(e, mode, tstop)
-    run_spice(loop_lines(mode, e, band, code, KI_WARM[0], edges, close_time(edges), tstop, "warmup",
-                         ki_later=(FINE_FROM[mode], KI_WARM[1])), "warmup", e)
+    steps = [(FINE_FROM[mode], KI_WARM[1])]
+    first_ten = None
+    if ten:
+        first_ten = next(k for k, t in enumerate(edges) if t >= t_end)
+        for k, shift in ten_shift().items():
+            edges[first_ten + k] += shift * 1e-12
+        steps.append((edges[first_ten] - 2e-9, KI_TRACK))
+    extra = ("v(xana.ckdiv)",) if ten else ()
+    run_spice(loop_lines(mode, e, band, code, KI_WARM[0], edges, close_time(edges), tstop, "warmup", extra,
+                         ki_later=steps), "warmup", e)
     acc = cosim.read_acc_trace(e["dir"], F_BITS)
     check_preset(acc, code)
     if mode == "loop":
         check_window(e, acc["code"])
-    w = read_wrdata(os.path.join(e["dir"], "warmup.txt"), SAVED)
+    w = read_wrdata(os.path.join(e["dir"], "warmup.txt"), SAVED + (["ckdiv"] if ten else []))
     times, errs, td = phase_errors(w, vdd, average_from)
-    late = acc["code"][acc["t"] >= average_from]
-    per = np.diff(td[td > average_from])
+    inside = times < t_end
+    times, errs = times[inside], errs[inside]
+    late = acc["code"][(acc["t"] >= average_from) & (acc["t"] < t_end)]
+    per = np.diff(td[(td > average_from) & (td < t_end)])
     if len(late) < 4 or len(per) < 4 or abs(per.mean() - T_REF) > 1e-4 * T_REF or np.ptp(late) > 2.0:
-        raise RunError(f"the warm-up did not lock: code {late.min():.2f} to {late.max():.2f} from"
-                       f" {average_from*1e9:.0f} ns, divider period {per.mean()*1e9:.4f} ns")
-    sel = w["time"] >= average_from
+        raise WarmUpError(f"the warm-up did not lock: code {late.min():.2f} to {late.max():.2f} from"
+                          f" {average_from*1e9:.0f} ns, divider period {per.mean()*1e9:.4f} ns",
+                          start_phase(w, vdd))
+    sel = (w["time"] >= average_from) & (w["time"] < t_end)
     tr = rising(w["time"], w["ref"], vdd / 2)
     trb = rising(w["time"], w["refb"], vdd / 2)
-    delays = [trb[trb > t - 1e-12][0] - t for t in tr[tr > average_from] if np.any(trb > t - 1e-12)]
-    return dict(code=float(late.mean()), hunt=float(np.ptp(late)), error_ps=float(errs.mean() * 1e12),
+    delays = [trb[trb > t - 1e-12][0] - t for t in tr[(tr > average_from) & (tr < t_end)]
+              if np.any(trb > t - 1e-12)]
+    warm = dict(code=float(late.mean()), hunt=float(np.ptp(late)), error_ps=float(errs.mean() * 1e12),
                 ripple_v=ripple(w["time"], w["vctl"], times),
                 vctl_offset_v=np.trapezoid(w["vctl"][sel] - w["vmid"][sel], w["time"][sel]) / np.ptp(w["time"][sel]),
                 ref_delay=float(np.median(delays)) if delays else float("nan"), code_start=code)
+    if ten:
+        t_first = edges[first_ten]
+        times, errs, td = phase_errors(w, vdd, t_first - T_REF / 2)
+        if len(errs) < TEN_CYCLES - 1:
+            raise RunError(f"the ten-cycle run compared only {len(errs)} reference cycles")
+        warm["ten"] = dict(dir=e["dir"], times=times, eps=errs * 1e12, td=td, w=w, acc=acc, t_first=t_first)
+    return warm
+
+
+def start_phase(w, vdd):
+    """The divider's phase (s, modulo a reference period) at its first edge after CLOSE_S - 5 ns, as
+    divider_phase reads it: the deck's own start-up, before the loop closes."""
+    td = rising(w["time"], w["div"], vdd / 2)
+    td = td[td > CLOSE_S - 5e-9]
+    return float(td[0] % T_REF) if len(td) else None
 
 
 def check_preset(acc, code):
@@ -640,15 +682,27 @@ def write_trace(r, path):
             f.write(f"{k},{t*1e9:.4f},{p:.4f},{v:.5f}\n")
 
 
-def prepare(mode, e, band, code):
+def prepare(mode, e, band, code, ten=False):
     if mode == "loop":
         code = float(math.floor(code))
         reduce_fine_bank(e, int(code), int(code) - 1, "cells_phase.spice")
     e["div_phase_s"], f_open = divider_phase(mode, e, band, code)
     if f_open is not None:
         code = code + (e["ndiv"] * F_REF - f_open) / e["fine_lsb_hz"]
+        code -= LOCK_VCTL_OFFSET_V * e.get("kvp_hz_v", KVP_NOMINAL_HZ_V) / e["fine_lsb_hz"]
         reduce_fine_bank(e, *window_around(code, margin=WARM_WINDOW), "cells_warmup.spice")
-    warm = warm_up(mode, e, band, code)
+    try:
+        warm = warm_up(mode, e, band, code, ten)
+    except WarmUpError as err:
+        slip = None if err.div_phase_s is None else (err.div_phase_s - e["div_phase_s"] + T_REF / 2) % T_REF - T_REF / 2
+        if slip is None or abs(slip) < START_SLIP_S:
+            raise
+        # The start-up can count one VCO cycle more or less than in the phase deck, whose fine bank
+        # is merged otherwise. The same deck up to CLOSE_S repeats its own start-up exactly.
+        print(f"# warm-up: the divider started {slip*1e12:+.0f} ps from the phase deck's phase and the"
+              f" warm-up did not lock ({err}); run again with the reference on its own start-up phase")
+        e["div_phase_s"] = err.div_phase_s
+        warm = warm_up(mode, e, band, code, ten)
     e.pop("netlist_run", None)
     return warm
 
@@ -740,9 +794,10 @@ def ten_figures(ndiv, counts, charges, code_steps):
 
 
 def ten_run(e, band, code, r_ohm):
+    """Ten cycles in the tracking gear, in the warm-up's own deck once it has locked."""
     vdd = e["vdd"]
-    warm = prepare("loop", e, band, code)
-    r = closed_run("loop", e, band, warm["code"], KI_TRACK, TEN_CYCLES, "ten", 0.0, ten_shift(), True)
+    warm = prepare("loop", e, band, code, ten=True)
+    r = warm["ten"]
     w, times = r["w"], r["times"]
     edges = list(times) + [times[-1] + T_REF]
     dv = cycle_means(w["time"], w["vctl"] - w["vmid"], edges)
@@ -760,7 +815,8 @@ def ten_run(e, band, code, r_ohm):
     ck = rising(w["time"], w["ckdiv"], vdd / 2)
     counts = vco_counts(ck, r["td"][r["td"] >= times[0] - T_REF / 2])
     wrong_count, wrong_sign = ten_figures(e["ndiv"], counts, charges, steps)
-    print(f"# run: ten transistor cycles in lock, reference moved {TEN_OFFSET_PS:g} ps each way, folder {r['dir']}")
+    print(f"# run: ten transistor cycles after the warm-up in the same deck, from code {code_at(times[0]):.4f},"
+          f" reference moved {TEN_OFFSET_PS:g} ps each way, folder {r['dir']}")
     print(f"# phase errors (ps): " + " ".join(f"{x:.1f}" for x in r["eps"]))
     print(f"# VCO cycles a divider period: {counts}")
     print(f"ten_charge_late_fc = {charges['late']*1e15:.3f}")
@@ -820,6 +876,7 @@ def run_loop(mode, e):
         return
     # fallback corner: settling on the fitted behavioural loop, then ten transistor cycles
     values, f0 = fitted_behav(e, band, code, icp, res)
+    e["kvp_hz_v"] = values["bv_kvp"]
     eb = dict(e, behav=values, bv_f0=f0, dir=os.path.join(e["dir"], "fitted"))
     os.makedirs(eb["dir"], exist_ok=True)
     bband, bcode, _ = find_preset("behav", eb)

@@ -47,6 +47,20 @@ class Counts(unittest.TestCase):
         self.assertTrue(np.all(np.diff(f[1:]) > 0))
         self.assertAlmostEqual(f[0], div.F_START, delta=1e3)
 
+    def test_counted_periods_bracket_the_range(self):
+        points, lead, stop = div.chirp()
+        t = np.linspace(0.0, stop, 400000)
+        phase = np.interp(t, [p[0] for p in points], [p[1] for p in points])
+        start = np.interp(lead, t, phase) / (2 * np.pi)
+        for ratio in (32, 33):
+            for offset in (0.001, 0.25, 0.5, 0.75, 0.999):
+                cycles = np.arange(start + offset * ratio, phase[-1] / (2 * np.pi), ratio)
+                edges = np.interp(2 * np.pi * cycles, phase, t)
+                freqs = div.period_frequencies(edges, t, phase)
+                self.assertTrue(np.all(np.diff(freqs) > 0))
+                self.assertLess(freqs[0], div.LOW_BOUND - 10e6)
+                self.assertGreater(freqs[-1], div.HIGH_BOUND + 10e6)
+
     def test_missing_edges(self):
         t, phase, _ = divided(3.2e9, 32, 2)
         with self.assertRaises(ValueError):

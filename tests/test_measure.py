@@ -63,6 +63,45 @@ class TrapAndDrift(unittest.TestCase):
         self.assertAlmostEqual((measure.trap_correction(3.2e9, 3e-12) - 3.2e9) / 1e6, 0.97, delta=0.02)
         self.assertAlmostEqual((measure.trap_correction(3.2e9, 6e-12) - 3.2e9) / 1e6, 3.88, delta=0.05)
 
+    def test_trap_lc_at_coarse_step(self):
+        # trapezoidal steps of an ideal LC tank at 6 ps, read through the crossings
+        f_true, step = 3.2e9, 6e-12
+        w = 2 * math.pi * f_true
+        advance = np.linalg.solve(np.array([[1.0, -step / 2], [w * w * step / 2, 1.0]]),
+                                  np.array([[1.0, step / 2], [-w * w * step / 2, 1.0]]))
+        state, v = np.array([0.0, w]), []
+        for _ in range(4000):
+            v.append(state[0])
+            state = advance @ state
+        t = np.arange(len(v)) * step
+        f_read = measure.frequency(measure.crossings(t, np.array(v)), 2e-9, 22e-9)
+        self.assertAlmostEqual((f_true - f_read) / 1e6, 3.9, delta=0.1)
+        self.assertAlmostEqual((measure.trap_correction(f_read, step) - f_true) / 1e6, 0.0, delta=0.03)
+
+    def test_drift_referred(self):
+        drift = lambda t: 3.2e9 + 0.2e6 * t / 1e-9
+        lsb_span = 32e6
+        times = (13.25e-9, 16.75e-9, 20.25e-9)
+        low, high = measure.drift_referred(drift(times[0]), drift(times[1]) + lsb_span, drift(times[2]), times, 18.75e-9)
+        self.assertAlmostEqual((low - drift(18.75e-9)) / 1e3, 0.0, places=6)
+        self.assertAlmostEqual((high - low) / lsb_span, 1.0, places=9)
+        falling = lambda t: 3.2e9 - 0.2e6 * t / 1e-9
+        low, _ = measure.drift_referred(falling(times[0]), falling(times[1]), falling(times[2]), times, 18.75e-9)
+        self.assertAlmostEqual((low - falling(18.75e-9)) / 1e3, 0.0, places=6)
+
+    def test_drift_referred_needs_equal_spacing(self):
+        for times in ((13e-9, 16e-9, 20e-9), (20e-9, 16e-9, 12e-9)):
+            with self.assertRaises(measure.MeasureError):
+                measure.drift_referred(1.0, 2.0, 3.0, times, 18e-9)
+
+    def test_windows_in_order(self):
+        code_windows, code_switches = measure.code_segments()
+        kvp_windows, kvp_switches = measure.kvp_segments()
+        starts = [a for a, _ in code_windows + kvp_windows]
+        self.assertEqual(starts, sorted(starts))
+        self.assertGreaterEqual(kvp_windows[0][0] - code_switches[2], measure.SETTLE_NS * 1e-9 - 1e-15)
+        self.assertLess(kvp_switches[2], measure.kick_times(3.2e9)[0])
+
     def test_linear_drift_cancels(self):
         drift = lambda t: 3.2e9 + 0.05e6 * t / 1e-9
         step = 31e6

@@ -17,11 +17,11 @@ def pulse_with_ramps(time, start, edge=40e-12):
     return rise - fall
 
 
-def synthetic(skews_ps, charges_fc, decisions, step=1e-12):
+def synthetic(skews_ps, charges_fc, decisions, step=1e-12, warm=pump.WARM_CYCLES):
     """Waveforms of the bench's four columns with a known skew, charge and decision every cycle."""
-    all_skews = [0.0] * pump.WARM_CYCLES + list(skews_ps)
-    all_charges = [0.0] * pump.WARM_CYCLES + list(charges_fc)
-    all_decisions = [0] * pump.WARM_CYCLES + list(decisions)
+    all_skews = [0.0] * warm + list(skews_ps)
+    all_charges = [0.0] * warm + list(charges_fc)
+    all_decisions = [0] * warm + list(decisions)
     stop = (len(all_skews) + 0.5) * pump.PERIOD
     time = np.arange(0.0, stop, step)
     ref = np.zeros_like(time)
@@ -44,9 +44,9 @@ class Staircase(unittest.TestCase):
         self.assertEqual(order, [4.0, -4.0, -2.0, 2.0, 1.0, -1.0, 0.0])
 
     def test_every_step_once_each_sign(self):
-        order = pump.staircase(pump.COARSE_STEPS_PS)
-        self.assertEqual(len(order), 2 * (len(pump.COARSE_STEPS_PS) - 1) + 1)
-        self.assertEqual(sorted(order), sorted({s * sign for s in pump.COARSE_STEPS_PS for sign in (1, -1)}))
+        order = pump.staircase(pump.FINE_STEPS_PS)
+        self.assertEqual(len(order), 2 * (len(pump.FINE_STEPS_PS) - 1) + 1)
+        self.assertEqual(sorted(order), sorted({s * sign for s in pump.FINE_STEPS_PS for sign in (1, -1)}))
 
 
 class Crossings(unittest.TestCase):
@@ -109,10 +109,33 @@ class ZeroSkew(unittest.TestCase):
         self.assertAlmostEqual(zero, 2.5, places=9)
         self.assertAlmostEqual(slope, 0.45, places=9)
 
-    def test_zero_outside_the_points(self):
+    def test_zero_outside_the_points_fails(self):
         skews = np.array([-4.0, -1.0, 2.0])
-        zero, _ = pump.zero_skew(skews, 0.5 * (skews + 12.0))
-        self.assertAlmostEqual(zero, -12.0, places=9)
+        with self.assertRaises(pump.BenchError):
+            pump.zero_skew(skews, 0.5 * (skews + 12.0))
+        with self.assertRaises(pump.BenchError):
+            pump.zero_skew(skews, 0.5 * (skews - 12.0))
+
+    def test_far_zero_between_wide_steps(self):
+        skews = np.array([-100.0, -60.0, -35.0, -20.0, -1.0, 0.0, 1.0, 20.0, 35.0, 60.0, 100.0])
+        for truth in (-48.0, 48.0, -80.0, 80.0):
+            zero, slope = pump.zero_skew(skews, 0.55 * (skews - truth))
+            self.assertAlmostEqual(zero, truth, places=9)
+            self.assertAlmostEqual(slope, 0.55, places=9)
+
+    def test_fit_is_local_to_the_zero(self):
+        # a bent line: the points near +48 ps alone set the zero
+        skews = np.array([-100.0, -60.0, -35.0, -20.0, 0.0, 20.0, 35.0, 60.0, 100.0])
+        charges = 0.5 * (skews - 48.0)
+        charges[skews < 0] += 0.01 * skews[skews < 0] ** 2
+        zero, _ = pump.zero_skew(skews, charges)
+        self.assertAlmostEqual(zero, 48.0, places=9)
+
+    def test_input_order_does_not_matter(self):
+        skews = np.array([60.0, -35.0, 100.0, 0.0, 35.0, -60.0])
+        charges = 0.5 * (skews - 42.0)
+        self.assertAlmostEqual(pump.zero_skew(skews, charges)[0], 42.0, places=9)
+        self.assertAlmostEqual(pump.zero_skew(skews[::-1], charges[::-1])[0], 42.0, places=9)
 
     def test_points_beyond_the_span_are_left_out(self):
         skews = np.array([-40.0, -1.0, 0.0, 1.0, 40.0])
@@ -132,6 +155,10 @@ class ZeroSkew(unittest.TestCase):
             pump.zero_skew([-1.0, 1.0], [1.0, float("nan")])
         with self.assertRaises(pump.BenchError):
             pump.zero_skew([-1.0, 1.0, 2.0], [1.0, 2.0])
+        with self.assertRaises(pump.BenchError):
+            pump.zero_skew([], [])
+        with self.assertRaises(pump.BenchError):
+            pump.zero_skew([[-1.0, 1.0]], [[-1.0, 1.0]])
 
 
 class Cycles(unittest.TestCase):

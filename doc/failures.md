@@ -55,6 +55,32 @@ Each entry gives the change or symptom, its cause, the fix and the run that show
   1.4 ps (`KORCLK_FULL_LOOP=tt signoff sim ... loop --corner tt --at ndiv=32`, 36 minutes). Cause:
   vctl still rises after the warm-up (-37.8 mV at 80 ns, -22.7 mV at 300 ns), because the pump's
   replica loop settles slowly in closed loop. Open: a longer warm-up or a faster replica loop.
+- At ss_hot, divide by 32, the ten-cycle run's warm-up had not locked by 280 ns (code 173.1 to 173.9,
+  divider period 9.9983 ns; `.ci/run` on a clean clone). First cause: the divider's start-up counted
+  one VCO cycle more than in the phase deck, whose fine bank is merged otherwise, so the loop closed
+  on -338 ps of phase error (+276 ps at divide by 33) and the fast gear walked 10 LSB the wrong way.
+  Fix: a warm-up that fails with its divider more than 100 ps from the phase deck's phase runs again
+  on its own start-up phase (the deck is the same up to the closing). Run: `signoff sim ... loop
+  --corner ss_hot --at ndiv=32`: the second warm-up passed its test but sat at +77 ps with every
+  decision late, and the ten-cycle run had one sign fault (early segment's code step +0.0078 LSB).
+- Second cause, in the same run: the warm-up starts 10 to 16 LSB below the lock code at every corner,
+  because the phase deck counts with the pump idle, while in closed loop the pump holds vctl 17 to
+  25 mV below vmid. At ss_hot the fine gear (1/8 LSB a decision, 0.25 LSB every 20 ns) could not make
+  up the rest before 280 ns. Change: the warm-up starts 22 mV times Kvp above the phase deck's count.
+  Run: the same command, from code 193.69: the fast gear again followed the start-up phase error
+  (-53 ps) 10 LSB down, and the phase overshot to +75 ps (+71 ps mean at the end, one sign fault).
+- Third change, not kept: the integral path idled (Ki 2^-15) for 60 ns after the loop closed, so that
+  the proportional path would pull the phase in before the fast gear moved, and the fast gear ran to
+  200 ns. At ss_hot, divide by 32, the ten-cycle run then had no fault, but the warm-up ended at
+  +49 ps. At tt, divide by 32, the warm-up ended 8 LSB from where the previous version locked, at
+  +45 ps, and at ss_hot, divide by 33, it failed (code 153.4 to 154.1, divider period 9.9988 ns).
+  The second change stands. A version that held the integral path in reset for those 60 ns
+  stopped every transistor warm-up with "timestep too small" about 3 ns after the release.
+  The warm-up's own test checks the code and the divider period but not the phase error, so at
+  ss_hot, divide by 32, it passes at +71 ps, which the ten-cycle row then catches.
+- The ten-cycle run was a deck of its own with a narrow fine-bank window, whose start-up could again
+  count one VCO cycle differently. It now continues the warm-up's own deck for ten cycles in the
+  tracking gear, from the code the warm-up reached.
 - ngspice lowercases the d_cosim library path, so in a folder with capitals the RTL never loaded and
   the run went on without an error. Fix: lowercase run folders, and every run checks that the
   accumulator holds its preset (check_preset).
@@ -121,6 +147,13 @@ Each entry gives the change or symptom, its cause, the fix and the run that show
 - A first circuit fault (the varactor at twice its width, Kvp 201 MHz/V) put the bandwidth above the
   model's 6 MHz tone range, so the bench stopped without a figure, which is a crash and no catch.
   Fix: the pump-mirror fault, which fails the bandwidth row (1.41 MHz at tt, divide by 32).
+
+- A model run took 4.5 to 5.7 CPU-minutes, most of it in the VCO decks at a 3 ps step (R-13). Fix: a
+  6 ps step with the trapezoidal frequency correction (band 0 at tt reads 3.018397 GHz against
+  3.018423 at 3 ps), the locked band's codes and Kvp in one deck, and 12 impulse-sensitivity kicks
+  in place of 20 (jitter_rms_ps 0.7006 against 0.7029 ps). Run: `signoff sim ... model --corner tt
+  --at ndiv=32`, 137.5 CPU-seconds against 294.4. Kvp moved by -1.3 % (101.90 against 103.23 MHz/V)
+  because the frequency still creeps for some ns after a vctl step, so Kvp depends on its windows.
 
 ## Pump group (pfd, cp, lf_prop, bbpd, bias)
 - Bias start-up took 1.7 us: the enable device was a source follower near threshold. Fix: a diode
@@ -194,6 +227,16 @@ Each entry gives the change or symptom, its cause, the fix and the run that show
 - The idle buffer's offset was -5 mV with an NMOS input and -3.5 mV with a PMOS input and 4/1
   mirror. Fix: 2/1 mirror (about 0.04 mV).
 
+- A mismatch sample of the spe bench took about 26 CPU-seconds, and the pump's zero-charge skew was
+  extrapolated from a fit over +-20 ps although samples put it as far as -78 ps. Fix: skews out to
+  +-100 ps, a fit around the pair of skews that brackets the zero (the bench fails when none does),
+  4 warm-up cycles, and the step left to the truncation error. A 200 ps step ceiling with default
+  tolerances left the charges 1 to 9 fC rms off a smooth fit, because charges under 10 fC escape the
+  error control; chgtol=1e-16 brought it to 0.33 fC. Run: `signoff sim ... spe` at tt, ss_hot and
+  ff_cold, 13.6 CPU-seconds a sample. The zero moved by at most 1.7 / 7.0 / 2.8 ps, and a detector
+  decision flipped under the new numerics on some samples (tt sample 12: bracket edge -14.02 to
+  -7.70 ps), so the bracket carries a few ps of numerical uncertainty.
+
 ## Divider (prescaler23, div2, mc_logic, retime)
 - MC settled too late: stage 1 was clocked on the prescaler's q with M10 pulling q1 straight to ground
   (as drawn in "Design and Analysis of Ultra Low Power True Single Phase Clock CMOS 2/3 Prescaler",
@@ -205,6 +248,11 @@ Each entry gives the change or symptom, its cause, the fix and the run that show
 - A divider bench stepped in frequency with the real loads would have taken about 23 CPU-minutes a
   corner. Fix: a linear chirp from 2.75 to 3.65 GHz over about 95 output periods, every period
   checked (12 to 14 CPU-minutes).
+- That chirp still took 12.5 CPU-minutes a corner. Fix: 50 output periods in place of 95, a fixed
+  10 ps step (edges within 1.1 ps of those at 6.25 ps, the prescaler's output within 3.5 ps) and only
+  the written vectors saved. With the chirp still at 2.75 to 3.65 GHz the first and last counted
+  periods moved inward (2.780 and 3.627 GHz at tt), so it now runs from 2.74 to 3.66 GHz. Run:
+  `signoff sim ... div` at each corner, 4.1 to 4.5 CPU-minutes.
 
 ## VCO, banks and buffer (coil, vco_core, varactor_prop, band_bank, fine_bank, vco_buf)
 - The first core (20/40 um pairs) left the tail at 54 mV, drawing 1 mA of 4. Fix: pairs of 48/240 um.

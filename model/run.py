@@ -415,10 +415,6 @@ FINE_FROM = {"loop": 160e-9, "behav": 60e-9}
 STEP_FROM = {"loop": 250e-9, "behav": 120e-9}                     # the runs' first cycle
 KI_WARM = (0, 3)
 WARM_WINDOW = 18
-# In closed loop the pump's mean output holds vctl 17 to 25 mV below vmid at every corner, while the
-# phase deck runs with the pump idle, so the warm-up starts that far times Kvp above its count.
-LOCK_VCTL_OFFSET_V = -0.022
-KVP_NOMINAL_HZ_V = 125e6   # where the corner's Kvp is not measured in the run
 START_SLIP_S = 100e-12   # a start-up phase further than this from the phase deck's is retried
 WINDOW = 3               # units kept as drawn each side of a run's codes
 SAVED = ["ref", "refb", "div", "vctl", "vmid", "early", "idda", "iddd"]
@@ -689,7 +685,6 @@ def prepare(mode, e, band, code, ten=False):
     e["div_phase_s"], f_open = divider_phase(mode, e, band, code)
     if f_open is not None:
         code = code + (e["ndiv"] * F_REF - f_open) / e["fine_lsb_hz"]
-        code -= LOCK_VCTL_OFFSET_V * e.get("kvp_hz_v", KVP_NOMINAL_HZ_V) / e["fine_lsb_hz"]
         reduce_fine_bank(e, *window_around(code, margin=WARM_WINDOW), "cells_warmup.spice")
     try:
         warm = warm_up(mode, e, band, code, ten)
@@ -876,7 +871,6 @@ def run_loop(mode, e):
         return
     # fallback corner: settling on the fitted behavioural loop, then ten transistor cycles
     values, f0 = fitted_behav(e, band, code, icp, res)
-    e["kvp_hz_v"] = values["bv_kvp"]
     eb = dict(e, behav=values, bv_f0=f0, dir=os.path.join(e["dir"], "fitted"))
     os.makedirs(eb["dir"], exist_ok=True)
     bband, bcode, _ = find_preset("behav", eb)

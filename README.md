@@ -57,15 +57,15 @@ the real-number model or a model estimate. Pending means listed in `signoff/pend
 | jitter, 10 kHz to 50 MHz (ps rms), divide by 32 / 33 | <= 1.5 (stretch 1.1) | 0.703 / 0.726 | 0.902 / 0.932 | 0.609 / 0.627 | model estimate, `model` | met |
 | power, locked at 3.3 GHz (mW) | <= 36 at tt | 11.87 | 10.21 | 13.14 | transistors, `loop` ten-cycle run | met |
 | ref_spur (dBc) | <= -42 | -54.35 | -56.18 | -51.59 | transistors, `spur` | met |
-| static_phase_error, worst of 30 samples (ps) | <= 30 | 55.07 | 78.60 | 41.74 | transistors under mismatch, `spe` | pending |
+| static_phase_error, worst of 30 samples (ps) | <= 30 | 56.01 | 87.23 | 42.10 | transistors under mismatch, `spe` | pending |
 | bandwidth, -3 dB (MHz), divide by 32 / 33 | 2 to 4.5 | 2.95 / 2.79 | 3.03 / 2.89 | 3.07 / 3.05 | model, `model` | met |
 | peaking (dB), divide by 32 / 33 | <= 1.5 | 0.28 / 0.36 | 0.33 / 0.38 | 0.33 / 0.38 | model, `model` | met |
-| divider_low (GHz) | <= 2.8 | <= 2.766 | <= 2.757 | <= 2.761 | transistors (schematic), `div` | met (bound: the chirp's end) |
-| divider_high (GHz) | >= 3.6 | >= 3.638 | >= 3.639 | >= 3.642 | transistors (schematic), `div` | met (bound: the chirp's end) |
+| divider_low (GHz) | <= 2.8 | <= 2.771 | <= 2.771 | <= 2.762 | transistors (schematic), `div` | met (bound: the chirp's end) |
+| divider_high (GHz) | >= 3.6 | >= 3.637 | >= 3.638 | >= 3.645 | transistors (schematic), `div` | met (bound: the chirp's end) |
 | monitor_count (counts) | <= 2 | 0 / 0 | 0 / 0 | 1 / 1 | model with the real logic | met |
 | monitor_flag (windows) | <= 1 | 0.625 | 0.625 | 0.625 | model with the real logic | met |
 | monitor_false_flags | 0 | 0 | 0 | 0 | model with the real logic | met |
-| settling (cycles), divide by 32 / 33 | <= 40 | 12 / 12 | stops / 11 | 10 / 10 | behavioural loop fitted to the corner's transistors, `loop` | pending (ss_hot, 32) |
+| settling (cycles), divide by 32 / 33 | <= 40 | 12 / 12 | 10 / 11 | 10 / 10 | behavioural loop fitted to the corner's transistors, `loop` | met |
 | model_agreement (%) | <= 20 | - | - | - | needs a locked whole transistor loop | pending |
 | calibration_fail (errors) | 0 | 0 | | | logic bench | met |
 | logic_bench (failures) | 0 | 0 | | | logic bench | met |
@@ -76,7 +76,7 @@ Project rows:
 
 | row | limit | tt | ss_hot | ff_cold | source | state |
 |---|---|---|---|---|---|---|
-| ten_cycle_loop (faults), divide by 32 / 33 | 0 | 0 / 0 | stops / 0 | 0 / 0 | transistors, `loop` | pending (ss_hot, 32) |
+| ten_cycle_loop (faults), divide by 32 / 33 | 0 | 0 / 0 | 1 / 0 | 0 / 0 | transistors, `loop` | pending (ss_hot, 32) |
 | integral_sign (% of the gap closed) | >= 75 | 93.75 | | | transistors, `sign` | met |
 | pump_skew, zero-charge skew (ps) | -1 to 1 | +0.038 | -0.122 | +0.889 | transistors, `pump` | met |
 | detector_balance, distance from the pump's (ps) | <= 2 | 0.298 | 0.136 | 1.162 | transistors, `pump` | met |
@@ -86,9 +86,9 @@ combines .noise of the pump, filter and VCO with the VCO's impulse sensitivity f
 kicks in one transient), the -150 dBc/Hz reference floor, and the modulator and bang-bang terms, each
 shaped by the loop (`doc/plots/phase_noise_tt.png`). Divider and buffer noise is not estimated.
 
-The settling figure at ss_hot, divide by 32, is missing because the run stops after its fitted
-behavioural run (10 cycles): the ten-cycle transistor run's closed-loop warm-up had not locked by
-280 ns. The whole transistor loop (`make lock`) at tt, divide by 32, settles in 11 cycles with a
+At ss_hot, divide by 32, the ten-cycle run's warm-up ends +77 ps off with every decision late, so
+the early segment's code step has the wrong sign (`signoff sim ... loop --corner ss_hot --at
+ndiv=32`). The whole transistor loop (`make lock`) at tt, divide by 32, settles in 11 cycles with a
 settled error of 1.4 ps but fails the locked test (code drift 0.19 LSB, every decision early), so no
 transistor settling is compared with the model's. The spur bench measures its own Kvp after a 10 ns
 warm-up (85.9 MHz/V at tt against 99.7 settled in the VCO bench); with the settled value the tt spur
@@ -110,29 +110,31 @@ would read about 1.3 dB higher, still met.
 | divider power at 3.3 GHz (mW) | <= 3 | 0.449 | 0.411 | 0.489 | `div` |
 | Icp*R, divide by 32 (V) | 4.5 +-10 % | 4.53 | 4.29 | 4.78 | `loop` |
 | vctl ripple at the VCO frequency, divide by 32 / 33 (mV pk-pk) | - | 80.9 / 87.4 | - / 65.2 | 100.8 / 108.7 | `loop` |
-| detector balance under mismatch, worst bracket edge (ps) | <= 10 | 14.0 | 14.5 | 7.3 | `spe` (pending) |
+| detector balance under mismatch, worst bracket edge (ps) | <= 10 | 7.7 | 10.5 | 5.5 | `spe` (pending) |
 
 ### Run time
 
-`make test` on the clean clone took 61 minutes (3666 s) on this 8-core machine and ended SIGNOFF
-OPEN. Its time per bench, as it printed them (runs include the faults' reruns of the model, pump and
-logic benches):
+`make test` on a clean clone of the version before the last change to the warm-up took 40 minutes
+(2416 s) on this 8-core machine. Its time per bench, as it printed them (runs include the faults'
+reruns of the model, pump and logic benches):
 
 | bench | runs | wall, summed (min) | longest run (min) | CPU (min) |
 |---|---|---|---|---|
-| loop | 6 | 107.3 | 20.6 | 93.2 |
-| model | 12 | 54.8 | 6.1 | 61.1 |
-| div | 3 | 26.6 | 9.2 | 40.3 |
-| spe | 90 | 38.9 | 0.6 | 38.1 |
-| sign | 1 | 28.0 | 28.0 | 27.9 |
-| vco | 3 | 12.8 | 4.4 | 13.8 |
-| pump | 6 | 10.6 | 1.9 | 10.6 |
-| spur | 3 | 9.1 | 3.4 | 10.4 |
-| logic | 2 | 0.7 | 0.4 | 0.7 |
-| all | | | | 296.1 |
+| loop | 6 | 75.5 | 13.7 | 71.1 |
+| model | 12 | 30.1 | 3.7 | 31.0 |
+| sign | 1 | 23.4 | 23.4 | 23.3 |
+| spe | 90 | 21.4 | 0.5 | 20.4 |
+| div | 3 | 9.1 | 3.2 | 13.2 |
+| vco | 3 | 9.8 | 3.4 | 11.8 |
+| spur | 3 | 9.8 | 3.4 | 11.1 |
+| pump | 6 | 9.4 | 1.6 | 9.4 |
+| logic | 2 | 0.6 | 0.3 | 0.6 |
+| all | | | | 192.0 |
 
-The CPU time is over the 180-minute aim that lets a 2-core machine finish within CI's 120 minutes,
-and is listed in `signoff/pending` (ci_cpu_budget).
+That run ended SIGNOFF FAIL: its warm-up started 22 mV times Kvp above the pre-run's count, and the
+sign run fell to 43.75 %. That start was taken back, and the version now committed has not had a
+whole run on a clean clone. The CPU time is over the 180-minute aim that lets a 2-core machine
+finish within CI's 120 minutes, and is listed in `signoff/pending` (ci_cpu_budget).
 
 ## Set-up and use
 
@@ -155,22 +157,26 @@ that every failing item is on the pending list, which is not a sign-off.
 The `loop` bench (`model/run.py loop`) starts every run from the same deck's own state. A 42 ns open
 pre-run gives the divider's phase and frequency, the reference is placed on that phase, and a
 closed-loop warm-up acquires the integral code (Ki 2^0, then 2^-3) and averages it over 280 to 360
-ns. That code is the preset. A run counts as locked only when the code moves less than 0.1 LSB over
+ns. Where the divider's start-up counts one VCO cycle otherwise than in the
+pre-run and the warm-up fails, the warm-up runs again on its own start-up phase. The averaged code
+is the preset. A run counts as locked only when the code moves less than 0.1 LSB over
 the last 50 cycles, 25 to 75 % of the decisions are early, the settled phase error is within 30 ps
 and the divider period equals the reference's. An unlocked run exits non-zero.
 
 A transistor loop pair takes over 30 minutes at every corner, so CI uses the two runs that the
 specification allows at every corner. The settling run uses a behavioural oscillator and divider
 fitted to that corner's transistors (Kvp, fine LSB, frequency, divider delay, measured in the same
-command). A ten-cycle transistor run started in lock checks that every divider period counts the
+command). A ten-cycle transistor run, which continues the warm-up's deck in the tracking gear, checks that every divider period counts the
 ratio and that a reference moved 30 ps early or late for three cycles gets pump charge and a code
 step of the right sign (row ten_cycle_loop). `make lock` runs the whole transistor loop at tt.
 
 vctl carries 65 to 109 mV peak to peak of ripple at the VCO frequency (81 and 87 mV at tt), coupled
 through the proportional varactor. The lock plot therefore shows each reference cycle's mean of
-vctl. Through the pump's finite output resistance the ripple leaves a mean pump current of -2.47 uA
-(divide by 32) and -1.63 uA (33) in lock, as much charge as -54 and -38 ps of phase error, which
-the integral path takes up with a code offset.
+vctl. In lock the pump's mean output is -1.5 to -2.9 uA at every corner, as much charge as -42 to
+-55 ps of phase error, which the integral path takes up with a code 10 to 16 LSB above the open-loop
+count. The ripple does not explain it: in the pump bench (out held at vmid, zero skew), a 40 mV,
+3.2 GHz ripple on out moves the mean output by +0.5 uA (the pump bench's deck at tt with a sine on its out source, run by hand). Its cause is open (`signoff/pending`,
+pump_lock_offset).
 
 ## Design notes
 

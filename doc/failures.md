@@ -69,12 +69,14 @@ Each entry gives the change or symptom, its cause, the fix and the run that show
   up the rest before 280 ns. Change: the warm-up starts 22 mV times Kvp above the phase deck's count.
   Run: the same command, from code 193.69: the fast gear again followed the start-up phase error
   (-53 ps) 10 LSB down, and the phase overshot to +75 ps (+71 ps mean at the end, one sign fault).
+- The second change was taken back: in the whole run on a clean clone (`.ci/run`) the sign run at
+  tt, divide by 32, then closed only 43.75 % of its gap (93.75 % before).
 - Third change, not kept: the integral path idled (Ki 2^-15) for 60 ns after the loop closed, so that
   the proportional path would pull the phase in before the fast gear moved, and the fast gear ran to
   200 ns. At ss_hot, divide by 32, the ten-cycle run then had no fault, but the warm-up ended at
   +49 ps. At tt, divide by 32, the warm-up ended 8 LSB from where the previous version locked, at
   +45 ps, and at ss_hot, divide by 33, it failed (code 153.4 to 154.1, divider period 9.9988 ns).
-  The second change stands. A version that held the integral path in reset for those 60 ns
+  A version that held the integral path in reset for those 60 ns
   stopped every transistor warm-up with "timestep too small" about 3 ns after the release.
   The warm-up's own test checks the code and the divider period but not the phase error, so at
   ss_hot, divide by 32, it passes at +71 ps, which the ten-cycle row then catches.

@@ -4,6 +4,8 @@ import math
 
 import numpy as np
 
+from loop_params import filter_r
+
 F_REF = 100e6
 T_REF = 1.0 / F_REF
 T_LOGIC = 2 * T_REF
@@ -33,13 +35,13 @@ def fine_lsb(params):
 
 def loop_tf(params, ndiv, f, sigma_t=SIGMA_T_START, ki=2.0 ** -KI_TRACK, delays=True):
     """Linearised loop in divider time (s) at frequencies f (Hz). Proportional path: Icp into R to vmid
-    with C2, Kvp. Integral path: the detector's gain sqrt(2/pi)/sigma_t, Ki LSB a decision at the
+    (with vmid's source resistance) and C2, Kvp. Integral path: the detector's gain sqrt(2/pi)/sigma_t, Ki LSB a decision at the
     reference rate. Returns the parts, the open loop, H = L/(1+L) and the error share 1/(1+L)."""
-    need(params, ["icp_a", "r_ohm", "c2_f", "kvp_hz_per_v", "f_lock_c64_hz", "f_lock_c192_hz", "div_delay_s"])
+    need(params, ["icp_a", "r_ohm", "rmid_ohm", "c2_f", "kvp_hz_per_v", "f_lock_c64_hz", "f_lock_c192_hz", "div_delay_s"])
     if sigma_t <= 0 or ndiv not in (32, 33):
         raise BudgetError(f"no loop for sigma_t {sigma_t} and divide by {ndiv}")
     s = 2j * math.pi * np.asarray(f, float)
-    r, c2 = params["r_ohm"], params["c2_f"]
+    r, c2 = filter_r(params), params["c2_f"]
     prop_delay = T_REF / 2 + params["div_delay_s"] if delays else 0.0
     int_delay = INTEGRAL_DELAY_S if delays else 0.0
     lp = params["icp_a"] * r * params["kvp_hz_per_v"] / (ndiv * s * (1 + s * r * c2)) * np.exp(-s * prop_delay)
@@ -100,7 +102,7 @@ def vctl_psd(f, params, ndiv, noise):
     idle = log_interp(f, noise["pump"]["idle"]["freq"], noise["pump"]["idle"]["psd"])
     excess = np.maximum(noise["pump"]["on"]["psd"] - log_interp(noise["pump"]["on"]["freq"], noise["pump"]["idle"]["freq"],
                                                                 noise["pump"]["idle"]["psd"]), 0.0)
-    impedance = lambda x: params["r_ohm"] ** 2 / (1 + (2 * math.pi * x * params["r_ohm"] * params["c2_f"]) ** 2)
+    impedance = lambda x: filter_r(params) ** 2 / (1 + (2 * math.pi * x * filter_r(params) * params["c2_f"]) ** 2)
     current = excess / impedance(noise["pump"]["on"]["freq"])
     white = current[-1]
     slow = np.maximum(current - white, 0.0)
@@ -153,7 +155,7 @@ def jitter(e, params, f=None):
     noise = e.get("noise")
     if not noise:
         raise BudgetError("no noise data: measure.measure(e) must run first")
-    need(params, ["pfd_reset_s", "kvp_hz_per_v", "r_ohm", "c2_f"])
+    need(params, ["pfd_reset_s", "kvp_hz_per_v", "r_ohm", "rmid_ohm", "c2_f"])
     ndiv = e["ndiv"]
     if f is None:
         f = np.logspace(3, math.log10(F_HIGH), 1200)

@@ -19,6 +19,13 @@ alone, gives the settling estimate: each reference cycle removes a share a = wc/
 import math
 import numpy as np
 
+def filter_r(params):
+    """Resistance of the proportional path in the model's parameters: R to vmid plus vmid's own source
+    resistance (the bias divider, 2.5 kOhm with 4 pF at tt), which carries the same current. One pole
+    at (R + Rmid) C2 stands for the two; its impedance is within 4 % of theirs up to 5 MHz."""
+    return params["r_ohm"] + params["rmid_ohm"]
+
+
 PLAN = dict(icp=450e-6, r=10e3, c2=1.5e-12, kvp=100e6, df_lsb=0.25e6, sigma_t=1.4e-12, f_ref=100e6)
 
 

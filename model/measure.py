@@ -62,6 +62,14 @@ def trap_correction(f, step):
     return f * (1.0 + (2 * math.pi * f * step) ** 2 / 12.0)
 
 
+def window_mean(t, v, start, stop):
+    """Time-weighted mean of v over [start, stop] (the simulator's steps are uneven)."""
+    sel = (t >= start) & (t <= stop)
+    if np.count_nonzero(sel) < 2:
+        raise MeasureError(f"no samples between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+    return float(np.trapezoid(v[sel], t[sel]) / (t[sel][-1] - t[sel][0]))
+
+
 def drift_removed(first, middle, last):
     """Middle segment against the mean of the two around it (equal spacing): linear drift cancels."""
     return middle - 0.5 * (first + last)
@@ -259,7 +267,7 @@ def kick_times(f_estimate):
 def locked_band_run(e, band, f_estimate, kvp=True):
     """One run at the locked band: codes 64, 192 and 64 at vmid, then code 128 at vmid - 50 mV,
     + 50 mV and - 50 mV for Kvp, then kicks into the tank at vmid. The code windows come first
-    because a vctl step leaves a slow tail of a few tenths of a MHz per ns."""
+    because a vctl step moves vmid (and vctl with it) for some tens of ns."""
     vdd = e["vdd"]
     code_windows, code_switches = code_segments()
     kvp_windows, kvp_switches = kvp_segments()
@@ -285,10 +293,13 @@ def locked_band_run(e, band, f_estimate, kvp=True):
     f_low, f_high = drift_referred(*three_windows(edges, code_windows), centres, FREQUENCY_AT_NS * 1e-9)
     out = dict(f_low=f_low, f_high=f_high, w=w, edges=edges)
     if kvp:
-        fa, fb, fc = three_windows(edges, kvp_windows)
+        fa, fb, fc = (trap_correction(f, STEP_S) for f in three_windows(edges, kvp_windows))
+        # vctl is held against vmid, which rises under the 5 uA that the 50 mV drives through R (10 ns
+        # time constant): Kvp is taken against vctl itself, each window's mean
+        va, vb, vc = (window_mean(w["time"], w["vctl"], a, b) for a, b in kvp_windows)
         # the phase settles within 1 ns of a kick (four crossings): each fitted line keeps clear of that
         phases, shifts = isf_from_edges(edges, kicks, KICK_CHARGE_C, (0.05e-9, 1.05e-9), (0.9e-9, 1.95e-9))
-        out.update(kvp=drift_removed(fa, fb, fc) / (2 * KVP_STEP_V), f_osc=fa, kicks=kicks, isf_phase=phases,
+        out.update(kvp=drift_removed(fa, fb, fc) / drift_removed(va, vb, vc), f_osc=fa, kicks=kicks, isf_phase=phases,
                    isf=shifts)
     return out
 
@@ -518,7 +529,7 @@ def measure(e):
         f_b15 = trap_correction(high_job.result(), STEP_S)
         band = lock_band(f_b0, f_b15, target)
         lock_job = pool.submit(locked_band_run, e, band, band_frequency(f_b0, f_b15, band))
-        detector, (icp, r_ohm) = detector_job.result(), pump_job.result()
+        detector, gain = detector_job.result(), pump_job.result()
         kvp = lock_job.result()
     codes = kvp
     code, lsb = code_at(trap_correction(codes["f_low"], STEP_S), trap_correction(codes["f_high"], STEP_S), target)
@@ -544,7 +555,7 @@ def measure(e):
     params = dict(f_b0_hz=f_b0, f_b15_hz=f_b15, lock_band=band,
                   f_lock_c64_hz=trap_correction(codes["f_low"], STEP_S),
                   f_lock_c192_hz=trap_correction(codes["f_high"], STEP_S),
-                  kvp_hz_per_v=kvp["kvp"], vmid_v=pump["idle"]["vmid"], icp_a=icp, r_ohm=r_ohm,
+                  kvp_hz_per_v=kvp["kvp"], vmid_v=pump["idle"]["vmid"], icp_a=gain["icp"], r_ohm=gain["r"], rmid_ohm=gain["rmid"],
                   c2_f=pump["idle"]["c_vctl"], pfd_reset_s=detector["pfd_reset_s"],
                   bb_balance_s=detector["bb_balance_s"], bb_resolve_s=detector["bb_resolve_s"],
                   div_delay_s=divider_delay(w, e["vdd"]), shift_hz=0.0)

@@ -15,7 +15,8 @@ module pump_rn (
 
   initial begin
     icp      = param("icp_a", 0.0);
-    r        = param("r_ohm", 0.0);
+    // vmid's source resistance carries the pump's current too (model/loop_params.py filter_r)
+    r        = param("r_ohm", 0.0) + param("rmid_ohm", 0.0);
     tau      = r * param("c2_f", 0.0);
     limit    = param("vmid_v", 0.0);
     reset_ps = param("pfd_reset_s", 0.0) * 1.0e12;

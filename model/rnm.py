@@ -18,7 +18,7 @@ import loop_params  # noqa: E402
 
 MODEL = ["rn_pkg.sv", "vco_rn.sv", "pump_rn.sv", "div_rn.sv", "bbpd_rn.sv", "korclk_analog_rn.sv"]
 REQUIRED = ["f_b0_hz", "f_b15_hz", "lock_band", "f_lock_c64_hz", "f_lock_c192_hz", "kvp_hz_per_v",
-            "vmid_v", "icp_a", "r_ohm", "c2_f", "pfd_reset_s", "bb_balance_s", "bb_resolve_s",
+            "vmid_v", "icp_a", "r_ohm", "rmid_ohm", "c2_f", "pfd_reset_s", "bb_balance_s", "bb_resolve_s",
             "div_delay_s"]
 FRACTION_BITS = 11
 REF_PS = 10000.0
@@ -257,8 +257,9 @@ def transfer(refs, divs, freqs_hz):
 def open_loop_parts(params, ndiv, freqs_hz):
     """Proportional and integral open-loop gains of the linear equations at each frequency."""
     s = 2j * math.pi * np.asarray(freqs_hz, float)
-    gain = pump_current(params, ndiv) * params["r_ohm"] * params["kvp_hz_per_v"]
-    lp = gain / (ndiv * s * (1 + s * params["r_ohm"] * params["c2_f"]))
+    r = loop_params.filter_r(params)
+    gain = pump_current(params, ndiv) * r * params["kvp_hz_per_v"]
+    lp = gain / (ndiv * s * (1 + s * r * params["c2_f"]))
     kbb = math.sqrt(2 / math.pi) / SIGMA_T
     li = kbb * 2.0 ** -8 * lsb_hz(params) / (ndiv * s * s)
     return lp, li
@@ -390,7 +391,7 @@ class Runner:
     def linear(self, changes=None):
         p = dict(self.params)
         p.update(changes or {})
-        return loop_params.loop(self.ndiv, pump_current(p, self.ndiv), p["r_ohm"], p["c2_f"],
+        return loop_params.loop(self.ndiv, pump_current(p, self.ndiv), loop_params.filter_r(p), p["c2_f"],
                                 p["kvp_hz_per_v"], lsb_hz(p), 2.0 ** -8, SIGMA_T, 1e8)
 
 

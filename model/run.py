@@ -34,8 +34,9 @@ EARLY_SHARE_PCT = (25.0, 75.0)
 SETTLED_MAX_PS = 30.0
 
 # A transistor loop pair takes over 30 minutes at every corner, so by default the loop is judged by
-# a behavioural loop fitted to the corner's transistors and a ten-cycle transistor run. The whole
-# transistor run is made at the corners listed in KORCLK_FULL_LOOP (comma separated).
+# a settling run with the VCO and divider fitted to the corner's transistors and a ten-cycle
+# transistor run. The whole transistor run is made at the corners listed in KORCLK_FULL_LOOP (comma
+# separated).
 FULL_CORNERS = tuple(c for c in os.environ.get("KORCLK_FULL_LOOP", "").split(",") if c)
 
 
@@ -91,6 +92,8 @@ REF_EDGE_S = 50e-12
 def analog_includes(mode, e):
     if mode == "behav":
         return [f".include {ROOT}/model/behav_analog.spice"]
+    if mode == "fitted":
+        return [f".include {e['header']}", f".include {e['netlist']}", f".include {ROOT}/model/fitted_analog.spice"]
     return [f".include {e['header']}", f".include {e.get('netlist_run', e['netlist'])}",
             f".include {ROOT}/cells/vco.spice", f".include {ROOT}/cells/divider.spice",
             f".include {ROOT}/cells/korclk_analog.spice"]
@@ -103,6 +106,8 @@ def deck_head(mode, e, title):
         values = dict(BEHAV, **e.get("behav", {}))
         lines += [f".param vdd={e['vdd']}", ".temp 27", ".options reltol=1e-4"]
         lines += [".param " + " ".join(f"{k}={v:g}" for k, v in values.items()) + f" bv_f0={e['bv_f0']:.6e}"]
+    if mode == "fitted":
+        lines += [".param " + " ".join(f"{k}={v:.6e}" for k, v in e["behav"].items()) + f" bv_f0={e['bv_f0']:.6e}"]
     lines += analog_includes(mode, e)
     lines += ["Vdda vdda 0 {vdd}", "Vddd vddd 0 {vdd}", "Vssa vssa 0 0", "Vssd vssd 0 0",
               "Ven en 0 {vdd}",
@@ -303,8 +308,9 @@ OPEN_COUNT_NS = 8.0
 
 
 def open_runs(mode, e, points, name):
-    """VCO frequency (Hz) and the divider's delay after its clock (s) at each (band, code, dvctl),
-    vctl held at vmid + dvctl, with the pump off and no reference."""
+    """VCO frequency (Hz), the divider's delay after its clock (s) and the mean of vctl over the
+    counting window (V) at each (band, code, dvctl), vctl held at vmid + dvctl, with the pump off and
+    no reference."""
     vdd = e["vdd"]
     out = []
     for i, (b, c, dv) in enumerate(points):
@@ -315,12 +321,12 @@ def open_runs(mode, e, points, name):
         lines += reference_lines() + ["Vpfd pfd_en 0 0", "Evctl vctl vofs vmid 0 1", f"Vofs vofs 0 {dv}"]
         lines += band_sources(b) + code_sources(c)
         lines += [xana(), KICK, *early_load(),
-                  ".save v(xana.ckdiv) v(div)",
+                  ".save v(xana.ckdiv) v(div) v(vctl) v(outp) v(outn)",
                   ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-                  f"tran 6p {OPEN_WARM_NS + OPEN_COUNT_NS}n 0 6p", f"wrdata {tag}.txt v(xana.ckdiv) v(div)",
-                  "quit", ".endc"]
+                  f"tran 6p {OPEN_WARM_NS + OPEN_COUNT_NS}n 0 6p",
+                  f"wrdata {tag}.txt v(xana.ckdiv) v(div) v(vctl) v(outp)+v(outn)", "quit", ".endc"]
         run_spice(lines, tag, e)
-        w = read_wrdata(os.path.join(e["dir"], f"{tag}.txt"), ["ck", "div"])
+        w = read_wrdata(os.path.join(e["dir"], f"{tag}.txt"), ["ck", "div", "vctl", "tank_sum"])
         tr = rising(w["time"], w["ck"], vdd / 2)
         tr = tr[tr > OPEN_WARM_NS * 1e-9]
         per = np.diff(tr)
@@ -336,7 +342,9 @@ def open_runs(mode, e, points, name):
             before = tr[tr < td[0] - 50e-12]
             if len(before):
                 delay = td[0] - before[-1]
-        out.append((freq, delay))
+        window = [tr[0], tr[-1]]
+        out.append((freq, delay, cycle_means(w["time"], w["vctl"], window)[0],
+                    cycle_means(w["time"], w["tank_sum"], window)[0] / 2))
     e.pop("netlist_run", None)
     return out
 
@@ -346,18 +354,18 @@ def find_preset(mode, e):
     open-loop runs: band 0 and 15 at mid code give the band step (f^-2 is linear in the band's
     capacitance), then the chosen band is measured at codes 64 and 192."""
     target = e["ndiv"] * F_REF
-    if mode == "behav":
+    if mode in ("behav", "fitted"):
         values = dict(BEHAV, **e.get("behav", {}))
         e["fine_lsb_hz"] = values["bv_lsb"]
         code = (target - e["bv_f0"]) / e["fine_lsb_hz"]
-        return 0, code, [("behav", target)]
-    (f_lo, _), (f_hi, _) = open_runs(mode, e, [(0, 128, 0.0), (15, 128, 0.0)], "fband")
+        return 0, code, [(mode, target)]
+    (f_lo, *_), (f_hi, *_) = open_runs(mode, e, [(0, 128, 0.0), (15, 128, 0.0)], "fband")
     inv = lambda f: 1.0 / (f * f)
     slope = (inv(f_hi) - inv(f_lo)) / 15.0
     band = min(15, max(0, int(round((inv(target) - inv(f_lo)) / slope))))
     trace = [("band0_mid", f_lo), ("band15_mid", f_hi)]
     for attempt in range(2):
-        (fa, _), (fb, _) = open_runs(mode, e, [(band, 64, 0.0), (band, 192, 0.0)], f"fcode{attempt}")
+        (fa, *_), (fb, *_) = open_runs(mode, e, [(band, 64, 0.0), (band, 192, 0.0)], f"fcode{attempt}")
         lsb = (fb - fa) / 128.0
         if lsb <= 0:
             raise RunError(f"fine bank not monotonic at band {band}: {fa/1e9:.4f} GHz at 64, {fb/1e9:.4f} GHz at 192")
@@ -375,9 +383,10 @@ def find_preset(mode, e):
 # pump gain (DR-1)
 
 def pump_gain(e):
-    """Icp and R at this corner and ratio from the bias, pump and filter cells, DC. The pump sourcing
-    into vctl held at vmid gives Icp; 20 mV across the resistor with the pump idle gives R. The VCO
-    tail's diode is stood in for by 0.75 V on ib_vco."""
+    """Icp, R, vmid's source resistance and vmid at this corner and ratio from the bias, pump and filter
+    cells, DC. The pump sourcing into vctl held at vmid gives Icp; 20 mV across the resistor with the
+    pump idle gives R, and the fall of vmid under that current, against 0 mV, gives Rmid. The VCO
+    tail's diode is stood in for by 0.75 V on ib_vco. Returns a dict: icp, r, rmid (Ohm), vmid (V)."""
     vdd = e["vdd"]
     r33 = "0" if e["ndiv"] == 32 else "{vdd}"
     lines = ["* pump gain Icp*R", f".include {e['header']}", f".include {e['netlist']}",
@@ -389,16 +398,23 @@ def pump_gain(e):
              "Ehold hold 0 vmid 0 1", "Voff hold hold2 0", "Vm hold2 vctl 0",
              ".control", "set num_threads=1", "op", "let a = i(vm)", "echo \"pg_icp_a = $&a\"",
              "alter vup dc=0", f"alter vupb dc={vdd}", "alter voff dc=0.02", "op",
-             "let b = i(vm)", "echo \"pg_ir_a = $&b\"", "quit", ".endc"]
+             "let b = i(vm)", "echo \"pg_ir_a = $&b\"", "let c = v(vmid)", "echo \"pg_vmid_ir = $&c\"",
+             "alter voff dc=0", "op", "let d = v(vmid)", "echo \"pg_vmid_0 = $&d\"", "quit", ".endc"]
     text = run_spice(lines, "pump_gain", e)
+    names = ("pg_icp_a", "pg_ir_a", "pg_vmid_ir", "pg_vmid_0")
     vals = {}
     for ln in text.splitlines():
         parts = ln.split("=")
-        if len(parts) == 2 and parts[0].strip() in ("pg_icp_a", "pg_ir_a"):
+        if len(parts) == 2 and parts[0].strip() in names:
             vals[parts[0].strip()] = float(parts[1])
-    if len(vals) != 2 or vals["pg_ir_a"] == 0:
+    if len(vals) != len(names) or vals["pg_ir_a"] == 0:
         raise RunError(f"pump gain run gave {vals}: a measure is missing")
-    return abs(vals["pg_icp_a"]), 0.02 / abs(vals["pg_ir_a"])
+    i_r = abs(vals["pg_ir_a"])
+    # vctl held 20 mV below vmid draws i_r out of vmid
+    rmid = (vals["pg_vmid_0"] - vals["pg_vmid_ir"]) / i_r
+    if rmid <= 0:
+        raise RunError(f"vmid rose by {(vals['pg_vmid_ir'] - vals['pg_vmid_0'])*1e3:.3f} mV with current drawn out of it")
+    return dict(icp=abs(vals["pg_icp_a"]), r=0.02 / i_r, rmid=rmid, vmid=vals["pg_vmid_0"])
 
 
 # closed loop
@@ -410,20 +426,35 @@ def pump_gain(e):
 CLOSE_S = 20e-9
 # The warm-up acquires in a fast gear and finishes in a fine one, whose hunting is small enough for
 # the average to start the tracking gear within a tenth of an LSB.
-WARM_UP = {"loop": (280e-9, 360e-9), "behav": (200e-9, 280e-9)}   # code averaged from, end
-FINE_FROM = {"loop": 160e-9, "behav": 60e-9}
-STEP_FROM = {"loop": 250e-9, "behav": 120e-9}                     # the runs' first cycle
-KI_WARM = (0, 3)
+# The fitted deck's transistor pump holds vctl 14 to 18 mV below vmid in lock (tt and ss_hot), so its
+# code lies 9 to 10 LSB above the preset, and Ki 2^0 overshoots that by up to 6 LSB. Its warm-up
+# therefore halves Ki five times instead of once, which its faster deck can afford: at ss_hot Ki 2^-3
+# still hunts over 1.5 LSB.
+WARM_UP = {"loop": (280e-9, 360e-9), "fitted": (1000e-9, 1200e-9), "behav": (200e-9, 280e-9)}   # code averaged from, end
+WARM_GEARS = {"loop": [(160e-9, 3)], "fitted": [(280e-9, 1), (440e-9, 2), (600e-9, 3), (760e-9, 4), (920e-9, 5)],
+              "behav": [(60e-9, 3)]}                                # (from, Ki shift) after Ki 2^0
+# the fitted deck's phase error still falls by 15 ps between 250 and 1000 ns at ss_hot while its
+# transistor pump settles, which a step at 250 ns would count as settling
+STEP_FROM = {"loop": 250e-9, "fitted": 1000e-9, "behav": 120e-9}   # the runs' first cycle
+KI_WARM = 0
 WARM_WINDOW = 18
 START_SLIP_S = 100e-12   # a start-up phase further than this from the phase deck's is retried
 WINDOW = 3               # units kept as drawn each side of a run's codes
 SAVED = ["ref", "refb", "div", "vctl", "vmid", "early", "idda", "iddd"]
 
 
+# 5 ps in the behavioural loop: its XSPICE detector sees edges only at time points. The fitted deck
+# has no oscillator waveform, so its steps are set by the edges, and 50 ps between them keeps its
+# run near 2 CPU-minutes (6 ps took 0.38 s a simulated ns).
+MAX_STEP = {"loop": "6p", "fitted": "50p", "behav": "5p"}
+
+
 def loop_lines(mode, e, band, code, ki_shift, ref_edges, t_release, tstop, name, extra_save=(), ki_later=None,
                pfd_at=None):
     import cosim
-    lines = deck_head(mode, e, "korclk transistor loop" if mode == "loop" else "korclk behavioural loop")
+    title = {"loop": "korclk transistor loop", "fitted": "korclk loop, behavioural VCO and divider",
+             "behav": "korclk behavioural loop"}[mode]
+    lines = deck_head(mode, e, title)
     lines += band_sources(band)
     lines += reference_lines(ref_edges, tstop)
     for src, node, t in (("Vpfd", "pfd_en", pfd_at or close_time(ref_edges)), ("Vrst", "rst_n", t_release)):
@@ -432,15 +463,14 @@ def loop_lines(mode, e, band, code, ki_shift, ref_edges, t_release, tstop, name,
                                   clk_ref_node="ref", early_node="early", rstn_node="rst_n",
                                   therm_prefix="t", dith_node="dith", vdd_param="vdd")
     lines.append(xana())
-    if mode == "loop":
+    if mode != "behav":
         lines += early_load()
-    if mode == "behav":
+    if mode != "loop":
         lines.append(".ic v(xana.th)=0")   # the phase integrator has no DC path
     if mode == "loop":
         lines.append(KICK)
-    # 5 ps in the behavioural loop: its XSPICE detector sees edges only at time points
-    step = "5p" if mode == "behav" else "6p"
-    refb = "v(xana.refb)" if mode == "loop" else "v(ref)"
+    step = MAX_STEP[mode]
+    refb = "v(ref)" if mode == "behav" else "v(xana.refb)"
     probes = ["v(ref)", refb, "v(div)", "v(vctl)", "v(vmid)", "v(early)", "i(vdda)", "i(vddd)", *extra_save]
     # xtrtol: XSPICE devices otherwise drop trtol from 7 to 1 for the whole run
     lines += [".save " + " ".join(probes),
@@ -456,7 +486,7 @@ REF_BUFFER_S = 160e-12    # pad to PFD input, the kit buffer at tt
 
 def ref_grid(e, mode, tstop):
     """Reference edges at the pad, placed so that the buffered edges meet the divider's."""
-    phase = e["div_phase_s"] - (REF_BUFFER_S if mode == "loop" else 0.0)
+    phase = e["div_phase_s"] - (0.0 if mode == "behav" else REF_BUFFER_S)
     first = phase % T_REF + T_REF
     return list(np.arange(first, tstop, T_REF))
 
@@ -482,18 +512,19 @@ def ripple(t, v, ref_edges, quiet=(2e-9, 8e-9)):
 def divider_phase(mode, e, band, code):
     """The divider's phase (s, modulo a reference period) when the loop closes and its frequency, from
     the first 42 ns of the loop deck itself with the loop held open. The start-up sets the phase, and
-    the open-loop decks run some MHz slower than this deck."""
+    the open-loop decks run some MHz slower than this deck. The fitted deck's frequency is set by its
+    preset, so only its phase is read."""
     if mode == "behav":
         return dict(BEHAV, **e.get("behav", {}))["bv_tdiv"] % T_REF, None
     tstop = CLOSE_S + 22e-9
     edges = list(np.arange(5e-9, tstop, T_REF))
-    run_spice(loop_lines(mode, e, band, code, KI_WARM[0], edges, 1.0, tstop, "phase", pfd_at=1.0), "phase", e)
+    run_spice(loop_lines(mode, e, band, code, KI_WARM, edges, 1.0, tstop, "phase", pfd_at=1.0), "phase", e)
     w = read_wrdata(os.path.join(e["dir"], "phase.txt"), SAVED)
     td = rising(w["time"], w["div"], e["vdd"] / 2)
     td = td[td > CLOSE_S - 5e-9]
     if len(td) < 2:
         raise RunError("the divider gave fewer than two edges in the first 42 ns")
-    return td[0] % T_REF, e["ndiv"] * (len(td) - 1) / (td[-1] - td[0])
+    return td[0] % T_REF, None if mode == "fitted" else e["ndiv"] * (len(td) - 1) / (td[-1] - td[0])
 
 
 class WarmUpError(RunError):
@@ -513,7 +544,7 @@ def warm_up(mode, e, band, code, ten=False):
     average_from, t_end = WARM_UP[mode]
     tstop = t_end + ((TEN_CYCLES + 0.5) * T_REF if ten else 0.0)
     edges = ref_grid(e, mode, tstop)
-    steps = [(FINE_FROM[mode], KI_WARM[1])]
+    steps = list(WARM_GEARS[mode])
     first_ten = None
     if ten:
         first_ten = next(k for k, t in enumerate(edges) if t >= t_end)
@@ -521,7 +552,7 @@ def warm_up(mode, e, band, code, ten=False):
             edges[first_ten + k] += shift * 1e-12
         steps.append((edges[first_ten] - 2e-9, KI_TRACK))
     extra = ("v(xana.ckdiv)",) if ten else ()
-    run_spice(loop_lines(mode, e, band, code, KI_WARM[0], edges, close_time(edges), tstop, "warmup", extra,
+    run_spice(loop_lines(mode, e, band, code, KI_WARM, edges, close_time(edges), tstop, "warmup", extra,
                          ki_later=steps), "warmup", e)
     acc = cosim.read_acc_trace(e["dir"], F_BITS)
     check_preset(acc, code)
@@ -827,22 +858,34 @@ def ten_run(e, band, code, r_ohm):
     return wrong_count + wrong_sign
 
 
-def fitted_behav(e, band, code, icp, r_ohm):
-    """Values of the behavioural loop from this corner's transistors: Kvp from vctl held 50 mV either
-    side of vmid at the preset code, the fine LSB and frequency from find_preset, the divider's delay."""
+def vctl_fit(runs, vmid0):
+    """Kvp (Hz/V) and the frequency at vctl = vmid0 from two open-loop runs (frequency, delay, mean
+    vctl). vmid moves under the current that the held vctl drives through R, so the frequency step is
+    divided by the step of vctl itself, not by the offset that was set."""
+    (f_a, _, v_a, *_), (f_b, _, v_b, *_) = runs
+    if not v_b - v_a > 0:
+        raise RunError(f"vctl did not rise between the Kvp runs ({v_a:.4f} V, then {v_b:.4f} V)")
+    kvp = (f_b - f_a) / (v_b - v_a)
+    return kvp, f_a + kvp * (vmid0 - v_a)
+
+
+def fitted_behav(e, band, code, vmid0):
+    """VCO and divider values of the fitted settling run from this corner's transistors: Kvp from vctl
+    held 50 mV either side of vmid at the preset code, the fine LSB from find_preset, the frequency at
+    vctl = vmid0 and the divider's delay."""
     c = int(round(code))
     runs = open_runs("loop", e, [(band, c, -0.05), (band, c, 0.05)], "fkvp")
-    kvp = (runs[1][0] - runs[0][0]) / 0.1
-    delays = [d for _, d in runs if np.isfinite(d)]
+    kvp, f_vmid = vctl_fit(runs, vmid0)
+    delays = [run[1] for run in runs if np.isfinite(run[1])]
     if kvp <= 0 or not delays:
         raise RunError(f"Kvp {kvp/1e6:.1f} MHz/V or the divider delay could not be measured")
-    f_mid = 0.5 * (runs[0][0] + runs[1][0])
     lsb = e["fine_lsb_hz"]
-    values = dict(bv_kvp=kvp, bv_lsb=lsb, bv_icp=icp / (0.94 if e["ndiv"] == 33 else 1.0), bv_r=r_ohm,
-                  bv_tdiv=float(np.mean(delays)))
-    print(f"# fitted: Kvp {kvp/1e6:.2f} MHz/V, LSB {lsb/1e3:.1f} kHz, {f_mid/1e9:.5f} GHz at code {c},"
-          f" divider delay {values['bv_tdiv']*1e12:.0f} ps, Icp {icp*1e6:.1f} uA, R {r_ohm/1e3:.2f} kOhm")
-    return values, f_mid - c * lsb
+    values = dict(bv_kvp=kvp, bv_lsb=lsb, bv_vmid0=vmid0, bv_tdiv=float(np.mean(delays)),
+                  bv_tank_cm=float(np.mean([run[3] for run in runs])))
+    print(f"# fitted: Kvp {kvp/1e6:.2f} MHz/V over vctl {runs[0][2]:.4f} to {runs[1][2]:.4f} V, LSB {lsb/1e3:.1f} kHz,"
+          f" {f_vmid/1e9:.5f} GHz at code {c} and vctl {vmid0:.4f} V, divider delay {values['bv_tdiv']*1e12:.0f} ps,"
+          f" tank common mode {values['bv_tank_cm']:.4f} V")
+    return values, f_vmid - c * lsb
 
 
 def run_loop(mode, e):
@@ -851,10 +894,12 @@ def run_loop(mode, e):
         print(f"# open-loop {n}: {f/1e9:.5f} GHz")
     vdd = e["vdd"]
     if mode == "loop":
-        icp, res = pump_gain(e)
+        pump = pump_gain(e)
+        icp, res = pump["icp"], pump["r"]
         e["pump"] = (icp, res)
         print(f"icp_ua = {icp*1e6:.2f}")
         print(f"r_kohm = {res/1e3:.3f}")
+        print(f"rmid_kohm = {pump['rmid']/1e3:.3f}")
         print(f"icp_r_v = {icp*res:.4f}")
     print(f"band = {band}")
     if mode == "behav" or e["corner"] in FULL_CORNERS:
@@ -867,32 +912,60 @@ def run_loop(mode, e):
                            f" divider {fig['div_period_ppm']:.1f} ppm)")
         if mode == "loop":
             print(f"power_mw = {power(r, vdd, r['times'][-SETTLED_LAST])*1e3:.3f}")
-            model_error(e, cycles)
+            model_error(e, cycles, "the transistor loop")
         return
-    # fallback corner: settling on the fitted behavioural loop, then ten transistor cycles
-    values, f0 = fitted_behav(e, band, code, icp, res)
+    # fallback corner: settling with the VCO and divider fitted, then ten transistor cycles
+    values, f0 = fitted_behav(e, band, code, pump["vmid"])
     eb = dict(e, behav=values, bv_f0=f0, dir=os.path.join(e["dir"], "fitted"))
     os.makedirs(eb["dir"], exist_ok=True)
-    bband, bcode, _ = find_preset("behav", eb)
-    tag = f"behavioural loop fitted to {e['corner']} transistors, divide by {e['ndiv']}"
-    r, warm, cycles, fig = full_run("behav", eb, bband, bcode, tag)
+    bband, bcode, _ = find_preset("fitted", eb)
+    tag = (f"VCO and divider behavioural, fitted to {e['corner']} transistors, bias, PFD, pump, filter and"
+           f" detector transistors, divide by {e['ndiv']}")
+    r, warm, cycles, fig = full_run("fitted", eb, bband, bcode, tag)
     print_lock(fig, cycles, r, warm)
     faults = ten_run(e, band, code, res)
     if not fig["locked"]:
-        raise RunError("the fitted behavioural loop is not locked")
+        raise RunError("the fitted settling run is not locked")
+    model_error(e, cycles, "the settling run fitted to this corner",
+                loop_params_measured(e, band, trace, pump, values))
     if faults:
         print(f"# the ten-cycle run has {faults} faults", file=sys.stderr)
 
 
-def model_error(e, transistor_cycles):
-    """The real-number model's settling from the same start as the transistor run, its parameters
-    measured from this corner's transistors."""
+def loop_params_measured(e, band, trace, pump, fitted):
+    """The model's parameters from this bench's own transistor runs (the open-loop VCO table, the
+    pump gain, the fitted Kvp and divider delay), with the detector and C2 decks of the model bench
+    added. The open-loop runs' 6 ps step reads the frequency low, hence the trapezoidal correction."""
+    import measure
+    freq = {name: measure.trap_correction(f, 6e-12) for name, f in trace}
+    e = dict(e, dir=os.path.join(e["dir"], "model"))
+    os.makedirs(e["dir"], exist_ok=True)
+    try:
+        detector = measure.detector_deck(e)
+        c2 = measure.pump_noise_deck(e, fitted["bv_tank_cm"])["idle"]["c_vctl"]
+    except measure.MeasureError as err:
+        raise RunError(f"model parameters: {err}")
+    return dict(f_b0_hz=freq["band0_mid"], f_b15_hz=freq["band15_mid"], lock_band=band,
+                f_lock_c64_hz=freq[f"band{band}_c64"], f_lock_c192_hz=freq[f"band{band}_c192"],
+                kvp_hz_per_v=fitted["bv_kvp"], vmid_v=pump["vmid"], icp_a=pump["icp"],
+                icp_r33=1.0 if e["ndiv"] == 33 else 0.0, r_ohm=pump["r"], rmid_ohm=pump["rmid"], c2_f=c2,
+                pfd_reset_s=detector["pfd_reset_s"], bb_balance_s=detector["bb_balance_s"],
+                bb_resolve_s=detector["bb_resolve_s"], div_delay_s=fitted["bv_tdiv"], shift_hz=0.0)
+
+
+def model_error(e, loop_cycles, against, params=None):
+    """The real-number model's settling from the same start as the loop run it is held against, its
+    parameters measured from this corner's transistors (by the model bench's measurement unless
+    given)."""
     import measure
     import rnm
     e = dict(e, dir=os.path.join(e["dir"], "model"))
     os.makedirs(e["dir"], exist_ok=True)
     try:
-        params = measure.measure(e)
+        if params is None:
+            params = measure.measure(e)
+        for name, value in params.items():
+            print(f"# model parameter {name} {value:.6g}")
         code, _ = measure.code_at(params["f_lock_c64_hz"], params["f_lock_c192_hz"], e["ndiv"] * F_REF)
         model_cycles, _ = rnm.settle_run(params, e["ndiv"], code, START_ERROR_PS, CYCLES,
                                          run_dir=os.path.join(e["dir"], "settle"))
@@ -901,9 +974,10 @@ def model_error(e, transistor_cycles):
     print(f"# run: real-number model, parameters measured at {e['corner']}, preset {code:.3f},"
           f" {CYCLES} cycles from a {START_ERROR_PS:g} ps start")
     print(f"model_settle_cycles = {model_cycles}")
-    if transistor_cycles <= 0:
-        raise RunError("the transistor loop settled in 0 cycles: no error can be taken against it")
-    print(f"model_error_pct = {abs(model_cycles - transistor_cycles) / transistor_cycles * 100:.1f}")
+    if loop_cycles <= 0:
+        raise RunError(f"{against} settled in 0 cycles: no error can be taken against it")
+    print(f"# model_error_pct: the model against {against} ({loop_cycles} cycles)")
+    print(f"model_error_pct = {abs(model_cycles - loop_cycles) / loop_cycles * 100:.1f}")
 
 
 SIGN_OFFSET = 4

@@ -29,7 +29,7 @@ module vco_rn (
     f_c192    = param("f_lock_c192_hz", 0.0);
     kvp       = param("kvp_hz_per_v", 0.0);
     shift     = param("shift_hz", 0.0, 1'b0);
-    tau       = param("r_ohm", 0.0) * param("c2_f", 0.0);
+    tau       = (param("r_ohm", 0.0) + param("rmid_ohm", 0.0)) * param("c2_f", 0.0);
     limit     = param("vmid_v", 0.0);
 
     beta   = (1.0 / (f_b15 * f_b15) - 1.0 / (f_b0 * f_b0)) / 15.0;

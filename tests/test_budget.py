@@ -12,7 +12,8 @@ import budget  # noqa: E402
 import loop_params  # noqa: E402
 
 PLAN = loop_params.PLAN
-PARAMS = dict(icp_a=PLAN["icp"], r_ohm=PLAN["r"], c2_f=PLAN["c2"], kvp_hz_per_v=PLAN["kvp"],
+# the plan's 10 kOhm split between R and vmid's source resistance, which carry the same current
+PARAMS = dict(icp_a=PLAN["icp"], r_ohm=PLAN["r"] - 2.5e3, rmid_ohm=2.5e3, c2_f=PLAN["c2"], kvp_hz_per_v=PLAN["kvp"],
               f_lock_c64_hz=3.2e9 - 64 * PLAN["df_lsb"], f_lock_c192_hz=3.2e9 + 64 * PLAN["df_lsb"],
               div_delay_s=0.3e-9, pfd_reset_s=0.37e-9)
 GRID = np.logspace(4, 9, 4000)
@@ -27,6 +28,14 @@ class Loop(unittest.TestCase):
                                      PLAN["sigma_t"], PLAN["f_ref"])
             self.assertAlmostEqual(budget.bandwidth(GRID, tf["closed"]) / 1e6, known["f3db_mhz"], delta=0.01 * known["f3db_mhz"])
             self.assertAlmostEqual(budget.peaking(tf["closed"]), known["peaking_db"], delta=0.02)
+
+    def test_vmid_resistance_adds_to_r(self):
+        tf = budget.loop_tf(dict(PARAMS, r_ohm=PLAN["r"]), 32, GRID, delays=False)
+        known = loop_params.loop(32, PLAN["icp"], PLAN["r"] + 2.5e3, PLAN["c2"], PLAN["kvp"], PLAN["df_lsb"], 2.0 ** -8,
+                                 PLAN["sigma_t"], PLAN["f_ref"])
+        self.assertAlmostEqual(budget.bandwidth(GRID, tf["closed"]) / 1e6, known["f3db_mhz"], delta=0.01 * known["f3db_mhz"])
+        with self.assertRaises(budget.BudgetError):
+            budget.loop_tf({k: v for k, v in PARAMS.items() if k != "rmid_ohm"}, 32, GRID)
 
     def test_gain_moves_bandwidth(self):
         base = budget.bandwidth(GRID, budget.loop_tf(PARAMS, 32, GRID, delays=False)["closed"])
@@ -98,7 +107,8 @@ class Sources(unittest.TestCase):
 
     def test_pump_duty_weighting(self):
         freq = np.logspace(4, math.log10(5e7), 16)
-        z2 = PARAMS["r_ohm"] ** 2 / (1 + (2 * math.pi * freq * PARAMS["r_ohm"] * PARAMS["c2_f"]) ** 2)
+        r = PARAMS["r_ohm"] + PARAMS["rmid_ohm"]
+        z2 = r ** 2 / (1 + (2 * math.pi * freq * r * PARAMS["c2_f"]) ** 2)
         white, flicker = 1e-24, 1e-18
         noise = dict(pump=dict(idle=dict(freq=freq, psd=np.full_like(freq, 1e-30)),
                                on=dict(freq=freq, psd=1e-30 + z2 * (white + flicker / freq))))

@@ -242,5 +242,67 @@ class FineBankReduction(unittest.TestCase):
                 run.check_window(e, np.array(codes))
 
 
+def subckt_ports(path, name):
+    words, inside = [], False
+    for ln in open(path).read().splitlines():
+        if ln.startswith(f".subckt {name} "):
+            words, inside = ln.split()[2:], True
+        elif inside and ln.startswith("+"):
+            words += ln[1:].split()
+        elif inside:
+            return words
+    return words
+
+
+def instances(path, names):
+    found = {}
+    for ln in open(path).read().splitlines():
+        words = ln.split(";")[0].split()
+        if words and words[0] in names:
+            found[words[0]] = words
+    return found
+
+
+class FittedVco(unittest.TestCase):
+    def test_kvp_against_vctl(self):
+        # 50 mV set either side of vmid, vmid pulled 12 mV toward vctl each time
+        f = lambda v: 3.2e9 + 100e6 * (v - 0.9)
+        runs = [(f(0.862), 250e-12, 0.862), (f(0.938), 251e-12, 0.938)]
+        kvp, f_vmid = run.vctl_fit(runs, 0.9)
+        self.assertAlmostEqual(kvp / 1e6, 100.0, places=6)
+        self.assertAlmostEqual(f_vmid / 1e9, 3.2, places=9)
+        kvp, f_vmid = run.vctl_fit(runs, 0.91)
+        self.assertAlmostEqual(f_vmid / 1e6, 3201.0, places=6)
+
+    def test_vctl_not_rising_fails(self):
+        with self.assertRaises(run.RunError):
+            run.vctl_fit([(3.19e9, 0.0, 0.9), (3.21e9, 0.0, 0.9)], 0.9)
+
+
+class FittedDeck(unittest.TestCase):
+    FITTED = os.path.join(ROOT, "model", "fitted_analog.spice")
+    ANALOG = os.path.join(ROOT, "cells", "korclk_analog.spice")
+
+    def test_ports(self):
+        ports = subckt_ports(self.ANALOG, "korclk_analog")
+        self.assertEqual(len(ports), len(run.PORTS))
+        self.assertEqual(subckt_ports(self.FITTED, "korclk_analog"), ports)
+
+    def test_transistor_blocks_as_in_the_top(self):
+        names = ("Xbias", "Xrefbuf", "Xpfd", "Xcp", "Xlf", "Xbb")
+        top = instances(self.ANALOG, names)
+        self.assertEqual(set(top), set(names))
+        self.assertEqual(instances(self.FITTED, names), top)
+
+    def test_deck_includes_kit_and_cells(self):
+        e = dict(header="/h.spice", netlist="/n.spice", netlist_run="/reduced.spice", vdd=1.8, ndiv=33,
+                 bv_f0=3.17e9, behav=dict(bv_kvp=1e8, bv_lsb=2.4e5, bv_vmid0=0.9, bv_tdiv=2.5e-10))
+        text = "\n".join(run.deck_head("fitted", e, "t"))
+        self.assertIn(".include /h.spice\n.include /n.spice\n", text)
+        self.assertIn("model/fitted_analog.spice", text)
+        self.assertIn("bv_vmid0=9.000000e-01", text)
+        self.assertNotIn("bv_icp", text)
+
+
 if __name__ == "__main__":
     unittest.main()

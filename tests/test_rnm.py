@@ -110,8 +110,11 @@ class Transfer(unittest.TestCase):
     def test_fitted_response_matches_linear_equations(self):
         params = rnm.read_params(NOMINAL)
         f, g = rnm.fitted_response(params, 32, 1.0, 1.0, 0.0)
+        # loop_params.loop() at R + Rmid = 12.5 kOhm: 4.03 MHz, 0.41 dB (3.05 MHz, 0.58 dB at 10 kOhm)
+        self.assertAlmostEqual(rnm.bandwidth(f, g) / 1e6, 4.03, delta=0.02)
+        self.assertAlmostEqual(rnm.peaking(g), 0.41, delta=0.02)
+        f, g = rnm.fitted_response(dict(params, rmid_ohm=0.0), 32, 1.0, 1.0, 0.0)
         self.assertAlmostEqual(rnm.bandwidth(f, g) / 1e6, 3.05, delta=0.02)
-        self.assertAlmostEqual(rnm.peaking(g), 0.58, delta=0.02)
 
 
 class Figures(unittest.TestCase):

@@ -164,11 +164,22 @@ the last 50 cycles, 25 to 75 % of the decisions are early, the settled phase err
 and the divider period equals the reference's. An unlocked run exits non-zero.
 
 A transistor loop pair takes over 30 minutes at every corner, so CI uses the two runs that the
-specification allows at every corner. The settling run uses a behavioural oscillator and divider
-fitted to that corner's transistors (Kvp, fine LSB, frequency, divider delay, measured in the same
-command). A ten-cycle transistor run, which continues the warm-up's deck in the tracking gear, checks that every divider period counts the
-ratio and that a reference moved 30 ps early or late for three cycles gets pump charge and a code
-step of the right sign (row ten_cycle_loop). `make lock` runs the whole transistor loop at tt.
+specification allows at every corner. In the settling run only the oscillator and the divider are
+behavioural (`model/fitted_analog.spice`), fitted to that corner's transistors in the same command:
+Kvp against vctl itself, the fine LSB, the frequency at vmid's idle level and the divider delay. The
+bias, reference buffer, PFD, pump, filter and detector are the transistor cells, wired as in
+`cells/korclk_analog.spice`. The divider's output reaches the PFD and the detector through two kit
+inverters a side, the bias drives the VCO tail's diode, and the proportional varactor loads vctl
+with its gates held at the tank's measured common mode. The pre-run of this deck reads only the
+divider's phase, because the preset sets its frequency. Its warm-up halves Ki from 2^0 to 2^-5
+(from 280, 440, 600, 760 and 920 ns) and averages the code over 1000 to 1200 ns, because the
+pump's offset puts the lock code about 10 LSB above the preset. The real-number model is then run
+from the same start on parameters from the same command's transistor runs (the open-loop table,
+pump gain, Kvp and divider delay, with the model bench's detector and C2 decks), and
+model_error_pct compares its settling with this run's. A ten-cycle transistor run, which continues
+the warm-up's deck in the tracking gear, checks that every divider period counts the ratio and that
+a reference moved 30 ps early or late for three cycles gets pump charge and a code step of the right
+sign (row ten_cycle_loop). `make lock` runs the whole transistor loop at tt.
 
 vctl carries 65 to 109 mV peak to peak of ripple at the VCO frequency (81 and 87 mV at tt), coupled
 through the proportional varactor. The lock plot therefore shows each reference cycle's mean of

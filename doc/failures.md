@@ -156,6 +156,17 @@ Each entry gives the change or symptom, its cause, the fix and the run that show
   in place of 20 (jitter_rms_ps 0.7006 against 0.7029 ps). Run: `signoff sim ... model --corner tt
   --at ndiv=32`, 137.5 CPU-seconds against 294.4. Kvp moved by -1.3 % (101.90 against 103.23 MHz/V)
   because the frequency still creeps for some ns after a vctl step, so Kvp depends on its windows.
+- The model settled in 14 cycles at tt, divide by 32, where the fitted loop took 12 and an unlocked
+  transistor run 11, and the model bench's Kvp (101.9 MHz/V) moved from 102.4 to 104.1 MHz/V as its
+  windows moved later. Cause: the decks held vctl 50 mV from vmid through an E source on vmid, and
+  vmid (the bias divider behind it, 2.5 kOhm with 4 pF, a 10 ns time constant) moved under the 5 uA
+  that the offset drove through R. In the loop the same resistance carries the pump's current, so the
+  proportional path's resistance is R + 2.5 kOhm, 25 % above the R that the model used. Fix: Kvp
+  against vctl's own mean in each window (99.64 MHz/V, and 99.16 to 99.68 over the same windows),
+  vmid's source resistance measured in the pump-gain deck (2.501 kOhm at tt) and added to R in the
+  model, one pole at (R + Rmid) C2 (within 4 % of the two-pole impedance up to 5 MHz). Run:
+  `signoff sim ... model --corner tt --at ndiv=32`, bandwidth 3.90 MHz (2.95 before); the model then
+  settles in 11 cycles (`python3 model/rnm.py settle --params` on that run's params.txt).
 
 ## Pump group (pfd, cp, lf_prop, bbpd, bias)
 - Bias start-up took 1.7 us: the enable device was a source follower near threshold. Fix: a diode
@@ -236,8 +247,11 @@ Each entry gives the change or symptom, its cause, the fix and the run that show
   tolerances left the charges 1 to 9 fC rms off a smooth fit, because charges under 10 fC escape the
   error control; chgtol=1e-16 brought it to 0.33 fC. Run: `signoff sim ... spe` at tt, ss_hot and
   ff_cold, 13.6 CPU-seconds a sample. The zero moved by at most 1.7 / 7.0 / 2.8 ps, and a detector
-  decision flipped under the new numerics on some samples (tt sample 12: bracket edge -14.02 to
-  -7.70 ps), so the bracket carries a few ps of numerical uncertainty.
+  decision flipped on some samples (tt sample 12: bracket edge -14.02 to -7.70 ps). A 2 ps step with
+  reltol 1e-5 gives -7.62 ps there, so the old figure was the wrong one. Against that reference (tt,
+  samples 2, 5, 6, 12 and 13, decks rerun by hand) the bench's settings are within 0.63 ps on every
+  bracket edge and 0.57 ps on the zero. A 5 ps step with reltol 1e-5 is within 0.13 ps, but at about
+  115 CPU-seconds a sample (nearly 3 CPU-hours for 90 samples) it does not fit in CI.
 
 ## Divider (prescaler23, div2, mc_logic, retime)
 - MC settled too late: stage 1 was clocked on the prescaler's q with M10 pulling q1 straight to ground

@@ -32,7 +32,7 @@ Plan review
      - high
      - The -3 dB point is budgeted: fc near 2.25 MHz, Kvp within 15 %, Icp R within 10 % by a V/R
        pump current, Icp x 0.94 at divide by 33.
-     - ``model.bandwidth_mhz`` and ``model.peaking_db`` at every corner and both ratios: 2.88 to 3.07 MHz and 0.31 to 0.38 dB (``signoff sim ... model``, each corner and ratio). Budget extremes in the model (Kvp and Icp R at +15/+10 % and -15/-10 %, ``python3 model/rnm.py all`` on edited parameters): 3.75 MHz and 0.34 dB high, 2.13 MHz and 0.40 dB low at divide by 32. Met.
+     - ``model.bandwidth_mhz`` and ``model.peaking_db`` at every corner and both ratios: 2.71 to 3.01 MHz and 0.30 to 0.39 dB. Each model run also runs the budget's extremes (Kvp and Icp R at +15/+10 % and -15/-10 % of that corner's values): 3.41 to 4.00 MHz high and 2.06 to 2.22 MHz low (``.ci/run`` on a clean clone). The proportional path's resistance includes vmid's source resistance (2.16 to 2.90 kOhm), which carries the pump's current too; R is 7.5 kOhm so that the sum is the budgeted 10 kOhm. Met.
    * - DR-2
      - The fine range was too short for a 30 % band overlap at the corners.
      - high
@@ -72,7 +72,7 @@ Plan review
      - medium
      - Settling is judged against the settled value, the preset is this corner's locked code, and
        the pump skew budget is 1 ps.
-     - Settling judged against the settled value; pump zero-charge skew +0.038 / -0.122 / +0.889 ps (``pump`` bench, row pump_skew) and the detector within 1.16 ps of it (row detector_balance). Met. The settling row is met at five of six corner and ratio runs (10 to 12 cycles, fitted behavioural loop) and open at ss_hot, divide by 32 (R-1, R-12).
+     - Settling judged against the settled value; pump zero-charge skew +0.038 / -0.122 / +0.889 ps (``pump`` bench, row pump_skew) and the detector within 1.16 ps of it (row detector_balance). Met. The settling row is open: the settling run, with transistor bias, PFD, pump, filter and detector around the fitted VCO and divider, takes 15 / 76, 52 / 51 and 132 / 17 cycles at tt, ss_hot and ff_cold, divide by 32 / 33, because the error drifts by 5 to 10 ps after the fast part (``.ci/run`` on a clean clone; pending korclk:spec:settling).
    * - DR-9
      - One retiming flop samples a five-stage ripple, which crosses a whole VCO period somewhere in
        2.8 to 3.6 GHz.
@@ -137,7 +137,7 @@ Review of the first closed loop and of the revised plan
      - high
      - Warm-up past the bias start-up, preset from the divider period in the same deck, and a strict
        locked test.
-     - The loop bench prints code_drift_lsb, early_share_pct and settled_error_ps and exits non-zero when unlocked. The preset now comes from a closed-loop warm-up in the same deck. The whole transistor loop at tt, divide by 32, still fails the test: drift 0.19 LSB, 100 % early, settled error 1.4 ps (``KORCLK_FULL_LOOP=tt signoff sim ... loop --corner tt --at ndiv=32``). Open (pending loop_full_transistor_lock, korclk:spec:settling).
+     - The loop bench prints code_drift_lsb, early_share_pct and settled_error_ps and exits non-zero when unlocked. The preset now comes from a closed-loop warm-up in the same deck. The whole transistor loop at tt, divide by 32, still fails the test: drift 0.19 LSB, 100 % early, settled error 1.4 ps (``KORCLK_FULL_LOOP=tt signoff sim ... loop --corner tt --at ndiv=32``, with R at 10 kOhm, not repeated since). Open (pending loop_full_transistor_lock, korclk:spec:settling).
    * - R-2
      - The VCO bench measured a settling oscillator (Kvp 104 to 110 MHz/V by step order).
      - medium
@@ -155,7 +155,7 @@ Review of the first closed loop and of the revised plan
      - medium
      - Longest runs first, split sweeps, the two-run fallback where a corner's loop takes over 30
        minutes.
-     - ``make test`` prints wall and CPU time per bench. The two-run fallback serves every corner in CI. The whole run on a clean clone took 61 minutes on 8 cores and 296 CPU-minutes (loop 93, model with its fault 61, div 40, spe 38, sign 28). Open (pending ci_cpu_budget).
+     - ``make test`` prints wall and CPU time per bench. The two-run fallback serves every corner in CI. The whole run on a clean clone took 46 minutes on 8 cores and 239 CPU-minutes (loop 108, model with its fault 36, sign 27, spe 20, div 15). Open (pending ci_cpu_budget).
    * - R-5
      - The planned detector balanced at +32.5 ps.
      - high
@@ -201,9 +201,9 @@ Review of the first closed loop and of the revised plan
      - medium
      - Its own test: every divider period counts right and an imposed offset of either sign gets a
        correction of the right sign.
-     - Project row ten_cycle_loop: every divider period counts the ratio, and the reference moved 30 ps early and late for three cycles each gets pump charge and a code step of the right sign. 0 faults at tt, divide by 33 (+21.8 fC late, -27.0 fC early, code +-0.0078 LSB). 0 faults at tt and ff_cold at both ratios and at ss_hot, divide by 33 (tt, divide by 33: +24.9 fC late, -26.6 fC early, code steps +-0.0078 LSB; `.ci/run` on a clean clone). At ss_hot, divide by 32, the run stops before its ten cycles because the closed-loop warm-up has not locked by 280 ns. Open (pending korclk:spec:ten_cycle_loop).
+     - Project row ten_cycle_loop: every divider period counts the ratio, and the reference moved 30 ps early and late for three cycles each gets pump charge and a code step of the right sign. 0 faults at tt, divide by 33, and at ff_cold at both ratios (tt, divide by 33: code steps of the right sign, every count 33). 1 fault at tt, divide by 32, and at ss_hot at both ratios, where the warm-up passes its own test unlocked (+156 and +109 ps at ss_hot; every decision early at tt), so one segment's code step has the wrong sign (``.ci/run`` on a clean clone). Open (pending korclk:spec:ten_cycle_loop).
    * - R-13
      - Re-measuring every block in every model run breaks the CPU cap.
      - medium
      - Each model run measures only what the model uses.
-     - A model run measures two bands, the locked band's LSB and Kvp, Icp, R, the detector and the divider delay: 3.3 to 4.4 CPU-minutes of ngspice a run, over its 3-minute aim. Open (pending model_bench_cpu).
+     - A model run measures two bands, the locked band's codes and Kvp in one deck, Icp, R, vmid's source resistance, C2, the detector and the divider delay, with 6 ps steps and the trapezoidal frequency correction: 2.8 CPU-minutes at tt, divide by 32 (``signoff sim ... model --corner tt --at ndiv=32``, 167 CPU-seconds on a loaded machine). Met.

@@ -766,7 +766,7 @@ def print_warm(e, warm):
     print(line)
 
 
-def print_lock(fig, cycles, r, warm):
+def print_lock(fig, cycles, r, warm, ripple=True):
     print(f"preset_code = {warm['code']:.4f}")
     print(f"code_end = {r['acc']['code'][-1]:.4f}")
     print(f"start_error_ps = {r['eps'][0]:.3f}")
@@ -775,7 +775,8 @@ def print_lock(fig, cycles, r, warm):
     print(f"code_drift_lsb = {fig['code_drift_lsb']:.4f}")
     print(f"early_share_pct = {fig['early_share_pct']:.1f}")
     print(f"div_period_ppm = {fig['div_period_ppm']:.2f}")
-    print(f"vctl_ripple_mv = {warm['ripple_v']*1e3:.2f}")
+    if ripple:
+        print(f"vctl_ripple_mv = {warm['ripple_v']*1e3:.2f}")
     print(f"locked = {1 if fig['locked'] else 0}")
 
 
@@ -901,6 +902,7 @@ def run_loop(mode, e):
         print(f"r_kohm = {res/1e3:.3f}")
         print(f"rmid_kohm = {pump['rmid']/1e3:.3f}")
         print(f"icp_r_v = {icp*res:.4f}")
+        print(f"icp_r_vmid_v = {icp*(res + pump['rmid']):.4f}")
     print(f"band = {band}")
     if mode == "behav" or e["corner"] in FULL_CORNERS:
         tag = f"{'transistor' if mode == 'loop' else 'behavioural'} loop, {e['corner']}, divide by {e['ndiv']}"
@@ -922,7 +924,8 @@ def run_loop(mode, e):
     tag = (f"VCO and divider behavioural, fitted to {e['corner']} transistors, bias, PFD, pump, filter and"
            f" detector transistors, divide by {e['ndiv']}")
     r, warm, cycles, fig = full_run("fitted", eb, bband, bcode, tag)
-    print_lock(fig, cycles, r, warm)
+    # the fitted VCO has no tank, so its vctl ripple is not the loop's
+    print_lock(fig, cycles, r, warm, ripple=False)
     faults = ten_run(e, band, code, res)
     if not fig["locked"]:
         raise RunError("the fitted settling run is not locked")

@@ -54,19 +54,19 @@ the real-number model or a model estimate. Pending means listed in `signoff/pend
 | range_low: coverage low (GHz) | <= 3.17 | 2.9925 | 2.8369 | 3.1530 | transistors, `vco` | met |
 | range_high: coverage high (GHz) | >= 3.33 | 3.5316 | 3.3704 | 3.6973 | transistors, `vco` | met |
 | band_overlap (% of a step) | >= 30 | 98.12 | 71.13 | 138.15 | transistors, `vco` | met |
-| jitter, 10 kHz to 50 MHz (ps rms), divide by 32 / 33 | <= 1.5 (stretch 1.1) | 0.703 / 0.726 | 0.902 / 0.932 | 0.609 / 0.627 | model estimate, `model` | met |
-| power, locked at 3.3 GHz (mW) | <= 36 at tt | 11.87 | 10.21 | 13.14 | transistors, `loop` ten-cycle run | met |
-| ref_spur (dBc) | <= -42 | -54.35 | -56.18 | -51.59 | transistors, `spur` | met |
+| jitter, 10 kHz to 50 MHz (ps rms), divide by 32 / 33 | <= 1.5 (stretch 1.1) | 0.675 / 0.698 | 0.873 / 0.903 | 0.583 / 0.600 | model estimate, `model` | met |
+| power, locked at 3.3 GHz (mW) | <= 36 at tt | 11.86 | 10.21 | 13.13 | transistors, `loop` ten-cycle run | met |
+| ref_spur (dBc) | <= -42 | -54.44 | -56.26 | -51.69 | transistors, `spur` | met |
 | static_phase_error, worst of 30 samples (ps) | <= 30 | 56.01 | 87.23 | 42.10 | transistors under mismatch, `spe` | pending |
-| bandwidth, -3 dB (MHz), divide by 32 / 33 | 2 to 4.5 | 2.95 / 2.79 | 3.03 / 2.89 | 3.07 / 3.05 | model, `model` | met |
-| peaking (dB), divide by 32 / 33 | <= 1.5 | 0.28 / 0.36 | 0.33 / 0.38 | 0.33 / 0.38 | model, `model` | met |
+| bandwidth, -3 dB (MHz), divide by 32 / 33 | 2 to 4.5 | 2.79 / 2.71 | 2.96 / 2.79 | 3.01 / 2.84 | model, `model` | met |
+| peaking (dB), divide by 32 / 33 | <= 1.5 | 0.30 / 0.38 | 0.35 / 0.38 | 0.38 / 0.39 | model, `model` | met |
 | divider_low (GHz) | <= 2.8 | <= 2.771 | <= 2.771 | <= 2.762 | transistors (schematic), `div` | met (bound: the chirp's end) |
 | divider_high (GHz) | >= 3.6 | >= 3.637 | >= 3.638 | >= 3.645 | transistors (schematic), `div` | met (bound: the chirp's end) |
 | monitor_count (counts) | <= 2 | 0 / 0 | 0 / 0 | 1 / 1 | model with the real logic | met |
 | monitor_flag (windows) | <= 1 | 0.625 | 0.625 | 0.625 | model with the real logic | met |
 | monitor_false_flags | 0 | 0 | 0 | 0 | model with the real logic | met |
-| settling (cycles), divide by 32 / 33 | <= 40 | 12 / 12 | 10 / 11 | 10 / 10 | behavioural loop fitted to the corner's transistors, `loop` | met |
-| model_agreement (%) | <= 20 | - | - | - | needs a locked whole transistor loop | pending |
+| settling (cycles), divide by 32 / 33 | <= 40 | 15 / 76 | 52 / 51 | 132 / 17 | settling run, VCO and divider fitted to the corner, the rest transistors, `loop` | pending |
+| model_agreement (%), divide by 32 / 33 | <= 20 | 6.7 / 77.6 | 75.0 / 64.7 | 89.4 / 11.8 | model against that settling run, `loop` | pending |
 | calibration_fail (errors) | 0 | 0 | | | logic bench | met |
 | logic_bench (failures) | 0 | 0 | | | logic bench | met |
 | setup_slack, hold_slack, flow_drc | see limits | - | | | OpenROAD flow, not built | pending |
@@ -76,8 +76,8 @@ Project rows:
 
 | row | limit | tt | ss_hot | ff_cold | source | state |
 |---|---|---|---|---|---|---|
-| ten_cycle_loop (faults), divide by 32 / 33 | 0 | 0 / 0 | 1 / 0 | 0 / 0 | transistors, `loop` | pending (ss_hot, 32) |
-| integral_sign (% of the gap closed) | >= 75 | 93.75 | | | transistors, `sign` | met |
+| ten_cycle_loop (faults), divide by 32 / 33 | 0 | 1 / 0 | 1 / 1 | 0 / 0 | transistors, `loop` | pending |
+| integral_sign (% of the gap closed) | >= 75 | 96.88 | | | transistors, `sign` | met |
 | pump_skew, zero-charge skew (ps) | -1 to 1 | +0.038 | -0.122 | +0.889 | transistors, `pump` | met |
 | detector_balance, distance from the pump's (ps) | <= 2 | 0.298 | 0.136 | 1.162 | transistors, `pump` | met |
 
@@ -86,13 +86,17 @@ combines .noise of the pump, filter and VCO with the VCO's impulse sensitivity f
 kicks in one transient), the -150 dBc/Hz reference floor, and the modulator and bang-bang terms, each
 shaped by the loop (`doc/plots/phase_noise_tt.png`). Divider and buffer noise is not estimated.
 
-At ss_hot, divide by 32, the ten-cycle run's warm-up ends +77 ps off with every decision late, so
-the early segment's code step has the wrong sign (`signoff sim ... loop --corner ss_hot --at
-ndiv=32`). The whole transistor loop (`make lock`) at tt, divide by 32, settles in 11 cycles with a
-settled error of 1.4 ps but fails the locked test (code drift 0.19 LSB, every decision early), so no
-transistor settling is compared with the model's. The spur bench measures its own Kvp after a 10 ns
-warm-up (85.9 MHz/V at tt against 99.7 settled in the VCO bench); with the settled value the tt spur
-would read about 1.3 dB higher, still met.
+The transistor warm-up's own test checks the code and the divider period but not the phase error.
+At ss_hot it passes at +156 and +109 ps (divide by 32 and 33), and at tt, divide by 32, with every
+decision early and the code still falling, so one segment of the ten-cycle run gets a code step of
+the wrong sign. In the settling run the error falls from 50 ps to about 10 ps in 10 to 30 cycles
+and then drifts by 5 to 10 ps over 50 to 100 cycles while the integral path walks off its preset,
+which the 5 ps band counts as settling. The model has no such drift, so model_error_pct is met only
+at tt, divide by 32, and ff_cold, divide by 33. The whole transistor loop (`make lock`, run with R at
+10 kOhm and not repeated since) at tt, divide by 32, settled in 11 cycles with a settled error of
+1.4 ps but failed the locked test (code drift 0.19 LSB, every decision early). The spur bench
+measures its own Kvp after a 10 ns warm-up (85.98 MHz/V at tt against 99.66 settled in the VCO
+bench); with the settled value the tt spur would read about 1.3 dB higher, still met.
 
 ### Design budgets
 
@@ -108,33 +112,34 @@ would read about 1.3 dB higher, still met.
 | core / buffer power (mW) | <= 12 / <= 10 | 6.97 / 2.61 | 6.18 / 2.18 | 7.35 / 2.98 | `vco` |
 | smallest retiming margin (ps) | >= 50 (DR-9) | 237.8 | 149.6 | 205.9 | `div` |
 | divider power at 3.3 GHz (mW) | <= 3 | 0.449 | 0.411 | 0.489 | `div` |
-| Icp*R, divide by 32 (V) | 4.5 +-10 % | 4.53 | 4.29 | 4.78 | `loop` |
-| vctl ripple at the VCO frequency, divide by 32 / 33 (mV pk-pk) | - | 80.9 / 87.4 | - / 65.2 | 100.8 / 108.7 | `loop` |
+| Icp*(R + Rmid), divide by 32 (V) | 4.5 +-10 % | 4.53 | 4.29 | 4.78 | `loop` |
+| vctl ripple at the VCO frequency, divide by 32 / 33 (mV pk-pk) | - | 83.7 / 88.1 | 58.7 / 60.5 | 102.1 / 111.1 | `loop` |
 | detector balance under mismatch, worst bracket edge (ps) | <= 10 | 7.7 | 10.5 | 5.5 | `spe` (pending) |
 
 ### Run time
 
-`make test` on a clean clone of the version before the last change to the warm-up took 40 minutes
-(2416 s) on this 8-core machine. Its time per bench, as it printed them (runs include the faults'
-reruns of the model, pump and logic benches):
+`make test` on a clean clone took 46 minutes (2762 s) on this 8-core machine, for the version before
+the last one, which differs from it in documents, the pending list and printed lines only. Its time
+per bench, as it printed them (runs include the faults' reruns of the model, pump and logic
+benches):
 
 | bench | runs | wall, summed (min) | longest run (min) | CPU (min) |
 |---|---|---|---|---|
-| loop | 6 | 75.5 | 13.7 | 71.1 |
-| model | 12 | 30.1 | 3.7 | 31.0 |
-| sign | 1 | 23.4 | 23.4 | 23.3 |
-| spe | 90 | 21.4 | 0.5 | 20.4 |
-| div | 3 | 9.1 | 3.2 | 13.2 |
-| vco | 3 | 9.8 | 3.4 | 11.8 |
-| spur | 3 | 9.8 | 3.4 | 11.1 |
-| pump | 6 | 9.4 | 1.6 | 9.4 |
-| logic | 2 | 0.6 | 0.3 | 0.6 |
-| all | | | | 192.0 |
+| loop | 6 | 112.8 | 24.5 | 107.9 |
+| model | 12 | 34.4 | 3.9 | 35.8 |
+| sign | 1 | 27.1 | 27.1 | 27.0 |
+| spe | 90 | 20.9 | 0.4 | 19.9 |
+| div | 3 | 10.4 | 3.6 | 14.9 |
+| vco | 3 | 10.4 | 3.6 | 12.9 |
+| pump | 6 | 10.8 | 1.9 | 10.8 |
+| spur | 3 | 8.4 | 2.9 | 9.6 |
+| logic | 2 | 0.7 | 0.3 | 0.7 |
+| all | | | | 239.4 |
 
-That run ended SIGNOFF FAIL: its warm-up started 22 mV times Kvp above the pre-run's count, and the
-sign run fell to 43.75 %. That start was taken back, and the version now committed has not had a
-whole run on a clean clone. The CPU time is over the 180-minute aim that lets a 2-core machine
-finish within CI's 120 minutes, and is listed in `signoff/pending` (ci_cpu_budget).
+The run ended SIGNOFF OPEN. The CPU time is over the 180-minute aim that lets a 2-core machine
+finish within CI's 120 minutes, and is listed in `signoff/pending` (ci_cpu_budget). Most of the
+loop bench's 18 CPU-minutes a run go to the transistor warm-up and ten-cycle run (about 9.5
+minutes) and the settling run (about 4.3 minutes).
 
 ## Set-up and use
 
@@ -181,11 +186,11 @@ the warm-up's deck in the tracking gear, checks that every divider period counts
 a reference moved 30 ps early or late for three cycles gets pump charge and a code step of the right
 sign (row ten_cycle_loop). `make lock` runs the whole transistor loop at tt.
 
-vctl carries 65 to 109 mV peak to peak of ripple at the VCO frequency (81 and 87 mV at tt), coupled
+vctl carries 59 to 111 mV peak to peak of ripple at the VCO frequency (84 and 88 mV at tt), coupled
 through the proportional varactor. The lock plot therefore shows each reference cycle's mean of
-vctl. In lock the pump's mean output is -1.5 to -2.9 uA at every corner, as much charge as -42 to
--55 ps of phase error, which the integral path takes up with a code 10 to 16 LSB above the open-loop
-count. The ripple does not explain it: in the pump bench (out held at vmid, zero skew), a 40 mV,
+vctl. At the end of the warm-up the pump's mean output is -2.6 to -3.4 uA at tt and ff_cold, as
+much charge as -60 to -69 ps of phase error, which the integral path takes up with a code about
+10 LSB above the open-loop count. The ripple does not explain it: in the pump bench (out held at vmid, zero skew), a 40 mV,
 3.2 GHz ripple on out moves the mean output by +0.5 uA (the pump bench's deck at tt with a sine on its out source, run by hand). Its cause is open (`signoff/pending`,
 pump_lock_offset).
 

@@ -80,9 +80,35 @@ Each entry gives the change or symptom, its cause, the fix and the run that show
   stopped every transistor warm-up with "timestep too small" about 3 ns after the release.
   The warm-up's own test checks the code and the divider period but not the phase error, so at
   ss_hot, divide by 32, it passes at +71 ps, which the ten-cycle row then catches.
+- Fourth attempt, at tt, divide by 32, after R went to 7.5 kOhm (Model bench, below): the warm-up
+  ended with every decision early, the code still falling by 1/8 LSB each logic cycle, and the late
+  segment's code step had the wrong sign (`signoff sim ... loop --corner tt --at ndiv=32`). Gear
+  schedules were tried on that start with `run.prepare` driven from a script (build/lead/warm): Ki
+  2^-1, 2^-2, 2^-3 from 120, 200, 260 ns and Ki 2^-1, 2^-3 from 140, 220 ns failed the warm-up's
+  test (the code still climbing 0.75 LSB in its last 80 ns); 2^-1, 2^-2, 2^-3 from 100, 180, 240 ns
+  passed it at +36 ps, the present schedule at +27 ps. Not kept. Cause: the pump's offset grows from
+  0 to about -3 uA over the first 200 ns, which moves the lock code by about 9 LSB while the warm-up
+  runs, and a start 0.1 LSB different (the pre-run's count) sends the fast gear the other way.
 - The ten-cycle run was a deck of its own with a narrow fine-bank window, whose start-up could again
   count one VCO cycle differently. It now continues the warm-up's own deck for ten cycles in the
   tracking gear, from the code the warm-up reached.
+- The settling run that stands in for the transistor loop made every analog block behavioural
+  (XSPICE PFD and detector, a B-source pump, an ideal R, C2 and vmid), where the specification
+  allows only the oscillator and the dividers; it settled in 10 to 12 cycles. Fix:
+  `model/fitted_analog.spice` keeps the phase-domain VCO and divider, fitted to the corner (Kvp
+  against vctl itself, the frequency at vmid's idle level, the fine LSB, the divider delay), loads
+  vctl with the proportional varactor at the tank's measured common mode, drives div and divb
+  through kit inverters, and instantiates the transistor bias, reference buffer, PFD, pump, filter
+  and detector as the analog top does. Its transistor pump holds vctl 14 to 19 mV below vmid in
+  lock, so the lock code lies about 10 LSB above the preset: Ki 2^0 overshot by up to 6 LSB and Ki
+  2^-3 still hunted over 1.5 LSB at ss_hot, so the warm-up halves Ki five times and averages over
+  1000 to 1200 ns. At ss_hot the phase error still fell by 15 ps between 250 and 1000 ns while the
+  pump settled, so the reference steps at 1000 ns. Settling then takes 15 to 132 cycles (row
+  settling, pending): after the fast part the error drifts by 5 to 10 ps over 50 to 100 cycles while
+  the integral path walks off its preset. A smaller replica-loop capacitor in the pump (0.8 to
+  0.2 pF, the track deck at ss_hot, divide by 32, rerun by hand) gave 47 cycles against 53, and vbp
+  moved by under 1 mV in either run, so the replica loop is not the cause. Runs: `signoff sim ...
+  loop` at tt and ss_hot (both ratios) and ff_cold (both ratios).
 - ngspice lowercases the d_cosim library path, so in a folder with capitals the RTL never loaded and
   the run went on without an error. Fix: lowercase run folders, and every run checks that the
   accumulator holds its preset (check_preset).
@@ -167,6 +193,10 @@ Each entry gives the change or symptom, its cause, the fix and the run that show
   model, one pole at (R + Rmid) C2 (within 4 % of the two-pole impedance up to 5 MHz). Run:
   `signoff sim ... model --corner tt --at ndiv=32`, bandwidth 3.90 MHz (2.95 before); the model then
   settles in 11 cycles (`python3 model/rnm.py settle --params` on that run's params.txt).
+- With vmid's resistance counted, the budget's extremes (Kvp +15 %, Icp R +10 %) gave 5.08 MHz at tt
+  against the 4.5 MHz limit. Fix: R 7.5 kOhm, so that R + Rmid is the planned 10 kOhm. Runs:
+  `signoff sim ... model --corner tt --at ndiv=32` and `--corner ff_cold`: 2.79 and 3.01 MHz, and
+  2.07 to 4.00 MHz at the extremes.
 
 ## Pump group (pfd, cp, lf_prop, bbpd, bias)
 - Bias start-up took 1.7 us: the enable device was a source follower near threshold. Fix: a diode

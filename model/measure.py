@@ -62,14 +62,6 @@ def trap_correction(f, step):
     return f * (1.0 + (2 * math.pi * f * step) ** 2 / 12.0)
 
 
-def window_mean(t, v, start, stop):
-    """Time-weighted mean of v over [start, stop] (the simulator's steps are uneven)."""
-    sel = (t >= start) & (t <= stop)
-    if np.count_nonzero(sel) < 2:
-        raise MeasureError(f"no samples between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
-    return float(np.trapezoid(v[sel], t[sel]) / (t[sel][-1] - t[sel][0]))
-
-
 def drift_removed(first, middle, last):
     """Middle segment against the mean of the two around it (equal spacing): linear drift cancels."""
     return middle - 0.5 * (first + last)
@@ -296,7 +288,7 @@ def locked_band_run(e, band, f_estimate, kvp=True):
         fa, fb, fc = (trap_correction(f, STEP_S) for f in three_windows(edges, kvp_windows))
         # vctl is held against vmid, which rises under the 5 uA that the 50 mV drives through R (10 ns
         # time constant): Kvp is taken against vctl itself, each window's mean
-        va, vb, vc = (window_mean(w["time"], w["vctl"], a, b) for a, b in kvp_windows)
+        va, vb, vc = (run.cycle_means(w["time"], w["vctl"], [a, b])[0] for a, b in kvp_windows)
         # the phase settles within 1 ns of a kick (four crossings): each fitted line keeps clear of that
         phases, shifts = isf_from_edges(edges, kicks, KICK_CHARGE_C, (0.05e-9, 1.05e-9), (0.9e-9, 1.95e-9))
         out.update(kvp=drift_removed(fa, fb, fc) / drift_removed(va, vb, vc), f_osc=fa, kicks=kicks, isf_phase=phases,

@@ -305,6 +305,7 @@ def check_window(e, codes):
 
 OPEN_WARM_NS = 12.0
 OPEN_COUNT_NS = 8.0
+OPEN_STEP_S = 6e-12
 
 
 def open_runs(mode, e, points, name):
@@ -323,7 +324,7 @@ def open_runs(mode, e, points, name):
         lines += [xana(), KICK, *early_load(),
                   ".save v(xana.ckdiv) v(div) v(vctl) v(outp) v(outn)",
                   ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-                  f"tran 6p {OPEN_WARM_NS + OPEN_COUNT_NS}n 0 6p",
+                  f"tran {OPEN_STEP_S:g} {OPEN_WARM_NS + OPEN_COUNT_NS}n 0 {OPEN_STEP_S:g}",
                   f"wrdata {tag}.txt v(xana.ckdiv) v(div) v(vctl) v(outp)+v(outn)", "quit", ".endc"]
         run_spice(lines, tag, e)
         w = read_wrdata(os.path.join(e["dir"], f"{tag}.txt"), ["ck", "div", "vctl", "tank_sum"])
@@ -938,9 +939,9 @@ def run_loop(mode, e):
 def loop_params_measured(e, band, trace, pump, fitted):
     """The model's parameters from this bench's own transistor runs (the open-loop VCO table, the
     pump gain, the fitted Kvp and divider delay), with the detector and C2 decks of the model bench
-    added. The open-loop runs' 6 ps step reads the frequency low, hence the trapezoidal correction."""
+    added. The open-loop runs' step reads the frequency low, hence the trapezoidal correction."""
     import measure
-    freq = {name: measure.trap_correction(f, 6e-12) for name, f in trace}
+    freq = {name: measure.trap_correction(f, OPEN_STEP_S) for name, f in trace}
     e = dict(e, dir=os.path.join(e["dir"], "model"))
     os.makedirs(e["dir"], exist_ok=True)
     try:

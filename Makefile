@@ -6,7 +6,7 @@ CONFIG := signoff/korclk.toml
 .PHONY: help check lock test rtl-test unit-test model-sweep clean
 
 help:
-	@echo "make lock         the whole transistor loop at tt, divide by 32 (about 36 min), writes doc/plots/lock_tt.png"
+	@echo "make lock         the whole transistor loop at tt, divide by 32 (over an hour), writes doc/plots/lock_tt.png"
 	@echo "make test         unit tests, RTL benches, signoff run of every bench and corner, signoff/pending,"
 	@echo "                  then wall and CPU time per bench"
 	@echo "make rtl-test     the integral path's bench and the reset test in Icarus"
@@ -40,8 +40,16 @@ model-sweep:
 
 lock:
 	$(call need,signoff ngspice iverilog vvp $(PYTHON))
-	KORCLK_FULL_LOOP=tt signoff sim $(CONFIG) loop --corner tt --at ndiv=32
-	$(PYTHON) model/plot_lock.py $$(ls -d build/signoff/korclk.sim.loop/spec/loop/tt_ndiv_32*/track | head -n 1) doc/plots/lock_tt.png
+	@# signoff judges every row of the run, model_agreement too; the plot is drawn whenever the loop
+	@# locked by the strict test, and the target then ends with signoff's status
+	@KORCLK_FULL_LOOP=tt signoff sim $(CONFIG) loop --corner tt --at ndiv=32; rc=$$?; \
+	dir=$$(ls -d build/signoff/korclk.sim.loop/spec/loop/tt_ndiv_32* 2>/dev/null | head -n 1); \
+	if [ -n "$$dir" ] && grep -q '^locked = 1$$' "$$dir/command.log"; then \
+	  echo "make lock: the transistor loop locked (folder $$dir)"; \
+	  $(PYTHON) model/plot_lock.py "$$dir" doc/plots/lock_tt.png || exit 1; \
+	else echo "make lock: the transistor loop did not lock; see $$dir/command.log" >&2; [ $$rc -ne 0 ] || rc=1; fi; \
+	[ $$rc -eq 0 ] || echo "make lock: status $$rc (see the lines above)" >&2; \
+	exit $$rc
 
 test:
 	$(call need,signoff ngspice iverilog vvp $(PYTHON))

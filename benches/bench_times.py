@@ -2,6 +2,10 @@
 import os
 import sys
 
+# CPU-minutes a bench may take in the whole run, faults' reruns included (the plan's budget)
+BUDGET_MIN = {"loop": 65, "model": 30, "sign": 15, "spe": 20, "div": 14, "vco": 12, "pump": 8, "spur": 8,
+              "crossing": 5, "logic": 1}
+
 
 def read_time(path):
     values = {}
@@ -39,13 +43,24 @@ def main():
     table = collect(build)
     if not table:
         sys.exit(f"error: no bench_time.txt under {build}")
-    print(f"{'bench':<10} {'runs':>5} {'wall min (sum)':>15} {'longest run min':>16} {'CPU min':>8}")
+    print(f"{'bench':<10} {'runs':>5} {'wall min (sum)':>15} {'longest run min':>16} {'CPU min':>8} {'budget':>7}")
     total_cpu = 0.0
     for bench in sorted(table, key=lambda b: -table[b][3]):
         runs, wall_sum, wall_max, cpu = table[bench]
         total_cpu += cpu
-        print(f"{bench:<10} {runs:>5} {wall_sum / 60:>15.1f} {wall_max / 60:>16.1f} {cpu / 60:>8.1f}")
-    print(f"{'all':<10} {'':>5} {'':>15} {'':>16} {total_cpu / 60:>8.1f}")
+        print(f"{bench:<10} {runs:>5} {wall_sum / 60:>15.1f} {wall_max / 60:>16.1f} {cpu / 60:>8.1f}"
+              f" {budget_text(bench):>7}{over(bench, cpu)}")
+    total = sum(BUDGET_MIN.values())
+    print(f"{'all':<10} {'':>5} {'':>15} {'':>16} {total_cpu / 60:>8.1f} {total:>7}"
+          f"{'  over' if total_cpu / 60 > total else ''}")
+
+
+def budget_text(bench):
+    return str(BUDGET_MIN[bench]) if bench in BUDGET_MIN else "none"
+
+
+def over(bench, cpu_s):
+    return "  over" if bench not in BUDGET_MIN or cpu_s / 60 > BUDGET_MIN[bench] else ""
 
 
 if __name__ == "__main__":

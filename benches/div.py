@@ -129,13 +129,16 @@ Vref refsrc 0 pulse(0 {{vdd}} 1n 100p 100p 4.9n 10n)
 Rref refsrc refin 1k
 Xrefbuf refin 0 0 vdig vdig ref sky130_fd_sc_hd__buf_1
 
-* detector, phase detector and the logic's input flop
-Xpfd ref div vdig up upb dn dnb vdig 0 pfd
+* final drivers, phase detector, detector and the logic's input flop
+Xdref ref refd vdig 0 det_driver
+Xddiv div divd vdig 0 det_driver
+Cw_div div 0 2f
+Xpfd refd divd vdig up upb dn dnb vdig 0 pfd
 Cup up 0 70f
 Cupb upb 0 70f
 Cdn dn 0 70f
 Cdnb dnb 0 70f
-Xbb ref div divb early vana 0 bbpd
+Xbb refd divd early vana 0 bbpd
 Xflop ref early vdig 0 0 vdig vdig earlyq sky130_fd_sc_hd__dfrtp_1
 
 .control

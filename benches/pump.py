@@ -2,6 +2,7 @@
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -47,7 +48,17 @@ def clock_sources(skews_ps, warm=WARM_CYCLES):
     return " ".join(ref), " ".join(div), stop
 
 
-def deck(header, netlist, skews_ps, data_file, max_step_ps, options="", warm=WARM_CYCLES):
+# out held at vdd/2, or on the loop filter as in the loop (out = vctl), sensed by a 0 V source
+LOADS = {
+    "held": ("Xlf vctl vmid vaux 0 lf_prop\nVhold out 0 {vdd/2}", "v(ref) v(div) v(early) i(vhold)"),
+    "filter": ("Xlf vctl vmid vaux 0 lf_prop\nVsense out vctl 0", "v(ref) v(div) v(early) i(vsense) v(out)"),
+}
+
+
+def deck(header, netlist, skews_ps, data_file, max_step_ps, options="", warm=WARM_CYCLES, load="held"):
+    if load not in LOADS:
+        raise BenchError(f"deck: unknown load {load!r}")
+    output, probes = LOADS[load]
     ref, div, stop = clock_sources(skews_ps, warm)
     return f"""pump and detector bench
 .include {header}
@@ -64,18 +75,18 @@ Vrefs refs 0 pwl({ref})
 Vdivs divs 0 pwl({div})
 Rrefs refs refi 50
 Rdivs divs divi 50
-Xbref refi 0 0 vaux vaux ref sky130_fd_sc_hd__buf_1
-Xbdiv divi 0 0 vaux vaux div sky130_fd_sc_hd__buf_1
-Vdivb divb 0 0
+Xbref refi 0 0 vaux vaux refb sky130_fd_sc_hd__buf_1
+Xbdiv divi 0 0 vaux vaux divbuf sky130_fd_sc_hd__buf_1
+Xdref refb ref vaux 0 det_driver
+Xddiv divbuf div vaux 0 det_driver
 
 * blocks
 Xpfd ref div en up upb dn dnb vddd 0 pfd
 Xcp up upb dn dnb ib r33 out vdda 0 cp
 Xbias en vmid ibvco ib vaux 0 bias
 Rvco ibvco 0 5k
-Xlf vctl vmid vaux 0 lf_prop
-Vhold out 0 {{vdd/2}}
-Xbbpd ref div divb early vdda 0 bbpd
+{output}
+Xbbpd ref div early vdda 0 bbpd
 
 * early loaded by the logic's input flop, clocked apart so that ref and div carry equal loads
 Vclk clk 0 0
@@ -86,9 +97,9 @@ Xflop clk early vaux 0 0 vaux vaux q sky130_fd_sc_hd__dfrtp_1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(ref) v(div) v(early) i(vhold)
+save {probes}
 tran 1p {stop:.6e} 0 {max_step_ps}p
-wrdata {data_file} v(ref) v(div) v(early) i(vhold)
+wrdata {data_file} {probes}
 quit
 .endc
 .end
@@ -175,11 +186,11 @@ def integrate(values, time):
     return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(time)))
 
 
-def read_data(path):
+def read_data(path, columns=5):
     if not os.path.exists(path):
         raise BenchError(f"no output file {path}")
     data = np.loadtxt(path, skiprows=1)
-    if data.ndim != 2 or data.shape[1] != 5 or len(data) < 100:
+    if data.ndim != 2 or data.shape[1] != columns or len(data) < 100:
         raise BenchError(f"output file {path} has the wrong shape")
     return data
 
@@ -188,7 +199,7 @@ def cycles(data, vdd, skews_ps, warm=WARM_CYCLES):
     """Per staircase cycle: skew at the pins (ps), net charge into out (fC), decision.
     Skew is div's rising edge minus ref's, so a negative skew means div is early, which the
     detector reports as early = 1 and the pump answers with a net sink."""
-    time, ref, div, early, current = data.T
+    time, ref, div, early, current = data.T[:5]
     ref_edges = crossings(time, ref, vdd / 2)
     div_edges = crossings(time, div, vdd / 2)
     total = warm + len(skews_ps)
@@ -205,21 +216,63 @@ def cycles(data, vdd, skews_ps, warm=WARM_CYCLES):
     return skews, charges, decisions
 
 
-def simulate(header, netlist, workdir, steps_ps, max_step_ps, tag="pump", options="", last=(), warm=WARM_CYCLES):
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    skews = staircase(steps_ps) + list(last)
+def excursion(data, vdd, skews_ps, warm=WARM_CYCLES, span=FIT_SPAN_PS):
+    """Largest swing of out (V) from its level just before the first input edge of a cycle, over the
+    1.5 ns after that edge, among the cycles whose skew at the pins lies within span."""
+    if data.ndim != 2 or data.shape[1] < 6:
+        raise BenchError("excursion: the data holds no column for out")
+    time, ref, div, out = data[:, 0], data[:, 1], data[:, 2], data[:, 5]
+    ref_edges = crossings(time, ref, vdd / 2)
+    div_edges = crossings(time, div, vdd / 2)
+    total = warm + len(skews_ps)
+    if len(ref_edges) != total or len(div_edges) != total:
+        raise BenchError(f"expected {total} edges on ref and div, found {len(ref_edges)} and {len(div_edges)}")
+    peak = None
+    for cycle in range(warm, total):
+        first = min(ref_edges[cycle], div_edges[cycle])
+        if abs(div_edges[cycle] - ref_edges[cycle]) * 1e12 > span:
+            continue
+        before = np.interp(first - 0.1e-9, time, out)
+        window = (time >= first) & (time <= first + 1.5e-9)
+        if not window.any():
+            raise BenchError("excursion: no time point after an edge")
+        swing = float(np.max(np.abs(out[window] - before)))
+        peak = swing if peak is None else max(peak, swing)
+    if peak is None:
+        raise BenchError("excursion: no cycle within the span")
+    return peak
+
+
+def run_deck(header, netlist, workdir, skews, max_step_ps, tag, options="", warm=WARM_CYCLES, load="held"):
     data_file = f"{tag}.txt"
     for name in (data_file, f"{tag}.sp", f"{tag}.log"):
         path = os.path.join(workdir, name)
         if os.path.exists(path):
             os.remove(path)
     with open(os.path.join(workdir, f"{tag}.sp"), "w") as handle:
-        handle.write(deck(header, netlist, skews, data_file, max_step_ps, options, warm))
+        handle.write(deck(header, netlist, skews, data_file, max_step_ps, options, warm, load))
     with open(os.path.join(workdir, f"{tag}.log"), "w") as log:
         code = subprocess.call(["ngspice", "-b", f"{tag}.sp"], stdout=log, stderr=subprocess.STDOUT, cwd=workdir)
     if code != 0:
         raise BenchError(f"ngspice failed (exit {code}), see {workdir}/{tag}.log")
-    return cycles(read_data(os.path.join(workdir, data_file)), vdd, skews, warm)
+    return read_data(os.path.join(workdir, data_file), 6 if load == "filter" else 5)
+
+
+def simulate(header, netlist, workdir, steps_ps, max_step_ps, tag="pump", options="", last=(), warm=WARM_CYCLES,
+             load="held"):
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    skews = staircase(steps_ps) + list(last)
+    data = run_deck(header, netlist, workdir, skews, max_step_ps, tag, options, warm, load)
+    return cycles(data, vdd, skews, warm)
+
+
+def simulate_filter(header, netlist, workdir, steps_ps, max_step_ps, tag="pump_filter", options="",
+                    warm=WARM_CYCLES):
+    """As simulate, on the loop filter, with out's largest swing during the pulses (V)."""
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    skews = staircase(steps_ps)
+    data = run_deck(header, netlist, workdir, skews, max_step_ps, tag, options, warm, "filter")
+    return cycles(data, vdd, skews, warm), excursion(data, vdd, skews, warm)
 
 
 def environment():
@@ -235,10 +288,16 @@ def main():
         header, netlist, workdir = environment()
         # The ff_cold skew moved by 0.08 ps from reltol 1e-4 at 10 ps to 1e-5 at 5 ps, most of its
         # margin, so the nominal run is made at the tighter setting.
-        skews, charges, decisions = simulate(header, netlist, workdir, FINE_STEPS_PS, 5, options="reltol=1e-5",
-                                             last=ACQUISITION_PS)
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            held = pool.submit(simulate, header, netlist, workdir, FINE_STEPS_PS, 5, options="reltol=1e-5",
+                               last=ACQUISITION_PS)
+            filtered = pool.submit(simulate_filter, header, netlist, workdir, FINE_STEPS_PS, 5,
+                                   options="reltol=1e-5")
+            skews, charges, decisions = held.result()
+            (filter_skews, filter_charges, _), swing = filtered.result()
         zero, slope = zero_skew(skews, charges)
         low, high = bracket(skews, decisions)
+        filter_zero, filter_slope = zero_skew(filter_skews, filter_charges)
     except BenchError as error:
         sys.exit(f"pump bench: {error}")
     print(f"cp_zero_skew_ps = {zero:.3f}")
@@ -246,6 +305,9 @@ def main():
     print(f"bbpd_bracket_low_ps = {low:.3f}")
     print(f"bbpd_bracket_high_ps = {high:.3f}")
     print(f"bbpd_from_pump_ps = {max(abs(low - zero), abs(high - zero)):.3f}")
+    print(f"cp_filter_zero_skew_ps = {filter_zero:.3f}")
+    print(f"cp_filter_charge_slope_fc_per_ps = {filter_slope:.4f}")
+    print(f"cp_filter_out_swing_mv = {swing * 1e3:.2f}")
 
 
 if __name__ == "__main__":

@@ -155,10 +155,11 @@ Vrefs refs 0 pwl(0 0 {' '.join(ref)})
 Vdivs divs 0 pwl(0 0 {' '.join(div)})
 Rrefs refs refi 50
 Rdivs divs divi 50
-Xbref refi 0 0 vaux vaux ref sky130_fd_sc_hd__buf_1
-Xbdiv divi 0 0 vaux vaux div sky130_fd_sc_hd__buf_1
-Xbbpd ref div divb early vaux 0 bbpd
-Vdivb divb 0 0
+Xbref refi 0 0 vaux vaux refb sky130_fd_sc_hd__buf_1
+Xbdiv divi 0 0 vaux vaux divbuf sky130_fd_sc_hd__buf_1
+Xdref refb ref vaux 0 det_driver
+Xddiv divbuf div vaux 0 det_driver
+Xbbpd ref div early vaux 0 bbpd
 
 * pump and filter
 Xpfd ref div en up upb dn dnb vddd 0 pfd

@@ -2,11 +2,11 @@
 .subckt band_bank outp outn b0 b1 b2 b3 vdda vssa
 
 * fixed tank capacitance
-XCfix outp outn sky130_fd_pr__cap_mim_m3_1 w=26.35 l=26.35   ; 1.41 pF across the tank: holds band 0 where it was with the smaller unit
+XCfix outp outn sky130_fd_pr__cap_mim_m3_1 w=26.2 l=26.2     ; 1.39 pF across the tank: gives back the capacitance of the 0.35 um lvt pmos pair and the larger buffer
 
 * bit 0, one unit
-XCa0 outp a0 sky130_fd_pr__cap_mim_m3_1 w=7.3 l=7.3 m=1    ; 110 fF unit: 30 MHz step at 3.2 GHz typical, under 37 at ss_hot with the MIM high
-XCb0 outn b0n sky130_fd_pr__cap_mim_m3_1 w=7.3 l=7.3 m=1
+XCa0 outp a0 sky130_fd_pr__cap_mim_m3_1 w=7.39 l=7.39 m=1    ; 112 fF unit: 31 MHz step at 3.2 GHz typical, under 37 at ss_hot with the MIM high, and band 0 reaches below 3.17 GHz at ss, -40 C with the MIM low
+XCb0 outn b0n sky130_fd_pr__cap_mim_m3_1 w=7.39 l=7.39 m=1
 XMs0 a0 g0 b0n vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=6   ; 24 um: 30 ohm on, branch Q about 35 at 3.2 GHz
 XRa0 a0 b0 vssa sky130_fd_pr__res_xhigh_po_0p35 l=7        ; 40 kohm from the bit: off junctions reverse biased at VDD, over 200x the tank's 115 ohm a side
 XRb0 b0n b0 vssa sky130_fd_pr__res_xhigh_po_0p35 l=7
@@ -14,8 +14,8 @@ XMi0p g0 b0 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 XMi0n g0 b0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * bit 1, two units
-XCa1 outp a1 sky130_fd_pr__cap_mim_m3_1 w=7.3 l=7.3 m=2
-XCb1 outn b1n sky130_fd_pr__cap_mim_m3_1 w=7.3 l=7.3 m=2
+XCa1 outp a1 sky130_fd_pr__cap_mim_m3_1 w=7.39 l=7.39 m=2
+XCb1 outn b1n sky130_fd_pr__cap_mim_m3_1 w=7.39 l=7.39 m=2
 XMs1 a1 g1 b1n vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=12  ; twice the unit switch, same branch Q
 XRa1 a1 b1 vssa sky130_fd_pr__res_xhigh_po_0p35 l=7
 XRb1 b1n b1 vssa sky130_fd_pr__res_xhigh_po_0p35 l=7
@@ -23,8 +23,8 @@ XMi1p g1 b1 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 XMi1n g1 b1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * bit 2, four units
-XCa2 outp a2 sky130_fd_pr__cap_mim_m3_1 w=7.3 l=7.3 m=4
-XCb2 outn b2n sky130_fd_pr__cap_mim_m3_1 w=7.3 l=7.3 m=4
+XCa2 outp a2 sky130_fd_pr__cap_mim_m3_1 w=7.39 l=7.39 m=4
+XCb2 outn b2n sky130_fd_pr__cap_mim_m3_1 w=7.39 l=7.39 m=4
 XMs2 a2 g2 b2n vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=24
 XRa2 a2 b2 vssa sky130_fd_pr__res_xhigh_po_0p35 l=7
 XRb2 b2n b2 vssa sky130_fd_pr__res_xhigh_po_0p35 l=7
@@ -32,8 +32,8 @@ XMi2p g2 b2 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 XMi2n g2 b2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * bit 3, eight units
-XCa3 outp a3 sky130_fd_pr__cap_mim_m3_1 w=7.3 l=7.3 m=8
-XCb3 outn b3n sky130_fd_pr__cap_mim_m3_1 w=7.3 l=7.3 m=8
+XCa3 outp a3 sky130_fd_pr__cap_mim_m3_1 w=7.39 l=7.39 m=8
+XCb3 outn b3n sky130_fd_pr__cap_mim_m3_1 w=7.39 l=7.39 m=8
 XMs3 a3 g3 b3n vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=48
 XRa3 a3 b3 vssa sky130_fd_pr__res_xhigh_po_0p35 l=7
 XRb3 b3n b3 vssa sky130_fd_pr__res_xhigh_po_0p35 l=7

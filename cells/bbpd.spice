@@ -1,6 +1,6 @@
 * ref and div each clock their own half and the first rising edge wins, so the balance point does
 * not depend on the latch delay (a ref-clocked sampler balanced at +32.5 ps)
-.subckt bbpd ref div divb early vdda vssa
+.subckt bbpd ref div early vdda vssa
 * arbiter: div half (oa) and ref half (ob)
 XMi1  p1   div  vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1      $ div input: twice the latch NMOS so the input, not the latch, sets the race
 XMi2  n1   ref  vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1      $ ref input, equal to XMi1

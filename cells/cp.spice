@@ -1,5 +1,10 @@
 * both gates of a switch pair are high while it changes over, so tp and tn are never left floating
 * the main units are written out, not merged with m = 9, so that each draws its own mismatch
+* both switches on out are NMOS, so their gate edges kick out the same way. On the loop filter out
+* rose by 40 mV in each pulse, and the charge that tp and tn took with it put the zero-charge point
+* 14 ps off. Dummies on out, driven by local inverters of up and dn, take the kick back. upb and dnb
+* cannot drive them, because both gates of a pair are high at each change-over and out would still
+* rise at both edges.
 .subckt cp up upb dn dnb ib r33 out vdda vssa
 * reference and divide-by-33 step
 XMn0   ib   ib   vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=1 m=1        $ reference diode, one unit at 50 uA
@@ -60,6 +65,13 @@ XMsd2_6 idle dnb  tn   vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
 XMsd2_7 idle dnb  tn   vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
 XMsd2_8 idle dnb  tn   vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
 XMsd2_9 idle dnb  tn   vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
+* kick cancellation on out (the inverters run from vdda, since cp has no digital supply)
+XMiu1 upd  up   vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15         $ inverter of up: small, a light extra load on up; its edges trail up's by about 60 ps at both ends of a pulse (tt)
+XMiu2 upd  up   vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15           $ pull-up, 2x for the hole mobility
+XMid1 dnd  dn   vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15         $ inverter of dn, equal to that of up
+XMid2 dnd  dn   vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15           $ pull-up, equal to XMiu2
+XMdu  out  upd  out  vssa sky130_fd_pr__nfet_01v8_lvt w=15 l=0.15      $ up dummy: 15 um of the switch's 36 um keeps the filter's zero within 0.5 ps of the held one at every corner (18 um overshot by 2.6 ps); one device, as it carries no current
+XMdd  out  dnd  out  vssa sky130_fd_pr__nfet_01v8_lvt w=15 l=0.15      $ down dummy, equal to XMdu
 * replica, 1/9 scale, switches on
 XMpr   xp   vbp  vdda vdda sky130_fd_pr__pfet_01v8 w=24 l=1 m=1       $ one unit of the up source
 XMspr  xp   vdda x    vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 m=1 $ one unit of XMsu1: same drop at 1/9 current
@@ -87,4 +99,6 @@ Cw_tn   tn   vssa 3f
 Cw_tp   tp   vssa 3f
 Cw_vbp  vbp  vssa 3f
 Cw_ib   ib   vssa 5f
+Cw_upd  upd  vssa 2f
+Cw_dnd  dnd  vssa 2f
 .ends cp

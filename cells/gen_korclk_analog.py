@@ -30,12 +30,17 @@ Xdiv ckdiv mod div divb vddd vssd divider
 
 * reference input
 Xrefbuf ref vssd vssd vddd vddd refb sky130_fd_sc_hd__buf_1
-Cw_refb refb vssd 10f   ; estimate: route to the PFD and the detector
+Cw_refb refb vssd 2f   ; estimate: pad buffer to the driver
 
-Xpfd refb div pfd_en up upb dn dnb vddd vssd pfd
+* matched final drivers into the pfd and the detector
+Xdref refb refd vddd vssd det_driver
+Xddiv div divd vddd vssd det_driver
+Cw_div div vssd 2f     ; estimate: retiming output to the driver
+
+Xpfd refd divd pfd_en up upb dn dnb vddd vssd pfd
 Xcp up upb dn dnb ib_cp r33 vctl vdda vssa cp
 Xlf vctl vmid vdda vssa lf_prop
-Xbb refb div divb early vdda vssa bbpd
+Xbb refd divd early vdda vssa bbpd
 
 * link clock load, 50 fF a side
 Cckp ckp vssa 50f

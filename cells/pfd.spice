@@ -1,6 +1,7 @@
 * the reset pulse (0.27 to 0.53 ns over the corners) must outlast the pump's 0.1 ns change-over
-* the down driver is 0.93 of the up driver because out is the up switch's source but the down
-* switch's drain, and with equal drivers the up side won by 2.5 fC a cycle
+* the down driver is 0.912 of the up driver because out is the up switch's source but the down
+* switch's drain, and with equal drivers the up side wins by about 3.5 fC a cycle
+* the inverters that drive the pump's dummy switches load up and dn and are part of that trim
 .subckt pfd ref div en up upb dn dnb vddd vssd
 Xfu ref  vddd rstb vssd vssd vddd vddd qu sky130_fd_sc_hd__dfrtp_1    $ up flop: smallest kit flop with async reset
 Xfd div  vddd rstb vssd vssd vddd vddd qd sky130_fd_sc_hd__dfrtp_1    $ down flop: identical to the up flop
@@ -18,16 +19,16 @@ XMuc2 upb  up   vddd vddd sky130_fd_pr__pfet_01v8 w=6 l=0.15     $ pull-up from 
 XMuc3 upb  qu   nuc  vssd sky130_fd_pr__nfet_01v8 w=4 l=0.15     $ series pull-down: falls only once up is high
 XMuc4 nuc  up   vssd vssd sky130_fd_pr__nfet_01v8 w=4 l=0.15     $ series pull-down
 * down driver
-XMda1 qdb  qd   vssd vssd sky130_fd_pr__nfet_01v8 w=0.93 l=0.15 $ as XMua1 x 0.93
-XMda2 qdb  qd   vddd vddd sky130_fd_pr__pfet_01v8 w=1.86 l=0.15  $ as XMua2 x 0.93
-XMdt1 dn   qdb  vddd vddd sky130_fd_pr__pfet_01v8 w=5.58 l=0.15  $ as XMut1 x 0.93
-XMdt2 dn   dnb  vddd vddd sky130_fd_pr__pfet_01v8 w=5.58 l=0.15  $ as XMut2 x 0.93
-XMdt3 dn   qdb  ndt  vssd sky130_fd_pr__nfet_01v8 w=3.72 l=0.15  $ as XMut3 x 0.93
-XMdt4 ndt  dnb  vssd vssd sky130_fd_pr__nfet_01v8 w=3.72 l=0.15  $ as XMut4 x 0.93
-XMdc1 dnb  qd   vddd vddd sky130_fd_pr__pfet_01v8 w=5.58 l=0.15  $ as XMuc1 x 0.93
-XMdc2 dnb  dn   vddd vddd sky130_fd_pr__pfet_01v8 w=5.58 l=0.15  $ as XMuc2 x 0.93
-XMdc3 dnb  qd   ndc  vssd sky130_fd_pr__nfet_01v8 w=3.72 l=0.15  $ as XMuc3 x 0.93
-XMdc4 ndc  dn   vssd vssd sky130_fd_pr__nfet_01v8 w=3.72 l=0.15  $ as XMuc4 x 0.93
+XMda1 qdb  qd   vssd vssd sky130_fd_pr__nfet_01v8 w=0.91 l=0.15  $ as XMua1 x 0.912, on the 5 nm grid
+XMda2 qdb  qd   vddd vddd sky130_fd_pr__pfet_01v8 w=1.825 l=0.15  $ as XMua2 x 0.912
+XMdt1 dn   qdb  vddd vddd sky130_fd_pr__pfet_01v8 w=5.47 l=0.15  $ as XMut1 x 0.912
+XMdt2 dn   dnb  vddd vddd sky130_fd_pr__pfet_01v8 w=5.47 l=0.15  $ as XMut2 x 0.912
+XMdt3 dn   qdb  ndt  vssd sky130_fd_pr__nfet_01v8 w=3.65 l=0.15  $ as XMut3 x 0.912
+XMdt4 ndt  dnb  vssd vssd sky130_fd_pr__nfet_01v8 w=3.65 l=0.15  $ as XMut4 x 0.912
+XMdc1 dnb  qd   vddd vddd sky130_fd_pr__pfet_01v8 w=5.47 l=0.15  $ as XMuc1 x 0.912
+XMdc2 dnb  dn   vddd vddd sky130_fd_pr__pfet_01v8 w=5.47 l=0.15  $ as XMuc2 x 0.912
+XMdc3 dnb  qd   ndc  vssd sky130_fd_pr__nfet_01v8 w=3.65 l=0.15  $ as XMuc3 x 0.912
+XMdc4 ndc  dn   vssd vssd sky130_fd_pr__nfet_01v8 w=3.65 l=0.15  $ as XMuc4 x 0.912
 * wire loads, estimated until drawn
 Cw_up  up   vssd 3f
 Cw_upb upb  vssd 3f

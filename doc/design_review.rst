@@ -54,7 +54,7 @@ Plan review
      - The lock-time budget left out the band check.
      - low
      - Three 256-cycle and two 1024-cycle windows, acquisition gear.
-     - ``model.lock_time_us``: 37.3 us at every corner and both ratios (band search 29.9, acquisition 3.0, gear shift 1.7, lock detection 2.6 us). Met (stretch row).
+     - ``model.lock_time_us``: 38.2 us at tt, divide by 32 (band search 30.1, acquisition 3.0, gear shift and lock detection 5.1 us; ``signoff sim ... model --corner tt --at ndiv=32``), with the tracking gear at 2^-9 and lock declared on two count windows. Met (stretch row).
    * - DR-6
      - A lost reference stops clk_log, which must report it, and at power-up without a reference
        nothing is flagged.
@@ -66,7 +66,7 @@ Plan review
      - The monitor flags every fresh lock for about 90 us.
      - medium
      - Sub-counts restart at lock's rising edge and partial sums of five or more are judged.
-     - Model: no cycle with mon_flag high while lock is high through start-up and the 32, 33, 32 rate writes; a 0.5 % offset one cycle after lock is flagged at 0.625 windows (``model.monitor_flag_windows``, ``monitor_false_flags`` at every corner and ratio). Met.
+     - Model: no cycle with mon_flag high while lock is high through start-up and the 32, 33, 32 rate writes. A 0.5 % offset one cycle after lock is flagged at 0.625 windows, because lock is declared only on a count of two windows or more within 1, so a slipping loop is not declared again and the monitor is not restarted (``model.monitor_flag_windows``, ``monitor_false_flags`` at every corner and ratio). Met.
    * - DR-8
      - The 5 ps settling window was smaller than the offsets the plan allows.
      - medium
@@ -207,3 +207,138 @@ Review of the first closed loop and of the revised plan
      - medium
      - Each model run measures only what the model uses.
      - A model run measures two bands, the locked band's codes and Kvp in one deck, Icp, R, vmid's source resistance, C2, the detector and the divider delay, with 6 ps steps and the trapezoidal frequency correction: 2.8 CPU-minutes at tt, divide by 32 (``signoff sim ... model --corner tt --at ndiv=32``, 167 CPU-seconds on a loaded machine). Met.
+
+Review of the corners work
+--------------------------
+
+The third review read the logic, the model and the corners as they stood, with a clean-clone
+``signoff run`` (SIGNOFF OPEN, 38 minutes, 206 CPU-minutes), and reran one pump bench with the
+loop's reference load. A second reader then worked R-22 to R-25 through the plan revised for R-14
+to R-21. Figures below are from ``.ci/run`` on a clean clone unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 6 23 40
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run, figure and state
+   * - R-14
+     - The PFD and the detector disagree in the loop by about 50 ps: the reference reached both
+       from a kit buf_1 with a 10 fF route (269 ps edge), the divider from the retiming inverter
+       (45 ps), and the kit flip-flops' clock-to-Q grows with input slew.
+     - high
+     - ref and div reach the PFD and the detector through two equal ``det_driver`` cells with
+       equal routes (10 fF each); the detector's unused divb port is removed.
+     - ``loop.detector_gap_ps`` from the settling run at every corner and ratio, project row
+       detector_gap (at most 5 ps). The equal drivers took the pump's share in lock from -2.6 uA to
+       -0.7 uA; the rest was the pump's own offset when its output moves (-13 ps of Icp on the
+       loop filter, -0.05 ps held). A 15 um dummy switch on out for each side, driven by its own
+       inverter, and the down driver at 0.912 took it away: pump bench on the filter -0.16 / -1.08
+       / +0.55 ps (tt / ss_hot / ff_cold, new row pump_filter_skew), and in the loop 0.007 / 0.587
+       ps at tt, 0.791 at ss_hot, divide by 32, and 0.347 at ff_cold, divide by 33 (clean-clone
+       run of 259f282). On 6633bee every run has a figure: 0.039 / 0.561 ps at tt, 0.823 / 1.223
+       at ss_hot, 0.920 / 0.311 at ff_cold, divide by 32 / 33 (``signoff sim ... loop`` at each
+       corner and ratio). Met.
+   * - R-15
+     - The pump, spe and spur benches drove the detectors from equal buf_1 cells into light
+       loads, a drive the loop does not have.
+     - medium
+     - Each bench drives ref and div through a kit buf_1 and a ``det_driver``, as the loop does.
+     - ``pump``, ``spe`` and ``spur`` decks hold the same ``det_driver`` cells and routes as
+       ``korclk_analog``; pump_skew +0.039 / -0.133 / +0.960 ps and detector_balance 0.30 / 0.14 / 1.23 ps (tt / ss_hot / ff_cold). Met.
+   * - R-16
+     - The settling run was integrated at a 50 ps largest step, so its phase error was an
+       interpolation and its 5 to 10 ps drift was one sample moving.
+     - high
+     - Time points every 5 ps within the start error plus 50 ps of each expected detector-input
+       edge, and every 10 ps over the pump's pulses to 1.5 ns after it. The edges alone were not
+       enough: with 50 ps steps over the pulses each cycle's pump charge was off by up to 30 ps of
+       Icp at random, and the phase error still wandered by +-10 ps (tt, divide by 33, also with
+       the modulator held). With the pulses on the ruler the per-cycle pump charge scatters by
+       0.34 ps and the wander is gone.
+     - Settling against a 2 ps largest step: at 2 ps the fitted deck stops with "timestep too small" where pfd_en rises, so the check ran at 3 ps; tt, divide by 33: 15 cycles against 16, settled error 0.220 against 0.205 ps, per-cycle errors up to 3.4 ps apart as the two runs' hunting drifts apart (doc/failures.md). Settling in the clean-clone run of 259f282: 16 / 17 cycles at tt, 16 at ss_hot, divide by 32, 13 at ff_cold, divide by 33; no figure at ss_hot, divide by 33 (fitted warm-up 77 % early) and at ff_cold, divide by 32 ("timestep too small" on the behavioural divider at 2.65 us); model_agreement 0.0 / 0.0 % at tt, 18.8 % at ss_hot, 32, and 23.1 % at ff_cold, 33. Then 200 Ohm between each behavioural divider source and its inverter, the fitted warm-up judged over its last 20 cycles, and the model started at its own lock code (doc/failures.md). On 6633bee (``signoff sim ... loop`` at each corner and ratio, divide by 32 / 33): settling 16 / 16 cycles at tt, 15 / 16 at ss_hot, 11 / 12 at ff_cold, met at every run; model_agreement 0.0 / 0.0, 6.7 / 0.0 and 27.3 / 16.7 %. Settling met; model_agreement open at ff_cold, divide by 32, with two attempts (pending korclk:spec:model_agreement).
+   * - R-17
+     - The transistor warm-up was accepted off balance (+156 ps at ss_hot, every decision early at
+       tt), so the ten-cycle run's segments started beyond the detector's reach.
+     - high
+     - A warm-up is accepted only with 25 to 75 % early decisions and a mean phase error within
+       15 ps over its last gear; the settling and ten-cycle runs continue the accepted warm-up's
+       deck. The integral path creeps until the bias and the pump's replica loop have settled and
+       then acquires from 2^-3, and the transistor warm-up starts from the open-loop count moved
+       by the fitted warm-up's lock offset.
+     - ten_cycle_loop in the clean-clone run of 259f282: 0 faults at tt and ss_hot, divide by 32; 1 at tt and ff_cold, divide by 33, each the warm-up counted off balance (every count and every segment's sign right); no run at the two whose settling run stops. On 6633bee every run has a figure: 0 at divide by 32 at each corner, 1 at divide by 33 at each corner, again the warm-up off balance. Three warm-up schedules are recorded in doc/failures.md. Open (pending korclk:spec:ten_cycle_loop).
+   * - R-18
+     - Bandwidth and peaking were measured on a weakened loop: 2 ps tones and 1.4 ps of noise gave
+       the detector 4.0 to 4.6 ps rms, a third of the locked loop's gain.
+     - high
+     - The transfer is measured at the budget's detector noise (0.78 to 1.02 ps), each tone leaving
+       0.15 ps at the detector, 160 us records in 8 parts and a weighted fit; DR-1's four extremes
+       run the same way; tracking Ki 2^-9.
+     - ``model.peaking_db``, ``model.bandwidth_mhz`` and the project row peaking_extreme (at most
+       1.5 dB) at every corner and ratio: 2.44 to 3.13 MHz and 0.39 to 0.69 dB; peaking_extreme 0.72 to 1.10 dB (tt and ss_hot, divide by 33, from ``signoff sim ... model --corner tt,ss_hot --at ndiv=33`` after the transfer was allowed four records; in the clean-clone run those two stopped at two). Met.
+   * - R-19
+     - A loop slipping about one cycle per window stayed locked: the old logic held lock after a
+       +-3 % VCO step at both ratios.
+     - high
+     - lock_detect judges the divider count accumulated since the gear shift against its
+       accumulated target, declares lock only over two windows or more within +-1 and holds it
+       within +-2.
+     - Logic bench, VCO steps of +-0.5 % and +-3 % at both ratios: lock falls 4.0 to 10.2 us after
+       the step, the band search runs and the loop relocks; lock and mon_flag are never high
+       together; failures 0. Model: a 0.5 % offset flagged in 0.625 windows. Met.
+   * - R-20
+     - An 18.7 MHz reference counted 5117 in a 1024-cycle window, read as 1021 with 12 bits, so
+       CAL_FAIL never came.
+     - high
+     - 14-bit divider counts in freq_count, band_search and lock_detect.
+     - Logic bench slow-reference sweep: CAL_FAIL after 160.9 us at 18.70 MHz and from the band
+       search at 18.13 to 25.35 MHz; slow_ref_errors 0. Met.
+   * - R-21
+     - The VCO and divider were never run at the specification's crossings.
+     - high
+     - Both cross-coupled pairs low-Vt (the regular-Vt stack took 1.69 of 1.71 V at ss, -40 C
+       and the core did not start), the tail at 50 x ib, the buffer's first stage three times
+       wider, the varactor at 13 fingers and the band unit and fixed capacitor resized; two
+       short crossing corners run in CI.
+     - ``doc/crossings.md``: the VCO and divider benches at ss, 1.71 V, -40 C and ff, 1.71 V, 125 C
+       with both passive extremes (``signoff sim`` on a copy of the configuration with those
+       corners). The core starts at every crossing, the divider counts 32 and 33 over the whole
+       chirp (smallest retiming margin 125.2 ps). Project rows crossing_* on the ``crossing``
+       bench at ss_hot moved to -40 C and ff_cold moved to 125 C and 1.71 V: start-up 17.42 / 10.85 ns, swing 0.938 / 1.203 V, duty error 1.08 / 0.70 %, no miscount (slow and cold / fast and hot).
+       Still missed at the crossings and listed in ``signoff/pending``: coverage high 3.323 and
+       3.314 GHz at ff, 125 C with capacitors high, Kvp 64 to 69 MHz/V and the fine LSB at ss,
+       -40 C, fine-bank monotonicity at one slow, cold passive corner, and a 2 us bias start-up
+       at ss, -40 C. Open.
+   * - R-22
+     - The detector gap read from the pump's mean current also counts rectified ripple.
+     - medium
+     - The gap is each pump pulse's charge above the current between pulses, over windows of
+       whole VCO periods, divided by Icp; the mean current is printed beside it.
+     - ``loop.detector_gap_ps`` and ``loop.pump_mean_ua``, with unit tests for a known pulse, both
+       signs and a ripple between pulses (tests/test_loop_measure.py). Met.
+   * - R-23
+     - The settling run's time points sat around the reference source edge, 200 to 410 ps before
+       the detector inputs switch.
+     - high
+     - The ruler is centred on the source edge plus the reference delay that the pre-run of the
+       same deck measures (149 to 230 ps to the detector inputs).
+     - As R-16. Open: the settled value agrees within 0.02 ps, the per-cycle trajectory does not stay within 1 ps; the ss_hot rerun stopped with "timestep too small" at 1.09 us, nine cycles after the step.
+   * - R-24
+     - The CPU cap did not close: 206 CPU-minutes, and forced time points cost about four steps
+       each.
+     - medium
+     - The settling run continues the warm-up's deck instead of rerunning 1000 ns, the fitted warm-up is 1000 ns, the model's DR-4 subset has 4 points; the ruler over the pump's pulses and the longer, balanced transistor warm-up (560 ns) cost more than that saved.
+     - ``make test`` prints CPU per bench against the plan's budget: 268 CPU-minutes and 83 minutes on 8 cores in the clean-clone run, loop 110, model 40, sign 39 (README, Run time). Open (pending ci_cpu_budget).
+   * - R-25
+     - A slow reference near the watchdog's limit (12.6 MHz) set and cleared ref_lost without end,
+       and below it ref_lost stayed set with cal_fail low.
+     - high
+     - The watchdog marks a reference slow after four gaps of 12 or more divider cycles, which
+       suppresses the 16-cycle trip and sends the sequencer to CAL_FAIL; a missing reference still
+       trips at 16 cycles.
+     - Logic bench: 32 references from f_div/20 to f_div/4 all end in CAL_FAIL with ref_lost low
+       and steady; a stopped slow reference and a missing one give ref_lost; slow_ref_errors 0.
+       Met.

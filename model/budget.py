@@ -4,13 +4,13 @@ import math
 
 import numpy as np
 
-from loop_params import filter_r
+from loop_params import filter_r, tracking_ki_shift
 
 F_REF = 100e6
 T_REF = 1.0 / F_REF
 T_LOGIC = 2 * T_REF
 F_LOW, F_HIGH = 1e4, 50e6
-KI_TRACK = 8
+KI_TRACK = tracking_ki_shift()
 REF_FLOOR_DBC = -150.0
 SIGMA_T_START = 1.4e-12
 # decision at the ref edge, captured on the falling edge, registered in clk_log, then accumulated:
@@ -170,7 +170,9 @@ def jitter(e, params, f=None):
         raise BudgetError(f"the detector's timing noise did not settle ({sigma * 1e12:.3f} ps, then {new * 1e12:.3f} ps)")
     terms = {k: integrate_rms(f, out[k]) * 1e12 for k in SOURCES}
     total = math.sqrt(sum(v * v for v in terms.values()))
-    return dict(terms=terms, total_ps=total, sigma_t_s=sigma, f=f, spectra=out, tf=tf,
+    # the part of the detector's noise from sources that the real-number model leaves out
+    external = integrate_rms(f, np.maximum(error - out["dsm"] - out["bang_bang"], 0.0), f[0], F_HIGH)
+    return dict(terms=terms, total_ps=total, sigma_t_s=sigma, sigma_external_s=external, f=f, spectra=out, tf=tf,
                 bandwidth_hz=bandwidth(f, tf["closed"]), peaking_db=peaking(tf["closed"]))
 
 

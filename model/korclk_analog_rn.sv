@@ -8,6 +8,7 @@ module korclk_analog_rn (
   input  logic         mod,
   input  logic         r33,
   input  logic         pfd_en,
+  input  logic [63:0]  vco_offset,
   output logic         clk_div,
   output logic         bb_early
 );
@@ -18,7 +19,8 @@ module korclk_analog_rn (
 
   pump_rn pump (.ref_clk, .clk_div, .pfd_en, .r33, .segment);
 
-  vco_rn vco (.band, .therm, .dith, .segment, .cycles, .strobe);
+  // vco_offset is a frequency step in Hz as $realtobits; left open it is zero
+  vco_rn vco (.band, .therm, .dith, .segment, .cycles, .offset(vco_offset), .strobe);
 
   div_rn divider (.strobe, .mod, .cycles, .clk_div);
 

@@ -17,7 +17,32 @@ the -3 dB point, not the crossover). The discrete-time step of a 50 ps start, wi
 alone, gives the settling estimate: each reference cycle removes a share a = wc/f_ref of the error.
 """
 import math
+import os
+import re
+
 import numpy as np
+
+REGS = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "rtl", "regs.sv")
+LOGIC = os.path.join(os.path.dirname(REGS), "korclk_logic.sv")
+
+
+def tracking_ki_shift(path=REGS):
+    """ki_trk's reset value in the register file: the tracking gear's Ki is 2^-value LSB a decision."""
+    with open(path) as f:
+        found = re.findall(r"\bki_trk_p\s*<=\s*4'd(\d+)\s*;", f.read())
+    if not found:
+        raise ValueError(f"{path}: no reset value for ki_trk_p")
+    return int(found[0])
+
+
+def fraction_bits(path=LOGIC):
+    """The integral accumulator's fraction width F, as korclk_logic sets it."""
+    with open(path) as f:
+        found = re.findall(r"\blocalparam\s+int\s+F\s*=\s*(\d+)\s*;", f.read())
+    if len(found) != 1:
+        raise ValueError(f"{path}: expected one 'localparam int F = N;', found {len(found)}")
+    return int(found[0])
+
 
 def filter_r(params):
     """Resistance of the proportional path in the model's parameters: R to vmid plus vmid's own source
@@ -53,7 +78,7 @@ def settle_cycles(n, icp, r, kvp, f_ref, start_ps=50.0, band_ps=5.0):
 if __name__ == "__main__":
     for n, scale in ((32, 1.0), (33, 0.94)):
         p = dict(PLAN, icp=PLAN["icp"] * scale)
-        for k in (8, 3):
+        for k in (tracking_ki_shift(), 3):
             res = loop(n, p["icp"], p["r"], p["c2"], p["kvp"], p["df_lsb"], 2.0 ** -k, p["sigma_t"], p["f_ref"])
             print(f"N={n} Icp={p['icp']*1e6:.0f} uA Ki=2^-{k}: " + ", ".join(f"{a}={b:.3g}" for a, b in res.items()))
         print(f"N={n}: settling from 50 ps to 5 ps, proportional path: {settle_cycles(n, p['icp'], p['r'], p['kvp'], p['f_ref'])} cycles")

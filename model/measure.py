@@ -224,7 +224,7 @@ def vco_deck(e, title, band, code_groups, code_source, vctl_steps, kicks, tstop,
     probes = "v(outp) v(outn) v(xana.ckdiv) v(xana.xdiv.pqb) v(div) v(vctl) v(vmid)"
     step = f"{STEP_S * 1e12:g}p"
     lines += [f".save {probes}", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              f"tran {step} {tstop:.6e} 0 {step}", f"wrdata {name}.txt {probes}", "quit", ".endc"]
+              run.OPTRAN, f"tran {step} {tstop:.6e} 0 {step}", f"wrdata {name}.txt {probes}", "quit", ".endc"]
     run.run_spice(lines, name, e)
     return run.read_wrdata(os.path.join(e["dir"], f"{name}.txt"), ["outp", "outn", "ckdiv", "pqb", "div", "vctl", "vmid"])
 
@@ -335,10 +335,10 @@ def detector_deck(e):
              "Vdda vdda 0 {vdd}", "Vddd vddd 0 {vdd}", "Ven en 0 {vdd}", f"Vr33 r33 0 {r33}",
              "Vrs ref_src 0 PWL(" + " ".join(ref_pts) + ")",
              "Vds div_src 0 PWL(" + " ".join(div_pts) + ")",
-             f"Xr1 ref_src 0 0 vddd vddd ref_m {inv}", f"Xr2 ref_m 0 0 vddd vddd ref {inv}",
-             f"Xd1 div_src 0 0 vddd vddd div_m {inv}", f"Xd2 div_m 0 0 vddd vddd div {inv}",
-             f"Xd3 div_src 0 0 vddd vddd divb {inv}",
-             "Xbb ref div divb early vdda 0 bbpd",
+             f"Xr1 ref_src 0 0 vddd vddd ref_m {inv}", f"Xr2 ref_m 0 0 vddd vddd ref_b {inv}",
+             f"Xd1 div_src 0 0 vddd vddd div_m {inv}", f"Xd2 div_m 0 0 vddd vddd div_b {inv}",
+             f"Xdr ref_b ref vddd 0 det_driver", f"Xdd div_b div vddd 0 det_driver",
+             "Xbb ref div early vdda 0 bbpd",
              "Xpfd ref div en up upb dn dnb vddd 0 pfd",
              "Xbias en vmid ib_vco ib_cp vdda 0 bias", "Vibv ib_vco 0 0.75",
              "Xcp up upb dn dnb ib_cp r33 vctl vdda 0 cp",

@@ -20,7 +20,9 @@ module model_tb #(
   logic         dith, mod, r33, pfd_en, lock, cal_fail, mon_flag, ref_lost;
   wire          clk_div, bb_early;
 
-  korclk_analog_rn analog (.ref_clk, .band, .therm, .dith, .mod, .r33, .pfd_en, .clk_div, .bb_early);
+  korclk_analog_rn analog (
+    .ref_clk, .band, .therm, .dith, .mod, .r33, .pfd_en, .vco_offset('0), .clk_div, .bb_early
+  );
 
   // reference with outage and phase modulation
   bit  ref_on = 1'b1;
@@ -288,12 +290,15 @@ module model_tb #(
     endtask
 
     task automatic reset_and_start(input int start_ratio, input int ki_word);
+      logic [15:0] word;
       rst_n   = 1'b0;
       presetn = 1'b0;
       {psel, penable, pwrite, paddr, pwdata} = '0;
       #100000 presetn = 1'b1;
       apb_write(CTRL, (start_ratio == 33) ? 16'h0003 : 16'h0001);
       if (ki_word >= 0) apb_write(KI, 16'(ki_word));
+      apb_read(KI, word);
+      ki_trk = int'(word[7:4]);
       if ($realtime < 1.0e6) #(1.0e6 - $realtime);
       rst_n = 1'b1;
       t_release = $realtime;
@@ -308,7 +313,6 @@ module model_tb #(
       if (!$value$plusargs("scenario=%s", scenario)) scenario = "start";
       if (!$value$plusargs("ratio=%d", ratio)) ratio = 32;
       if (!$value$plusargs("ki=%h", ki_word)) ki_word = -1;
-      ki_trk = (ki_word >= 0) ? ki_word[7:4] : 8;
       gear_seen = 1'b0;
       watch_flags = 1'b0;
       false_flags = 0;
@@ -343,6 +347,7 @@ module model_tb #(
         $finish;
       end
       $display("lock_time_us = %.3f", us(t_lock - t_release));
+      $display("tracking_ki = %0d", ki_trk);
       if (gear_seen)
         $display("gear_step_us = %.3f", us(gear_time - t_release));
 
@@ -444,8 +449,9 @@ module model_tb #(
       else if (scenario == "transfer") begin
         if (!$value$plusargs("settle_us=%f", settle_us)) settle_us = 10.0;
         if (!$value$plusargs("record_us=%f", record_us)) record_us = 20.0;
+        if (!$value$plusargs("hold_us=%f", hold_us)) hold_us = 30.0;
         read_tones();
-        #(30.0e6);
+        #(hold_us * 1.0e6);
         pm_from_ps = $realtime + REF_PS;
         #(settle_us * 1.0e6);
         trace(record_us * 1.0e6);

@@ -44,7 +44,7 @@ def main():
     ax[2].set_ylabel("fine code (LSB)")
     ax[2].set_xlabel("reference cycles from the 50 ps start")
 
-    fig.suptitle(os.path.normpath(run_dir).split(os.sep)[-2] + ": loop from a 50 ps start, tracking gear")
+    fig.suptitle(os.path.basename(os.path.normpath(run_dir)) + ": loop from a 50 ps start, tracking gear")
     fig.tight_layout()
     fig.savefig(out, dpi=80)
     print(f"wrote {out}")

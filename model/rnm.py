@@ -14,6 +14,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 
+import budget  # noqa: E402
 import loop_params  # noqa: E402
 
 MODEL = ["rn_pkg.sv", "vco_rn.sv", "pump_rn.sv", "div_rn.sv", "bbpd_rn.sv", "korclk_analog_rn.sv"]
@@ -25,18 +26,29 @@ REF_PS = 10000.0
 WINDOW_US = 8192 * REF_PS * 1e-6
 SETTLED_LAST = 50
 SETTLE_BAND_PS = 5.0
-SIGMA_T = 1.4e-12
 RAIL_MARGIN = 8
 
-# tones of the phase transfer run, on a 25 kHz grid over a 40 us record; detector noise as in
-# the linear equations
-TONES_MHZ = [0.2, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 2.5, 3.0, 3.5, 4.0, 5.0, 6.0]
-TONE_PS = 2.0
-RECORD_US = 40.0
+# phase transfer at the locked loop's detector noise. Each tone leaves TONE_ERROR_PS at the
+# detector, so tones well inside the loop are larger at the input (up to TONE_LARGEST_PS). A record
+# is cut into parts whose scatter gives each tone's weight and the jackknife's errors; another
+# record with a new seed is added while the peaking's error is over PEAKING_SE_GOAL_DB.
+SIGMA_PLAN = 0.85e-12
+INTEGRAL_DELAY_S = budget.INTEGRAL_DELAY_S
+TONES_MHZ = [0.1, 0.2, 0.3, 0.5, 0.8, 1.2, 1.7, 2.3, 3.0, 3.8, 4.8, 6.0, 8.0]
+TONE_ERROR_PS = 0.15
+TONE_LARGEST_PS = 1.0
+PARTS = 8
+RECORD_US = 160.0
+RECORDS_MAX = 4
+PEAKING_SE_GOAL_DB = 0.08
+PEAKING_SE_LIMIT_DB = 0.12
+BANDWIDTH_SE_LIMIT_MHZ = 0.15
+SIGMA_SEEN_TOLERANCE = 0.2
+DR1_SCALES = ((1.15, 1.10), (1.15, 0.90), (0.85, 1.10), (0.85, 0.90))
 
 DSM_FRACTIONS = (0.1, 0.35, 0.6, 0.85)
 SWEEP_SPAN_MHZ = 35
-SWEEP_STEP_SUBSET_MHZ = 10
+SWEEP_STEP_SUBSET_MHZ = 20
 
 
 class RnmError(RuntimeError):
@@ -99,13 +111,21 @@ def vco_frequency(params, band, code):
     return (a + band * beta + code * gamma) ** -0.5 + params.get("shift_hz", 0.0)
 
 
+def lock_code(params, ndiv, band):
+    """The fine code (with fraction) at which the model's table gives ndiv x 100 MHz in band: 1/f^2
+    is linear in the code. Interpolating the frequency linearly between codes 64 and 192 instead
+    puts the code 0.2 to 0.5 LSB low mid-range, which the tracking gear then holds as 1 ps of static
+    error for over a hundred cycles."""
+    target = ndiv * 1e8
+    low, high = vco_frequency(params, band, 0.0), vco_frequency(params, band, 255.0)
+    return 255.0 * (target ** -2 - low ** -2) / (high ** -2 - low ** -2)
+
+
 def preset_for(params, ndiv):
     """The band whose code for ndiv x 100 MHz lies nearest mid range, and that code."""
-    target = ndiv * 1e8
     choices = []
     for band in range(16):
-        low, high = vco_frequency(params, band, 0.0), vco_frequency(params, band, 255.0)
-        code = 255.0 * (target ** -2 - low ** -2) / (high ** -2 - low ** -2)
+        code = lock_code(params, ndiv, band)
         choices.append((abs(code - 128.0), band, code))
     _, band, code = min(choices)
     return band, code
@@ -241,42 +261,60 @@ def tone_fit(times_ps, values_ps, freqs_hz):
     return np.array([complex(solution[2 + 2 * i], solution[3 + 2 * i]) for i in range(len(freqs_hz))])
 
 
-def transfer(refs, divs, freqs_hz):
-    """Output over input phase at each tone, the input being the reference's own deviation."""
+def tone_amplitudes(refs, divs, freqs_hz, segments=1):
+    """Tone amplitudes of the reference's own deviation (input) and of the divider's (output), one
+    row for each of `segments` equal parts of the record, and the phase errors."""
     refs = np.asarray(refs, float)
     errors = phase_errors(refs, divs)
     refs = refs[:len(errors)]
     grid = refs[0] + REF_PS * np.arange(len(refs))
-    x = tone_fit(grid, refs - grid, freqs_hz)
-    y = tone_fit(grid, refs - grid + errors, freqs_hz)
-    if np.any(np.abs(x) < 1e-6):
+    x, y = refs - grid, refs - grid + errors
+    size = len(refs) // segments
+    if size < 2 * len(freqs_hz) + 2 or size * REF_PS * 1e-12 * min(np.diff(sorted(freqs_hz)), default=1e9) < 1.0:
+        raise RnmError(f"transfer: {len(refs)} cycles in {segments} parts cannot resolve the tones")
+    parts = [slice(k * size, (k + 1) * size) for k in range(segments)]
+    inputs = np.array([tone_fit(grid[p], x[p], freqs_hz) for p in parts])
+    outputs = np.array([tone_fit(grid[p], y[p], freqs_hz) for p in parts])
+    if np.any(np.abs(inputs) < 1e-6):
         raise RnmError("transfer: a tone is missing from the reference")
-    return y / x
+    return inputs, outputs, errors
 
 
-def open_loop_parts(params, ndiv, freqs_hz):
-    """Proportional and integral open-loop gains of the linear equations at each frequency."""
+def transfer(refs, divs, freqs_hz):
+    """Output over input phase at each tone, the input being the reference's own deviation."""
+    inputs, outputs, _ = tone_amplitudes(refs, divs, freqs_hz)
+    return outputs[0] / inputs[0]
+
+
+def open_loop_parts(params, ndiv, freqs_hz, sigma_t, ki, integral_delay_s=INTEGRAL_DELAY_S):
+    """Proportional and integral open-loop gains of the linear equations at each frequency, the
+    detector's gain being sqrt(2/pi)/sigma_t and the integral path carrying its logic delay."""
     s = 2j * math.pi * np.asarray(freqs_hz, float)
     r = loop_params.filter_r(params)
     gain = pump_current(params, ndiv) * r * params["kvp_hz_per_v"]
     lp = gain / (ndiv * s * (1 + s * r * params["c2_f"]))
-    kbb = math.sqrt(2 / math.pi) / SIGMA_T
-    li = kbb * 2.0 ** -8 * lsb_hz(params) / (ndiv * s * s)
+    kbb = math.sqrt(2 / math.pi) / sigma_t
+    li = kbb * ki * lsb_hz(params) / (ndiv * s * s) * np.exp(-s * integral_delay_s)
     return lp, li
 
 
-def fit_loop(freqs_hz, h, lp, li, delays_ps=np.arange(0.0, 20001.0, 100.0)):
+def fit_loop(freqs_hz, h, lp, li, weights=None, delays_ps=np.arange(0.0, 10001.0, 100.0)):
     """Scale factors of the proportional and integral gains and a loop delay that best explain the
     measured closed-loop response h = L/(1+L), with L = (a*lp + b*li)*exp(-s*delay). For a given
-    delay, h = L*(1-h) is linear in a and b."""
+    delay, h = L*(1-h) is linear in a and b; each tone counts by its weight."""
     h, lp, li = (np.asarray(v, complex) for v in (h, lp, li))
+    w = np.ones(len(h)) if weights is None else np.asarray(weights, float)
+    if len(w) != len(h) or not np.all(np.isfinite(w)) or np.any(w <= 0):
+        raise RnmError("loop fit: every tone needs a finite positive weight")
+    if not np.all(np.isfinite(h)):
+        raise RnmError("loop fit: the response is not finite")
     s = 2j * math.pi * np.asarray(freqs_hz, float)
     best = None
     for delay in delays_ps:
         lag = np.exp(-s * delay * 1e-12)
-        rows = np.array([lp * lag * (1 - h), li * lag * (1 - h)]).T
+        rows = np.array([lp * lag * (1 - h), li * lag * (1 - h)]).T * w[:, None]
         matrix = np.vstack([rows.real, rows.imag])
-        target = np.concatenate([h.real, h.imag])
+        target = np.concatenate([(h * w).real, (h * w).imag])
         (a, b), *_ = np.linalg.lstsq(matrix, target, rcond=None)
         miss = float(np.sum((matrix @ np.array([a, b]) - target) ** 2))
         if best is None or miss < best[0]:
@@ -284,10 +322,65 @@ def fit_loop(freqs_hz, h, lp, li, delays_ps=np.arange(0.0, 20001.0, 100.0)):
     return best[1], best[2], best[3]
 
 
-def fitted_response(params, ndiv, a, b, delay_ps, freqs_hz=np.logspace(4, 8, 2000)):
-    lp, li = open_loop_parts(params, ndiv, freqs_hz)
+def fitted_response(params, ndiv, a, b, delay_ps, sigma_t, ki, freqs_hz=np.logspace(4, 8, 2000),
+                    integral_delay_s=INTEGRAL_DELAY_S):
+    lp, li = open_loop_parts(params, ndiv, freqs_hz, sigma_t, ki, integral_delay_s)
     loop = (a * lp + b * li) * np.exp(-2j * math.pi * freqs_hz * delay_ps * 1e-12)
     return freqs_hz, 20 * np.log10(np.abs(loop / (1 + loop)))
+
+
+def loop_figures(params, ndiv, freqs_hz, h, weights, sigma_t, ki, integral_delay_s=INTEGRAL_DELAY_S):
+    """-3 dB bandwidth (Hz) and peaking (dB) of the loop fitted to h, with the fit's (a, b, delay).
+    The delay is held at the divider's: set free, it wanders by nanoseconds between seeds and
+    carries the bandwidth with it."""
+    lp, li = open_loop_parts(params, ndiv, freqs_hz, sigma_t, ki, integral_delay_s)
+    a, b, delay = fit_loop(freqs_hz, h, lp, li, weights, delays_ps=[params["div_delay_s"] * 1e12])
+    if a <= 0 or b <= 0:
+        raise RnmError(f"loop fit: gains of the wrong sign (proportional x{a:.3f}, integral x{b:.3f})")
+    f, gain = fitted_response(params, ndiv, a, b, delay, sigma_t, ki, integral_delay_s=integral_delay_s)
+    return bandwidth(f, gain), peaking(gain), (a, b, delay)
+
+
+def jackknife(inputs, outputs, figures):
+    """Figures of the whole record and their standard errors from the record less one part at a
+    time; figures(h, weights) returns a tuple of numbers."""
+    count = len(inputs)
+    if count < 3:
+        raise RnmError("jackknife: fewer than 3 parts")
+    h = outputs.sum(0) / inputs.sum(0)
+    weights = tone_weights(inputs, outputs)
+    whole = np.array(figures(h, weights)[:2], float)
+    left = []
+    for k in range(count):
+        keep = np.arange(count) != k
+        left.append(figures(outputs[keep].sum(0) / inputs[keep].sum(0), weights)[:2])
+    left = np.array(left, float)
+    spread = np.sqrt((count - 1) / count * ((left - left.mean(0)) ** 2).sum(0))
+    return h, weights, whole, spread
+
+
+def tone_weights(inputs, outputs):
+    """One over each tone's standard error of h, from the scatter of its parts."""
+    parts = outputs / inputs
+    error = parts.std(0) / math.sqrt(len(parts))
+    if not np.all(np.isfinite(error)):
+        raise RnmError("transfer: a tone's error is not finite")
+    return 1.0 / np.maximum(error, 1e-4)
+
+
+def tone_plan(params, ndiv, freqs_hz, sigma_t, ki, error_ps=TONE_ERROR_PS, largest_ps=TONE_LARGEST_PS):
+    """Tone amplitudes (ps) that leave error_ps each at the detector in the linear loop, capped at
+    largest_ps, the errors that they leave (ps), and the rms phase error (s) that the model makes
+    by itself there: its DSM and the detector's decisions through the loop."""
+    lp, li = open_loop_parts(params, ndiv, freqs_hz, sigma_t, ki)
+    share = np.abs(1 / (1 + lp + li))
+    amplitudes = np.minimum(error_ps / share, largest_ps)
+    grid = np.logspace(3, math.log10(budget.F_HIGH), 1200)
+    lp, li = open_loop_parts(params, ndiv, grid, sigma_t, ki)
+    per_decision = li / (math.sqrt(2 / math.pi) / sigma_t)
+    own = (budget.dsm_psd(grid, lsb_hz(params), ndiv * 1e8) + budget.bang_bang_psd(grid, per_decision)) \
+        * np.abs(1 / (1 + lp + li)) ** 2
+    return amplitudes, amplitudes * share, budget.integrate_rms(grid, own, grid[0], budget.F_HIGH)
 
 
 def bandwidth(freqs_hz, gain_db, level_db=-3.0):
@@ -374,25 +467,71 @@ class Runner:
         figures = self.run(name, scenario, [f"+trace={path}"] + list(extra), changes)
         return figures, read_trace(path)
 
-    def transfer_run(self, name, changes=None):
+    def transfer_run(self, name, amplitudes_ps, record_us, changes):
         tones = os.path.join(self.dir, name + ".tones")
         count = len(TONES_MHZ)
         with open(tones, "w") as f:
-            for k, mhz in enumerate(TONES_MHZ):
+            for k, (mhz, amplitude) in enumerate(zip(TONES_MHZ, amplitudes_ps)):
                 phase = -math.pi * k * (k - 1) / count
-                f.write(f"{mhz * 1e6:.1f} {TONE_PS} {phase:.6f}\n")
-        figures, (refs, divs) = self.traced(name, "transfer", [f"+tones={tones}", f"+record_us={RECORD_US}"],
-                                            changes)
+                f.write(f"{mhz * 1e6:.1f} {amplitude:.5f} {phase:.6f}\n")
+        figures, (refs, divs) = self.traced(name, "transfer", [f"+tones={tones}", f"+record_us={record_us:g}",
+                                                               "+hold_us=5"], changes)
         if need(figures, "transfer_lock", name) != 1:
             raise RnmError(f"{name}: the loop left lock during the tones")
-        freqs = [m * 1e6 for m in TONES_MHZ]
-        return freqs, transfer(refs, divs, freqs)
+        return tone_amplitudes(refs, divs, [m * 1e6 for m in TONES_MHZ], PARTS)
 
-    def linear(self, changes=None):
-        p = dict(self.params)
-        p.update(changes or {})
-        return loop_params.loop(self.ndiv, pump_current(p, self.ndiv), loop_params.filter_r(p), p["c2_f"],
-                                p["kvp_hz_per_v"], lsb_hz(p), 2.0 ** -8, SIGMA_T, 1e8)
+
+def phase_transfer(r, params, sigma, name, label, info, record_us=RECORD_US):
+    """The loop's -3 dB bandwidth (MHz) and peaking (dB) at a detector noise of sigma (s), from
+    tones on the reference and the loop fitted to them, and what could not be pinned. A figure whose
+    jackknife error is over its limit is None, with the reason in the list: the records ran, but
+    they do not fix that figure well enough to judge it."""
+    ki = 2.0 ** -loop_params.tracking_ki_shift()
+    freqs = np.array(TONES_MHZ) * 1e6
+    amplitudes, errors, own = tone_plan(params, r.ndiv, freqs, sigma, ki)
+    tones = math.sqrt(float(np.sum(errors ** 2)) / 2) * 1e-12
+    injected = sigma ** 2 - own ** 2 - tones ** 2
+    if injected <= 0:
+        raise RnmError(f"{label}: the model's own {own * 1e12:.3f} ps and the tones' {tones * 1e12:.3f} ps"
+                       f" already pass the detector noise of {sigma * 1e12:.3f} ps")
+    injected = math.sqrt(injected)
+    changes = {k: v for k, v in params.items() if r.params.get(k) != v}
+
+    def figures(h, weights):
+        return loop_figures(params, r.ndiv, freqs, h, weights, sigma, ki)
+
+    inputs, outputs, seen = [], [], []
+    for seed in range(1, RECORDS_MAX + 1):
+        parts_in, parts_out, phase = r.transfer_run(f"{name}_{seed}" if seed > 1 else name, amplitudes, record_us,
+                                                    dict(changes, bb_noise_s=injected, bb_seed=seed))
+        inputs.append(parts_in)
+        outputs.append(parts_out)
+        seen.append(math.hypot(injected, float(np.std(phase)) * 1e-12))
+        h, weights, (f3db, peak), (f3db_error, peak_error) = jackknife(np.vstack(inputs), np.vstack(outputs), figures)
+        if peak_error <= PEAKING_SE_GOAL_DB:
+            break
+    a, b, delay = figures(h, weights)[2]
+    lin_f, lin_gain = fitted_response(params, r.ndiv, 1.0, 1.0, params["div_delay_s"] * 1e12, sigma, ki)
+    gain = 20 * np.log10(np.abs(h))
+    seen = float(np.mean(seen))
+    info.append(f"{label}: detector noise {sigma * 1e12:.3f} ps (injected {injected * 1e12:.3f}, model"
+                f" {own * 1e12:.3f}, tones {tones * 1e12:.3f}), seen {seen * 1e12:.3f} ps;"
+                f" {len(inputs)} record(s) of {record_us:g} us")
+    info.append(f"{label}: tones (dB) " + ", ".join(f"{f / 1e6:g} MHz {g:+.2f}+-{8.69 / (w * abs(x)):.2f}"
+                                                 for f, g, w, x in zip(freqs, gain, weights, h)))
+    info.append(f"{label}: fitted -3 dB {f3db / 1e6:.3f}+-{f3db_error / 1e6:.3f} MHz, peaking {peak:.3f}+-"
+                f"{peak_error:.3f} dB (proportional gain x{a:.3f}, integral gain x{b:.3f}, delay"
+                f" {delay / 1e3:.2f} ns); linear equations {bandwidth(lin_f, lin_gain) / 1e6:.3f} MHz,"
+                f" {peaking(lin_gain):.3f} dB")
+    if abs(seen / sigma - 1) > SIGMA_SEEN_TOLERANCE:
+        raise RnmError(f"{label}: the detector saw {seen * 1e12:.3f} ps, not the locked loop's {sigma * 1e12:.3f} ps")
+    unpinned = []
+    if f3db_error / 1e6 > BANDWIDTH_SE_LIMIT_MHZ:
+        unpinned.append(f"{label}: -3 dB known to +-{f3db_error / 1e6:.3f} MHz only, over {BANDWIDTH_SE_LIMIT_MHZ} MHz")
+    if peak_error > PEAKING_SE_LIMIT_DB:
+        unpinned.append(f"{label}: peaking known to +-{peak_error:.3f} dB only, over {PEAKING_SE_LIMIT_DB} dB")
+    return (None if f3db_error / 1e6 > BANDWIDTH_SE_LIMIT_MHZ else f3db / 1e6,
+            None if peak_error > PEAKING_SE_LIMIT_DB else peak, unpinned)
 
 
 def shift_sweep(r, step_mhz, info):
@@ -421,11 +560,13 @@ def shift_sweep(r, step_mhz, info):
     return out
 
 
-def run_all(params, ndiv, run_dir):
-    """Every model scenario at one ratio. Returns figure name -> value; 'info' holds printable
-    lines and 'errors' what could not be made (those figures are absent)."""
+def run_all(params, ndiv, run_dir, detector_sigma=None):
+    """Every model scenario at one ratio. detector_sigma is the locked loop's timing noise at the
+    detector (s), or a function of the parameters that gives it; SIGMA_PLAN without it. Returns
+    figure name -> value; 'info' holds printable lines and 'errors' what could not be made (those
+    figures are absent)."""
     r = Runner(params, ndiv, run_dir)
-    out = {"info": [], "errors": []}
+    out = {"info": [], "errors": [], "unpinned": []}
     info = out["info"]
 
     def attempt(label, work):
@@ -444,7 +585,8 @@ def run_all(params, ndiv, run_dir):
         if "gear_offset_lsb" in f:
             out["gear_offset_lsb"] = f["gear_offset_lsb"]
         info.append(f"start: band {f.get('start_band', -1):.0f}, code {f.get('start_code', -1):.0f} at lock,"
-                    f" last gear step {f.get('gear_step_us', float('nan')):.2f} us after reset release")
+                    f" last gear step to Ki 2^-{f.get('tracking_ki', -1):.0f} {f.get('gear_step_us', float('nan')):.2f} us"
+                    " after reset release")
     attempt("start", start)
 
     # offsets and a lost reference
@@ -476,32 +618,33 @@ def run_all(params, ndiv, run_dir):
         out["noref_lock_us"] = need(f, "noref_lock_us", "noref")
     attempt("noref", noref)
 
-    # phase transfer, nominal and at the budget's extremes
+    # phase transfer at the detector noise of the locked loop, nominal and at the budget's extremes
     def transfer_case(name, label, changes):
-        changes = dict(changes, bb_noise_s=SIGMA_T)
-        freqs, h = r.transfer_run(name, changes)
-        gain = 20 * np.log10(np.abs(h))
         p = dict(params, **changes)
-        a, b, delay = fit_loop(freqs, h, *open_loop_parts(p, r.ndiv, freqs))
-        fit_f, fit_gain = fitted_response(p, r.ndiv, a, b, delay)
-        lin = r.linear(changes)
-        figures = (bandwidth(freqs, gain) / 1e6, peaking(gain))
-        info.append(f"{label}: tones (dB) " + ", ".join(f"{f / 1e6:g} MHz {g:+.2f}" for f, g in zip(freqs, gain)))
-        info.append(f"{label}: model -3 dB {figures[0]:.2f} MHz, peaking {figures[1]:.2f} dB; fitted proportional"
-                    f" gain x{a:.3f}, integral gain x{b:.2f}, delay {delay / 1e3:.1f} ns, -3 dB"
-                    f" {bandwidth(fit_f, fit_gain) / 1e6:.2f} MHz, peaking {peaking(fit_gain):.2f} dB; linear"
-                    f" equations {lin['f3db_mhz']:.2f} MHz, {lin['peaking_db']:.2f} dB")
-        return figures
+        sigma = float(detector_sigma(p) if callable(detector_sigma) else detector_sigma or SIGMA_PLAN)
+        return phase_transfer(r, p, sigma, name, label, info)
+
+    def keep(names, figures):
+        for name, value in zip(names, figures):
+            if value is not None:
+                out[name] = value
+        out["unpinned"].extend(figures[2])
 
     def transfer_nominal():
-        out["bandwidth_mhz"], out["peaking_db"] = transfer_case("transfer", "transfer", {})
+        keep(("bandwidth_mhz", "peaking_db"), transfer_case("transfer", "transfer", {}))
     attempt("transfer", transfer_nominal)
 
     def transfer_extremes():
-        for label, k_scale, i_scale in (("high", 1.15, 1.10), ("low", 0.85, 0.90)):
+        worst = []
+        for k_scale, i_scale in DR1_SCALES:
+            tag = f"kvp_{'high' if k_scale > 1 else 'low'}_icpr_{'high' if i_scale > 1 else 'low'}"
             changes = {"kvp_hz_per_v": params["kvp_hz_per_v"] * k_scale, "icp_a": params["icp_a"] * i_scale}
-            figures = transfer_case(f"transfer_{label}", f"DR-1 {label} (Kvp x{k_scale}, Icp*R x{i_scale})", changes)
-            out[f"dr1_bandwidth_{label}_mhz"], out[f"dr1_peaking_{label}_db"] = figures
+            figures = transfer_case(f"transfer_{tag}", f"DR-1 Kvp x{k_scale}, Icp*R x{i_scale}", changes)
+            keep((f"dr1_bandwidth_{tag}_mhz", f"dr1_peaking_{tag}_db"), figures)
+            worst.append(figures[1])
+        # the worst extreme only when all four are pinned
+        if None not in worst:
+            out["peaking_extreme_db"] = max(worst)
     attempt("dr1", transfer_extremes)
 
     # the dsm as the only noise source: tracking gear slowed to 2^-12, and the table shifted to
@@ -553,7 +696,7 @@ def settle_run(params, ndiv, preset_code, start_error_ps, cycles, run_dir=None, 
         os.remove(trace)
     args = [f"+params={params_path}", f"+trace={trace}", f"+preset_raw={raw}",
             f"+band={band}", f"+start_error_ps={start_error_ps}", f"+cycles={int(cycles)}",
-            f"+ratio={int(ndiv)}", "+ki=8"]
+            f"+ratio={int(ndiv)}", f"+ki={loop_params.tracking_ki_shift()}"]
     simulate(image, run_dir, "settle", args)
     refs, divs = read_trace(trace)
     errors = phase_errors(refs, divs)
@@ -572,6 +715,8 @@ def main():
     parser.add_argument("--preset", type=float, help="settle: preset code with fraction")
     parser.add_argument("--error-ps", type=float, default=50.0)
     parser.add_argument("--cycles", type=int, default=150)
+    parser.add_argument("--sigma-ps", type=float, default=SIGMA_PLAN * 1e12,
+                        help="the locked loop's timing noise at the detector")
     a = parser.parse_args()
 
     params = read_params(a.params)
@@ -591,7 +736,7 @@ def main():
         result = shift_sweep(Runner(params, a.ndiv, run_dir), 1 if a.full else SWEEP_STEP_SUBSET_MHZ, info)
         result.update(info=info, errors=[])
     else:
-        result = run_all(params, a.ndiv, run_dir)
+        result = run_all(params, a.ndiv, run_dir, a.sigma_ps * 1e-12)
     for name, value in result.items():
         if name not in ("info", "errors"):
             print(f"{name} = {value:.6g}")

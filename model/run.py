@@ -19,14 +19,16 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
+import loop_params  # noqa: E402
+
 F_REF = 100e6
 T_REF = 1.0 / F_REF
 CYCLES = 160
 SETTLED_LAST = 50
 SETTLE_BAND_PS = 5.0
 START_ERROR_PS = 50.0
-KI_TRACK = 8
-F_BITS = 10
+KI_TRACK = loop_params.tracking_ki_shift()
+F_BITS = loop_params.fraction_bits()
 
 # locked test
 DRIFT_MAX_LSB = 0.1
@@ -155,17 +157,56 @@ def early_load():
 KICK = "Ikick outp outn PULSE(0 2m 10p 10p 10p 100p 1)"
 
 
+# With signoff's spiceinit (ngbehavior=hsa and others), KLU's operating point of the transistor loop
+# fails gmin and source stepping at some corners and codes (ff_cold, divide by 33, singular at the
+# VCO buffer's coupling node; tt, divide by 32, once a 1 TOhm shunt was added for ff_cold), while
+# the sparse solver finds it in every case tried. ngspice then falls back to its transient operating
+# point, by default 10 us in 100 ns steps, which the kicked tank turns into hours: that is bounded to
+# 200 steps of 10 ps, and a deck whose operating point needed it is run again with the other solver.
+# The bias is started on its running branch, as in the VCO bench.
+OPTRAN = "optran 1 1 1 10p 2n 0"
+BIAS_NODESET = ".nodeset v(xana.xbias.vgn)=0.8 v(xana.xbias.vgp)=0.45"
+OP_FALLBACK = "transient op started"
+OP_DONE = "transient op finished successfully"
+
+
+def ngspice(deck_lines, path, log, folder):
+    with open(path, "w") as f:
+        f.write("\n".join(deck_lines) + "\n.end\n")
+    with open(log, "w") as lf:
+        rc = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=lf, stderr=subprocess.STDOUT).returncode
+    return rc, open(log, errors="replace").read()
+
+
 def run_spice(deck_lines, name, e):
     path = os.path.join(e["dir"], name + ".sp")
     log = os.path.join(e["dir"], name + ".log")
     for old in (log, os.path.join(e["dir"], name + ".txt")):
         if os.path.exists(old):
             os.remove(old)
-    with open(path, "w") as f:
-        f.write("\n".join(deck_lines) + "\n.end\n")
-    with open(log, "w") as lf:
-        rc = subprocess.run(["ngspice", "-b", path], cwd=e["dir"], stdout=lf, stderr=subprocess.STDOUT).returncode
-    text = open(log, errors="replace").read()
+    rc, text = ngspice(deck_lines, path, log, e["dir"])
+    options = [k for k, ln in enumerate(deck_lines) if ln.startswith(".options")]
+    noise = any(ln.strip().lower().startswith(("noise", ".noise")) for ln in deck_lines)
+    fell_back = text.lower().count(OP_FALLBACK)
+    if options and fell_back and noise and fell_back == text.lower().count(OP_DONE):
+        # a noise deck holds no oscillator: its transient operating point only ramps the supplies to
+        # the settled bias (the pump's decks at ff_cold need it), and a noise deck cannot use KLU
+        print(f"# {name}: operating point found by ngspice's transient fallback")
+    elif options and fell_back:
+        deck_lines = list(deck_lines)
+        line = deck_lines[options[0]]
+        if " klu" in line:
+            print(f"# {name}: KLU found no operating point; run again with the sparse solver")
+            deck_lines[options[0]] = line.replace(" klu", "")
+        elif not noise:
+            # the VCO decks of the model bench at ff_cold, divide by 33, fail the other way round
+            print(f"# {name}: the sparse solver found no operating point; run again with KLU")
+            deck_lines[options[0]] = line + " klu"
+        else:
+            raise RunError(f"ngspice run {name}: no operating point, and a noise deck cannot use KLU (log {log})")
+        rc, text = ngspice(deck_lines, path, log, e["dir"])
+        if OP_FALLBACK in text.lower():
+            raise RunError(f"ngspice run {name}: no operating point with either solver (log {log})")
     bad = [ln for ln in text.splitlines()
            if ln.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in ln.lower()
            or "timestep too small" in ln.lower() or "no such vector" in ln.lower()
@@ -321,9 +362,9 @@ def open_runs(mode, e, points, name):
         # vctl is held so that the pump's start-up does not drift the count
         lines += reference_lines() + ["Vpfd pfd_en 0 0", "Evctl vctl vofs vmid 0 1", f"Vofs vofs 0 {dv}"]
         lines += band_sources(b) + code_sources(c)
-        lines += [xana(), KICK, *early_load(),
+        lines += [xana(), KICK, BIAS_NODESET, *early_load(),
                   ".save v(xana.ckdiv) v(div) v(vctl) v(outp) v(outn)",
-                  ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                  ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", OPTRAN,
                   f"tran {OPEN_STEP_S:g} {OPEN_WARM_NS + OPEN_COUNT_NS}n 0 {OPEN_STEP_S:g}",
                   f"wrdata {tag}.txt v(xana.ckdiv) v(div) v(vctl) v(outp)+v(outn)", "quit", ".endc"]
         run_spice(lines, tag, e)
@@ -426,22 +467,38 @@ def pump_gain(e):
 # holds vctl some mV off vmid at lock.
 CLOSE_S = 20e-9
 # The warm-up acquires in a fast gear and finishes in a fine one, whose hunting is small enough for
-# the average to start the tracking gear within a tenth of an LSB.
-# The fitted deck's transistor pump holds vctl 14 to 18 mV below vmid in lock (tt and ss_hot), so its
-# code lies 9 to 10 LSB above the preset, and Ki 2^0 overshoots that by up to 6 LSB. Its warm-up
-# therefore halves Ki five times instead of once, which its faster deck can afford: at ss_hot Ki 2^-3
-# still hunts over 1.5 LSB.
-WARM_UP = {"loop": (280e-9, 360e-9), "fitted": (1000e-9, 1200e-9), "behav": (200e-9, 280e-9)}   # code averaged from, end
-WARM_GEARS = {"loop": [(160e-9, 3)], "fitted": [(280e-9, 1), (440e-9, 2), (600e-9, 3), (760e-9, 4), (920e-9, 5)],
-              "behav": [(60e-9, 3)]}                                # (from, Ki shift) after Ki 2^0
-# the fitted deck's phase error still falls by 15 ps between 250 and 1000 ns at ss_hot while its
-# transistor pump settles, which a step at 250 ns would count as settling
-STEP_FROM = {"loop": 250e-9, "fitted": 1000e-9, "behav": 120e-9}   # the runs' first cycle
-KI_WARM = 0
+# the average to start the tracking gear within a tenth of an LSB. The lock code itself moves by about
+# an LSB over the first 300 ns while the bias and the pump's replica loop settle: Ki 2^0 from the
+# loop's closing chased that by 10 LSB and the next gear was too slow to come back. So the integral
+# path creeps at 2^-9 first and halves Ki once the code has settled in each gear. The transistor deck
+# acquires at 2^-3 from 150 ns. The fitted deck creeps to 300 ns and acquires at 2^-4: its preset is
+# now within a quarter LSB of lock, and at ff_cold, divide by 32, 2^-3 from 200 ns chased the start's
+# phase transient 1.7 LSB away, which the finer gears had not brought back by 1200 ns. It ends with
+# 2^-7 from 850 ns, because 2^-6 was still walking back over its whole window there (91 % early).
+# The code is averaged, and the warm-up judged, over the last 20 cycles of the last gear: its hunting
+# follows the modulator's pattern, some 12 cycles long, so a shorter window could catch one side of
+# it. Over the whole gear from 850 ns, ss_hot, divide by 33, was judged 77 % early at -0.3 ps: 2^-6
+# had overshot the lock code by 0.2 LSB, which 2^-7 walked back until 1100 ns. From 1000 ns the six
+# runs of that clean-clone run read 35 to 65 % (doc/failures.md).
+WARM_UP = {"loop": (430e-9, 560e-9), "fitted": (1000e-9, 1200e-9), "behav": (200e-9, 280e-9)}   # code averaged from, end
+KI_WARM = {"loop": 9, "fitted": 9, "behav": 0}                     # first gear, Ki 2^-n
+WARM_GEARS = {"loop": [(150e-9, 3), (250e-9, 4), (350e-9, 5)],
+              "fitted": [(300e-9, 4), (450e-9, 5), (650e-9, 6), (850e-9, 7)],
+              "behav": [(60e-9, 3)]}                                # (from, Ki shift)
+# The transistor deck's lock code still drifts by about 0.7 LSB between 300 and 560 ns, and in 2^-5
+# the code trailed it with every decision one way over 430 to 560 ns (tt and ss_hot, divide by 33).
+# The ten-cycle run needs a balanced start rather than a precise code, so its warm-up stays in 2^-4,
+# which keeps up with the drift, and is judged over 350 to 560 ns. The whole transistor run (make
+# lock) warms up the same way: in 2^-5 over 430 to 560 ns its 13 decisions read 23 % and then 77 %
+# early on two clean clones, the code rising 0.02 LSB a cycle; with this schedule it was 52 % early
+# and locked (doc/failures.md). The sign runs keep WARM_UP and WARM_GEARS.
+TEN_WARM_UP = (350e-9, 560e-9)
+TEN_WARM_GEARS = [(150e-9, 3), (250e-9, 4)]
+STEP_FROM = {"loop": 250e-9, "behav": 120e-9}   # the sign runs' first cycle
 WARM_WINDOW = 18
 START_SLIP_S = 100e-12   # a start-up phase further than this from the phase deck's is retried
 WINDOW = 3               # units kept as drawn each side of a run's codes
-SAVED = ["ref", "refb", "div", "vctl", "vmid", "early", "idda", "iddd"]
+SAVED = ["ref", "refd", "divd", "vctl", "vmid", "early", "idda", "iddd"]
 
 
 # 5 ps in the behavioural loop: its XSPICE detector sees edges only at time points. The fitted deck
@@ -451,7 +508,7 @@ MAX_STEP = {"loop": "6p", "fitted": "50p", "behav": "5p"}
 
 
 def loop_lines(mode, e, band, code, ki_shift, ref_edges, t_release, tstop, name, extra_save=(), ki_later=None,
-               pfd_at=None):
+               pfd_at=None, grid=()):
     import cosim
     title = {"loop": "korclk transistor loop", "fitted": "korclk loop, behavioural VCO and divider",
              "behav": "korclk behavioural loop"}[mode]
@@ -470,24 +527,25 @@ def loop_lines(mode, e, band, code, ki_shift, ref_edges, t_release, tstop, name,
         lines.append(".ic v(xana.th)=0")   # the phase integrator has no DC path
     if mode == "loop":
         lines.append(KICK)
+    if mode != "behav":
+        lines.append(BIAS_NODESET)
+    lines += grid
     step = MAX_STEP[mode]
-    refb = "v(ref)" if mode == "behav" else "v(xana.refb)"
-    probes = ["v(ref)", refb, "v(div)", "v(vctl)", "v(vmid)", "v(early)", "i(vdda)", "i(vddd)", *extra_save]
+    # the phase error is read at the pfd's and the detector's own inputs
+    refd, divd = ("v(ref)", "v(div)") if mode == "behav" else ("v(xana.refd)", "v(xana.divd)")
+    probes = ["v(ref)", refd, divd, "v(vctl)", "v(vmid)", "v(early)", "i(vdda)", "i(vddd)", *extra_save]
     # xtrtol: XSPICE devices otherwise drop trtol from 7 to 1 for the whole run
     lines += [".save " + " ".join(probes),
               ".control", "set num_threads=1", "set xtrtol=7", "set wr_singlescale", "set wr_vecnames",
-              f"tran {step} {tstop:.7e} 0 {step}",
+              OPTRAN, f"tran {step} {tstop:.7e} 0 {step}",
               f"wrdata {name}.txt " + " ".join(probes),
               "quit", ".endc"]
     return lines
 
 
-REF_BUFFER_S = 160e-12    # pad to PFD input, the kit buffer at tt
-
-
 def ref_grid(e, mode, tstop):
-    """Reference edges at the pad, placed so that the buffered edges meet the divider's."""
-    phase = e["div_phase_s"] - (0.0 if mode == "behav" else REF_BUFFER_S)
+    """Reference edges at the pad, placed so that the detector-input edges meet the divider's."""
+    phase = e["div_phase_s"] - e["ref_delay_s"]
     first = phase % T_REF + T_REF
     return list(np.arange(first, tstop, T_REF))
 
@@ -511,21 +569,32 @@ def ripple(t, v, ref_edges, quiet=(2e-9, 8e-9)):
 
 
 def divider_phase(mode, e, band, code):
-    """The divider's phase (s, modulo a reference period) when the loop closes and its frequency, from
-    the first 42 ns of the loop deck itself with the loop held open. The start-up sets the phase, and
-    the open-loop decks run some MHz slower than this deck. The fitted deck's frequency is set by its
-    preset, so only its phase is read."""
+    """The divider's phase (s, modulo a reference period) when the loop closes, its frequency and the
+    reference's delay from the pad to the detector inputs, from the first 42 ns of the loop deck itself
+    with the loop held open. The start-up sets the phase, and the open-loop decks run some MHz slower
+    than this deck. The fitted deck's frequency is set by its preset, so only its phase is read."""
     if mode == "behav":
-        return dict(BEHAV, **e.get("behav", {}))["bv_tdiv"] % T_REF, None
+        return dict(BEHAV, **e.get("behav", {}))["bv_tdiv"] % T_REF, None, 0.0
     tstop = CLOSE_S + 22e-9
     edges = list(np.arange(5e-9, tstop, T_REF))
-    run_spice(loop_lines(mode, e, band, code, KI_WARM, edges, 1.0, tstop, "phase", pfd_at=1.0), "phase", e)
+    run_spice(loop_lines(mode, e, band, code, KI_WARM[mode], edges, 1.0, tstop, "phase", pfd_at=1.0), "phase", e)
     w = read_wrdata(os.path.join(e["dir"], "phase.txt"), SAVED)
-    td = rising(w["time"], w["div"], e["vdd"] / 2)
+    td = rising(w["time"], w["divd"], e["vdd"] / 2)
     td = td[td > CLOSE_S - 5e-9]
     if len(td) < 2:
         raise RunError("the divider gave fewer than two edges in the first 42 ns")
-    return td[0] % T_REF, None if mode == "fitted" else e["ndiv"] * (len(td) - 1) / (td[-1] - td[0])
+    delay = ref_delay(w, e["vdd"])
+    return td[0] % T_REF, None if mode == "fitted" else e["ndiv"] * (len(td) - 1) / (td[-1] - td[0]), delay
+
+
+def ref_delay(w, vdd):
+    """Median delay from the reference pad to the detector inputs."""
+    tr = rising(w["time"], w["ref"], vdd / 2)
+    trd = rising(w["time"], w["refd"], vdd / 2)
+    delays = [trd[trd > t][0] - t for t in tr if np.any(trd > t)]
+    if not delays or not 0 < np.median(delays) < T_REF / 4:
+        raise RunError(f"no reference delay to the detector inputs ({len(delays)} edges)")
+    return float(np.median(delays))
 
 
 class WarmUpError(RunError):
@@ -536,30 +605,67 @@ class WarmUpError(RunError):
         self.div_phase_s = div_phase_s
 
 
-def warm_up(mode, e, band, code, ten=False):
+# a warm-up is accepted only balanced and near zero error, so that what continues its deck starts in lock
+WARM_EARLY_PCT = (25.0, 75.0)
+WARM_ERROR_PS = 15.0
+# The fitted deck's ruler: time points every 5 ps within the start error plus 50 ps of each expected
+# detector-input edge, then every 10 ps over the pump's pulses. With 50 ps steps there, each cycle's
+# pump charge came out up to 30 ps of Icp off, at random with the step placement, and the phase error
+# wandered by +-10 ps. Each forced point costs about four steps, so only these windows get them.
+GRID_STEP_S = 5e-12
+GRID_MARGIN_S = 50e-12
+PULSE_STEP_S = 10e-12
+PULSE_END_S = 1.5e-9
+FINE_FROM_S = {"fitted": 300e-9}
+
+
+def forced_points(centres, half_width):
+    """A source on an unconnected node whose PWL corners force time points every GRID_STEP_S within
+    half_width of each centre, then every PULSE_STEP_S up to PULSE_END_S after it."""
+    offsets = np.concatenate((np.arange(-half_width, half_width + GRID_STEP_S / 2, GRID_STEP_S),
+                              np.arange(half_width + PULSE_STEP_S, PULSE_END_S + PULSE_STEP_S / 2, PULSE_STEP_S)))
+    times = [t for c in centres for t in c + offsets if t > 0]
+    pts = [f"{t:.7e} {1e-3 * (k % 2):g}" for k, t in enumerate(times, start=1)]
+    rows = [" ".join(pts[i:i + 8]) for i in range(0, len(pts), 8)]
+    return ["Vgrid grid 0 PWL(0 0 " + rows[0]] + ["+ " + r for r in rows[1:]] + ["+ )", "Rgrid grid 0 1meg"]
+
+
+def warm_up(mode, e, band, code, after=None):
     """The whole loop in the acquisition gear from CLOSE_S: its code, averaged over the end of the
     warm-up, is the lock code. Also the phase error, the vctl offset from vmid and the ripple there.
-    With ten, the same deck goes on in the tracking gear for the ten-cycle run."""
+    The same deck goes on in the tracking gear: with after="ten" for the ten-cycle run, with
+    after="settle" for the settling run, the reference stepping START_ERROR_PS early."""
     import cosim
     vdd = e["vdd"]
-    average_from, t_end = WARM_UP[mode]
-    tstop = t_end + ((TEN_CYCLES + 0.5) * T_REF if ten else 0.0)
+    ten = mode == "loop" and after == "ten"
+    full = mode == "loop" and after == "settle"
+    average_from, t_end = TEN_WARM_UP if ten or full else WARM_UP[mode]
+    cycles = {None: 0, "ten": TEN_CYCLES, "settle": CYCLES}[after]
+    tstop = t_end + ((cycles + 0.5) * T_REF if after else 0.0)
     edges = ref_grid(e, mode, tstop)
-    steps = list(WARM_GEARS[mode])
-    first_ten = None
-    if ten:
-        first_ten = next(k for k, t in enumerate(edges) if t >= t_end)
-        for k, shift in ten_shift().items():
-            edges[first_ten + k] += shift * 1e-12
-        steps.append((edges[first_ten] - 2e-9, KI_TRACK))
-    extra = ("v(xana.ckdiv)",) if ten else ()
-    run_spice(loop_lines(mode, e, band, code, KI_WARM, edges, close_time(edges), tstop, "warmup", extra,
-                         ki_later=steps), "warmup", e)
+    steps = list(TEN_WARM_GEARS if ten or full else WARM_GEARS[mode])
+    first = None
+    if after:
+        first = next(k for k, t in enumerate(edges) if t >= t_end)
+        shifts = ten_shift() if after == "ten" else {k: -START_ERROR_PS for k in range(len(edges) - first)}
+        for k, shift in shifts.items():
+            edges[first + k] += shift * 1e-12
+        steps.append((edges[first] - 2e-9, KI_TRACK))
+    extra = ("v(xana.ckdiv)",) if after == "ten" else ()
+    grid = []
+    if mode == "fitted":
+        extra += ("i(v.xana.vcp_out)",)
+        centres = [t + e["ref_delay_s"] for t in edges if t >= FINE_FROM_S[mode]]
+        grid = forced_points(centres, (START_ERROR_PS * 1e-12 if after == "settle" else WARM_ERROR_PS * 1e-12)
+                             + GRID_MARGIN_S)
+    run_spice(loop_lines(mode, e, band, code, KI_WARM[mode], edges, close_time(edges), tstop, "warmup", extra,
+                         ki_later=steps, grid=grid), "warmup", e)
     acc = cosim.read_acc_trace(e["dir"], F_BITS)
     check_preset(acc, code)
     if mode == "loop":
         check_window(e, acc["code"])
-    w = read_wrdata(os.path.join(e["dir"], "warmup.txt"), SAVED + (["ckdiv"] if ten else []))
+    names = SAVED + (["ckdiv"] if after == "ten" else []) + (["icp_out"] if mode == "fitted" else [])
+    w = read_wrdata(os.path.join(e["dir"], "warmup.txt"), names)
     times, errs, td = phase_errors(w, vdd, average_from)
     inside = times < t_end
     times, errs = times[inside], errs[inside]
@@ -569,28 +675,34 @@ def warm_up(mode, e, band, code, ten=False):
         raise WarmUpError(f"the warm-up did not lock: code {late.min():.2f} to {late.max():.2f} from"
                           f" {average_from*1e9:.0f} ns, divider period {per.mean()*1e9:.4f} ns",
                           start_phase(w, vdd))
+    share = 100.0 * float(np.mean(early_decisions(w["time"], w["early"], times, vdd)))
+    error_ps = float(errs.mean() * 1e12)
+    balanced = WARM_EARLY_PCT[0] <= share <= WARM_EARLY_PCT[1] and abs(error_ps) <= WARM_ERROR_PS
+    off_balance = (f"the warm-up is off balance: {share:.0f} % early decisions, phase error {error_ps:+.1f} ps"
+                   f" from {average_from*1e9:.0f} ns")
+    # the settling run needs a balanced start; the ten-cycle run counts an unbalanced one as a fault
+    # and is still read; the sign runs only take the warm-up's code
+    if after == "settle" and not balanced:
+        raise WarmUpError(off_balance, start_phase(w, vdd))
     sel = (w["time"] >= average_from) & (w["time"] < t_end)
-    tr = rising(w["time"], w["ref"], vdd / 2)
-    trb = rising(w["time"], w["refb"], vdd / 2)
-    delays = [trb[trb > t - 1e-12][0] - t for t in tr[(tr > average_from) & (tr < t_end)]
-              if np.any(trb > t - 1e-12)]
-    warm = dict(code=float(late.mean()), hunt=float(np.ptp(late)), error_ps=float(errs.mean() * 1e12),
+    warm = dict(code=float(late.mean()), hunt=float(np.ptp(late)), error_ps=error_ps, early_pct=share,
+                balanced=balanced, off_balance=off_balance,
                 ripple_v=ripple(w["time"], w["vctl"], times),
                 vctl_offset_v=np.trapezoid(w["vctl"][sel] - w["vmid"][sel], w["time"][sel]) / np.ptp(w["time"][sel]),
-                ref_delay=float(np.median(delays)) if delays else float("nan"), code_start=code)
-    if ten:
-        t_first = edges[first_ten]
+                ref_delay=ref_delay(w, vdd), code_start=code)
+    if after:
+        t_first = edges[first]
         times, errs, td = phase_errors(w, vdd, t_first - T_REF / 2)
-        if len(errs) < TEN_CYCLES - 1:
-            raise RunError(f"the ten-cycle run compared only {len(errs)} reference cycles")
-        warm["ten"] = dict(dir=e["dir"], times=times, eps=errs * 1e12, td=td, w=w, acc=acc, t_first=t_first)
+        if len(errs) < cycles - 1:
+            raise RunError(f"the run after the warm-up compared only {len(errs)} of {cycles} reference cycles")
+        warm["after"] = dict(dir=e["dir"], times=times, eps=errs * 1e12, td=td, w=w, acc=acc, t_first=t_first)
     return warm
 
 
 def start_phase(w, vdd):
     """The divider's phase (s, modulo a reference period) at its first edge after CLOSE_S - 5 ns, as
     divider_phase reads it: the deck's own start-up, before the loop closes."""
-    td = rising(w["time"], w["div"], vdd / 2)
+    td = rising(w["time"], w["divd"], vdd / 2)
     td = td[td > CLOSE_S - 5e-9]
     return float(td[0] % T_REF) if len(td) else None
 
@@ -640,8 +752,8 @@ def closed_run(mode, e, band, code, ki_shift, cycles, name, start_error_ps, ref_
 
 def phase_errors(w, vdd, t_first_ref):
     """Divider edge minus buffered reference edge for every reference edge from t_first_ref on."""
-    tr = rising(w["time"], w["refb"], vdd / 2)
-    td = rising(w["time"], w["div"], vdd / 2)
+    tr = rising(w["time"], w["refd"], vdd / 2)
+    td = rising(w["time"], w["divd"], vdd / 2)
     tr = tr[tr >= t_first_ref - 1e-12]
     errs, times = [], []
     for t in tr:
@@ -671,6 +783,39 @@ def settle(errs_ps):
 def early_decisions(t, early, ref_edges, vdd, delay=2e-9):
     """The detector's output a fixed delay after each reference edge (1 = divider early)."""
     return (np.interp(np.asarray(ref_edges) + delay, t, early) > vdd / 2).astype(int)
+
+
+# pump pulses: the PFD's active window around each reference edge
+PULSE_WINDOW_S = (-1e-9, 2e-9)
+
+
+def detector_gap(t, i_out, ref_edges, icp, ndiv):
+    """The phase error at which the pump's pulses would carry no charge, relative to where the loop
+    settled (s): each pulse's charge above the current between pulses, over the given cycles, divided
+    by the pump's charge slope icp. The current between pulses (rectified ripple, leakage) only shifts
+    vctl's DC level, so it is taken out. Both windows hold whole VCO periods, so that the ripple at
+    the VCO frequency, which is locked to the reference, drops out of each. Also returns the mean
+    output current (A) over the cycles."""
+    t = np.asarray(t, dtype=float)
+    i_out = np.asarray(i_out, dtype=float)
+    edges = np.asarray(ref_edges, dtype=float)
+    if t.ndim != 1 or t.shape != i_out.shape or len(t) < 2 or not np.all(np.isfinite(i_out)):
+        raise RunError("detector gap: the pump current is missing or not a number")
+    if len(edges) < 2 or not icp > 0:
+        raise RunError(f"detector gap: {len(edges)} reference edges and a charge slope of {icp} A")
+    if edges[0] + PULSE_WINDOW_S[0] < t[0] or edges[-1] > t[-1]:
+        raise RunError("detector gap: the cycles run outside the saved waveform")
+    charge = np.concatenate(([0.0], np.cumsum(np.diff(t) * (i_out[1:] + i_out[:-1]) / 2)))
+    q = lambda x: np.interp(x, t, charge)
+    gaps = []
+    for a, b in zip(edges[:-1], edges[1:]):
+        t_vco = (b - a) / ndiv
+        lo = a + PULSE_WINDOW_S[0]
+        hi = lo + round((PULSE_WINDOW_S[1] - PULSE_WINDOW_S[0]) / t_vco) * t_vco
+        between = (q(b + PULSE_WINDOW_S[0]) - q(hi)) / (b + PULSE_WINDOW_S[0] - hi)
+        gaps.append((q(hi) - q(lo) - between * (hi - lo)) / icp)
+    mean_current = (q(edges[-1]) - q(edges[0])) / (edges[-1] - edges[0])
+    return float(np.mean(gaps)), float(mean_current)
 
 
 def lock_figures(errs_ps, codes, decisions, div_periods):
@@ -710,16 +855,19 @@ def write_trace(r, path):
             f.write(f"{k},{t*1e9:.4f},{p:.4f},{v:.5f}\n")
 
 
-def prepare(mode, e, band, code, ten=False):
+def prepare(mode, e, band, code, after=None, code_shift=0.0):
+    """The divider's phase from the pre-run, then the warm-up (retried once on its own start-up phase).
+    code_shift moves the preset from the open-loop count by what the pump's offset in lock is known to
+    need."""
     if mode == "loop":
         code = float(math.floor(code))
         reduce_fine_bank(e, int(code), int(code) - 1, "cells_phase.spice")
-    e["div_phase_s"], f_open = divider_phase(mode, e, band, code)
+    e["div_phase_s"], f_open, e["ref_delay_s"] = divider_phase(mode, e, band, code)
     if f_open is not None:
-        code = code + (e["ndiv"] * F_REF - f_open) / e["fine_lsb_hz"]
+        code = code + (e["ndiv"] * F_REF - f_open) / e["fine_lsb_hz"] + code_shift
         reduce_fine_bank(e, *window_around(code, margin=WARM_WINDOW), "cells_warmup.spice")
     try:
-        warm = warm_up(mode, e, band, code, ten)
+        warm = warm_up(mode, e, band, code, after)
     except WarmUpError as err:
         slip = None if err.div_phase_s is None else (err.div_phase_s - e["div_phase_s"] + T_REF / 2) % T_REF - T_REF / 2
         if slip is None or abs(slip) < START_SLIP_S:
@@ -729,7 +877,7 @@ def prepare(mode, e, band, code, ten=False):
         print(f"# warm-up: the divider started {slip*1e12:+.0f} ps from the phase deck's phase and the"
               f" warm-up did not lock ({err}); run again with the reference on its own start-up phase")
         e["div_phase_s"] = err.div_phase_s
-        warm = warm_up(mode, e, band, code, ten)
+        warm = warm_up(mode, e, band, code, after)
     e.pop("netlist_run", None)
     return warm
 
@@ -740,9 +888,9 @@ def window_around(*codes, margin=WINDOW):
     return max(0, lo), min(254, hi)
 
 
-def full_run(mode, e, band, code, tag):
-    warm = prepare(mode, e, band, code)
-    r = closed_run(mode, e, band, warm["code"], KI_TRACK, CYCLES, "track", START_ERROR_PS)
+def full_run(mode, e, band, code, tag, code_shift=0.0):
+    warm = prepare(mode, e, band, code, after="settle", code_shift=code_shift)
+    r = warm["after"]
     if len(r["eps"]) < 150:
         raise RunError(f"only {len(r['eps'])} reference cycles were compared (at least 150 are needed)")
     write_trace(r, os.path.join(r["dir"], "lock_trace.csv"))
@@ -821,11 +969,11 @@ def ten_figures(ndiv, counts, charges, code_steps):
     return wrong_count, wrong_sign
 
 
-def ten_run(e, band, code, r_ohm):
+def ten_run(e, band, code, r_ohm, code_shift=0.0):
     """Ten cycles in the tracking gear, in the warm-up's own deck once it has locked."""
     vdd = e["vdd"]
-    warm = prepare("loop", e, band, code, ten=True)
-    r = warm["ten"]
+    warm = prepare("loop", e, band, code, after="ten", code_shift=code_shift)
+    r = warm["after"]
     w, times = r["w"], r["times"]
     edges = list(times) + [times[-1] + T_REF]
     dv = cycle_means(w["time"], w["vctl"] - w["vmid"], edges)
@@ -843,6 +991,9 @@ def ten_run(e, band, code, r_ohm):
     ck = rising(w["time"], w["ckdiv"], vdd / 2)
     counts = vco_counts(ck, r["td"][r["td"] >= times[0] - T_REF / 2])
     wrong_count, wrong_sign = ten_figures(e["ndiv"], counts, charges, steps)
+    unbalanced = 0 if warm["balanced"] else 1
+    if unbalanced:
+        print(f"# {warm['off_balance']}: counted as one fault of the ten-cycle run")
     print(f"# run: ten transistor cycles after the warm-up in the same deck, from code {code_at(times[0]):.4f},"
           f" reference moved {TEN_OFFSET_PS:g} ps each way, folder {r['dir']}")
     print(f"# phase errors (ps): " + " ".join(f"{x:.1f}" for x in r["eps"]))
@@ -853,11 +1004,12 @@ def ten_run(e, band, code, r_ohm):
     print(f"ten_code_step_early_lsb = {steps['early']:.5f}")
     print(f"ten_count_errors = {wrong_count}")
     print(f"ten_sign_errors = {wrong_sign}")
-    print(f"ten_cycle_faults = {wrong_count + wrong_sign}")
+    print(f"ten_warmup_unbalanced = {unbalanced}")
+    print(f"ten_cycle_faults = {wrong_count + wrong_sign + unbalanced}")
     print(f"vctl_ripple_mv = {warm['ripple_v']*1e3:.2f}")
     print_warm(e, warm)
     print(f"power_mw = {power(r, vdd, times[0])*1e3:.3f}")
-    return wrong_count + wrong_sign
+    return wrong_count + wrong_sign + unbalanced
 
 
 def vctl_fit(runs, vmid0):
@@ -907,7 +1059,11 @@ def run_loop(mode, e):
     print(f"band = {band}")
     if mode == "behav" or e["corner"] in FULL_CORNERS:
         tag = f"{'transistor' if mode == 'loop' else 'behavioural'} loop, {e['corner']}, divide by {e['ndiv']}"
-        r, warm, cycles, fig = full_run(mode, e, band, code, tag)
+        shift = 0.0
+        if mode == "loop":
+            _, eb, bband, bcode = fitted_deck(e, band, code, pump)
+            shift = lock_shift(prepare("fitted", eb, bband, bcode))
+        r, warm, cycles, fig = full_run(mode, e, band, code, tag, code_shift=shift)
         print_lock(fig, cycles, r, warm)
         if not fig["locked"]:
             raise RunError(f"the loop is not locked (drift {fig['code_drift_lsb']:.3f} LSB, early share"
@@ -918,22 +1074,41 @@ def run_loop(mode, e):
             model_error(e, cycles, "the transistor loop")
         return
     # fallback corner: settling with the VCO and divider fitted, then ten transistor cycles
-    values, f0 = fitted_behav(e, band, code, pump["vmid"])
-    eb = dict(e, behav=values, bv_f0=f0, dir=os.path.join(e["dir"], "fitted"))
-    os.makedirs(eb["dir"], exist_ok=True)
-    bband, bcode, _ = find_preset("fitted", eb)
+    values, eb, bband, bcode = fitted_deck(e, band, code, pump)
     tag = (f"VCO and divider behavioural, fitted to {e['corner']} transistors, bias, PFD, pump, filter and"
            f" detector transistors, divide by {e['ndiv']}")
     r, warm, cycles, fig = full_run("fitted", eb, bband, bcode, tag)
     # the fitted VCO has no tank, so its vctl ripple is not the loop's
     print_lock(fig, cycles, r, warm, ripple=False)
-    faults = ten_run(e, band, code, res)
+    gap, mean_current = detector_gap(r["w"]["time"], r["w"]["icp_out"], r["times"][-SETTLED_LAST:], icp, e["ndiv"])
+    print(f"# detector gap: pulse charge over the last {SETTLED_LAST - 1} cycles of the settling run, over Icp")
+    print(f"detector_gap_signed_ps = {gap * 1e12:.3f}")
+    print(f"detector_gap_ps = {abs(gap) * 1e12:.3f}")
+    print(f"pump_mean_ua = {mean_current * 1e6:.3f}")
+    faults = ten_run(e, band, code, res, code_shift=lock_shift(warm))
     if not fig["locked"]:
         raise RunError("the fitted settling run is not locked")
     model_error(e, cycles, "the settling run fitted to this corner",
                 loop_params_measured(e, band, trace, pump, values))
     if faults:
         print(f"# the ten-cycle run has {faults} faults", file=sys.stderr)
+
+
+def fitted_deck(e, band, code, pump):
+    """The fitted deck's values, its environment (own folder) and its band and preset."""
+    values, f0 = fitted_behav(e, band, code, pump["vmid"])
+    eb = dict(e, behav=values, bv_f0=f0, dir=os.path.join(e["dir"], "fitted"))
+    os.makedirs(eb["dir"], exist_ok=True)
+    bband, bcode, _ = find_preset("fitted", eb)
+    return values, eb, bband, bcode
+
+
+def lock_shift(warm):
+    """The fitted warm-up's lock code sits where the pump's offset in lock puts it from the open-loop
+    count; a transistor warm-up starts there too, within about half an LSB of its own."""
+    shift = warm["code"] - warm["code_start"]
+    print(f"# the fitted warm-up locked {shift:+.2f} LSB from its open-loop preset")
+    return shift
 
 
 def loop_params_measured(e, band, trace, pump, fitted):
@@ -970,7 +1145,8 @@ def model_error(e, loop_cycles, against, params=None):
             params = measure.measure(e)
         for name, value in params.items():
             print(f"# model parameter {name} {value:.6g}")
-        code, _ = measure.code_at(params["f_lock_c64_hz"], params["f_lock_c192_hz"], e["ndiv"] * F_REF)
+        # the model's own lock code, as the loop runs start from their own warm-up's
+        code = rnm.lock_code(params, e["ndiv"], int(params["lock_band"]))
         model_cycles, _ = rnm.settle_run(params, e["ndiv"], code, START_ERROR_PS, CYCLES,
                                          run_dir=os.path.join(e["dir"], "settle"))
     except (measure.MeasureError, rnm.RnmError) as err:
@@ -996,7 +1172,11 @@ def run_sign(mode, e):
     band, code, trace = find_preset(mode, e)
     for n, f in trace:
         print(f"# open-loop {n}: {f/1e9:.5f} GHz")
-    warm = prepare(mode, e, band, code)
+    shift = 0.0
+    if mode == "loop":
+        _, eb, bband, bcode = fitted_deck(e, band, code, pump_gain(e))
+        shift = lock_shift(prepare("fitted", eb, bband, bcode))
+    warm = prepare(mode, e, band, code, code_shift=shift)
     lock = warm["code"]
     starts = {"up": lock + SIGN_OFFSET, "down": lock - SIGN_OFFSET}
     if not (8 <= starts["down"] and starts["up"] <= 246):
@@ -1064,21 +1244,43 @@ def run_model(e):
     if rnm is None:
         fail(f"model/rnm.py could not be imported ({rnm_missing}): bandwidth_mhz, peaking_db, lock_time_us and"
              " the monitor figures were not made")
+    # bandwidth and peaking are measured at the detector noise that the budget finds for the same
+    # block values, the budget's extremes included
+    def detector_sigma(values):
+        if values == params:
+            return result["sigma_t_s"]
+        try:
+            return budget.jitter(e, values)["sigma_t_s"]
+        except budget.BudgetError as err:
+            raise rnm.RnmError(f"no detector noise from the budget: {err}") from None
+
     try:
-        figures = rnm.run_all(params, e["ndiv"], os.path.join(e["dir"], "rnm"))
+        figures = rnm.run_all(params, e["ndiv"], os.path.join(e["dir"], "rnm"), detector_sigma)
     except errors as err:
         fail(f"the real-number model failed ({err}): bandwidth_mhz, peaking_db, lock_time_us and the monitor"
              " figures were not made")
     for line in figures.get("info", []):
         print(f"# {line}")
     for name, value in figures.items():
-        if name not in ("info", "errors"):
+        if name not in ("info", "errors", "unpinned"):
             print(f"{name} = {value:.6g}")
-    rows = ["bandwidth_mhz", "peaking_db", "lock_time_us", "monitor_count_error", "monitor_flag_windows",
-            "monitor_false_flags"]
+    rows = ["bandwidth_mhz", "peaking_db", "peaking_extreme_db", "lock_time_us", "monitor_count_error",
+            "monitor_flag_windows", "monitor_false_flags"]
     missing = [r for r in rows if r not in figures]
-    if figures.get("errors") or missing:
-        fail("; ".join(figures.get("errors", [])) + (f"; not made: {', '.join(missing)}" if missing else ""))
+    unpinned = figures.get("unpinned", [])
+    # A scenario that crashed, left lock or printed no figure is a failed simulation: exit 1. A
+    # transfer whose records all ran but leave a figure's error over its limit prints the figures it
+    # does fix and leaves that one out, so that signoff fails its row for want of a value.
+    transfer_rows = ("bandwidth_mhz", "peaking_db", "peaking_extreme_db")
+    if figures.get("errors") or any(r not in transfer_rows for r in missing) or (missing and not unpinned):
+        fail("; ".join(figures.get("errors", []) + unpinned)
+             + (f"; not made: {', '.join(missing)}" if missing else ""))
+    for line in unpinned:
+        print(f"# not pinned, so not printed: {line}")
+        print(f"model: not pinned: {line}", file=sys.stderr)
+    if missing:
+        print(f"# not made: {', '.join(missing)}")
+        print(f"model: not made: {', '.join(missing)}", file=sys.stderr)
 
 
 def main():

@@ -6,12 +6,13 @@ module vco_rn (
   input  logic         dith,
   input  logic [127:0] segment,
   input  logic [5:0]   cycles,
+  input  logic [63:0]  offset,
   output logic         strobe
 );
   import rn_pkg::*;
 
   real a, beta, gamma, kvp, shift, tau, limit;
-  real f_static, phase, t_last, u, target;
+  real f_static, phase, t_last, u, target, offset_hz;
   real t_due, remaining;
   int  code;
   logic [3:0] band_used;
@@ -42,7 +43,12 @@ module vco_rn (
   function real table_frequency();
     if (!$isunknown(band)) band_used = band;
     if (!$isunknown(therm) && !$isunknown(dith)) code = $countones(therm) + dith;
-    return 1.0 / $sqrt(a + band_used * beta + code * gamma) + shift;
+    return 1.0 / $sqrt(a + band_used * beta + code * gamma) + shift + offset_hz;
+  endfunction
+
+  // a run-time frequency offset in Hz, as $realtobits; left open it is zero
+  function real offset_value();
+    return $isunknown(offset) ? 0.0 : $bitstoreal(offset);
   endfunction
 
   // vco cycles gained over dt from t_last
@@ -88,6 +94,7 @@ module vco_rn (
     t_last    = 0.0;
     u         = 0.0;
     target    = 0.0;
+    offset_hz = offset_value();
     f_static  = table_frequency();
     controls  = {band, therm, dith};
 
@@ -101,7 +108,7 @@ module vco_rn (
           #(t_due * 1.0e12);
           fired = 1'b1;
         end
-        @(band, therm, dith, segment, cycles);
+        @(band, therm, dith, segment, cycles, offset);
       join_any
       disable fork;
 
@@ -118,9 +125,10 @@ module vco_rn (
         target = $bitstoreal(segment[127:64]);
         u = $bitstoreal(segment[63:0]);
       end
-      if ({band, therm, dith} !== controls) begin
-        controls = {band, therm, dith};
-        f_static = table_frequency();
+      if ({band, therm, dith} !== controls || offset_value() != offset_hz) begin
+        controls  = {band, therm, dith};
+        offset_hz = offset_value();
+        f_static  = table_frequency();
       end
     end
   end

@@ -9,7 +9,7 @@ module band_search #(
   input  logic        clk_log,
   input  logic        rst_n,
   input  logic        start,
-  input  logic [11:0] div_total,
+  input  logic [13:0] div_total,
   input  logic        hop_up,
   input  logic        hop_down,
   input  logic        open_loop,
@@ -17,15 +17,15 @@ module band_search #(
   output logic [3:0]  band,
   output logic        done,
   output logic        fail,
-  output logic [11:0] count,
+  output logic [13:0] count,
   output logic        count_valid
 );
 
   // short windows are 256 reference cycles (128 logic cycles), long ones 1024
   localparam int SHORT_CYCLES = 128;
   localparam int LONG_CYCLES  = 512;
-  localparam logic [11:0] SHORT_TARGET = 12'd256;
-  localparam logic [11:0] LONG_TARGET  = 12'd1024;
+  localparam logic [13:0] SHORT_TARGET = 14'd256;
+  localparam logic [13:0] LONG_TARGET  = 14'd1024;
 
   typedef enum logic [2:0] {IDLE, SETTLE, COUNT, DECIDE, FINISH} step_t;
 
@@ -34,16 +34,16 @@ module band_search #(
   logic [1:0]  bit_index;
   logic        rounding;
   logic [9:0]  timer;
-  logic [11:0] start_total;
-  logic [11:0] lower_count, upper_count;
+  logic [13:0] start_total;
+  logic [13:0] lower_count, upper_count;
   logic [3:0]  lower_band;
   logic        upper_exists;
 
   wire long_window = (bit_index == 2'd0);
-  wire [11:0] window_count = div_total - start_total;
-  wire [11:0] target = long_window ? LONG_TARGET : SHORT_TARGET;
+  wire [13:0] window_count = div_total - start_total;
+  wire [13:0] target = long_window ? LONG_TARGET : SHORT_TARGET;
 
-  function automatic logic [11:0] distance(input logic [11:0] a, input logic [11:0] b);
+  function automatic logic [13:0] distance(input logic [13:0] a, input logic [13:0] b);
     return (a > b) ? a - b : b - a;
   endfunction
 
@@ -123,10 +123,10 @@ module band_search #(
           if (upper_exists
               && distance(upper_count, LONG_TARGET) < distance(lower_count, LONG_TARGET)) begin
             band_q <= lower_band + 4'd1;
-            fail   <= distance(upper_count, LONG_TARGET) > 12'(ACCEPT_COUNTS);
+            fail   <= distance(upper_count, LONG_TARGET) > 14'(ACCEPT_COUNTS);
           end else begin
             band_q <= lower_band;
-            fail   <= distance(lower_count, LONG_TARGET) > 12'(ACCEPT_COUNTS);
+            fail   <= distance(lower_count, LONG_TARGET) > 14'(ACCEPT_COUNTS);
           end
           done <= 1'b1;
           step <= IDLE;

@@ -5,23 +5,27 @@ module freq_count (
   input  logic        rst_div_n,
   input  logic        clk_log,
   input  logic        rst_log_n,
-  output logic [11:0] div_total,
+  output logic [13:0] div_total,
   output logic [11:0] half_total
 );
 
-  function automatic logic [11:0] to_gray(input logic [11:0] value);
+  // A reference at the watchdog's limit gives 8 divider cycles a reference cycle, so a
+  // 1024-cycle window counts up to 8192. The divider count is 14 bits wide so that no such
+  // window wraps onto its target.
+  function automatic logic [13:0] to_gray(input logic [13:0] value);
     return value ^ (value >> 1);
   endfunction
 
-  function automatic logic [11:0] from_gray(input logic [11:0] gray);
-    logic [11:0] value;
-    value[11] = gray[11];
-    for (int i = 10; i >= 0; i--) value[i] = value[i + 1] ^ gray[i];
+  function automatic logic [13:0] from_gray(input logic [13:0] gray);
+    logic [13:0] value;
+    value[13] = gray[13];
+    for (int i = 12; i >= 0; i--) value[i] = value[i + 1] ^ gray[i];
     return value;
   endfunction
 
   // counters on the divider clock
-  logic [11:0] div_binary, div_gray, half_binary, half_gray;
+  logic [13:0] div_binary, div_gray;
+  logic [11:0] half_binary, half_gray;
   logic        half_phase;
 
   always_ff @(posedge clk_div or negedge rst_div_n)
@@ -32,17 +36,18 @@ module freq_count (
       half_gray   <= '0;
       half_phase  <= 1'b0;
     end else begin
-      div_binary <= div_binary + 12'd1;
-      div_gray   <= to_gray(div_binary + 12'd1);
+      div_binary <= div_binary + 14'd1;
+      div_gray   <= to_gray(div_binary + 14'd1);
       half_phase <= ~half_phase;
       if (half_phase) begin
         half_binary <= half_binary + 12'd1;
-        half_gray   <= to_gray(half_binary + 12'd1);
+        half_gray   <= 12'(to_gray(14'(half_binary + 12'd1)));
       end
     end
 
   // into clk_log
-  logic [11:0] div_meta, div_sync, half_meta, half_sync;
+  logic [13:0] div_meta, div_sync;
+  logic [11:0] half_meta, half_sync;
 
   always_ff @(posedge clk_log or negedge rst_log_n)
     if (!rst_log_n) begin
@@ -58,7 +63,7 @@ module freq_count (
       half_meta  <= half_gray;
       half_sync  <= half_meta;
       div_total  <= from_gray(div_sync);
-      half_total <= from_gray(half_sync);
+      half_total <= 12'(from_gray(14'(half_sync)));
     end
 
 endmodule

@@ -29,16 +29,24 @@ module korclk_logic (
 
   localparam int F = 11;
 
-  logic clk_log, heartbeat, rst_log_n, rst_div_n, rst_pclk_n, run_n;
+  logic clk_log, heartbeat, rst_log_n, rst_div_n, rst_pclk_n, run_n, ref_slow;
 
   clkgen u_clkgen (
     .clk_ref, .rst_n, .clk_div, .pclk, .presetn, .ref_lost,
     .clk_log, .heartbeat, .rst_log_n, .rst_div_n, .rst_pclk_n, .run_n
   );
 
-  watchdog u_watchdog (.clk_div, .rst_div_n, .heartbeat, .ref_lost);
+  watchdog u_watchdog (.clk_div, .rst_div_n, .heartbeat, .ref_lost, .ref_slow);
 
-  logic [11:0] div_total, half_total;
+  // slow reference into clk_log
+  logic [1:0] slow_stages;
+
+  always_ff @(posedge clk_log or negedge rst_log_n)
+    if (!rst_log_n) slow_stages <= '0;
+    else            slow_stages <= {slow_stages[0], ref_slow};
+
+  logic [13:0] div_total;
+  logic [11:0] half_total;
 
   freq_count u_freq_count (.clk_div, .rst_div_n, .clk_log, .rst_log_n, .div_total, .half_total);
 
@@ -54,7 +62,7 @@ module korclk_logic (
 
   // band search
   logic        search_done, search_fail, search_count_valid;
-  logic [11:0] search_count;
+  logic [13:0] search_count;
 
   // integral
   logic [8+F-1:0] acc;
@@ -63,13 +71,14 @@ module korclk_logic (
 
   // lock detection and monitor
   logic        lock_good, lock_lost, check_count_valid;
-  logic [11:0] check_count;
+  logic [13:0] check_count;
   logic        offset_flag;
   logic [13:0] monitor_count;
   logic [15:0] freq_count;
 
   seq u_seq (
-    .clk_log, .rst_n(run_n), .config_valid, .enable, .open_loop, .restart, .ki_acq, .ki_trk,
+    .clk_log, .rst_n(run_n), .config_valid, .enable, .open_loop, .restart,
+    .slow_ref(slow_stages[1]), .ki_acq, .ki_trk,
     .search_done, .search_fail, .hop(hop_up | hop_down), .hop_fail, .lock_good, .lock_lost,
     .state, .search_start, .pfd_en, .hold, .load_mid, .load_override, .hop_enable,
     .detect_enable, .ki, .lock_q, .lock_set, .cal_fail(seq_cal_fail)
@@ -90,7 +99,7 @@ module korclk_logic (
   );
 
   lock_detect u_lock_detect (
-    .clk_log, .rst_n(run_n), .enable(detect_enable), .decisions, .decisions_valid,
+    .clk_log, .rst_n(run_n), .enable(detect_enable), .locked(lock_q), .decisions, .decisions_valid,
     .code(acc[8+F-1:F]), .div_total, .good(lock_good), .lost(lock_lost),
     .count(check_count), .count_valid(check_count_valid)
   );

@@ -93,7 +93,7 @@ module regs (
     if (!rst_pclk_n) begin
       ctrl_p           <= 3'b001;
       ki_acq_p         <= 4'd2;
-      ki_trk_p         <= 4'd8;
+      ki_trk_p         <= 4'd9;
       band_p           <= 4'd8;
       fine_p           <= 8'd128;
       window_p         <= 8'd8;
@@ -123,7 +123,7 @@ module regs (
 
   always_ff @(posedge pclk or negedge rst_pclk_n)
     if (!rst_pclk_n) begin
-      config_shadow  <= {1'b0, 8'd8, 8'd128, 4'd8, 4'd8, 4'd2, 3'b001};
+      config_shadow  <= {1'b0, 8'd8, 8'd128, 4'd8, 4'd9, 4'd2, 3'b001};
       send_toggle    <= 1'b0;
       dirty          <= 1'b1;
       ack_stages     <= '0;
@@ -150,7 +150,7 @@ module regs (
       last_restart_toggle <= 1'b0;
       restart             <= 1'b0;
       {monitor_window, fine_override, band_override, ki_trk, ki_acq, open_loop, rate, enable}
-        <= {8'd8, 8'd128, 4'd8, 4'd8, 4'd2, 3'b001};
+        <= {8'd8, 8'd128, 4'd8, 4'd9, 4'd2, 3'b001};
     end else begin
       send_stages <= {send_stages[0], send_toggle};
       config_ack  <= send_stages[1];

@@ -10,6 +10,7 @@ module seq #(
   input  logic       enable,
   input  logic       open_loop,
   input  logic       restart,
+  input  logic       slow_ref,
   input  logic [3:0] ki_acq,
   input  logic [3:0] ki_trk,
   input  logic       search_done,
@@ -65,7 +66,8 @@ module seq #(
                   else             next = ACQUIRE;
                 end
       ACQUIRE:  if (timer_done) next = SHIFT;
-      SHIFT:    if (timer_done && ki == ki_trk) next = TRACK;
+      SHIFT:    if (lock_lost) next = SEARCH;
+                else if (timer_done && ki == ki_trk) next = TRACK;
       TRACK:    if (lock_lost) next = SEARCH;
                 else if (lock_good) next = LOCKED;
       LOCKED:   if (lock_lost) next = SEARCH;
@@ -83,6 +85,9 @@ module seq #(
       if (!enable || (open_loop && current != OPEN)) next = IDLE;
       else if (restart && current != OPEN) next = SEARCH;
     end
+
+    // no band can lock to a slow reference
+    if (slow_ref && next != IDLE && next != OPEN) next = CAL_FAIL;
   end
 
   always_ff @(posedge clk_log or negedge rst_n)
@@ -118,7 +123,8 @@ module seq #(
   assign load_mid      = (current == IDLE) || (current == SEARCH);
   assign load_override = (current == OPEN);
   assign hop_enable    = closed_loop;
-  assign detect_enable = (current == TRACK) || (current == LOCKED);
+  // the loop holds phase once acquisition ends, so the count is judged from the gear shift on
+  assign detect_enable = (current == SHIFT) || (current == TRACK) || (current == LOCKED);
   assign cal_fail      = (current == CAL_FAIL);
 
 endmodule

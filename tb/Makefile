@@ -1,18 +1,21 @@
 # make -C tb              the integral path's own bench
 # make -C tb reset        every output known after reset, around the real-number model
-# make -C tb logic        the whole logic bench as signoff runs it (about 25 s)
+# make -C tb logic        the whole logic bench as signoff runs it (about 30 s)
 # make -C tb cosim-demo   the integral path inside ngspice through d_cosim (about 2 min)
 ROOT   := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 BUILD  := $(ROOT)/build/tb
 PYTHON ?= python3
 MODEL  := $(ROOT)/model/rn_pkg.sv $(sort $(wildcard $(ROOT)/model/*_rn.sv))
 RTL    := $(sort $(wildcard $(ROOT)/rtl/*.sv))
+# the integral bench runs at the design's fraction width
+F_BITS := $(shell sed -n 's/^ *localparam int F = \([0-9]*\);.*/\1/p' $(ROOT)/rtl/korclk_logic.sv)
 
 .PHONY: integral reset logic cosim-demo
 
 integral:
+	@test -n "$(F_BITS)" || { echo "error: no 'localparam int F = N;' in rtl/korclk_logic.sv" >&2; exit 1; }
 	@mkdir -p $(BUILD)
-	iverilog -g2012 -Wall -o $(BUILD)/integral_tb.vvp $(ROOT)/rtl/integral.sv $(ROOT)/tb/integral_tb.sv
+	iverilog -g2012 -Wall -Pintegral_tb.F=$(F_BITS) -o $(BUILD)/integral_tb.vvp $(ROOT)/rtl/integral.sv $(ROOT)/tb/integral_tb.sv
 	vvp -n $(BUILD)/integral_tb.vvp | tee $(BUILD)/integral_tb.log
 	@grep -q '^failures = 0$$' $(BUILD)/integral_tb.log
 

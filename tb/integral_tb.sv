@@ -1,7 +1,8 @@
 `timescale 1ps / 1ps
 
-module integral_tb;
-  localparam int F = 10;
+module integral_tb #(
+  parameter int F = 11
+);
   localparam int W = 8 + F;
   localparam longint TOP = (longint'(1) << W) - 1;
   localparam int T_REF = 10000;

@@ -10,6 +10,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PARAMS = os.path.join(ROOT, "model", "nominal_params.txt")
 BENCHES = ("integral_tb", "reset_tb", "logic_tb")
 FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = (-?\d+)\s*$")
+FRACTION = re.compile(r"^\s*localparam\s+int\s+F\s*=\s*(\d+)\s*;", re.MULTILINE)
 
 
 class BenchError(Exception):
@@ -30,6 +31,15 @@ def figures(text, names):
     return {name: found[name] for name in names}
 
 
+def fraction_bits(text):
+    """The integral path's fraction width F as korclk_logic sets it. A missing or second
+    definition raises BenchError."""
+    found = FRACTION.findall(text)
+    if len(found) != 1:
+        raise BenchError(f"expected one 'localparam int F = N;' in korclk_logic, found {len(found)}")
+    return int(found[0])
+
+
 def sources():
     rtl = sorted(glob.glob(os.path.join(ROOT, "rtl", "*.sv")))
     package = os.path.join(ROOT, "model", "rn_pkg.sv")
@@ -43,10 +53,10 @@ def sources():
     return rtl, [package] + model
 
 
-def run(work, name, files, args, names):
+def run(work, name, files, args, names, defines=()):
     vvp = os.path.join(work, f"{name}.vvp")
     log = os.path.join(work, f"{name}.log")
-    compile_command = ["iverilog", "-g2012", "-s", name, "-o", vvp] + files
+    compile_command = ["iverilog", "-g2012", "-s", name, "-o", vvp] + list(defines) + files
     result = subprocess.run(compile_command, capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError(f"iverilog failed on {name}:\n{result.stderr.strip()}")
@@ -81,8 +91,13 @@ def main():
     try:
         rtl, model = sources()
         params = [f"+params={PARAMS}"]
+        # the integral bench runs at the design's own fraction width
+        with open(os.path.join(ROOT, "rtl", "korclk_logic.sv")) as handle:
+            f_bits = fraction_bits(handle.read())
+        print(f"integral bench at F = {f_bits}")
         unit = run(work, "integral_tb", [os.path.join(ROOT, "rtl", "integral.sv"),
-                                         os.path.join(ROOT, "tb", "integral_tb.sv")], [], ["failures"])
+                                         os.path.join(ROOT, "tb", "integral_tb.sv")], [], ["failures"],
+                   [f"-Pintegral_tb.F={f_bits}"])
         reset = run(work, "reset_tb", model + rtl + [os.path.join(ROOT, "tb", "reset_tb.sv")],
                     params, ["failures"])
         system = run(work, "logic_tb", model + rtl + [os.path.join(ROOT, "tb", "logic_tb.sv")],

@@ -6,6 +6,8 @@ module logic_tb;
   localparam int REF_HALF_80 = 6250;
   localparam int PCLK_HALF = 12345;
   localparam int LOCK_TIMEOUT_NS = 80000;
+  localparam int LOSS_TIMEOUT_NS = 20000;
+  localparam real RUN_LIMIT_NS = 20.0e6;
 
   localparam logic [5:0] CTRL = 6'h00, CMD = 6'h04, KI = 6'h08, BAND_OVR = 6'h0C,
                          FINE_OVR = 6'h10, MON_WIN = 6'h14,
@@ -39,11 +41,12 @@ module logic_tb;
   logic [254:0] therm;
   logic         dith, mod, r33, pfd_en, lock, cal_fail, mon_flag, ref_lost;
   logic         clk_div, bb_early;
+  logic [63:0]  vco_offset = $realtobits(0.0);
 
   korclk_logic dut (.*);
 
   korclk_analog_rn analog (
-    .ref_clk(clk_ref), .band, .therm, .dith, .mod, .r33, .pfd_en, .clk_div, .bb_early
+    .ref_clk(clk_ref), .band, .therm, .dith, .mod, .r33, .pfd_en, .vco_offset, .clk_div, .bb_early
   );
 
   // bookkeeping
@@ -61,6 +64,15 @@ module logic_tb;
       $display("  fail %s: %s at %0.3f us", case_name, what, $realtime / 1.0e6);
     end
   endtask
+
+  // at most LIMIT_NS for COND; a time-out is a failure
+  `define WAIT_FOR(COND, LIMIT_NS, WHAT) \
+    fork \
+      wait (COND); \
+      #((LIMIT_NS) * 1000.0); \
+    join_any \
+    disable fork; \
+    check(COND, {"time-out waiting for ", WHAT});
 
   task automatic begin_case(input string name);
     case_name = name;
@@ -100,21 +112,17 @@ module logic_tb;
     check(!error, $sformatf("pslverr on a read of 0x%02h", addr));
   endtask
 
-  // The model reads shift_hz only at time 0, so its phase is brought up to now before the
-  // shift and the frequency are set from here.
   task automatic set_shift(input real hz);
-    analog.vco.advance();
-    analog.vco.shift = hz;
-    analog.vco.f_static = analog.vco.table_frequency();
+    vco_offset = $realtobits(hz);
   endtask
 
   // resets
-  task automatic power_on_reset();
+  task automatic power_on_reset(input int hold_ns);
     #1000;
     rst_n = 1'b0;
     presetn = 1'b0;
     rate_33 = 1'b0;
-    #1000000;
+    #(hold_ns * 1000);
     if (ref_on) @(posedge clk_ref);
     #1000;
     presetn = 1'b1;
@@ -138,16 +146,42 @@ module logic_tb;
   // divider periods over 1 us, each within 0.2 ns of the reference period
   task automatic check_divider_follows(input string what);
     realtime last, period;
-    int bad;
+    int bad, seen;
     bad = 0;
-    @(posedge clk_div) last = $realtime;
-    repeat (100) begin
-      @(posedge clk_div);
-      period = $realtime - last;
-      last = $realtime;
-      if (period < 2 * ref_half - 200 || period > 2 * ref_half + 200) bad++;
-    end
+    seen = -1;
+    fork
+      begin
+        @(posedge clk_div) last = $realtime;
+        repeat (100) begin
+          @(posedge clk_div);
+          seen++;
+          period = $realtime - last;
+          last = $realtime;
+          if (period < 2 * ref_half - 200 || period > 2 * ref_half + 200) bad++;
+        end
+        seen++;
+      end
+      #(200 * ref_half + 1000000);
+    join_any
+    disable fork;
+    check(seen == 100, {"time-out on the divider ", what});
     check(bad == 0, {"divider period off the reference ", what});
+  endtask
+
+  // divider frequency over 64 periods
+  task automatic divider_frequency(output real hz);
+    realtime first;
+    hz = 0.0;
+    fork
+      begin
+        @(posedge clk_div) first = $realtime;
+        repeat (64) @(posedge clk_div);
+        hz = 64.0e12 / ($realtime - first);
+      end
+      #2000000;
+    join_any
+    disable fork;
+    check(hz > 0.0, "time-out on the divider frequency");
   endtask
 
   // Icarus reports $isunknown true for a wide concatenation of known outputs, so each output
@@ -206,10 +240,42 @@ module logic_tb;
   logic [15:0] data;
   bit error;
   int bad_reads, reads;
-  real shift_hz;
+  real shift_hz, f_div;
+  real slow_points[$];
+  int ref_lost_rises = 0, cal_fail_falls = 0;
+  always @(posedge ref_lost) ref_lost_rises++;
+  always @(negedge cal_fail) cal_fail_falls++;
+
+  // A step of the VCO's frequency while locked must drop lock and restart the band search,
+  // and the loop must lock again at the new frequency. Steps add to the offset already set.
+  real vco_fraction = 0.0;
+
+  task automatic vco_step(input real step);
+    string what;
+    real vco_hz;
+    vco_fraction += step;
+    what = $sformatf("after a %+0.1f %% step of the VCO", step * 100.0);
+    vco_hz = (rate_33 ? 33.0 : 32.0) * 0.5e12 / ref_half;
+    searched = 1'b0;
+    set_shift(vco_fraction * vco_hz);
+    start_ns = $realtime / 1000.0;
+    `WAIT_FOR(lock === 1'b0, LOSS_TIMEOUT_NS, {"lock to fall ", what})
+    $display("  %+0.1f %% step to %+0.1f %%: lock fell %0.2f us after the step", step * 100.0,
+             vco_fraction * 100.0, ($realtime / 1000.0 - start_ns) / 1000.0);
+    wait_lock(what, lock_ns);
+    check(searched, {"no band search before the relock ", what});
+  endtask
 
   initial begin
-    power_on_reset();
+    #(RUN_LIMIT_NS * 1000.0);
+    check(1'b0, "run time-out");
+    $display("failures = %0d", failures);
+    $display("slow_ref_errors = %0d", slow_ref_errors);
+    $finish;
+  end
+
+  initial begin
+    power_on_reset(1000);
 
     begin_case("start and lock at /32");
     wait_lock("at /32", lock_ns);
@@ -222,8 +288,18 @@ module logic_tb;
     check(data[7:0] >= 8 && data[7:0] <= 247, "code within 8 LSB of a rail");
     end_case();
 
+    // A 3 % step is beyond the proportional path's reach, so the loop slips about one cycle
+    // a window while the detector stays balanced.
+    begin_case("VCO steps of +0.5 %, -0.5 % and +3 % at /32 (R-19)");
+    vco_step(0.005);
+    vco_step(-0.005);
+    vco_step(0.03);
+    end_case();
+    vco_fraction = 0.0;
+    set_shift(0.0);
+
     begin_case("start and lock at /33");
-    power_on_reset();
+    power_on_reset(1000);
     apb_write(CTRL, 16'h0003);
     rate_33 = 1'b1;
     wait_lock("at /33", lock_ns);
@@ -231,6 +307,14 @@ module logic_tb;
     check(lock_ns < 40000.0, "lock time over 40 us");
     check_divider_follows("at /33");
     end_case();
+
+    begin_case("VCO steps of -0.5 %, +0.5 % and -3 % at /33 (R-19)");
+    vco_step(-0.005);
+    vco_step(0.005);
+    vco_step(-0.03);
+    end_case();
+    vco_fraction = 0.0;
+    set_shift(0.0);
 
     // Whether the write toggle left from before a reset alone would carry the configuration
     // depends on its parity, so a write between two pulses makes one of them rely on the
@@ -297,7 +381,7 @@ module logic_tb;
     apb_write(KI, 16'h00F0);
     apb_read(KI, data);
     check(data == 16'h00C1, "KI not clamped to 1..12");
-    apb_write(KI, 16'h0082);
+    apb_write(KI, 16'h0092);
     apb_read(CMD, data);
     check(data == 16'd0, "CMD reads non-zero");
     check(lock === 1'b1, "lock lost during register accesses");
@@ -335,7 +419,7 @@ module logic_tb;
       end
     end
     check(bad_reads == 0, $sformatf("%0d of %0d FREQ_COUNT reads off 256", bad_reads, reads));
-    wait (dut.u_monitor.filled == 4'd8);
+    `WAIT_FOR(dut.u_monitor.filled == 4'd8, 90000, "eight monitor sub-counts")
     #2000000;
     bad_reads = 0;
     reads = 0;
@@ -378,42 +462,37 @@ module logic_tb;
       hops_before = hops_down + hops_up;
       while (hops_down + hops_up == hops_before && shift_hz < 150.0e6 && shift_hz > -150.0e6
              && cal_fail !== 1'b1) begin
-        shift_hz += (leg % 2 == 0) ? 40.0e3 : -40.0e3;
+        shift_hz += (leg % 2 == 0) ? 200.0e3 : -200.0e3;
         set_shift(shift_hz);
-        #100000;
+        #500000;
       end
       wait_lock($sformatf("after hop %0d", leg + 1), lock_ns);
-      #30000000;
+      #5000000;
     end
     $display("  %0d hops down, %0d up, shift %0.1f MHz", hops_down, hops_up, shift_hz / 1.0e6);
     check(hops_down + hops_up >= 4, "fewer than four hops");
     check(cal_fail === 1'b0, "CAL_FAIL during drift");
     check(lock === 1'b1, "no lock after the drift");
-    apb_write(KI, 16'h0082);
+    apb_write(KI, 16'h0092);
     end_case();
 
     begin_case("reference 100 -> 80 MHz while locked (case 1)");
     set_shift(0.0);
     apb_write(CMD, 16'h0001);
-    wait (lock === 1'b0);
+    `WAIT_FOR(lock === 1'b0, 1000, "lock to fall on a restart")
     wait_lock("before the step", lock_ns);
     #5000000;
     ref_half = REF_HALF_80;
     start_ns = $realtime / 1000.0;
-    fork
-      wait (lock === 1'b0);
-      #10000000;
-    join_any
-    disable fork;
+    `WAIT_FOR(lock === 1'b0, 10000, "lock to fall at 80 MHz")
     $display("  lock fell %0.2f us after the step", $realtime / 1.0e6 - start_ns / 1000.0);
-    check(lock === 1'b0, "lock held 10 us at 80 MHz");
-    #100000000;
-    check(cal_fail === 1'b1, "no CAL_FAIL at 80 MHz");
+    `WAIT_FOR(cal_fail === 1'b1, 100000, "CAL_FAIL at 80 MHz")
+    #2000000;
     apb_read(STATUS, data);
     check(data[7:4] == STATE_CAL_FAIL && data[1] == 1'b1, "STATUS after the step");
     ref_half = REF_HALF_100;
     apb_write(CMD, 16'h0001);
-    wait (cal_fail === 1'b0);
+    `WAIT_FOR(cal_fail === 1'b0, 1000, "CAL_FAIL to clear on a restart")
     wait_lock("after a restart at 100 MHz", lock_ns);
     end_case();
 
@@ -421,13 +500,8 @@ module logic_tb;
     #1000;
     slow_ref_case = 1'b1;
     ref_half = REF_HALF_80;
-    power_on_reset();
-    fork
-      wait (cal_fail === 1'b1);
-      #100000000;
-    join_any
-    disable fork;
-    check(cal_fail === 1'b1, "no CAL_FAIL at 80 MHz");
+    power_on_reset(1000);
+    `WAIT_FOR(cal_fail === 1'b1, 100000, "CAL_FAIL at 80 MHz")
     check(lock === 1'b0, "lock at 80 MHz");
     #20000000;
     check(cal_fail === 1'b1 && lock === 1'b0 && pfd_en === 1'b0, "CAL_FAIL not held");
@@ -437,9 +511,62 @@ module logic_tb;
     end_case();
     ref_half = REF_HALF_100;
 
+    // Every point starts from reset at band 8, where the watchdog's limit of 16 divider cycles
+    // between heartbeats falls at f_div/8 and its slow threshold at f_div/6. Above f_div/6 the
+    // band search's counts must fail, below it the watchdog.
+    begin_case("slow references f_div/20 to f_div/4 (R-20, R-25)");
+    rst_n = 1'b0;
+    presetn = 1'b0;
+    #500000;
+    divider_frequency(f_div);
+    $display("  f_div %0.2f MHz at band 8, mid code", f_div / 1.0e6);
+    slow_points.delete();
+    for (int k = 0; k < 25; k++) slow_points.push_back(f_div / 20.0 * 5.0 ** (k / 24.0));
+    slow_points.push_back(18.7e6);
+    slow_points.push_back(12.6e6);
+    slow_points.push_back(12.65e6);
+    slow_points.push_back(f_div / 8.0 * 0.99);
+    slow_points.push_back(f_div / 8.0 * 1.01);
+    slow_points.push_back(f_div / 6.0 * 0.99);
+    slow_points.push_back(f_div / 6.0 * 1.01);
+    slow_ref_case = 1'b1;
+    foreach (slow_points[i]) begin
+      string what, outcome;
+      what = $sformatf("at %0.2f MHz (f_div/%0.2f)", slow_points[i] / 1.0e6,
+                       f_div / slow_points[i]);
+      ref_half = $rtoi(0.5e12 / slow_points[i]);
+      power_on_reset(200);
+      start_ns = $realtime / 1000.0;
+      `WAIT_FOR(cal_fail === 1'b1, 4000.0 * 2.0 * ref_half / 1000.0 + 20000.0,
+                {"CAL_FAIL ", what})
+      lock_ns = $realtime / 1000.0 - start_ns;
+      ref_lost_rises = 0;
+      cal_fail_falls = 0;
+      #((64 * 2 * ref_half) + 2000000);
+      check(ref_lost_rises == 0 && cal_fail_falls == 0 && cal_fail === 1'b1
+            && ref_lost === 1'b0 && lock === 1'b0 && pfd_en === 1'b0,
+            {"CAL_FAIL not held steady ", what});
+      apb_read(STATUS, data);
+      check(data[7:4] == STATE_CAL_FAIL && data[3] == 1'b0 && data[1:0] == 2'b10,
+            {"STATUS ", what});
+      if (cal_fail !== 1'b1)         outcome = "no CAL_FAIL";
+      else if (dut.ref_slow === 1'b1) outcome = "CAL_FAIL from the watchdog";
+      else                            outcome = "CAL_FAIL from the band search";
+      $display("  %6.2f MHz (f_div/%5.2f): %s after %0.1f us", slow_points[i] / 1.0e6,
+               f_div / slow_points[i], outcome, lock_ns / 1000.0);
+    end
+    $display("  %0d slow references", slow_points.size());
+
+    // a slow reference that then stops is reported lost
+    ref_on = 1'b0;
+    `WAIT_FOR(ref_lost === 1'b1 && mon_flag === 1'b1, 20000, "ref_lost after a slow reference stopped")
+    end_case();
+    ref_on = 1'b1;
+    ref_half = REF_HALF_100;
+
     begin_case("reference absent at power-up");
     ref_on = 1'b0;
-    power_on_reset();
+    power_on_reset(1000);
     #1000000;
     check(ref_lost === 1'b1 && mon_flag === 1'b1 && lock === 1'b0, "flags without a reference");
     check(unknown_outputs() == "", {"unknown output without a reference:", unknown_outputs()});

@@ -23,7 +23,8 @@ module reset_tb;
   korclk_logic dut (.*);
 
   korclk_analog_rn analog (
-    .ref_clk(clk_ref), .band, .therm, .dith, .mod, .r33, .pfd_en, .clk_div, .bb_early
+    .ref_clk(clk_ref), .band, .therm, .dith, .mod, .r33, .pfd_en, .vco_offset('0), .clk_div,
+    .bb_early
   );
 
   int failures = 0, samples = 0;
@@ -97,6 +98,26 @@ module reset_tb;
       rst_n = 1'b0;
       presetn = 1'b0;
       #1000000;
+    end
+
+    // rst_n released while presetn is held: the logic must wait for its configuration from
+    // pclk and take it once presetn is released
+    phase_name = "after a release of rst_n with presetn held";
+    @(posedge clk_ref);
+    #1000;
+    rst_n = 1'b1;
+    #10000000;
+    if (dut.config_valid !== 1'b0 || pfd_en !== 1'b0 || dut.state !== 4'd0) begin
+      failures++;
+      $display("  fail %s: left idle without a configuration", phase_name);
+    end
+    phase_name = "after presetn followed rst_n";
+    presetn = 1'b1;
+    for (int addr = 0; addr < 64; addr += 4) apb_read(6'(addr));
+    #10000000;
+    if (dut.config_valid !== 1'b1 || dut.state === 4'd0) begin
+      failures++;
+      $display("  fail %s: configuration not taken", phase_name);
     end
 
     $display("%0d samples, %0d with an unknown output", samples, failures);

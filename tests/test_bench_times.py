@@ -31,6 +31,12 @@ class BenchTimes(unittest.TestCase):
                     write(root, f"spec/spe/tt_{k}/bench_time.txt", f"wall_s {w}\ncpu_s 1.0\n")
                 self.assertEqual(bench_times.collect(root)["spe"][2], 50.0)
 
+    def test_budget_marks(self):
+        self.assertEqual(bench_times.over("loop", 66 * 60), "  over")
+        self.assertEqual(bench_times.over("loop", 64 * 60), "")
+        self.assertEqual(bench_times.over("flow", 1.0), "  over")
+        self.assertEqual(bench_times.budget_text("flow"), "none")
+
     def test_garbled_fails(self):
         with tempfile.TemporaryDirectory() as root:
             write(root, "spec/vco/tt/bench_time.txt", "wall_s sixty\n")

@@ -1,6 +1,7 @@
 import math
 import os
 import sys
+import tempfile
 import unittest
 
 import numpy as np
@@ -31,8 +32,8 @@ class Loop(unittest.TestCase):
 
     def test_vmid_resistance_adds_to_r(self):
         tf = budget.loop_tf(dict(PARAMS, r_ohm=PLAN["r"]), 32, GRID, delays=False)
-        known = loop_params.loop(32, PLAN["icp"], PLAN["r"] + 2.5e3, PLAN["c2"], PLAN["kvp"], PLAN["df_lsb"], 2.0 ** -8,
-                                 PLAN["sigma_t"], PLAN["f_ref"])
+        known = loop_params.loop(32, PLAN["icp"], PLAN["r"] + 2.5e3, PLAN["c2"], PLAN["kvp"], PLAN["df_lsb"],
+                                 2.0 ** -budget.KI_TRACK, PLAN["sigma_t"], PLAN["f_ref"])
         self.assertAlmostEqual(budget.bandwidth(GRID, tf["closed"]) / 1e6, known["f3db_mhz"], delta=0.01 * known["f3db_mhz"])
         with self.assertRaises(budget.BudgetError):
             budget.loop_tf({k: v for k, v in PARAMS.items() if k != "rmid_ohm"}, 32, GRID)
@@ -54,6 +55,23 @@ class Loop(unittest.TestCase):
             budget.loop_tf(params, 32, GRID)
         with self.assertRaises(budget.BudgetError):
             budget.loop_tf(PARAMS, 34, GRID)
+
+
+class TrackingGear(unittest.TestCase):
+    def test_reset_value_read_from_registers(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "regs.sv")
+            with open(path, "w") as f:
+                f.write("      ki_acq_p         <= 4'd2;\n      ki_trk_p         <= 4'd9;\n"
+                        "        KI: {ki_trk_p, ki_acq_p} <= {clamp_ki(pwdata[7:4]), clamp_ki(pwdata[3:0])};\n")
+            self.assertEqual(loop_params.tracking_ki_shift(path), 9)
+            with open(path, "w") as f:
+                f.write("      ki_trk_p <= ki_next;\n")
+            with self.assertRaises(ValueError):
+                loop_params.tracking_ki_shift(path)
+
+    def test_budget_follows_registers(self):
+        self.assertEqual(budget.KI_TRACK, loop_params.tracking_ki_shift())
 
 
 class Integration(unittest.TestCase):

@@ -37,5 +37,27 @@ class Figures(unittest.TestCase):
             logic_bench.figures(case("logic_bench_garbled.txt"), ["slow_ref_errors"])
 
 
+    def test_sweep_lines_are_not_figures(self):
+        found = logic_bench.figures(case("logic_bench_sweep.txt"), ["failures", "slow_ref_errors"])
+        self.assertEqual(found, {"failures": 2, "slow_ref_errors": 2})
+
+
+class FractionBits(unittest.TestCase):
+    def test_reads_the_width(self):
+        for width in (11, 9):
+            text = f"module m;\n  localparam int F = {width};\nendmodule\n"
+            self.assertEqual(logic_bench.fraction_bits(text), width)
+
+    def test_design_file_gives_one_width(self):
+        with open(os.path.join(ROOT, "rtl", "korclk_logic.sv")) as f:
+            self.assertGreater(logic_bench.fraction_bits(f.read()), 0)
+
+    def test_missing_garbled_or_repeated_width_fails(self):
+        for text in ("module m;\nendmodule\n", "  localparam int F = eleven;\n",
+                     "  localparam int F = 11;\n  localparam int F = 10;\n"):
+            with self.assertRaises(logic_bench.BenchError):
+                logic_bench.fraction_bits(text)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -46,12 +46,78 @@ class Rising(unittest.TestCase):
             run.rising([0, 1, 2], [0, 1.8], 0.9)
 
 
+class DetectorGap(unittest.TestCase):
+    ICP = 450e-6
+    EDGES = 10e-9 + 10e-9 * np.arange(20)
+
+    def current(self, up_ps, dn_ps, offset_a=0.0, ripple_a=0.0):
+        """Up and down pulses at each edge (up first, 400 ps of reset overlap), plus a constant and a
+        3.2 GHz ripple between them, on a 1 ps grid."""
+        t = np.arange(0, 215e-9, 1e-12)
+        i = np.full_like(t, offset_a) + ripple_a * np.sin(2 * np.pi * 3.2e9 * t)
+        for e in self.EDGES + 0.5e-12:
+            i += self.ICP * ((t >= e) & (t < e + (up_ps + 400) * 1e-12))
+            i -= self.ICP * ((t >= e) & (t < e + (dn_ps + 400) * 1e-12))
+        return t, i
+
+    def test_pulse_charge_over_slope(self):
+        t, i = self.current(12.0, 0.0)
+        gap, mean = run.detector_gap(t, i, self.EDGES, self.ICP, 32)
+        self.assertAlmostEqual(gap * 1e12, 12.0, delta=0.05)
+        self.assertAlmostEqual(mean * 1e6, 0.54, delta=0.01)
+
+    def test_sign_follows_the_net_pulse(self):
+        t, i = self.current(0.0, 7.0)
+        gap, _ = run.detector_gap(t, i, self.EDGES, self.ICP, 32)
+        self.assertAlmostEqual(gap * 1e12, -7.0, delta=0.05)
+
+    def test_current_between_pulses_is_left_out(self):
+        t, i = self.current(3.0, 0.0, offset_a=-2.5e-6, ripple_a=20e-6)
+        gap, mean = run.detector_gap(t, i, self.EDGES, self.ICP, 32)
+        self.assertAlmostEqual(gap * 1e12, 3.0, delta=0.1)
+        self.assertLess(mean, -2e-6)
+
+    def test_missing_or_garbled_input_fails(self):
+        t, i = self.current(3.0, 0.0)
+        i[100] = float("nan")
+        for args in ((t, i, self.EDGES, self.ICP), (t[:10], i[:10], self.EDGES, self.ICP),
+                     (t, np.zeros(5), self.EDGES, self.ICP), (t, i * 0, self.EDGES[:1], self.ICP),
+                     (t, i * 0, self.EDGES, 0.0)):
+            with self.assertRaises(run.RunError):
+                run.detector_gap(*args, 32)
+
+
+class ForcedPoints(unittest.TestCase):
+    def times(self, lines):
+        text = " ".join(ln.lstrip("+") for ln in lines if ln.startswith(("Vgrid", "+")))
+        words = text.replace("Vgrid grid 0 PWL(", "").replace(")", "").split()
+        return np.array([float(x) for x in words[0::2]]), np.array([float(x) for x in words[1::2]])
+
+    def test_ruler_around_edges_and_pulses(self):
+        centres = [100e-9, 110e-9]
+        t, v = self.times(run.forced_points(centres, 100e-12))
+        self.assertTrue(np.all(np.diff(t) > 0))
+        for c in centres:
+            near = t[(t >= c - 100e-12 - 1e-15) & (t <= c + 100e-12 + 1e-15)]
+            self.assertEqual(len(near), 41)
+            self.assertLessEqual(np.diff(near).max(), 5e-12 + 1e-18)
+            pulse = t[(t > c + 100e-12) & (t <= c + run.PULSE_END_S + 1e-15)]
+            self.assertLessEqual(np.diff(pulse).max(), 10e-12 + 1e-18)
+            self.assertAlmostEqual(pulse[-1], c + run.PULSE_END_S, delta=1e-15)
+        # the corners alternate, so each one is a breakpoint
+        self.assertTrue(np.all(v[1:] != v[:-1]))
+
+    def test_points_before_zero_are_dropped(self):
+        t, _ = self.times(run.forced_points([50e-12], 100e-12))
+        self.assertGreater(t[1], 0)
+
+
 class PhaseErrors(unittest.TestCase):
     def waves(self, lag_ps):
         t = np.arange(0, 60e-9, 2e-12)
         ref = [5e-9 + k * 10e-9 for k in range(5)]
         div = [x + lag_ps * 1e-12 for x in ref]
-        return {"time": t, "refb": square(ref, t), "div": square(div, t)}
+        return {"time": t, "refd": square(ref, t), "divd": square(div, t)}
 
     def test_late_divider_is_positive(self):
         times, errs, _ = run.phase_errors(self.waves(20.0), VDD, 4e-9)
@@ -64,7 +130,7 @@ class PhaseErrors(unittest.TestCase):
 
     def test_slip_fails(self):
         t = np.arange(0, 40e-9, 2e-12)
-        w = {"time": t, "refb": square([5e-9, 15e-9, 25e-9], t), "div": square([5e-9], t)}
+        w = {"time": t, "refd": square([5e-9, 15e-9, 25e-9], t), "divd": square([5e-9], t)}
         with self.assertRaises(run.RunError):
             run.phase_errors(w, VDD, 4e-9)
 
@@ -289,10 +355,15 @@ class FittedDeck(unittest.TestCase):
         self.assertEqual(subckt_ports(self.FITTED, "korclk_analog"), ports)
 
     def test_transistor_blocks_as_in_the_top(self):
-        names = ("Xbias", "Xrefbuf", "Xpfd", "Xcp", "Xlf", "Xbb")
+        names = ("Xbias", "Xrefbuf", "Xdref", "Xddiv", "Xpfd", "Xcp", "Xlf", "Xbb")
         top = instances(self.ANALOG, names)
         self.assertEqual(set(top), set(names))
-        self.assertEqual(instances(self.FITTED, names), top)
+        fitted = instances(self.FITTED, names)
+        # the fitted deck reads the pump's current through an ammeter between out and vctl
+        self.assertEqual(fitted["Xcp"][7], "cp_out")
+        fitted["Xcp"][7] = "vctl"
+        self.assertEqual(fitted, top)
+        self.assertIn("Vcp_out cp_out vctl 0", open(self.FITTED).read())
 
     def test_deck_includes_kit_and_cells(self):
         e = dict(header="/h.spice", netlist="/n.spice", netlist_run="/reduced.spice", vdd=1.8, ndiv=33,
@@ -302,6 +373,70 @@ class FittedDeck(unittest.TestCase):
         self.assertIn("model/fitted_analog.spice", text)
         self.assertIn("bv_vmid0=9.000000e-01", text)
         self.assertNotIn("bv_icp", text)
+
+
+class OperatingPointFallback(unittest.TestCase):
+    """run_spice reruns a KLU deck without KLU when ngspice fell back to its transient operating
+    point, and fails when the sparse solver needs it too. A stand-in ngspice on PATH writes the log."""
+
+    def run_with(self, fails_with, klu=True, analysis="tran 1p 1n", finishes=False):
+        with tempfile.TemporaryDirectory() as folder:
+            fake = os.path.join(folder, "ngspice")
+            with open(fake, "w") as f:
+                f.write("#!/bin/sh\n"
+                        "deck=\"$2\"\n"
+                        "echo run >> " + os.path.join(folder, "calls") + "\n"
+                        f"if grep -q '{fails_with}' \"$deck\"; then echo 'Note: Transient op started';"
+                        + (" echo 'Note: Transient op finished successfully';" if finishes else "") + " fi\n"
+                        "echo 'ngspice done'\n")
+            os.chmod(fake, 0o755)
+            path = os.environ["PATH"]
+            os.environ["PATH"] = folder + os.pathsep + path
+            try:
+                lines = ["* deck", ".options method=trap" + (" klu" if klu else ""), "R1 a 0 1k", ".control",
+                         analysis, ".endc"]
+                text = run.run_spice(lines, "deck", {"dir": folder})
+                calls = open(os.path.join(folder, "calls")).read().count("run")
+                deck = open(os.path.join(folder, "deck.sp")).read()
+            finally:
+                os.environ["PATH"] = path
+        return text, calls, deck
+
+    def test_klu_failure_reruns_sparse(self):
+        text, calls, deck = self.run_with("method=trap klu")
+        self.assertEqual(calls, 2)
+        self.assertNotIn("klu", deck)
+        self.assertNotIn("transient op", text.lower())
+
+    def test_klu_success_runs_once(self):
+        _, calls, deck = self.run_with("never in the deck")
+        self.assertEqual(calls, 1)
+        self.assertIn("klu", deck)
+
+    def test_both_solvers_failing_is_an_error(self):
+        with self.assertRaises(run.RunError):
+            self.run_with("method=trap")
+
+    def test_sparse_failure_reruns_klu(self):
+        text, calls, deck = self.run_with("method=trap$", klu=False)
+        self.assertEqual(calls, 2)
+        self.assertIn("method=trap klu", deck)
+        self.assertNotIn("transient op", text.lower())
+
+    def test_noise_deck_accepts_a_finished_transient_op(self):
+        text, calls, deck = self.run_with("method=trap$", klu=False, analysis="noise v(a) I1 dec 4 1e4 1e7",
+                                          finishes=True)
+        self.assertEqual(calls, 1)
+        self.assertNotIn("klu", deck)
+
+    def test_noise_deck_with_an_unfinished_transient_op_is_an_error(self):
+        with self.assertRaises(run.RunError):
+            self.run_with("method=trap$", klu=False, analysis="noise v(a) I1 dec 4 1e4 1e7")
+
+    def test_oscillator_deck_reruns_even_when_the_transient_op_finished(self):
+        _, calls, deck = self.run_with("method=trap$", klu=False, finishes=True)
+        self.assertEqual(calls, 2)
+        self.assertIn("klu", deck)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 import os
 import sys
+import tempfile
 import unittest
 
 import numpy as np
@@ -36,6 +37,16 @@ def synthetic(skews_ps, charges_fc, decisions, step=1e-12, warm=pump.WARM_CYCLES
         pulse = (time >= start) & (time < start + 0.5e-9)
         current[pulse] = charge * 1e-15 / 0.5e-9
     return np.column_stack([time, ref, div, early, current])
+
+
+def with_out(data, skews_ps, bumps_v, level=0.9, warm=pump.WARM_CYCLES):
+    """data with an out column: level, plus a bump of bumps_v in the 1 ns after each cycle's edge."""
+    time = data[:, 0]
+    out = np.full_like(time, level)
+    for cycle, (skew, bump) in enumerate(zip(skews_ps, bumps_v)):
+        start = (cycle + warm + 0.5) * pump.PERIOD + min(skew, 0.0) * 1e-12
+        out[(time >= start + 0.3e-9) & (time < start + 0.8e-9)] += bump
+    return np.column_stack([data, out])
 
 
 class Staircase(unittest.TestCase):
@@ -183,6 +194,63 @@ class Cycles(unittest.TestCase):
             pump.read_data(os.path.join(ROOT, "tests", "cases", "pump_garbled.txt"))
         with self.assertRaises(pump.BenchError):
             pump.read_data(os.path.join(ROOT, "tests", "cases", "no_such_file.txt"))
+
+
+class Excursion(unittest.TestCase):
+    def test_largest_swing_either_sign(self):
+        skews = [-6.0, 6.0, 0.0]
+        data = synthetic(skews, [0.0, 0.0, 0.0], [1, 0, 1])
+        self.assertAlmostEqual(pump.excursion(with_out(data, skews, [0.012, -0.035, 0.020]), VDD, skews), 0.035,
+                               places=6)
+        self.assertAlmostEqual(pump.excursion(with_out(data, skews, [0.035, -0.012, 0.020]), VDD, skews), 0.035,
+                               places=6)
+
+    def test_cycles_beyond_the_span_are_left_out(self):
+        skews = [-40.0, 6.0, 0.0]
+        data = synthetic(skews, [0.0, 0.0, 0.0], [1, 0, 1])
+        self.assertAlmostEqual(pump.excursion(with_out(data, skews, [0.080, 0.010, 0.020]), VDD, skews), 0.020,
+                               places=6)
+
+    def test_missing_out_or_edge_fails(self):
+        skews = [-6.0, 6.0, 0.0]
+        data = synthetic(skews, [0.0, 0.0, 0.0], [1, 0, 1])
+        with self.assertRaises(pump.BenchError):
+            pump.excursion(data, VDD, skews)
+        with self.assertRaises(pump.BenchError):
+            pump.excursion(with_out(data, skews, [0.0, 0.0, 0.0]), VDD, skews + [1.0])
+        wide = [-40.0, 40.0, 30.0]
+        data = synthetic(wide, [0.0, 0.0, 0.0], [1, 0, 0])
+        with self.assertRaises(pump.BenchError):
+            pump.excursion(with_out(data, wide, [0.01, 0.01, 0.01]), VDD, wide)
+
+
+class ReadData(unittest.TestCase):
+    def test_column_count_is_checked(self):
+        skews = [-6.0, 6.0, 0.0]
+        data = synthetic(skews, [0.0, 0.0, 0.0], [1, 0, 1], step=20e-12)
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "pump_filter.txt")
+            np.savetxt(path, data, header="time ref div early current", comments="")
+            self.assertEqual(pump.read_data(path).shape[1], 5)
+            with self.assertRaises(pump.BenchError):
+                pump.read_data(path, 6)
+
+
+class Deck(unittest.TestCase):
+    def test_filter_load_puts_out_on_vctl(self):
+        text = pump.deck("header.spice", "cells.spice", [0.0], "data.txt", 5, load="filter")
+        self.assertIn("Vsense out vctl 0", text)
+        self.assertNotIn("Vhold", text)
+        self.assertIn("wrdata data.txt v(ref) v(div) v(early) i(vsense) v(out)", text)
+
+    def test_held_load_holds_out(self):
+        text = pump.deck("header.spice", "cells.spice", [0.0], "data.txt", 5)
+        self.assertIn("Vhold out 0 {vdd/2}", text)
+        self.assertNotIn("Vsense", text)
+
+    def test_unknown_load_fails(self):
+        with self.assertRaises(pump.BenchError):
+            pump.deck("header.spice", "cells.spice", [0.0], "data.txt", 5, load="open")
 
 
 if __name__ == "__main__":

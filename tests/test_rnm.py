@@ -100,21 +100,154 @@ class Transfer(unittest.TestCase):
     def test_fit_recovers_gains_and_delay(self):
         params = rnm.read_params(NOMINAL)
         freqs = np.array([0.2, 0.5, 1.0, 2.0, 3.0, 4.0, 6.0]) * 1e6
-        lp, li = rnm.open_loop_parts(params, 32, freqs)
+        lp, li = rnm.open_loop_parts(params, 32, freqs, 0.85e-12, 2.0 ** -9)
         loop = (1.2 * lp + 0.5 * li) * np.exp(-2j * math.pi * freqs * 1500e-12)
         a, b, delay = rnm.fit_loop(freqs, loop / (1 + loop), lp, li)
         self.assertAlmostEqual(a, 1.2, places=3)
         self.assertAlmostEqual(b, 0.5, places=3)
         self.assertEqual(delay, 1500.0)
+        a, b, delay = rnm.fit_loop(freqs, loop / (1 + loop), li, lp)
+        self.assertAlmostEqual(a, 0.5, places=3)
+        self.assertAlmostEqual(b, 1.2, places=3)
 
     def test_fitted_response_matches_linear_equations(self):
         params = rnm.read_params(NOMINAL)
-        f, g = rnm.fitted_response(params, 32, 1.0, 1.0, 0.0)
+        f, g = rnm.fitted_response(params, 32, 1.0, 1.0, 0.0, 1.4e-12, 2.0 ** -8, integral_delay_s=0.0)
         # loop_params.loop() at R + Rmid = 12.5 kOhm: 4.03 MHz, 0.41 dB (3.05 MHz, 0.58 dB at 10 kOhm)
         self.assertAlmostEqual(rnm.bandwidth(f, g) / 1e6, 4.03, delta=0.02)
         self.assertAlmostEqual(rnm.peaking(g), 0.41, delta=0.02)
-        f, g = rnm.fitted_response(dict(params, rmid_ohm=0.0), 32, 1.0, 1.0, 0.0)
+        f, g = rnm.fitted_response(dict(params, rmid_ohm=0.0), 32, 1.0, 1.0, 0.0, 1.4e-12, 2.0 ** -8,
+                                   integral_delay_s=0.0)
         self.assertAlmostEqual(rnm.bandwidth(f, g) / 1e6, 3.05, delta=0.02)
+
+    def test_detector_noise_sets_integral_gain(self):
+        params = rnm.read_params(NOMINAL)
+        _, wide = rnm.open_loop_parts(params, 32, [1e6], 0.5e-12, 2.0 ** -9)
+        _, narrow = rnm.open_loop_parts(params, 32, [1e6], 1.0e-12, 2.0 ** -9)
+        self.assertAlmostEqual(abs(wide[0] / narrow[0]), 2.0, places=9)
+
+
+class SecondOrder(unittest.TestCase):
+    """H = (2 z wn s + wn^2) / (s^2 + 2 z wn s + wn^2) at z = 1/sqrt(2): -3 dB at 2.058 fn and
+    2.090 dB of peaking. The parameters put the proportional pole far out and the integral path
+    without delay, so the loop fit has this form exactly."""
+    fn = 1e6
+    freqs = np.array([0.1, 0.2, 0.3, 0.5, 0.8, 1.2, 1.7, 2.3, 3.0, 3.8]) * 1e6
+    params = dict(rnm.read_params(NOMINAL), c2_f=1e-21, div_delay_s=0.0)
+
+    def response(self, freqs):
+        s = 2j * math.pi * np.asarray(freqs)
+        wn, z = 2 * math.pi * self.fn, 1 / math.sqrt(2)
+        return (2 * z * wn * s + wn ** 2) / (s * s + 2 * z * wn * s + wn ** 2)
+
+    def figures(self, h, weights=None):
+        weights = np.ones(len(h)) if weights is None else weights
+        return rnm.loop_figures(self.params, 32, self.freqs, h, weights, 0.85e-12, 2.0 ** -9, integral_delay_s=0.0)
+
+    def test_known_figures(self):
+        f3db, peak, (a, b, delay) = self.figures(self.response(self.freqs))
+        self.assertAlmostEqual(f3db / self.fn, 2.058, delta=0.005)
+        self.assertAlmostEqual(peak, 2.090, delta=0.005)
+        self.assertEqual(delay, 0.0)
+
+    def test_double_integral_gain_moves_figures(self):
+        lp, li = rnm.open_loop_parts(self.params, 32, self.freqs, 0.85e-12, 2.0 ** -9, 0.0)
+        _, _, (a, b, _) = self.figures(self.response(self.freqs))
+        loop = a * lp + 2 * b * li
+        f3db, peak, _ = self.figures(loop / (1 + loop))
+        self.assertGreater(peak, 2.09 + 0.5)
+        _, _, (_, b2, _) = self.figures(loop / (1 + loop))
+        self.assertAlmostEqual(b2 / b, 2.0, places=3)
+
+    def test_noisy_parts_and_jackknife(self):
+        rng = np.random.default_rng(7)
+        h = self.response(self.freqs)
+        inputs = np.full((8, len(self.freqs)), 1.0 + 0j)
+        noise = 0.01 * (rng.standard_normal(inputs.shape) + 1j * rng.standard_normal(inputs.shape))
+        outputs = h * inputs + noise
+        whole_h, weights, whole, spread = rnm.jackknife(inputs, outputs, self.figures)
+        self.assertAlmostEqual(whole[0] / self.fn / 1e0, 2.058, delta=0.05)
+        self.assertAlmostEqual(whole[1], 2.090, delta=0.1)
+        self.assertTrue(0 < spread[1] < 0.1)
+        self.assertTrue(np.all(weights > 0))
+
+    def test_wrong_sign_fails(self):
+        with self.assertRaises(rnm.RnmError):
+            self.figures(np.conj(self.response(self.freqs)))
+
+    def test_bad_weights_fail(self):
+        h = self.response(self.freqs)
+        with self.assertRaises(rnm.RnmError):
+            self.figures(h, np.zeros(len(h)))
+        with self.assertRaises(rnm.RnmError):
+            self.figures(np.where(self.freqs > 1e6, np.nan, h))
+
+
+class Jackknife(unittest.TestCase):
+    def test_error_of_a_mean(self):
+        values = np.array([1.0, 3.0, 2.0, 6.0, 4.0, 2.0, 5.0, 1.0])
+        inputs = np.ones((8, 1), complex)
+        outputs = values[:, None] + 0j
+
+        def figures(h, weights):
+            return float(h[0].real), 0.0
+        _, _, whole, spread = rnm.jackknife(inputs, outputs, figures)
+        self.assertAlmostEqual(whole[0], values.mean(), places=12)
+        self.assertAlmostEqual(spread[0], values.std(ddof=1) / math.sqrt(8), places=12)
+
+    def test_too_few_parts(self):
+        with self.assertRaises(rnm.RnmError):
+            rnm.jackknife(np.ones((2, 1), complex), np.ones((2, 1), complex), lambda h, w: (0.0, 0.0))
+
+
+class TonePlan(unittest.TestCase):
+    def test_each_tone_leaves_the_same_error(self):
+        params = rnm.read_params(NOMINAL)
+        freqs = np.array(rnm.TONES_MHZ) * 1e6
+        amplitudes, errors, own = rnm.tone_plan(params, 32, freqs, 0.85e-12, 2.0 ** -9)
+        lp, li = rnm.open_loop_parts(params, 32, freqs, 0.85e-12, 2.0 ** -9)
+        share = np.abs(1 / (1 + lp + li))
+        self.assertTrue(np.allclose(errors, amplitudes * share))
+        free = amplitudes < rnm.TONE_LARGEST_PS
+        self.assertTrue(np.allclose(errors[free], rnm.TONE_ERROR_PS))
+        self.assertTrue(np.all(errors <= rnm.TONE_ERROR_PS + 1e-12))
+        self.assertGreater(amplitudes[0], amplitudes[-1])
+        # the dsm alone leaves about LSB T_logic / sqrt(12) = 0.45 ps before the loop
+        self.assertTrue(0.3e-12 < own < 0.5e-12)
+
+
+class TracedTones(unittest.TestCase):
+    freqs = np.array([0.5e6, 1e6, 3e6])
+
+    def edges(self, cycles, noise_ps=0.0, seed=3):
+        k = np.arange(cycles)
+        grid = 2500.0 + 10000.0 * k
+        t = grid * 1e-12
+        x = sum(0.2 * np.sin(2 * math.pi * f * t) for f in self.freqs)
+        y = sum(0.2 * g * np.sin(2 * math.pi * f * t) for f, g in zip(self.freqs, [1.1, 0.7, 0.3]))
+        y = y + noise_ps * np.random.default_rng(seed).standard_normal(cycles)
+        return grid + x, grid + y + 40.0
+
+    def test_parts_give_known_gains_and_error(self):
+        refs, divs = self.edges(16000, noise_ps=0.1)
+        inputs, outputs, errors = rnm.tone_amplitudes(refs, divs, self.freqs, 8)
+        self.assertEqual(inputs.shape, (8, 3))
+        h = outputs.sum(0) / inputs.sum(0)
+        self.assertTrue(np.allclose(np.abs(h), [1.1, 0.7, 0.3], atol=0.02))
+        # white noise of 0.1 ps over 16000 samples: each quadrature within 0.1 sqrt(2/16000) ps
+        expected = 0.1 * math.sqrt(2 / 16000) / 0.2
+        error = 1 / rnm.tone_weights(inputs, outputs)
+        self.assertTrue(np.all((error > 0.5 * expected) & (error < 2.5 * expected)))
+
+    def test_short_record_fails(self):
+        refs, divs = self.edges(400)
+        with self.assertRaises(rnm.RnmError):
+            rnm.tone_amplitudes(refs, divs, self.freqs, 8)
+
+    def test_garbled_trace_fails(self):
+        refs, divs = self.edges(4000)
+        with self.assertRaises(rnm.RnmError):
+            rnm.tone_amplitudes(refs, np.delete(divs, 2000), self.freqs, 4)
 
 
 class Figures(unittest.TestCase):
@@ -210,6 +343,13 @@ class Parameters(unittest.TestCase):
         band, code = rnm.preset_for(params, 33)
         self.assertAlmostEqual(rnm.vco_frequency(params, band, code), 3.3e9, delta=1.0)
 
+    def test_lock_code_in_a_given_band(self):
+        params = rnm.read_params(NOMINAL)
+        band = int(params["lock_band"])
+        for ndiv in (32, 33):
+            code = rnm.lock_code(params, ndiv, band)
+            self.assertAlmostEqual(rnm.vco_frequency(params, band, code), ndiv * 1e8, delta=1.0)
+
     def test_vco_table(self):
         params = rnm.read_params(NOMINAL)
         band = params["lock_band"]
@@ -218,6 +358,61 @@ class Parameters(unittest.TestCase):
         self.assertAlmostEqual(rnm.vco_frequency(params, 0, 128) / 2.99e9, 1.0, places=6)
         self.assertAlmostEqual(rnm.vco_frequency(params, 15, 128) / 3.53e9, 1.0, places=6)
         self.assertAlmostEqual(rnm.lsb_hz(params) / 0.25e6, 1.0, places=3)
+
+
+class Unpinned(unittest.TestCase):
+    """phase_transfer leaves out a figure whose jackknife error stays over its limit after
+    RECORDS_MAX records, and keeps the one that is pinned."""
+
+    class FakeRunner:
+        ndiv = 32
+
+        def __init__(self, params, sigma):
+            self.params = params
+            self.sigma = sigma
+            self.records = 0
+
+        def transfer_run(self, name, amplitudes, record_us, changes):
+            self.records += 1
+            parts = np.ones((rnm.PARTS, len(amplitudes)), complex)
+            # a phase record whose spread, with the injected noise, is the detector's sigma
+            rest_ps = math.sqrt(self.sigma ** 2 - changes["bb_noise_s"] ** 2) * 1e12
+            return parts, parts, rest_ps * np.array([1.0, -1.0] * 50)
+
+    def run_with(self, f3db_error_hz, peak_error_db):
+        params = rnm.read_params(NOMINAL)
+        saved = rnm.jackknife, rnm.loop_figures
+
+        def jackknife(inputs, outputs, figures):
+            return np.ones(len(rnm.TONES_MHZ), complex), np.ones(len(rnm.TONES_MHZ)), \
+                (3.2e6, 0.4), (f3db_error_hz, peak_error_db)
+        rnm.jackknife = jackknife
+        rnm.loop_figures = lambda *a, **k: (3.2e6, 0.4, (1.0, 1.0, 300.0))
+        try:
+            sigma = 0.85e-12
+            r = self.FakeRunner(params, sigma)
+            return r, rnm.phase_transfer(r, params, sigma, "transfer", "transfer", [])
+        finally:
+            rnm.jackknife, rnm.loop_figures = saved
+
+    def test_peaking_left_out_bandwidth_kept(self):
+        r, (f3db, peak, unpinned) = self.run_with(0.05e6, 0.2)
+        self.assertEqual(r.records, rnm.RECORDS_MAX)
+        self.assertAlmostEqual(f3db, 3.2)
+        self.assertIsNone(peak)
+        self.assertEqual(len(unpinned), 1)
+        self.assertIn("peaking known to", unpinned[0])
+
+    def test_both_pinned(self):
+        r, (f3db, peak, unpinned) = self.run_with(0.05e6, 0.05)
+        self.assertEqual(r.records, 1)
+        self.assertEqual((f3db, peak, unpinned), (3.2, 0.4, []))
+
+    def test_bandwidth_left_out(self):
+        _, (f3db, peak, unpinned) = self.run_with(0.3e6, 0.05)
+        self.assertIsNone(f3db)
+        self.assertEqual(peak, 0.4)
+        self.assertIn("-3 dB known to", unpinned[0])
 
 
 if __name__ == "__main__":

@@ -42,7 +42,7 @@ ref 100 MHz ─► buffer ─┬──────────► PFD ──► 
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of this work (2026-12-22), which runs `make test`, unless a row names another run. Corners: tt is 1.8 V and 27 °C; ss_hot is
+Figures from `.ci/run` on a clean clone of commit 2ce2061 (2026-12-23, SIGNOFF OPEN, exit 0), which runs `make test`, unless a row names another run. Corners: tt is 1.8 V and 27 °C; ss_hot is
 1.71 V, 125 °C with resistors and capacitors high; ff_cold is 1.89 V, -40 °C with them low. The
 source column says whether a figure comes from transistors (schematic with estimated wire loads),
 the real-number model or a model estimate. Pending means listed in `signoff/pending` with its reason.
@@ -51,95 +51,98 @@ the real-number model or a model estimate. Pending means listed in `signoff/pend
 
 | row | limit | tt | ss_hot | ff_cold | source | state |
 |---|---|---|---|---|---|---|
-| range_low: coverage low (GHz) | <= 3.17 | 2.9925 | 2.8369 | 3.1530 | transistors, `vco` | met |
-| range_high: coverage high (GHz) | >= 3.33 | 3.5316 | 3.3704 | 3.6973 | transistors, `vco` | met |
-| band_overlap (% of a step) | >= 30 | 98.12 | 71.13 | 138.15 | transistors, `vco` | met |
-| jitter, 10 kHz to 50 MHz (ps rms), divide by 32 / 33 | <= 1.5 (stretch 1.1) | 0.675 / 0.698 | 0.873 / 0.903 | 0.583 / 0.600 | model estimate, `model` | met |
-| power, locked at 3.3 GHz (mW) | <= 36 at tt | 11.86 | 10.21 | 13.13 | transistors, `loop` ten-cycle run | met |
-| ref_spur (dBc) | <= -42 | -54.44 | -56.26 | -51.69 | transistors, `spur` | met |
-| static_phase_error, worst of 30 samples (ps) | <= 30 | 56.01 | 87.23 | 42.10 | transistors under mismatch, `spe` | pending |
-| bandwidth, -3 dB (MHz), divide by 32 / 33 | 2 to 4.5 | 2.79 / 2.71 | 2.96 / 2.79 | 3.01 / 2.84 | model, `model` | met |
-| peaking (dB), divide by 32 / 33 | <= 1.5 | 0.30 / 0.38 | 0.35 / 0.38 | 0.38 / 0.39 | model, `model` | met |
-| divider_low (GHz) | <= 2.8 | <= 2.771 | <= 2.771 | <= 2.762 | transistors (schematic), `div` | met (bound: the chirp's end) |
-| divider_high (GHz) | >= 3.6 | >= 3.637 | >= 3.638 | >= 3.645 | transistors (schematic), `div` | met (bound: the chirp's end) |
-| monitor_count (counts) | <= 2 | 0 / 0 | 0 / 0 | 1 / 1 | model with the real logic | met |
+| range_low: coverage low (GHz) | <= 3.17 | 2.9600 | 2.8176 | 3.1037 | transistors, `vco` | met |
+| range_high: coverage high (GHz) | >= 3.33 | 3.4917 | 3.3493 | 3.6363 | transistors, `vco` | met |
+| band_overlap (% of a step) | >= 30 | 92.37 | 62.37 | 136.82 | transistors, `vco` | met |
+| jitter, 10 kHz to 50 MHz (ps rms), divide by 32 / 33 | <= 1.5 (stretch 1.1) | 0.651 / 0.674 | 0.821 / 0.855 | 0.582 / 0.599 | model estimate, `model` | met |
+| power, locked at 3.3 GHz (mW) | <= 36 at tt | 14.38 | 12.25 | 15.78 | transistors, `loop` ten-cycle run | met |
+| ref_spur (dBc) | <= -42 | -57.90 | -59.94 | -54.52 | transistors, `spur` | met |
+| static_phase_error, worst of 30 samples (ps) | <= 30 | 56.04 | 79.06 | 41.90 | transistors under mismatch, `spe` | pending |
+| bandwidth, -3 dB (MHz), divide by 32 / 33 | 2 to 4.5 | 2.71 / 2.58 | 2.52 / 2.55 | 3.10 / 2.87 | model, `model` | met |
+| peaking (dB), divide by 32 / 33 | <= 1.5 | 0.58 / 0.68 | 0.50 / 0.56 | 0.40 / 0.52 | model, `model` | met |
+| divider_low (GHz) | <= 2.8 | <= 2.770 | <= 2.771 | <= 2.762 | transistors (schematic), `div` | met (bound: the chirp's end) |
+| divider_high (GHz) | >= 3.6 | >= 3.637 | >= 3.637 | >= 3.645 | transistors (schematic), `div` | met (bound: the chirp's end) |
+| monitor_count (counts), divide by 32 / 33 | <= 2 | 0 / 1 | 1 / 0 | 1 / 1 | model with the real logic | met |
 | monitor_flag (windows) | <= 1 | 0.625 | 0.625 | 0.625 | model with the real logic | met |
 | monitor_false_flags | 0 | 0 | 0 | 0 | model with the real logic | met |
-| settling (cycles), divide by 32 / 33 | <= 40 | 15 / 76 | 52 / 51 | 132 / 17 | settling run, VCO and divider fitted to the corner, the rest transistors, `loop` | pending |
-| model_agreement (%), divide by 32 / 33 | <= 20 | 6.7 / 77.6 | 75.0 / 64.7 | 89.4 / 11.8 | model against that settling run, `loop` | pending |
+| settling (cycles), divide by 32 / 33 | <= 40 | 16 / 16 | 15 / 16 | 11 / 12 | settling run, VCO and divider fitted to the corner, the rest transistors, `loop` | met |
+| model_agreement (%), divide by 32 / 33 | <= 20 | 0.0 / 0.0 | 6.7 / 0.0 | 27.3 / 16.7 | model against that settling run, `loop` | pending |
 | calibration_fail (errors) | 0 | 0 | | | logic bench | met |
 | logic_bench (failures) | 0 | 0 | | | logic bench | met |
 | setup_slack, hold_slack, flow_drc | see limits | - | | | OpenROAD flow, not built | pending |
-| lock_time (us), stretch | <= 40 | 37.34 | 37.34 | 37.34 | model with the real logic | met |
+| lock_time (us), stretch | <= 40 | 38.22 | 38.22 | 38.22 | model with the real logic | met |
 
 Project rows:
 
 | row | limit | tt | ss_hot | ff_cold | source | state |
 |---|---|---|---|---|---|---|
-| ten_cycle_loop (faults), divide by 32 / 33 | 0 | 1 / 0 | 1 / 1 | 0 / 0 | transistors, `loop` | pending |
-| integral_sign (% of the gap closed) | >= 75 | 96.88 | | | transistors, `sign` | met |
-| pump_skew, zero-charge skew (ps) | -1 to 1 | +0.038 | -0.122 | +0.889 | transistors, `pump` | met |
-| detector_balance, distance from the pump's (ps) | <= 2 | 0.298 | 0.136 | 1.162 | transistors, `pump` | met |
+| ten_cycle_loop (faults), divide by 32 / 33 | 0 | 0 / 1 | 0 / 1 | 0 / 1 | transistors, `loop` | pending |
+| detector_gap (ps), divide by 32 / 33 | <= 5 | 0.039 / 0.561 | 0.823 / 1.223 | 0.920 / 0.311 | settling run, `loop` | met |
+| peaking_extreme (dB), divide by 32 / 33 | <= 1.5 | 0.88 / 1.14 | 0.97 / 1.04 | 0.74 / 0.91 | model at DR-1's four extremes, `model` | met |
+| integral_sign (% of the gap closed) | >= 75 | 131.25 | | | transistors, `sign` | met |
+| pump_skew, zero-charge skew (ps) | -1 to 1 | -0.521 | -0.650 | +0.533 | transistors, `pump` | met |
+| detector_balance, distance from the pump's (ps) | <= 2 | 0.521 | 0.650 | 0.800 | transistors, `pump` | met |
+| pump_filter_skew, zero-charge skew on the loop filter (ps) | -5 to 5 | -0.158 | -1.081 | +0.549 | transistors, `pump` | met |
+| crossing rows: start-up (ns), swing (V), duty error (%), miscounts | 40, 0.8, 2, 0 | | 17.42, 0.938, 1.08, 0 | 10.85, 1.203, 0.70, 0 | transistors, `crossing` at ss, -40 C and ff, 125 C, 1.71 V | met |
 
 Every jitter figure is an estimate. ngspice's devices are silent in transient, so `model/budget.py`
 combines .noise of the pump, filter and VCO with the VCO's impulse sensitivity function (from charge
 kicks in one transient), the -150 dBc/Hz reference floor, and the modulator and bang-bang terms, each
 shaped by the loop (`doc/plots/phase_noise_tt.png`). Divider and buffer noise is not estimated.
+Bandwidth and peaking are measured at the locked loop's own detector noise (0.78 to 1.02 ps), with
+tones that leave 0.15 ps each at the detector and a fit.
 
-The transistor warm-up's own test checks the code and the divider period but not the phase error.
-At ss_hot it passes at +156 and +109 ps (divide by 32 and 33), and at tt, divide by 32, with every
-decision early and the code still falling, so one segment of the ten-cycle run gets a code step of
-the wrong sign. In the settling run the error falls from 50 ps to about 10 ps in 10 to 30 cycles
-and then drifts by 5 to 10 ps over 50 to 100 cycles while the integral path walks off its preset,
-which the 5 ps band counts as settling. The model has no such drift, so model_error_pct is met only
-at tt, divide by 32, and ff_cold, divide by 33. The whole transistor loop (`make lock`, run with R at
-10 kOhm and not repeated since) at tt, divide by 32, settled in 11 cycles with a settled error of
-1.4 ps but failed the locked test (code drift 0.19 LSB, every decision early). The spur bench
-measures its own Kvp after a 10 ns warm-up (85.98 MHz/V at tt against 99.66 settled in the VCO
-bench); with the settled value the tt spur would read about 1.3 dB higher, still met.
+The ten-cycle faults at divide by 33 are the transistor warm-up counted off balance (100, 86 and 0 %
+early at tt, ss_hot and ff_cold, within 4 ps, its code trailing a lock code that still drifts); every
+divider period counts the ratio and every segment's charge and code step has the right sign.
+model_agreement misses at ff_cold, divide by 32 (model 14 cycles, fitted run 11): the fitted loop's
+pump gives about 10 % more charge per picosecond than its DC current, which the model takes.
 
 ### Design budgets
 
 | figure | budget | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
-| Kvp at vmid near 3.2 GHz (MHz/V) | 100 +-15 % | 99.66 | 105.00 | 102.55 | `vco` |
-| fine LSB (MHz) | 0.25 +-15 % | 0.2423 | 0.2355 | 0.2575 | `vco` |
-| fine range over the largest band step | >= 1.3 | 1.95 | 1.69 | 2.35 | `vco` |
-| band step at 3.2 GHz (MHz) | <= 37 | 30.33 | 35.22 | 26.58 | `vco` |
+| Kvp at vmid near 3.2 GHz (MHz/V) | 100 +-15 % | 91.60 | 89.64 | 103.24 | `vco` |
+| fine LSB (MHz) | 0.25 +-15 % | 0.2418 | 0.2309 | 0.2569 | `vco` |
+| largest band step, any band (MHz) | <= 37 at 3.2 GHz | 38.07 | 38.83 | 36.83 | `vco` |
 | fine bank monotonic | yes | yes | yes | yes | `vco` |
-| tank swing (V differential peak) | >= 0.8 at ss_hot | 1.179 | 1.063 | 1.220 | `vco` |
-| ckp duty (%) | 50 +-2 | 50.50 | 50.43 | 49.01 | `vco` |
-| core / buffer power (mW) | <= 12 / <= 10 | 6.97 / 2.61 | 6.18 / 2.18 | 7.35 / 2.98 | `vco` |
-| smallest retiming margin (ps) | >= 50 (DR-9) | 237.8 | 149.6 | 205.9 | `div` |
-| divider power at 3.3 GHz (mW) | <= 3 | 0.449 | 0.411 | 0.489 | `div` |
-| Icp*(R + Rmid), divide by 32 (V) | 4.5 +-10 % | 4.53 | 4.29 | 4.78 | `loop` |
-| vctl ripple at the VCO frequency, divide by 32 / 33 (mV pk-pk) | - | 83.7 / 88.1 | 58.7 / 60.5 | 102.1 / 111.1 | `loop` |
-| detector balance under mismatch, worst bracket edge (ps) | <= 10 | 7.7 | 10.5 | 5.5 | `spe` (pending) |
+| tank swing (V differential peak) | >= 0.8 at ss_hot | 1.210 | 1.050 | 1.233 | `vco` |
+| ckp / ckdiv duty (%) | 50 +-2 | 51.10 / 50.27 | 50.92 / 50.12 | 51.48 / 51.74 | `vco` |
+| core / buffer power (mW) | <= 12 / <= 10 | 8.68 / 3.41 | 7.31 / 3.12 | 9.21 / 3.78 | `vco` |
+| smallest retiming margin (ps) | >= 50 (DR-9) | 237.7 | 150.6 | 205.6 | `div` |
+| divider power at 3.3 GHz (mW) | <= 3 | 0.452 | 0.416 | 0.492 | `div` |
+| Icp*(R + Rmid), divide by 32 (V) | 4.5 +-10 % | 4.53 | 4.28 | 4.79 | `loop` |
+| vctl ripple at the VCO frequency, divide by 32 / 33 (mV pk-pk) | - | 61.2 / 68.7 | 42.4 / 49.0 | 83.4 / 89.0 | `loop` |
+| detector balance under mismatch, worst bracket edge (ps) | <= 10 | | 13.32 (worst of the three corners) | | `spe` (pending) |
+
+The largest band step is taken over all bands; at 3.2 GHz the step is 36.37 MHz at ss_hot
+(`doc/crossings.md`).
 
 ### Run time
 
-`make test` on a clean clone took 46 minutes (2762 s) on this 8-core machine, for the version before
-the last one, which differs from it in documents, the pending list and printed lines only. Its time
-per bench, as it printed them (runs include the faults' reruns of the model, pump and logic
-benches):
+`make test` on a clean clone of 5e800dd took 62 minutes (3694 s) on this 8-core machine, while a
+one-core layout job shared it. Its time per bench, as it printed them, against the plan's budget
+(runs include the faults' reruns of the model, pump and logic benches):
 
-| bench | runs | wall, summed (min) | longest run (min) | CPU (min) |
-|---|---|---|---|---|
-| loop | 6 | 112.8 | 24.5 | 107.9 |
-| model | 12 | 34.4 | 3.9 | 35.8 |
-| sign | 1 | 27.1 | 27.1 | 27.0 |
-| spe | 90 | 20.9 | 0.4 | 19.9 |
-| div | 3 | 10.4 | 3.6 | 14.9 |
-| vco | 3 | 10.4 | 3.6 | 12.9 |
-| pump | 6 | 10.8 | 1.9 | 10.8 |
-| spur | 3 | 8.4 | 2.9 | 9.6 |
-| logic | 2 | 0.7 | 0.3 | 0.7 |
-| all | | | | 239.4 |
+| bench | runs | wall, summed (min) | longest run (min) | budget (min) | CPU (min) |
+|---|---|---|---|---|---|
+| loop | 6 | 178.7 | 31.9 | 65 | 167.2 |
+| model | 12 | 46.9 | 4.8 | 30 | 46.5 |
+| sign | 1 | 35.8 | 35.8 | 15 | 34.9 |
+| spe | 90 | 29.3 | 0.5 | 20 | 28.3 |
+| pump | 6 | 12.0 | 2.3 | 8 | 22.0 |
+| div | 3 | 12.7 | 4.8 | 14 | 18.2 |
+| vco | 3 | 12.3 | 4.2 | 12 | 14.9 |
+| spur | 3 | 9.8 | 3.5 | 8 | 11.0 |
+| crossing | 2 | 1.8 | 0.9 | 5 | 2.5 |
+| logic | 2 | 1.0 | 0.5 | 1 | 1.0 |
+| all |  |  |  | 178 | 346.6 |
 
-The run ended SIGNOFF OPEN. The CPU time is over the 180-minute aim that lets a 2-core machine
-finish within CI's 120 minutes, and is listed in `signoff/pending` (ci_cpu_budget). Most of the
-loop bench's 18 CPU-minutes a run go to the transistor warm-up and ten-cycle run (about 9.5
-minutes) and the settling run (about 4.3 minutes).
+The run of 2ce2061, with `make lock` sharing the machine, took 61 minutes and 323.3 CPU-minutes.
+
+All six loop runs now run to the end (in the run of 259f282 two stopped early); alone, each takes
+23 to 25 CPU-minutes (`signoff sim ... loop` at each corner and ratio on 6633bee). The CPU time is
+over the 180-minute aim and is listed in `signoff/pending` (ci_cpu_budget).
 
 ## Set-up and use
 
@@ -152,7 +155,7 @@ that every failing item is on the pending list, which is not a sign-off.
 | target | what it runs |
 |---|---|
 | `make test` | the unit tests, the RTL benches, `signoff run signoff/korclk.toml`, then `signoff/pending` and the wall and CPU time per bench (CI runs it through `.ci/run`) |
-| `make lock` | the whole transistor loop at tt, divide by 32 (about 36 minutes), and `doc/plots/lock_tt.png` |
+| `make lock` | the whole transistor loop at tt, divide by 32, and `doc/plots/lock_tt.png`; on a clean clone of 2ce2061 with the whole run's warm-up change committed after it, the loop locked in 50 minutes (14 cycles, +0.029 ps, the model 7.1 % apart) and the plot was drawn. The plot is drawn whenever the run printed `locked = 1`; the target then ends with signoff's status, 1 there, because the whole run makes neither ten_cycle_loop nor detector_gap, which signoff counts as rows without a value (pending loop_full_transistor_lock) |
 | `make rtl-test` | the integral path's bench and the reset test in Icarus |
 | `make unit-test` | the Python tests of every measurement |
 | `make model-sweep` | the model's VCO table shifted -35 to +35 MHz in 1 MHz steps at both ratios (DR-4) |
@@ -160,48 +163,64 @@ that every failing item is on the pending list, which is not a sign-off.
 ## Loop runs
 
 The `loop` bench (`model/run.py loop`) starts every run from the same deck's own state. A 42 ns open
-pre-run gives the divider's phase and frequency, the reference is placed on that phase, and a
-closed-loop warm-up acquires the integral code (Ki 2^0, then 2^-3) and averages it over 280 to 360
-ns. Where the divider's start-up counts one VCO cycle otherwise than in the
-pre-run and the warm-up fails, the warm-up runs again on its own start-up phase. The averaged code
-is the preset. A run counts as locked only when the code moves less than 0.1 LSB over
-the last 50 cycles, 25 to 75 % of the decisions are early, the settled phase error is within 30 ps
-and the divider period equals the reference's. An unlocked run exits non-zero.
+pre-run gives the divider's phase, its frequency and the reference's delay from the pad to the
+detector inputs, and the reference is placed so that the detector inputs meet the divider's edges.
+A closed-loop warm-up in the same deck then acquires the integral code. Its integral path creeps at
+Ki 2^-9 while the bias and the pump's replica loop settle, acquires at 2^-3 and halves Ki in steps
+(to 2^-5 in the transistor deck and 2^-7 in the fitted one), and the code is averaged over the last
+gear. The ten-cycle run's transistor warm-up stops at 2^-4 and is judged over 350 to 560 ns, because
+it needs a balanced start more than a precise code. A warm-up is accepted only when its code and divider
+period have settled and, over that gear, 25 to 75 % of the detector's decisions are early and the
+mean phase error is within 15 ps. The settling and ten-cycle runs continue the accepted warm-up's
+deck in the tracking gear (Ki 2^-9, read from ki_trk's reset value), with the reference stepped
+50 ps early for the settling run. A run counts as locked only when the code moves less than 0.1
+LSB over the last 50 cycles, 25 to 75 % of the decisions are early, the settled phase error is
+within 30 ps and the divider period equals the reference's. The phase error is read at the PFD's
+and the detector's own inputs.
 
 A transistor loop pair takes over 30 minutes at every corner, so CI uses the two runs that the
 specification allows at every corner. In the settling run only the oscillator and the divider are
 behavioural (`model/fitted_analog.spice`), fitted to that corner's transistors in the same command:
 Kvp against vctl itself, the fine LSB, the frequency at vmid's idle level and the divider delay. The
-bias, reference buffer, PFD, pump, filter and detector are the transistor cells, wired as in
-`cells/korclk_analog.spice`. The divider's output reaches the PFD and the detector through two kit
-inverters a side, the bias drives the VCO tail's diode, and the proportional varactor loads vctl
-with its gates held at the tank's measured common mode. The pre-run of this deck reads only the
-divider's phase, because the preset sets its frequency. Its warm-up halves Ki from 2^0 to 2^-5
-(from 280, 440, 600, 760 and 920 ns) and averages the code over 1000 to 1200 ns, because the
-pump's offset puts the lock code about 10 LSB above the preset. The real-number model is then run
+bias, reference buffer, final drivers, PFD, pump, filter and detector are the transistor cells,
+wired as in `cells/korclk_analog.spice`, and an ammeter between the pump and vctl reads the pump's
+pulses. The deck's largest step is 50 ps, with time points forced every 5 ps within 100 ps of each
+expected detector-input edge and every 10 ps over the pump's pulses to 1.5 ns after it. The real-number model is then run
 from the same start on parameters from the same command's transistor runs (the open-loop table,
 pump gain, Kvp and divider delay, with the model bench's detector and C2 decks), and
-model_error_pct compares its settling with this run's. A ten-cycle transistor run, which continues
-the warm-up's deck in the tracking gear, checks that every divider period counts the ratio and that
-a reference moved 30 ps early or late for three cycles gets pump charge and a code step of the right
-sign (row ten_cycle_loop). `make lock` runs the whole transistor loop at tt.
+model_error_pct compares its settling with this run's. The ten-cycle transistor run starts its
+warm-up from the open-loop count moved by the fitted warm-up's lock offset. It checks that every
+divider period counts the ratio and that a reference moved 30 ps early or late for three cycles
+gets pump charge and a code step of the right sign, and a warm-up off balance counts as one more
+fault (row ten_cycle_loop). `make lock` runs the whole transistor loop at tt, divide by 32.
 
-vctl carries 59 to 111 mV peak to peak of ripple at the VCO frequency (84 and 88 mV at tt), coupled
-through the proportional varactor. The lock plot therefore shows each reference cycle's mean of
-vctl. At the end of the warm-up the pump's mean output is -2.6 to -3.4 uA at tt and ff_cold, as
-much charge as -60 to -69 ps of phase error, which the integral path takes up with a code about
-10 LSB above the open-loop count. The ripple does not explain it: in the pump bench (out held at vmid, zero skew), a 40 mV,
-3.2 GHz ripple on out moves the mean output by +0.5 uA (the pump bench's deck at tt with a sine on its out source, run by hand). Its cause is open (`signoff/pending`,
-pump_lock_offset).
+`loop.detector_gap_ps` is each pump pulse's charge above the current between pulses, over the last
+49 cycles of the settling run, divided by Icp. The loop settles where the detector balances, so the
+gap is the phase at which the pump would balance against it. The equal final drivers brought the
+pump's mean output in lock from -2.6 uA to about -0.5 uA, and the dummy switches on the pump's
+output took the remaining -13 ps of Icp away (`doc/failures.md`). The lock code now lies within a
+quarter LSB of the open-loop count.
 
 ## Design notes
 
 - **Detector.** The detector is a symmetric arbiter. Each input clocks its own half of a StrongARM
   latch, and the first rising edge wins, so the balance point does not depend on the latch delay.
+- **Detector inputs.** ref and div each reach the PFD and the detector through one `det_driver`
+  (two inverters, 3/1.5 um output) with an equal 10 fF route, because the kit flip-flops'
+  clock-to-Q grows with input slew and the arbiter's does not in the same way. The pump, spe, spur,
+  div and model benches drive the detectors through the same cells.
+- **VCO core.** Both cross-coupled pairs are low-Vt. With regular-Vt pairs the stack took 1.69 of
+  the 1.71 V at ss, -40 C and the core did not oscillate (`doc/crossings.md`).
+- **Logic.** Lock is declared when the divider count accumulated since the gear shift is within 1 of
+  its target over two windows or more, and held while it stays within 2, so a slipping loop never
+  stays locked. A reference whose heartbeats keep arriving with gaps of 12 divider cycles or more is
+  marked slow and ends in CAL_FAIL; a missing one sets ref_lost.
 - **Pump.** Both currents are steered by identical low-Vt NMOS switches (nine instances of the
   replica's device each), driven by make-before-break NAND pairs from the PFD's kit flip-flops. The
-  down driver is 0.93 of the up driver, because out is the up switch's source but the down switch's
-  drain.
+  down driver is 0.912 of the up driver, because out is the up switch's source but the down switch's
+  drain. Both switches on out are NMOS, so their gate edges kick out the same way. A 15 um dummy on
+  out for each, driven by its own inverter of up or dn, takes the kick back: on the loop filter the
+  zero-charge skew moved from +14.4 ps to -0.16 ps at tt (row pump_filter_skew).
 - **Fine bank.** Every unit is an inversion-mode NMOS varactor driven by its own two-inverter buffer
   on vdda. The loop runs merge the units whose bits hold still into one device group with m on the
   kit devices, which is exact for a nominal run.

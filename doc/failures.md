@@ -120,6 +120,142 @@ Each entry gives the change or symptom, its cause, the fix and the run that show
   points: at 20 ps steps a 4.5 ps lag read either way, the code drifted and the settled error was
   4.5 ps. Fix: 5 ps steps in the behavioural loop (the transistor detector has no such quantisation).
 
+- The PFD and the detector disagreed in the loop (R-14): the reference reached both from a kit buf_1
+  with a 10 fF route, the divider from the retiming inverter, and the kit flip-flops' clock-to-Q
+  grows with input slew. The pump's mean output in lock was -1.5 to -3.4 uA. Fix: both inputs go
+  through equal det_driver cells with equal routes, in the loop, the fitted deck and the pump, spe,
+  spur, div and detector decks. Run: tt, divide by 33, fitted settling run, mean output -0.52 uA
+  and a pulse-charge gap of -11.6 ps (`signoff sim ... loop --corner tt --at ndiv=33`).
+- The gap that remains is the pump's own (pending korclk:spec:detector_gap). Cause, from the pump
+  bench's deck run by hand at tt with 60 cycles a case: with out held at vdd/2 the pulse charge at
+  zero skew is -0.05 ps of Icp, with out on the loop filter -13.3 ps, and with 100 pF added on vctl
+  -0.2 ps; with the filter the charge against skew is a straight line of slope one, offset by
+  -13.3 ps from -20 to +20 ps. Switching transients of the pair drivers move out by 30 to 40 mV
+  during each pulse, and the charge on the sources' tp and tn nodes follows it. Attempts, same
+  decks: (1) half-size dummy switches on out driven by upb and dnb: -9.7 ps on the filter, and the
+  held pump moved to -5.6 ps; (2) the dummies with equal up and down drivers: -3.4 ps on the filter
+  but +1.64 ps held, outside the pump_skew row, and the planted equal-driver fault would no longer
+  move detector_balance; (3) neither was taken into the cells. The pump's timing needs a redesign of
+  the switch pairs' drive.
+- Third attempt, taken: a 15 um lvt dummy on out for each switch, source and drain both on out,
+  each driven by a small inverter of up or dn inside cp, and the PFD's down driver retrimmed from
+  0.93 to 0.912 of the up driver because the inverters load up and dn (the held zero had moved by
+  -1.7 ps). The inverters trail up and dn by about 57 ps at both edges. upb and dnb lag at turn-on
+  but lead at turn-off, because both gates of a pair are high at each change-over, so dummies on
+  them left out raised at both edges. 18 and 36 um dummies overshot (-4.3 ps and beyond -20 ps on
+  the filter, tt). The pump bench now also runs with out on the loop filter (row pump_filter_skew).
+  Runs: `signoff sim ... pump --corner C` at tt, ss_hot and ff_cold: held -0.521 / -0.650 /
+  +0.533 ps (before +0.039 / -0.133 / +0.960), on the filter -0.158 / -1.081 / +0.549 ps (before
+  +14.37 / +18.39 / +13.95), out's largest swing 28.1 / 21.7 / 35.4 mV (before 40.5 / 33.7 /
+  50.2); `signoff sim ... spur --corner tt` -57.9 dBc (before -55.4); `signoff sim ... spe
+  --corner tt` worst 56.0 ps, 9 of 30 over (before 60.3 ps, 10 of 30). About 17 uW more at tt.
+- The fitted settling run still drifted by 5 to 10 ps with time points every 5 ps around each
+  detector-input edge (tt, divide by 33), also with the modulator's dither held at a fixed 0.6 LSB.
+  Cause: the pump's pulses lie outside those windows, where the deck's 50 ps steps put each cycle's
+  pump charge up to 30 ps of Icp off (scatter 13 ps rms), at random with the step placement. Fix:
+  time points every 10 ps over the pulses, up to 1.5 ns after each edge. Run: the same deck, scatter
+  0.34 ps and the wander gone.
+- The warm-ups that preset the runs were off balance under the new acceptance (25 to 75 % early,
+  within 15 ps): Ki 2^0 from the loop's closing overshot the lock code by 10 LSB while the bias and
+  the pump's replica loop settled, 2^-2 overshot the fitted code by 1.5 LSB, and the last gears then
+  walked for longer than the warm-up (tt, divide by 33: 90 to 100 % early at -2.8 to -6.1 ps). Fix:
+  the integral path creeps at 2^-9 until 150 to 200 ns and acquires from 2^-3, the transistor
+  warm-up starts from the open-loop count moved by the fitted warm-up's lock offset, and the
+  warm-up is judged over its whole last gear. Runs: `signoff sim ... loop --corner tt --at ndiv=33`
+  and `--corner ss_hot --at ndiv=32`, fitted warm-ups balanced, settling 17 and 16 cycles.
+- The settling run against a finer step (R-16, R-23): at 2 ps the fitted deck stops with "timestep
+  too small" at 17.3 ns, where pfd_en rises (also with gear integration and delmin 1e-16), so it was
+  rerun at a 3 ps largest step. tt, divide by 33: settling 16 cycles against 15 at 3 ps, settled
+  error 0.205 against 0.220 ps, per-cycle errors up to 3.4 ps apart (0.88 ps rms), since the two
+  runs' hunting drifts apart. ss_hot, divide by 32: the 3 ps rerun also stopped with "timestep too small" on the behavioural
+  divider's complement source, at 1.09 us, nine cycles after the step, so that check has no figure.
+- At ff_cold, divide by 32, the fitted warm-up ended at 91 % early decisions with the phase within
+  0.4 ps. Cause: the lock code still moved by 0.36 LSB between 600 and 900 ns while the pump's mean
+  output settled (-0.84 to -0.70 uA), so the fifth gear (2^-5) overshot by 0.5 LSB and the sixth was
+  still walking back over its whole window. Tried: the sixth gear judged over 650 to 1300 ns
+  (balanced, hunting 0.50 LSB). Fix: a seventh gear (2^-7) from 850 ns, judged over 850 to 1200 ns:
+  balanced, hunting 0.16 LSB, preset 99.885 against 99.92 where the settling run's code rests, and
+  44 to 60 % early at the other five runs. Runs: `signoff sim ... loop --corner ff_cold --at ndiv=32`
+  and the five others. With the balanced pump the fitted preset lies within 0.25 LSB of lock, and
+  at ff_cold, divide by 32, the acquisition at 2^-3 from 200 ns then chased the start's phase
+  transient (-5.4 ps) 1.7 LSB away: 0 % early at +1.4 ps over the last gear. Tried on that run:
+  2^-4 from 200 ns (balanced, preset 97.67), 2^-5 from 200 ns (20 % early), and 2^-4 from 300 ns
+  (balanced, preset 97.64, settling 11 cycles), which was taken.
+- The clean-clone run of the fitted warm-up that creeps to 300 ns (version 259f282) lost two of
+  the six settling figures that the same schedule gave when run corner by corner: at ss_hot, divide
+  by 33, the warm-up ended at 77 % early decisions at -0.3 ps (54 % before), and at ff_cold, divide
+  by 32, the settling run stopped with "timestep too small" at 2.65 us on the behavioural divider's
+  complement source (b.xana.bdivb), as the 3 ps check did at ss_hot. In that run the open-loop decks
+  at ff_cold, divide by 32, needed the sparse solver after KLU's operating point failed, so their
+  counts, and with them the presets, were not those of the corner-by-corner runs. Fixes: (1) the
+  warm-up deck of that run, rerun alone to 2.66 us, stopped at the same time point; with 200 Ohm
+  between each behavioural divider source and its kit inverter it ran through, as it did with Gear
+  integration, so the fitted deck now has the resistors (0.4 ps into the gate). (2) The fitted
+  warm-up's code is averaged, and its balance judged, from 1000 ns: in 2^-7 from 850 ns the code
+  of ss_hot, divide by 33, was still walking back the 0.2 LSB that 2^-6 had overshot until 1100 ns.
+  Read again from 1000 ns, the six warm-ups of that run were 35 to 65 % early within 0.2 ps.
+- model_agreement at ff_cold, divide by 33: the model settles in 15 cycles where the fitted run
+  takes 12 (25 %). The two phase errors agree to within 2 ps over the first six cycles, after which
+  the model's decays by about 0.87 a cycle and ends in a tail of 3 to 5 ps between cycles 13 and 17,
+  while the fitted run's falls below 3 ps by cycle 13. First attempt: the model's preset moved by
+  -0.2 to +0.2 LSB in 0.1 steps (rnm.settle_run on that run's parameters): 15 to 16 cycles, so the
+  tail is not the preset's static offset. Cause not run down. Run: `signoff sim ... loop --corner
+  ff_cold --at ndiv=33`.
+- model_agreement, second attempt: the cause is the model's preset after all. It was read from the
+  fine bank's two counted points by linear interpolation in frequency, while the model's table is
+  linear in 1/f^2, so mid-range the preset sat 0.23 to 0.47 LSB below the model's own lock code
+  (ff_cold, divide by 33: 144.864 against 145.330). The tracking gear walks that back at 2^-9 LSB a
+  cycle, so the model settled onto a 1 ps static error with a slow tail, and the first attempt's
+  +-0.2 LSB moves never reached the whole offset. A discrete equation of the same loop (Icp, R + Rmid,
+  C2, Kvp) followed the fitted runs' first nine cycles within 1 ps once vmid's 4 pF decoupling and the
+  pump's charge per picosecond (0.53 to 0.59 mA at ff_cold, divide by 33, against 0.519 mA DC) were
+  in it. Fix: the model starts at its own lock code (rnm.lock_code, 1/f^2 in the lock band). On the
+  parameters of the clean-clone run of 259f282 the model then settles in 16 / 16 cycles at tt
+  (fitted 16 / 17), 16 at ss_hot, divide by 32 (fitted 16) and 14 at ff_cold, divide by 33 (fitted
+  13): 0 to 7.7 % (rnm.settle_run on each run's settle.params). In the loop bench on 6633bee: 0.0 / 0.0 % at
+  tt, 6.7 / 0.0 % at ss_hot, 27.3 / 16.7 % at ff_cold (`signoff sim ... loop` at each corner and
+  ratio). At ff_cold, divide by 32, the model takes 14 cycles and the fitted run 11: the part left is
+  the pump's charge per picosecond, which the model takes as the DC current. Not yet mended; the
+  model's Icp is to come from a pulsed measurement of the pump on the filter.
+- The ten-cycle run's transistor warm-up stayed off balance at tt and ss_hot, divide by 33: its
+  start code, the open-loop count moved by the fitted warm-up's lock offset, lies about 1.5 LSB below
+  the transistor deck's lock code, and the lock code still drifts by about 0.7 LSB between 300 and
+  560 ns. Attempts: (1) 2^-5 from 350 ns judged over 430 to 560 ns: 100 % early at -2.1 ps (tt, 33)
+  and 77 % at -0.8 ps (ss_hot, 32); (2) the same with the balanced pump: 0 % at +0.3 ps (tt, 32),
+  100 % at -3.0 ps (tt, 33), 100 % at -2.7 ps (ss_hot, 33); (3) 2^-4 from 250 ns judged over 350 to
+  560 ns, with the balanced pump: balanced at ss_hot, 32 (57 %) and ff_cold, 33 (29 %), 100 % early
+  at -1.8 ps (tt, 33) and 86 % at -1.4 ps (ss_hot, 33). The limit cycle of the integral path in
+  these gears is some 25 to 40 cycles long against a 21-cycle window, and a longer transistor
+  warm-up costs about 8 CPU-minutes a run. Every divider period counts the ratio and every
+  segment's charge and code step has the right sign in all these runs. Runs: `signoff sim ... loop`
+  at each corner and ratio.
+- At ff_cold, divide by 33, the transistor pre-run's operating point failed gmin and source stepping
+  (singular at the VCO buffer's coupling node xp), and ngspice's transient operating point, 10 us in
+  100 ns steps by default, ran until the bench's limit. The same deck converged when rerun by hand,
+  because signoff's spiceinit (ngbehavior=hsa and others, read through SPICE_USERINIT_DIR) was not
+  loaded; with it the failure repeats every time. A nodeset on the bias did not help, nor did 100
+  gmin and source steps. rshunt=1e12 let true gmin stepping finish there, but then the tt, divide
+  by 32, pre-run failed the same way (`make lock` on a clean clone), while the sparse solver found
+  both operating points. Fix: the transient operating point is bounded to 200 steps of 10 ps, and a
+  transistor deck whose log shows that fallback is run again without KLU; the bias starts on its
+  running branch as in the VCO bench. Runs: both failing decks with signoff's spiceinit through
+  run_spice by hand (tt, 32: KLU, 4 s; ff_cold, 33: KLU then sparse, 14 s for 0.1 ns).
+- `make lock` on a clean clone of 6633bee stopped after 37 minutes: the whole transistor loop's
+  warm-up was judged off balance, 23 % early decisions at +0.4 ps over 430 to 560 ns (3 of 13). Its
+  code rose from 89.10 to 89.57 LSB between 330 and 560 ns, as the bias settles: 0.02 LSB a cycle,
+  which 2^-5 (0.031 LSB a decision) follows only with about four decisions in five one way.
+  Second attempt, 2^-4 from 250 ns as in the ten-cycle run but still judged over 430 to 560 ns:
+  77 % early at -0.2 ps (10 of 13), while the 21 decisions from 350 ns were 52 % at +0.09 ps.
+  Third attempt: the ten-cycle run's whole schedule, 2^-4 judged and averaged over 350 to 560 ns.
+  The loop locked: settling 14 cycles, drift 0.0156 LSB, 48 % early, settled +0.029 ps, 14.365 mW,
+  the model 15 cycles (7.1 %), in 50 minutes (`make lock` on a clean clone of 2ce2061 with that
+  change). The target still ends with status 1, because signoff judges every row of the loop bench
+  and the whole run makes neither ten_cycle_loop nor detector_gap (no ammeter on the pump's output
+  in the transistor netlist).
+- The integral path ran at 10 fraction bits in the transistor and fitted decks while the design and
+  the model use 11, and its tracking gear was written into run.py. Fix: run.py reads both from the
+  RTL (the fraction width from korclk_logic, the tracking Ki from ki_trk's reset value, now 9).
+
 ## Integral path and co-simulation (rtl/integral.sv, model/cosim.py)
 - One 256-bit d_cosim output port hung ngspice: Icarus's shim carries at most 32 bits a port.
   Fix: eight 32-bit ports.
@@ -149,6 +285,30 @@ Each entry gives the change or symptom, its cause, the fix and the run that show
   carried the configuration anyway. Fix: a CTRL write between two rst_n pulses; without the copy
   request the case fails 3 checks.
 
+- The slow-reference sweep (32 references from f_div/20 to f_div/4) on the earlier RTL left 18 points
+  without CAL_FAIL (slow_ref_errors 54): the 12-bit counts aliased near 18.7 MHz, and at the
+  watchdog's limit ref_lost set and cleared without end. Fix: 14-bit divider counts, and the watchdog
+  marks a reference slow after four gaps of 12 or more divider cycles, which suppresses the 16-cycle
+  trip and sends the sequencer to CAL_FAIL. The slow mark sits below the 16-cycle limit because at the
+  limit itself gaps of 16 and 17 alternate and trip ref_lost first. Run: `python3 tb/logic_bench.py`,
+  slow_ref_errors 0.
+- The VCO stepped +-0.5 % after lock did not catch a lock detector without the accumulated count: the
+  step leaves the detector 254 of 256 early for two windows, so the balance rule drops lock with no
+  slip at all. Fix: +-3 % steps as well, beyond the proportional path's reach, where the earlier logic
+  held lock for the whole 20 us time-out at both ratios. Run: the logic bench with the steps swept
+  over 1 to 4 % on the earlier RTL; only 3 % held lock there.
+- The STATUS read after CAL_FAIL at an 80 MHz reference failed once: the status word reaches pclk some
+  cycles after the port flag. Fix: a 2 us wait after cal_fail before the read.
+- With lock judged on the count accumulated since tracking began, the model's offset runs (VCO 5000
+  ppm off, kvp 0) gave no flag within 3 windows at both ratios. Cause: lock fell, the band search ran
+  again, and lock was declared after one 256-cycle window within +-2, which a 0.5 % slip passes (1.3
+  counts); each new lock restarted the monitor, which never reached its five sub-counts. Fix: lock is
+  declared only when the count spans two windows or more and is within +-1, and held within +-2; the
+  count check starts at the gear shift, so lock time stays at 38.2 us. Run: `signoff sim ... model
+  --corner tt --at ndiv=32`, 0.625 windows and no false flag. Slips of 0.2 to 0.39 % can still be
+  declared locked after a band search, so their flag comes late (0.3 %: 0.75 and 2.36 windows at
+  divide by 32 and 33) or not within 3 windows (0.2 %); the specification's case is 0.5 %.
+
 ## Real-number model (model/*_rn.sv, model/rnm.py)
 - The first detector model paired each input's first edge with the other input's next edge, so one
   stale divider edge shifted the pairing by a period and every later decision read early. Fix: decide
@@ -176,6 +336,19 @@ Each entry gives the change or symptom, its cause, the fix and the run that show
   model's 6 MHz tone range, so the bench stopped without a figure, which is a crash and no catch.
   Fix: the pump-mirror fault, which fails the bandwidth row (1.41 MHz at tt, divide by 32).
 
+- With the pump's dummy switches, the model bench's VCO lock deck at ff_cold, divide by 33, failed
+  its operating point with the sparse solver and hung in ngspice's transient fallback until the
+  bench's limit, so every model row lost that run in the clean-clone run of 259f282. The deck now
+  bounds the fallback and is rerun with KLU, which finds the point; the pump's .noise deck then
+  fails the same way and cannot use KLU (`signoff sim ... model --corner ff_cold --at ndiv=33`).
+  The landing CI of 3fce68b then lost the model bench at ff_cold, divide by 32, on the pump's
+  pump_noise_on deck. Cause: the check treated every transient operating point as a failure, but the
+  pump's noise decks hold no oscillator, and there ngspice's transient fallback only ramps the
+  supplies to the settled bias and reports "Transient op finished successfully" (vmid 0.945 V, the
+  choke's current 31 pA). Fix: a noise deck whose every transient operating point finished is
+  accepted; any other deck is still run again with the other solver. Run: `signoff sim ... model
+  --corner ff_cold --at ndiv=32` and `--at ndiv=33`: every model row met (bandwidth 3.10 / 2.87 MHz,
+  peaking 0.40 / 0.52 dB, peaking_extreme 0.74 / 0.91 dB, jitter 0.58 / 0.60 ps).
 - A model run took 4.5 to 5.7 CPU-minutes, most of it in the VCO decks at a 3 ps step (R-13). Fix: a
   6 ps step with the trapezoidal frequency correction (band 0 at tt reads 3.018397 GHz against
   3.018423 at 3 ps), the locked band's codes and Kvp in one deck, and 12 impulse-sensitivity kicks
@@ -197,6 +370,31 @@ Each entry gives the change or symptom, its cause, the fix and the run that show
   against the 4.5 MHz limit. Fix: R 7.5 kOhm, so that R + Rmid is the planned 10 kOhm. Runs:
   `signoff sim ... model --corner tt --at ndiv=32` and `--corner ff_cold`: 2.79 and 3.01 MHz, and
   2.07 to 4.00 MHz at the extremes.
+
+- Bandwidth and peaking were measured on a weakened loop (R-18): 15 tones of 2 ps and 1.4 ps of
+  injected noise gave the detector 4.0 to 4.6 ps rms, so its gain fell to 0.30 to 0.35 of the locked
+  loop's. Fix: the injected noise is the budget's detector sigma less the model's own (its DSM and
+  decisions) and the tones' share; each of 13 tones from 0.1 to 8 MHz leaves 0.15 ps at the detector;
+  160 us records in 8 parts, and bandwidth and peaking from a weighted fit of the loop with its errors
+  from leaving one part out. Run: `signoff sim ... model --corner tt --at ndiv=32`, 0.46 dB and 2.91 MHz
+  (0.30 dB and 2.79 MHz before).
+- The fit with the loop delay free wandered from 0 to 3.7 ns between seeds and moved the bandwidth by
+  0.2 MHz. Fix: the delay is held at the divider's. Run: four seeds at tt, divide by 32, bandwidth
+  2.80 to 3.02 MHz (2.78 to 3.19 before).
+- Tracking Ki 2^-9, the first attempt at peaking within 1.5 dB at DR-1's four extremes (1.59 to 1.71 dB
+  by the linear equations at the true detector noise with 2^-8): peaking_extreme_db 0.74 (tt, divide by
+  32), 0.83 (tt, 33), 0.68 (ss_hot, 33) and 0.71 dB (ff_cold, 33); lock 37.58 us. No second attempt
+  was needed.
+- With two records at most, the peaking's error stayed over 0.12 dB at tt and ss_hot, divide by 33,
+  and the model bench stopped there in a whole signoff run. Fix: up to four records. Run: `signoff sim
+  ... model --corner tt,ss_hot --at ndiv=33`, both with figures.
+- With the planted pump-mirror bug the loop is so slow that four records pin the peaking only to
+  +-0.12 to +-0.38 dB, and the bench stopped on that, so spec:bandwidth got no value and the fault
+  was not caught. Fix: a figure whose own error is over its limit (0.12 dB for peaking, 0.15 MHz for
+  the bandwidth) is left out with the reason on stderr, and the bench exits 0 when nothing else is
+  missing. A crash, a lost lock or any other missing figure still fails the bench. Run: `signoff run
+  ... --only faults` on a copy of the tree: with the bug the bandwidth is 1.36 to 1.70 MHz at the six
+  runs and the peaking rows have no value.
 
 ## Pump group (pfd, cp, lf_prop, bbpd, bias)
 - Bias start-up took 1.7 us: the enable device was a source follower near threshold. Fix: a diode

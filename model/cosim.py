@@ -156,8 +156,9 @@ def _vec(nodes, per_line=16):
 
 def integral_cosim(run_dir, *, preset_code, ki_shift, gear=1, f_bits, clk_ref_node, early_node, ki_later=None,
                    rstn_node, therm_prefix="t", dith_node="dith", vdd_param="vdd",
-                   out_delay_ps=200.0, edge_ps=20.0):
-    """Write and compile the wrapper in run_dir; return the ngspice lines (see the module doc)."""
+                   out_delay_ps=200.0, edge_ps=20.0, deck_dir=None):
+    """Write and compile the wrapper in run_dir; return the ngspice lines (see the module doc).
+    deck_dir is the folder ngspice runs in (run_dir unless given)."""
     if not 0 <= int(ki_shift) <= 15:
         raise ValueError(f"ki_shift {ki_shift} is not a 4-bit value")
     if gear not in (0, 1):
@@ -178,6 +179,12 @@ def integral_cosim(run_dir, *, preset_code, ki_shift, gear=1, f_bits, clk_ref_no
     if r.returncode != 0:
         raise CosimError(f"iverilog failed on {src}:\n{r.stderr.strip() or r.stdout.strip()}")
 
+    # ngspice lowercases sim_args, so a checkout under a folder with capitals would lose the image:
+    # it is named relative to the folder that ngspice runs in
+    image = os.path.relpath(vvp, os.path.abspath(deck_dir or run_dir))
+    if image != image.lower():
+        raise CosimError(f"the compiled image {image} holds capitals, which ngspice's sim_args lowercases")
+
     p = PREFIX
     d_in = [f"{p}rstn", f"{p}early", f"{p}clk"]
     d_out = [f"{p}dith"] + [f"{p}t{k}" for k in range(N_THERM - 1, -1, -1)]
@@ -197,7 +204,7 @@ def integral_cosim(run_dir, *, preset_code, ki_shift, gear=1, f_bits, clk_ref_no
         f".model {p}adc adc_bridge in_low={{{vdd_param}/2}} in_high={{{vdd_param}/2}}"
         " rise_delay=1e-12 fall_delay=1e-12",
         # output delay: clock-to-output of the logic's flip-flops
-        f".model {p}rtl d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay={out_delay_ps * 1e-12:.4g}",
+        f".model {p}rtl d_cosim simulation=\"ivlng\" sim_args=[\"{image}\"] delay={out_delay_ps * 1e-12:.4g}",
         f".model {p}dac dac_bridge out_low=0 out_high={{{vdd_param}}} out_undef={{{vdd_param}/2}}"
         f" t_rise={edge_ps * 1e-12:.4g} t_fall={edge_ps * 1e-12:.4g}",
     ]
@@ -241,7 +248,8 @@ def main(argv):
             print(f"trace_dith_mean = {tr['dith'].mean():.4f}")
             return 0
         lines = integral_cosim(a.run_dir, preset_code=a.preset, ki_shift=a.ki, gear=a.gear, f_bits=a.f_bits,
-                               clk_ref_node="clk_ref", early_node="bb_early", rstn_node="rst_n")
+                               clk_ref_node="clk_ref", early_node="bb_early", rstn_node="rst_n",
+                               deck_dir=os.getcwd())
     except (CosimError, ValueError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 1

@@ -211,7 +211,9 @@ def run_spice(deck_lines, name, e):
            if ln.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in ln.lower()
            or "timestep too small" in ln.lower() or "no such vector" in ln.lower()
            # XSPICE syntax faults that still end ngspice with exit 0
-           or "missing [" in ln.lower() or "could not find" in ln.lower() or "unknown model" in ln.lower()]
+           or "missing [" in ln.lower() or "could not find" in ln.lower() or "unknown model" in ln.lower()
+           # d_cosim without its image, which also ends with exit 0
+           or "unable to open input file" in ln.lower()]
     if rc != 0 or bad:
         raise RunError(f"ngspice run {name} failed (exit {rc}): " + "; ".join(bad[:3]) + f" (log {log})")
     return text

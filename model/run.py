@@ -9,6 +9,7 @@
 Figures are printed as "name = number". Any failed simulation, missing measure or unlocked loop
 exits non-zero.
 """
+import concurrent.futures
 import math
 import os
 import subprocess
@@ -1186,9 +1187,12 @@ def run_sign(mode, e):
     # Each window holds the largest walk either way, so that a run with the sense inverted still ends
     # with a figure.
     reach = int(math.ceil(SIGN_CYCLES / 2 * 2.0 ** (1 - KI_ACQ))) + 2
-    res = {k: closed_run(mode, e, band, c, KI_ACQ, SIGN_CYCLES, f"sign_{k}", 0.0,
-                         window=window_around(c, margin=reach), phases=False)
-           for k, c in starts.items()}
+    # the two runs have their own folders and decks, so they run side by side
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(starts)) as pool:
+        jobs = {k: pool.submit(closed_run, mode, e, band, c, KI_ACQ, SIGN_CYCLES, f"sign_{k}", 0.0,
+                               window=window_around(c, margin=reach), phases=False)
+                for k, c in starts.items()}
+        res = {k: job.result() for k, job in jobs.items()}
     print(f"# run: sign, {SIGN_CYCLES} cycles each from {SIGN_OFFSET} LSB either side, folders {e['dir']}/sign_*")
     print(f"warm_up_code = {lock:.4f}")
     print(sign_figures(starts, {k: r["acc"]["code"] for k, r in res.items()}))

@@ -99,7 +99,23 @@ def analog_includes(mode, e):
         return [f".include {e['header']}", f".include {e['netlist']}", f".include {ROOT}/model/fitted_analog.spice"]
     return [f".include {e['header']}", f".include {e.get('netlist_run', e['netlist'])}",
             f".include {ROOT}/cells/vco.spice", f".include {ROOT}/cells/divider.spice",
-            f".include {ROOT}/cells/korclk_analog.spice"]
+            f".include {e.get('top_probed', ROOT + '/cells/korclk_analog.spice')}"]
+
+
+PUMP_LINE = "Xcp up upb dn dnb ib_cp r33 vctl vdda vssa cp"
+
+
+def probe_pump(e):
+    """A copy of the analog top in the run folder with an ammeter between the pump and vctl, as the
+    fitted deck has, so that the whole transistor loop reads the pump's pulses too."""
+    text = open(os.path.join(ROOT, "cells", "korclk_analog.spice")).read()
+    if text.count(PUMP_LINE) != 1:
+        raise RunError(f"cells/korclk_analog.spice does not hold the pump's line '{PUMP_LINE}' once")
+    path = os.path.join(e["dir"], "korclk_analog_probed.spice")
+    with open(path, "w") as f:
+        f.write(text.replace(PUMP_LINE, PUMP_LINE.replace(" vctl ", " cp_out ") +
+                             "\nVcp_out cp_out vctl 0   ; ammeter: the pump's output current"))
+    e["top_probed"] = path
 
 
 def deck_head(mode, e, title):
@@ -601,11 +617,13 @@ def ref_delay(w, vdd):
 
 
 class WarmUpError(RunError):
-    """A warm-up that did not lock, with the divider's phase that its own deck started with."""
+    """A warm-up that did not lock or ended off balance, with the divider's phase that its own deck
+    started with; an off-balance one carries its figures (warm), so that what follows can go on."""
 
-    def __init__(self, message, div_phase_s):
+    def __init__(self, message, div_phase_s, warm=None):
         super().__init__(message)
         self.div_phase_s = div_phase_s
+        self.warm = warm
 
 
 # a warm-up is accepted only balanced and near zero error, so that what continues its deck starts in lock
@@ -655,9 +673,11 @@ def warm_up(mode, e, band, code, after=None):
             edges[first + k] += shift * 1e-12
         steps.append((edges[first] - 2e-9, KI_TRACK))
     extra = ("v(xana.ckdiv)",) if after == "ten" else ()
+    probed = mode == "fitted" or "top_probed" in e
+    if probed:
+        extra += ("i(v.xana.vcp_out)",)
     grid = []
     if mode == "fitted":
-        extra += ("i(v.xana.vcp_out)",)
         centres = [t + e["ref_delay_s"] for t in edges if t >= FINE_FROM_S[mode]]
         grid = forced_points(centres, (START_ERROR_PS * 1e-12 if after == "settle" else WARM_ERROR_PS * 1e-12)
                              + GRID_MARGIN_S)
@@ -667,7 +687,7 @@ def warm_up(mode, e, band, code, after=None):
     check_preset(acc, code)
     if mode == "loop":
         check_window(e, acc["code"])
-    names = SAVED + (["ckdiv"] if after == "ten" else []) + (["icp_out"] if mode == "fitted" else [])
+    names = SAVED + (["ckdiv"] if after == "ten" else []) + (["icp_out"] if probed else [])
     w = read_wrdata(os.path.join(e["dir"], "warmup.txt"), names)
     times, errs, td = phase_errors(w, vdd, average_from)
     inside = times < t_end
@@ -683,10 +703,6 @@ def warm_up(mode, e, band, code, after=None):
     balanced = WARM_EARLY_PCT[0] <= share <= WARM_EARLY_PCT[1] and abs(error_ps) <= WARM_ERROR_PS
     off_balance = (f"the warm-up is off balance: {share:.0f} % early decisions, phase error {error_ps:+.1f} ps"
                    f" from {average_from*1e9:.0f} ns")
-    # the settling run needs a balanced start; the ten-cycle run counts an unbalanced one as a fault
-    # and is still read; the sign runs only take the warm-up's code
-    if after == "settle" and not balanced:
-        raise WarmUpError(off_balance, start_phase(w, vdd))
     sel = (w["time"] >= average_from) & (w["time"] < t_end)
     warm = dict(code=float(late.mean()), hunt=float(np.ptp(late)), error_ps=error_ps, early_pct=share,
                 balanced=balanced, off_balance=off_balance,
@@ -699,6 +715,10 @@ def warm_up(mode, e, band, code, after=None):
         if len(errs) < cycles - 1:
             raise RunError(f"the run after the warm-up compared only {len(errs)} of {cycles} reference cycles")
         warm["after"] = dict(dir=e["dir"], times=times, eps=errs * 1e12, td=td, w=w, acc=acc, t_first=t_first)
+    # an off-balance settling start is retried on its own start-up phase; every run after a warm-up
+    # still goes on, and the warm-up's balance is a figure of its own
+    if after == "settle" and not balanced:
+        raise WarmUpError(off_balance, start_phase(w, vdd), warm)
     return warm
 
 
@@ -874,15 +894,27 @@ def prepare(mode, e, band, code, after=None, code_shift=0.0):
     except WarmUpError as err:
         slip = None if err.div_phase_s is None else (err.div_phase_s - e["div_phase_s"] + T_REF / 2) % T_REF - T_REF / 2
         if slip is None or abs(slip) < START_SLIP_S:
-            raise
-        # The start-up can count one VCO cycle more or less than in the phase deck, whose fine bank
-        # is merged otherwise. The same deck up to CLOSE_S repeats its own start-up exactly.
-        print(f"# warm-up: the divider started {slip*1e12:+.0f} ps from the phase deck's phase and the"
-              f" warm-up did not lock ({err}); run again with the reference on its own start-up phase")
-        e["div_phase_s"] = err.div_phase_s
-        warm = warm_up(mode, e, band, code, after)
+            warm = off_balance_or_raise(err)
+        else:
+            # The start-up can count one VCO cycle more or less than in the phase deck, whose fine
+            # bank is merged otherwise. The same deck up to CLOSE_S repeats its own start-up exactly.
+            print(f"# warm-up: the divider started {slip*1e12:+.0f} ps from the phase deck's phase and the"
+                  f" warm-up did not lock ({err}); run again with the reference on its own start-up phase")
+            e["div_phase_s"] = err.div_phase_s
+            try:
+                warm = warm_up(mode, e, band, code, after)
+            except WarmUpError as again:
+                warm = off_balance_or_raise(again)
     e.pop("netlist_run", None)
     return warm
+
+
+def off_balance_or_raise(err):
+    """A warm-up that locked off balance is kept, to be counted; one that did not lock stops the run."""
+    if err.warm is None:
+        raise err
+    print(f"# {err}: counted in warm_up_unbalanced, and the run goes on from it")
+    return err.warm
 
 
 def window_around(*codes, margin=WINDOW):
@@ -994,9 +1026,8 @@ def ten_run(e, band, code, r_ohm, code_shift=0.0):
     ck = rising(w["time"], w["ckdiv"], vdd / 2)
     counts = vco_counts(ck, r["td"][r["td"] >= times[0] - T_REF / 2])
     wrong_count, wrong_sign = ten_figures(e["ndiv"], counts, charges, steps)
-    unbalanced = 0 if warm["balanced"] else 1
-    if unbalanced:
-        print(f"# {warm['off_balance']}: counted as one fault of the ten-cycle run")
+    if not warm["balanced"]:
+        print(f"# {warm['off_balance']}: counted in warm_up_unbalanced")
     print(f"# run: ten transistor cycles after the warm-up in the same deck, from code {code_at(times[0]):.4f},"
           f" reference moved {TEN_OFFSET_PS:g} ps each way, folder {r['dir']}")
     print(f"# phase errors (ps): " + " ".join(f"{x:.1f}" for x in r["eps"]))
@@ -1007,12 +1038,12 @@ def ten_run(e, band, code, r_ohm, code_shift=0.0):
     print(f"ten_code_step_early_lsb = {steps['early']:.5f}")
     print(f"ten_count_errors = {wrong_count}")
     print(f"ten_sign_errors = {wrong_sign}")
-    print(f"ten_warmup_unbalanced = {unbalanced}")
-    print(f"ten_cycle_faults = {wrong_count + wrong_sign + unbalanced}")
+    print(f"ten_warmup_unbalanced = {0 if warm['balanced'] else 1}")
+    print(f"ten_cycle_faults = {wrong_count + wrong_sign}")
     print(f"vctl_ripple_mv = {warm['ripple_v']*1e3:.2f}")
     print_warm(e, warm)
     print(f"power_mw = {power(r, vdd, times[0])*1e3:.3f}")
-    return wrong_count + wrong_sign + unbalanced
+    return wrong_count + wrong_sign, warm["balanced"]
 
 
 def vctl_fit(runs, vmid0):
@@ -1066,14 +1097,26 @@ def run_loop(mode, e):
         if mode == "loop":
             _, eb, bband, bcode = fitted_deck(e, band, code, pump)
             shift = lock_shift(prepare("fitted", eb, bband, bcode))
+            probe_pump(e)
         r, warm, cycles, fig = full_run(mode, e, band, code, tag, code_shift=shift)
         print_lock(fig, cycles, r, warm)
+        balanced = [warm["balanced"]]
+        if mode == "loop":
+            print_gap(r, icp, e["ndiv"])
+            # in a folder of its own: the plot reads the settling run's trace from this one
+            et = {k: v for k, v in e.items() if k != "top_probed"}
+            et["dir"] = os.path.join(e["dir"], "ten")
+            os.makedirs(et["dir"], exist_ok=True)
+            faults, ten_balanced = ten_run(et, band, code, res, code_shift=shift)
+            balanced.append(ten_balanced)
+        print_unbalanced(balanced)
         if not fig["locked"]:
             raise RunError(f"the loop is not locked (drift {fig['code_drift_lsb']:.3f} LSB, early share"
                            f" {fig['early_share_pct']:.0f} %, settled {fig['settled_error_ps']:.1f} ps,"
                            f" divider {fig['div_period_ppm']:.1f} ppm)")
         if mode == "loop":
-            print(f"power_mw = {power(r, vdd, r['times'][-SETTLED_LAST])*1e3:.3f}")
+            print(f"# power of the whole transistor loop over its last {SETTLED_LAST} cycles")
+            print(f"power_full_mw = {power(r, vdd, r['times'][-SETTLED_LAST])*1e3:.3f}")
             model_error(e, cycles, "the transistor loop")
         return
     # fallback corner: settling with the VCO and divider fitted, then ten transistor cycles
@@ -1083,18 +1126,28 @@ def run_loop(mode, e):
     r, warm, cycles, fig = full_run("fitted", eb, bband, bcode, tag)
     # the fitted VCO has no tank, so its vctl ripple is not the loop's
     print_lock(fig, cycles, r, warm, ripple=False)
-    gap, mean_current = detector_gap(r["w"]["time"], r["w"]["icp_out"], r["times"][-SETTLED_LAST:], icp, e["ndiv"])
-    print(f"# detector gap: pulse charge over the last {SETTLED_LAST - 1} cycles of the settling run, over Icp")
-    print(f"detector_gap_signed_ps = {gap * 1e12:.3f}")
-    print(f"detector_gap_ps = {abs(gap) * 1e12:.3f}")
-    print(f"pump_mean_ua = {mean_current * 1e6:.3f}")
-    faults = ten_run(e, band, code, res, code_shift=lock_shift(warm))
+    print_gap(r, icp, e["ndiv"])
+    faults, ten_balanced = ten_run(e, band, code, res, code_shift=lock_shift(warm))
+    print_unbalanced([warm["balanced"], ten_balanced])
     if not fig["locked"]:
         raise RunError("the fitted settling run is not locked")
     model_error(e, cycles, "the settling run fitted to this corner",
                 loop_params_measured(e, band, trace, pump, values))
     if faults:
         print(f"# the ten-cycle run has {faults} faults", file=sys.stderr)
+
+
+def print_gap(r, icp, ndiv):
+    gap, mean_current = detector_gap(r["w"]["time"], r["w"]["icp_out"], r["times"][-SETTLED_LAST:], icp, ndiv)
+    print(f"# detector gap: pulse charge over the last {SETTLED_LAST - 1} cycles of the settling run, over Icp")
+    print(f"detector_gap_signed_ps = {gap * 1e12:.3f}")
+    print(f"detector_gap_ps = {abs(gap) * 1e12:.3f}")
+    print(f"pump_mean_ua = {mean_current * 1e6:.3f}")
+
+
+def print_unbalanced(balanced):
+    """The warm-ups of this run that ended off balance (R-17), a figure of their own (R-27)."""
+    print(f"warm_up_unbalanced = {sum(1 for b in balanced if not b)}")
 
 
 def fitted_deck(e, band, code, pump):

@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan was reviewed three times by reviewers who had no part in it: once before any circuit
-existed (DR-1 to DR-9), once as a list of four failing cases against the revised plan (cases 1 to
-4), and once on the first closed loop and on the plan revised after it (R-1 to R-13). Each finding
+The plan was reviewed by reviewers who had no part in it: once before any circuit existed (DR-1
+to DR-9), once as a list of four failing cases against the revised plan (cases 1 to 4), on the
+first closed loop and on the plan revised after it (R-1 to R-13), on the corners work (R-14 to
+R-25), on the repair plan's parts (R-26 to R-30) and on the warm-up (R-31, R-32). Each finding
 below is given with its failing case, its severity, the fix or the reason for none, and the test or
 run that covers it with its figure and state. A figure names the run that made it. States are met
 (the test runs in CI and passes), open (it runs and misses, and is listed in ``signoff/pending``)
@@ -269,7 +270,7 @@ to R-21. Figures below are from ``.ci/run`` on a clean clone unless the row name
        deck. The integral path creeps until the bias and the pump's replica loop have settled and
        then acquires from 2^-3, and the transistor warm-up starts from the open-loop count moved
        by the fitted warm-up's lock offset.
-     - ten_cycle_loop in the clean-clone run of 259f282: 0 faults at tt and ss_hot, divide by 32; 1 at tt and ff_cold, divide by 33, each the warm-up counted off balance (every count and every segment's sign right); no run at the two whose settling run stops. On 6633bee every run has a figure: 0 at divide by 32 at each corner, 1 at divide by 33 at each corner, again the warm-up off balance. Three warm-up schedules are recorded in doc/failures.md. Open (pending korclk:spec:ten_cycle_loop).
+     - ten_cycle_loop in the clean-clone run of 259f282: 0 faults at tt and ss_hot, divide by 32; 1 at tt and ff_cold, divide by 33, each the warm-up counted off balance (every count and every segment's sign right); no run at the two whose settling run stops. On 6633bee every run has a figure: 0 at divide by 32 at each corner, 1 at divide by 33 at each corner, again the warm-up off balance. Three warm-up schedules are recorded in doc/failures.md. The warm-up's balance is now its own row (R-27): ten_cycle_loop 0 at every corner and ratio, met; warm_up_balance 1 at divide by 33 at each corner, open (pending korclk:spec:warm_up_balance).
    * - R-18
      - Bandwidth and peaking were measured on a weakened loop: 2 ps tones and 1.4 ps of noise gave
        the detector 4.0 to 4.6 ps rms, a third of the locked loop's gain.
@@ -342,3 +343,92 @@ to R-21. Figures below are from ``.ci/run`` on a clean clone unless the row name
      - Logic bench: 32 references from f_div/20 to f_div/4 all end in CAL_FAIL with ref_lost low
        and steady; a stopped slow reference and a missing one give ref_lost; slow_ref_errors 0.
        Met.
+
+Review of the repair plan's parts
+---------------------------------
+
+A fourth reader worked the repairs for R-14 to R-25 through the tree as it stood, part by part,
+looking for a part that would fail CI on its own or describe another loop than the design's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 6 23 40
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run, figure and state
+   * - R-26
+     - A met row could be lost when the benches take the loop's drive: pump_skew read 0.889 ps
+       against +-1 at ff_cold and detector_balance 1.162 ps against 2.
+     - medium
+     - The pump is mended in the same change as the drive: dummy switches on out and the down
+       driver at 0.912 of the up driver (R-14).
+     - ``pump`` bench on the loop's ``det_driver`` cells: pump_skew -0.521 / -0.650 / +0.533 ps,
+       detector_balance 0.521 / 0.650 / 0.800 ps, pump_filter_skew -0.158 / -1.081 / +0.549 ps
+       (tt / ss_hot / ff_cold, ``.ci/run`` on a clean clone, 2026-12-23). Met.
+   * - R-27
+     - A warm-up that fails its balance test would stop the loop and sign benches, so that
+       integral_sign and the ten-cycle run's power lose their figures.
+     - medium
+     - A warm-up off balance is counted in ``loop.warm_up_unbalanced`` (row warm_up_balance) and
+       every run after it still goes on; only a warm-up that does not lock at all stops the run.
+     - Row warm_up_balance at every corner and ratio: 0 at divide by 32, 1 at divide by 33 at each
+       corner (the ten-cycle run's warm-up), while power (14.38 mW at tt, divide by 33) and
+       integral_sign (131.25 %) keep their figures. Open (pending korclk:spec:warm_up_balance).
+   * - R-28
+     - Planted patches stop applying when the code they edit changes.
+     - medium
+     - tests/faults/pfd_equal_drivers.patch was rewritten against the new PFD drivers in the
+       change that moved them; lock_without_count.patch still applies to the new lock_detect,
+       whose loss rule it edits, and still fails the logic bench.
+     - The faults check at every landing: 3 of 3 faults caught in ``.ci/run`` on a clean clone.
+       Met.
+   * - R-29
+     - A row's ``at`` cannot reach the two crossings with passives against the transistors.
+     - medium
+     - A second small configuration, signoff/crossings.toml, with those two corners and the
+       crossing bench alone.
+     - The same-direction crossings run in CI as the crossing_* rows; signoff/crossings.toml is
+       not built, and the two opposite crossings were run once by hand (``doc/crossings.md``).
+       Not built.
+   * - R-30
+     - The tracking Ki was written in four places.
+     - low
+     - ki_trk's reset value in rtl/regs.sv is the one source; model/loop_params.py reads it for
+       the loop runs, the budget and the model's testbench.
+     - The loop and model benches print ``ki_track_shift`` (9) from that source. Met.
+
+Review of the warm-up
+---------------------
+
+``make lock`` was rerun from scratch copies of the tree as committed, with equal buffers on both
+detector inputs, and with gentler warm-up gears.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 6 23 40
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run, figure and state
+   * - R-31
+     - The pump's offset at lock was mostly an integral code that had not converged: the warm-up's
+       Ki 2^0 gear drove the code 12 LSB up on the start-up's late decisions and the 2^-3 gear was
+       still walking it back when the warm-up was accepted.
+     - high
+     - The integral path creeps at 2^-9 while the bias and the pump's replica loop settle, then
+       acquires from 2^-3 and halves Ki in steps; the transistor warm-up starts from the open-loop
+       count moved by the fitted warm-up's lock offset and is accepted only at balance (R-17).
+     - WARMUP_FIGURE
+   * - R-32
+     - A checkout under a folder with capitals could not run the loop: ngspice lowercases
+       d_cosim's sim_args, and the compiled image was named by its absolute path.
+     - high
+     - The image is named relative to the folder that ngspice runs in, a name with capitals is
+       refused, and "unable to open input file" fails a run.
+     - tests/test_cosim.py runs a short co-simulation from a folder named CloneB and checks the
+       accumulator trace (before the fix: no trace). Met.

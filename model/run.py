@@ -1091,6 +1091,8 @@ def run_loop(mode, e):
         print(f"icp_r_v = {icp*res:.4f}")
         print(f"icp_r_vmid_v = {icp*(res + pump['rmid']):.4f}")
     print(f"band = {band}")
+    # the tracking gear of every run, as the budget and the model take it
+    print(f"ki_track_shift = {KI_TRACK}")
     if mode == "behav" or e["corner"] in FULL_CORNERS:
         tag = f"{'transistor' if mode == 'loop' else 'behavioural'} loop, {e['corner']}, divide by {e['ndiv']}"
         shift = 0.0
@@ -1290,6 +1292,7 @@ def run_model(e):
         fail(str(err))
     for name, value in params.items():
         print(f"# measured {name} {value:.6g}")
+    print(f"ki_track_shift = {budget.KI_TRACK}")
 
     print("# jitter estimates, rms 10 kHz to 50 MHz: ngspice devices are silent in transient, so device noise"
           " enters only through .noise at bias points; divider and buffer noise is not estimated")

@@ -76,7 +76,8 @@ Project rows:
 
 | row | limit | tt | ss_hot | ff_cold | source | state |
 |---|---|---|---|---|---|---|
-| ten_cycle_loop (faults), divide by 32 / 33 | 0 | 0 / 1 | 0 / 1 | 0 / 1 | transistors, `loop` | pending |
+| ten_cycle_loop (faults), divide by 32 / 33 | 0 | 0 / 0 | 0 / 0 | 0 / 0 | transistors, `loop` | met |
+| warm_up_balance (warm-ups off balance), divide by 32 / 33 | 0 | 0 / 1 | 0 / 1 | 0 / 1 | transistors and settling run, `loop` | pending |
 | detector_gap (ps), divide by 32 / 33 | <= 5 | 0.039 / 0.561 | 0.823 / 1.223 | 0.920 / 0.311 | settling run, `loop` | met |
 | peaking_extreme (dB), divide by 32 / 33 | <= 1.5 | 0.88 / 1.14 | 0.97 / 1.04 | 0.74 / 0.91 | model at DR-1's four extremes, `model` | met |
 | integral_sign (% of the gap closed) | >= 75 | 131.25 | | | transistors, `sign` | met |
@@ -92,9 +93,10 @@ shaped by the loop (`doc/plots/phase_noise_tt.png`). Divider and buffer noise is
 Bandwidth and peaking are measured at the locked loop's own detector noise (0.78 to 1.02 ps), with
 tones that leave 0.15 ps each at the detector and a fit.
 
-The ten-cycle faults at divide by 33 are the transistor warm-up counted off balance (100, 86 and 0 %
-early at tt, ss_hot and ff_cold, within 4 ps, its code trailing a lock code that still drifts); every
-divider period counts the ratio and every segment's charge and code step has the right sign.
+The warm-ups off balance at divide by 33 are the ten-cycle run's transistor warm-up (100, 86 and 0 %
+early at tt, ss_hot and ff_cold, within 4 ps, its code trailing a lock code that still drifts). The
+ten-cycle run that continues it counts every divider period right and gives every segment's charge
+and code step the right sign.
 model_agreement misses at ff_cold, divide by 32 (model 14 cycles, fitted run 11): the fitted loop's
 pump gives about 10 % more charge per picosecond than its DC current, which the model takes.
 
@@ -191,8 +193,12 @@ pump gain, Kvp and divider delay, with the model bench's detector and C2 decks),
 model_error_pct compares its settling with this run's. The ten-cycle transistor run starts its
 warm-up from the open-loop count moved by the fitted warm-up's lock offset. It checks that every
 divider period counts the ratio and that a reference moved 30 ps early or late for three cycles
-gets pump charge and a code step of the right sign, and a warm-up off balance counts as one more
-fault (row ten_cycle_loop). `make lock` runs the whole transistor loop at tt, divide by 32.
+gets pump charge and a code step of the right sign (row ten_cycle_loop). A warm-up off balance does
+not stop the runs that continue it. It is counted in `warm_up_unbalanced` (row warm_up_balance),
+over the settling run's warm-up and the ten-cycle run's. `make lock` runs the whole transistor loop
+at tt, divide by 32, with an ammeter on the pump's output in a copy of the analog top in its run
+folder, and then the ten-cycle run in a folder of its own, so that every row of the loop bench has a
+figure.
 
 `loop.detector_gap_ps` is each pump pulse's charge above the current between pulses, over the last
 49 cycles of the settling run, divided by Icp. The loop settles where the detector balances, so the

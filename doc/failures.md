@@ -267,6 +267,14 @@ Each entry gives the change or symptom, its cause, the fix and the run that show
 - A 255-step loop for the thermometer made Icarus 15 times slower. Fix: a shift expression, checked
   by the bench against another arithmetic form and bit by bit.
 - `<` in ngspice control lines is read as a file redirect. Fix: `lt` and `and`.
+- A clone in a folder whose name held capitals could not run the loop (R-32): ngspice lowercases
+  d_cosim's sim_args, so the absolute path of the compiled image pointed at a folder that does not
+  exist, and ngspice printed "unable to open input file" and still ended with exit 0, leaving no
+  accumulator trace. Fix: the image is named relative to the folder that ngspice runs in
+  (`integral_cosim.vvp` in a loop run's own folder), a path with capitals there is refused, and a
+  run whose log holds that message fails. tests/test_cosim.py runs a short co-simulation from a
+  folder named CloneB, which gave no trace before the fix and, after it, the preset 100.25 held
+  through the reset and six updates of -0.5 LSB once every decision was early.
 
 ## Logic (rtl/, tb/)
 - The logic bench hung in its reset case and Icarus grew to 3.5 GB: it waited for a clk_log edge

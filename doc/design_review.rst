@@ -423,7 +423,12 @@ detector inputs, and with gentler warm-up gears.
      - The integral path creeps at 2^-9 while the bias and the pump's replica loop settle, then
        acquires from 2^-3 and halves Ki in steps; the transistor warm-up starts from the open-loop
        count moved by the fitted warm-up's lock offset and is accepted only at balance (R-17).
-     - WARMUP_FIGURE
+     - The fitted warm-ups that start the settling runs are balanced at every corner and ratio
+       (phase error within 0.3 ps, hunting at most 0.09 LSB, within 0.25 LSB of the open-loop
+       count); the ten-cycle run's transistor warm-up is balanced at divide by 32 and ends off
+       balance at divide by 33 at each corner, 1.5 to 2.6 LSB from its start and still walking
+       (row warm_up_balance, ``.ci/run`` on a clean clone of the recovered tree, 2026-12-23).
+       Open (pending korclk:spec:warm_up_balance).
    * - R-32
      - A checkout under a folder with capitals could not run the loop: ngspice lowercases
        d_cosim's sim_args, and the compiled image was named by its absolute path.

@@ -138,7 +138,7 @@ Review of the first closed loop and of the revised plan
      - high
      - Warm-up past the bias start-up, preset from the divider period in the same deck, and a strict
        locked test.
-     - The loop bench prints code_drift_lsb, early_share_pct and settled_error_ps and exits non-zero when unlocked. The preset now comes from a closed-loop warm-up in the same deck. The whole transistor loop at tt, divide by 32, still fails the test: drift 0.19 LSB, 100 % early, settled error 1.4 ps (``KORCLK_FULL_LOOP=tt signoff sim ... loop --corner tt --at ndiv=32``, with R at 10 kOhm, not repeated since). Open (pending loop_full_transistor_lock, korclk:spec:settling).
+     - The loop bench prints code_drift_lsb, early_share_pct and settled_error_ps and exits non-zero when unlocked. The preset now comes from a closed-loop warm-up in the same deck. The whole transistor loop at tt, divide by 32, failed the test at first (drift 0.19 LSB, 100 % early, settled error 1.4 ps, with R at 10 kOhm). ``make lock`` on a clean clone of f37c828 passes it: drift 0.023 LSB, 56 % early, settled error -0.088 ps, settling 13 cycles. Met.
    * - R-2
      - The VCO bench measured a settling oscillator (Kvp 104 to 110 MHz/V by step order).
      - medium
@@ -242,7 +242,10 @@ to R-21. Figures below are from ``.ci/run`` on a clean clone unless the row name
        ps at tt, 0.791 at ss_hot, divide by 32, and 0.347 at ff_cold, divide by 33 (clean-clone
        run of 259f282). On 6633bee every run has a figure: 0.039 / 0.561 ps at tt, 0.823 / 1.223
        at ss_hot, 0.920 / 0.311 at ff_cold, divide by 32 / 33 (``signoff sim ... loop`` at each
-       corner and ratio). Met.
+       corner and ratio), the same in the clean-clone run of 5de1fdf. The two drivers' 10-90 %
+       rise times on transistors, over the ten-cycle run, lie 0.94 to 1.13 % apart at every corner
+       and ratio (76 ps at tt, 97 ps at ss_hot, 64 ps at ff_cold; project row detector_edges, at
+       most 20 %). Met.
    * - R-15
      - The pump, spe and spur benches drove the detectors from equal buf_1 cells into light
        loads, a drive the loop does not have.
@@ -428,7 +431,10 @@ detector inputs, and with gentler warm-up gears.
        count); the ten-cycle run's transistor warm-up is balanced at divide by 32 and ends off
        balance at divide by 33 at each corner, 1.5 to 2.6 LSB from its start and still walking
        (row warm_up_balance, ``.ci/run`` on a clean clone of the recovered tree, 2026-12-23).
-       Open (pending korclk:spec:warm_up_balance).
+       ``make lock`` on a clean clone of f37c828: the whole transistor loop at tt, divide by 32,
+       locked by the strict test (13 cycles, drift 0.023 LSB, 56 % early, -0.088 ps, detector gap
+       1.881 ps, its warm-up balanced) and ended with status 0 after 83 minutes on a shared
+       machine. Open (pending korclk:spec:warm_up_balance).
    * - R-32
      - A checkout under a folder with capitals could not run the loop: ngspice lowercases
        d_cosim's sim_args, and the compiled image was named by its absolute path.

@@ -259,6 +259,30 @@ def rising(t, v, level):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def rise_times(t, v, vdd, t_from=0.0):
+    """10-90 % time of each rising edge of v after t_from (s): every 90 % crossing paired with the last
+    10 % crossing before it."""
+    low = rising(t, v, 0.1 * vdd)
+    high = rising(t, v, 0.9 * vdd)
+    high = high[high > t_from]
+    out = []
+    for th in high:
+        before = low[low < th]
+        if len(before):
+            out.append(th - before[-1])
+    return np.array(out)
+
+
+def edge_mismatch_pct(rise_a, rise_b):
+    """How far apart two drivers' mean rise times are, in % of the faster one."""
+    if len(rise_a) < 3 or len(rise_b) < 3:
+        raise RunError(f"only {len(rise_a)} and {len(rise_b)} rising edges to compare")
+    a, b = float(np.mean(rise_a)), float(np.mean(rise_b))
+    if min(a, b) <= 0:
+        raise RunError(f"rise times {a:.3g} and {b:.3g} s are not positive")
+    return 100.0 * abs(a - b) / min(a, b)
+
+
 def cycle_means(t, v, edges):
     """Mean of v between consecutive edges (trapezoidal, since ngspice's steps are not uniform)."""
     out = []
@@ -899,7 +923,7 @@ def prepare(mode, e, band, code, after=None, code_shift=0.0):
             # The start-up can count one VCO cycle more or less than in the phase deck, whose fine
             # bank is merged otherwise. The same deck up to CLOSE_S repeats its own start-up exactly.
             print(f"# warm-up: the divider started {slip*1e12:+.0f} ps from the phase deck's phase and the"
-                  f" warm-up did not lock ({err}); run again with the reference on its own start-up phase")
+                  f" warm-up failed ({err}); run again with the reference on its own start-up phase")
             e["div_phase_s"] = err.div_phase_s
             try:
                 warm = warm_up(mode, e, band, code, after)
@@ -1040,6 +1064,12 @@ def ten_run(e, band, code, r_ohm, code_shift=0.0):
     print(f"ten_sign_errors = {wrong_sign}")
     print(f"ten_warmup_unbalanced = {0 if warm['balanced'] else 1}")
     print(f"ten_cycle_faults = {wrong_count + wrong_sign}")
+    # the pfd's and the detector's inputs, each from its own det_driver (R-14)
+    rise_ref = rise_times(w["time"], w["refd"], vdd, times[0] - T_REF / 2)
+    rise_div = rise_times(w["time"], w["divd"], vdd, times[0] - T_REF / 2)
+    print(f"detector_rise_ref_ps = {np.mean(rise_ref) * 1e12:.2f}")
+    print(f"detector_rise_div_ps = {np.mean(rise_div) * 1e12:.2f}")
+    print(f"detector_edge_mismatch_pct = {edge_mismatch_pct(rise_ref, rise_div):.2f}")
     print(f"vctl_ripple_mv = {warm['ripple_v']*1e3:.2f}")
     print_warm(e, warm)
     print(f"power_mw = {power(r, vdd, times[0])*1e3:.3f}")

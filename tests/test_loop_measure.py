@@ -46,6 +46,47 @@ class Rising(unittest.TestCase):
             run.rising([0, 1, 2], [0, 1.8], 0.9)
 
 
+def ramps(edges, t, rise):
+    """A 0/VDD clock whose rising edges ramp linearly over `rise` (0 to 100 %), high for 5 ns."""
+    v = np.zeros_like(t)
+    for e in edges:
+        v = np.maximum(v, np.clip((t - e) / rise, 0, 1) * np.clip((e + 5e-9 + 20e-12 - t) / 20e-12, 0, 1))
+    return v * VDD
+
+
+class DetectorEdges(unittest.TestCase):
+    t = np.arange(0, 60e-9, 0.5e-12)
+    edges = [5e-9 + 10e-9 * k for k in range(5)]
+
+    def test_ten_to_ninety_of_a_ramp(self):
+        got = run.rise_times(self.t, ramps(self.edges, self.t, 50e-12), VDD)
+        self.assertEqual(len(got), 5)
+        np.testing.assert_allclose(got, 40e-12, atol=0.2e-12)
+
+    def test_only_edges_after_the_start(self):
+        got = run.rise_times(self.t, ramps(self.edges, self.t, 50e-12), VDD, t_from=20e-9)
+        self.assertEqual(len(got), 3)
+
+    def test_mismatch_either_order(self):
+        fast = run.rise_times(self.t, ramps(self.edges, self.t, 50e-12), VDD)
+        slow = run.rise_times(self.t, ramps(self.edges, self.t, 75e-12), VDD)
+        self.assertAlmostEqual(run.edge_mismatch_pct(fast, slow), 50.0, delta=0.5)
+        self.assertAlmostEqual(run.edge_mismatch_pct(slow, fast), 50.0, delta=0.5)
+        self.assertAlmostEqual(run.edge_mismatch_pct(fast, fast), 0.0, places=6)
+
+    def test_too_few_edges_fail(self):
+        flat = np.zeros_like(self.t)
+        with self.assertRaises(run.RunError):
+            run.edge_mismatch_pct(run.rise_times(self.t, flat, VDD),
+                                  run.rise_times(self.t, ramps(self.edges, self.t, 50e-12), VDD))
+
+    def test_garbled_wave_fails(self):
+        v = ramps(self.edges, self.t, 50e-12)
+        v[100] = np.nan
+        with self.assertRaises(run.RunError):
+            run.rise_times(self.t, v, VDD)
+
+
 class DetectorGap(unittest.TestCase):
     ICP = 450e-6
     EDGES = 10e-9 + 10e-9 * np.arange(20)

@@ -42,7 +42,7 @@ ref 100 MHz ─► buffer ─┬──────────► PFD ──► 
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 2ce2061 (2026-12-23, SIGNOFF OPEN, exit 0), which runs `make test`, unless a row names another run. Corners: tt is 1.8 V and 27 °C; ss_hot is
+Figures from `.ci/run` on a clean clone of commit 5de1fdf (2026-12-24, SIGNOFF OPEN), which runs `make test`, unless a row names another run. The detector_edges figures are the same run's ten-cycle waveforms read by the loop bench's measurement, which was added after it. Corners: tt is 1.8 V and 27 °C; ss_hot is
 1.71 V, 125 °C with resistors and capacitors high; ff_cold is 1.89 V, -40 °C with them low. The
 source column says whether a figure comes from transistors (schematic with estimated wire loads),
 the real-number model or a model estimate. Pending means listed in `signoff/pending` with its reason.
@@ -79,6 +79,7 @@ Project rows:
 | ten_cycle_loop (faults), divide by 32 / 33 | 0 | 0 / 0 | 0 / 0 | 0 / 0 | transistors, `loop` | met |
 | warm_up_balance (warm-ups off balance), divide by 32 / 33 | 0 | 0 / 1 | 0 / 1 | 0 / 1 | transistors and settling run, `loop` | pending |
 | detector_gap (ps), divide by 32 / 33 | <= 5 | 0.039 / 0.561 | 0.823 / 1.223 | 0.920 / 0.311 | settling run, `loop` | met |
+| detector_edges, 10-90 % rise of refd against divd (% apart), divide by 32 / 33 | <= 20 | 0.99 / 0.94 | 0.94 / 1.03 | 1.10 / 1.13 | transistors, `loop` ten-cycle run | met |
 | peaking_extreme (dB), divide by 32 / 33 | <= 1.5 | 0.88 / 1.14 | 0.97 / 1.04 | 0.74 / 0.91 | model at DR-1's four extremes, `model` | met |
 | integral_sign (% of the gap closed) | >= 75 | 131.25 | | | transistors, `sign` | met |
 | pump_skew, zero-charge skew (ps) | -1 to 1 | -0.521 | -0.650 | +0.533 | transistors, `pump` | met |
@@ -122,29 +123,31 @@ The largest band step is taken over all bands; at 3.2 GHz the step is 36.37 MHz 
 
 ### Run time
 
-`make test` on a clean clone of 5e800dd took 62 minutes (3694 s) on this 8-core machine, while a
-one-core layout job shared it. Its time per bench, as it printed them, against the plan's budget
-(runs include the faults' reruns of the model, pump and logic benches):
+`make test` on a clean clone of 5de1fdf took 57 minutes (3437 s) on this 8-core machine, while
+`make lock` and a second loop run shared it. Its time per bench, as it printed them, against the
+plan's budget (runs include the faults' reruns of the model, pump and logic benches):
 
 | bench | runs | wall, summed (min) | longest run (min) | budget (min) | CPU (min) |
 |---|---|---|---|---|---|
-| loop | 6 | 178.7 | 31.9 | 65 | 167.2 |
-| model | 12 | 46.9 | 4.8 | 30 | 46.5 |
-| sign | 1 | 35.8 | 35.8 | 15 | 34.9 |
-| spe | 90 | 29.3 | 0.5 | 20 | 28.3 |
-| pump | 6 | 12.0 | 2.3 | 8 | 22.0 |
-| div | 3 | 12.7 | 4.8 | 14 | 18.2 |
-| vco | 3 | 12.3 | 4.2 | 12 | 14.9 |
-| spur | 3 | 9.8 | 3.5 | 8 | 11.0 |
-| crossing | 2 | 1.8 | 0.9 | 5 | 2.5 |
-| logic | 2 | 1.0 | 0.5 | 1 | 1.0 |
-| all |  |  |  | 178 | 346.6 |
+| loop | 6 | 190.4 | 36.2 | 65 | 162.0 |
+| model | 12 | 54.1 | 7.3 | 30 | 42.7 |
+| sign | 1 | 31.6 | 31.6 | 15 | 38.1 |
+| spe | 90 | 26.5 | 0.7 | 20 | 20.1 |
+| pump | 6 | 10.5 | 2.4 | 8 | 16.4 |
+| spur | 3 | 16.7 | 5.7 | 8 | 14.3 |
+| div | 3 | 11.7 | 4.4 | 14 | 13.9 |
+| vco | 3 | 14.1 | 4.7 | 12 | 12.9 |
+| crossing | 2 | 1.7 | 0.9 | 5 | 1.9 |
+| logic | 2 | 1.0 | 0.5 | 1 | 0.8 |
+| all |  |  |  | 178 | 323.2 |
 
-The run of 2ce2061, with `make lock` sharing the machine, took 61 minutes and 323.3 CPU-minutes.
-
-All six loop runs now run to the end (in the run of 259f282 two stopped early); alone, each takes
-23 to 25 CPU-minutes (`signoff sim ... loop` at each corner and ratio on 6633bee). The CPU time is
-over the 180-minute aim and is listed in `signoff/pending` (ci_cpu_budget).
+The tree of 06377da, whose sign bench ran its two runs one after the other, took 60 minutes and
+297 CPU-minutes with one more sign run sharing the machine, and its sign bench 39 minutes. CI's
+time table for that tree on another machine listed no sign bench, which is what a bench stopped
+at its former limit of 45 minutes leaves, so the limit is now 90 minutes, as the loop bench's. signoff dispatches runs in the order of the
+limits file's rows, so the five loop runs of the settling row start about 13 minutes in, after the
+mismatch samples, and the faults' reruns add about 8 minutes at the end. The CPU time is over the
+180-minute aim and is listed in `signoff/pending` (ci_cpu_budget).
 
 ## Set-up and use
 
@@ -157,7 +160,7 @@ that every failing item is on the pending list, which is not a sign-off.
 | target | what it runs |
 |---|---|
 | `make test` | the unit tests, the RTL benches, `signoff run signoff/korclk.toml`, then `signoff/pending` and the wall and CPU time per bench (CI runs it through `.ci/run`) |
-| `make lock` | the whole transistor loop at tt, divide by 32, and `doc/plots/lock_tt.png`; on a clean clone of 2ce2061 with the whole run's warm-up change committed after it, the loop locked in 50 minutes (14 cycles, +0.029 ps, the model 7.1 % apart) and the plot was drawn. The plot is drawn whenever the run printed `locked = 1`; the target then ends with signoff's status, 1 there, because the whole run makes neither ten_cycle_loop nor detector_gap, which signoff counts as rows without a value (pending loop_full_transistor_lock) |
+| `make lock` | the whole transistor loop at tt, divide by 32, then its ten-cycle run, and `doc/plots/lock_tt.png`. It prints every figure of the loop bench, the row verdicts and the minutes it took, draws the plot when the run printed `locked = 1`, and ends with signoff's status. On a clean clone of f37c828 in a folder named LockRun it ended with status 0 after 83 minutes, while two signoff runs shared the machine: settling 13 cycles, settled error -0.088 ps, code drift 0.023 LSB, 56 % early decisions, detector gap 1.881 ps, ten-cycle faults 0, no warm-up off balance, 14.36 mW, the model 15.4 % apart (15 cycles) |
 | `make rtl-test` | the integral path's bench and the reset test in Icarus |
 | `make unit-test` | the Python tests of every measurement |
 | `make model-sweep` | the model's VCO table shifted -35 to +35 MHz in 1 MHz steps at both ratios (DR-4) |

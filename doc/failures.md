@@ -259,7 +259,7 @@ Each entry gives the change or symptom, its cause, the fix and the run that show
 - CI refused a submission whose own clean-clone runs ended SIGNOFF OPEN: its time table listed no
   sign bench, which is what a bench stopped at its `minutes` leaves. Cause: signoff dispatches runs
   in the order of the limits file's rows, so the project's sign row starts after the loop runs,
-  about 12 minutes in, and its two acquisition runs ran one after the other; on a loaded machine it
+  13 to 17 minutes in, and its two acquisition runs ran one after the other; on a loaded machine it
   took 39 of its 45 minutes here and more on CI's. Fix: the two runs side by side and a limit of 90
   minutes, as the loop bench has. Run: `signoff sim ... sign --corner tt` with a whole signoff run
   and `make lock` sharing the machine, 131.25 % in 37 minutes; the clean-clone run of 5de1fdf,

@@ -329,7 +329,7 @@ to R-21. Figures below are from ``.ci/run`` on a clean clone unless the row name
      - high
      - The ruler is centred on the source edge plus the reference delay that the pre-run of the
        same deck measures (149 to 230 ps to the detector inputs).
-     - As R-16. Open: the settled value agrees within 0.02 ps, the per-cycle trajectory does not stay within 1 ps; the ss_hot rerun stopped with "timestep too small" at 1.09 us, nine cycles after the step.
+     - As R-16. At ss_hot, divide by 32, the 3 ps rerun now runs through: settling 17 cycles against 15, settled error 0.022 against 0.084 ps, per-cycle errors up to 3.0 ps apart (0.79 ps rms), doc/failures.md. Open: the settled values agree within 0.07 ps, the per-cycle trajectories do not stay within 1 ps at either check.
    * - R-24
      - The CPU cap did not close: 206 CPU-minutes, and forced time points cost about four steps
        each.

@@ -168,7 +168,13 @@ Each entry gives the change or symptom, its cause, the fix and the run that show
   rerun at a 3 ps largest step. tt, divide by 33: settling 16 cycles against 15 at 3 ps, settled
   error 0.205 against 0.220 ps, per-cycle errors up to 3.4 ps apart (0.88 ps rms), since the two
   runs' hunting drifts apart. ss_hot, divide by 32: the 3 ps rerun also stopped with "timestep too small" on the behavioural
-  divider's complement source, at 1.09 us, nine cycles after the step, so that check has no figure.
+  divider's complement source, at 1.09 us, nine cycles after the step, so that check had no figure.
+  With 200 Ohm between each behavioural divider source and its inverter (below) the 3 ps rerun of
+  ss_hot, divide by 32, ran through: settling 17 cycles against 15, settled error 0.022 against
+  0.084 ps, detector gap 0.763 against 0.823 ps, per-cycle errors up to 3.0 ps apart (0.79 ps rms),
+  the 3 ps run ahead of the other until cycle 11 and behind it from cycle 12 (`signoff sim ... loop --corner ss_hot --at
+  ndiv=32` on a copy of 51899f4 with the fitted deck's largest step at 3 ps, against the clean-clone
+  run of 5de1fdf).
 - At ff_cold, divide by 32, the fitted warm-up ended at 91 % early decisions with the phase within
   0.4 ps. Cause: the lock code still moved by 0.36 LSB between 600 and 900 ns while the pump's mean
   output settled (-0.84 to -0.70 uA), so the fifth gear (2^-5) overshot by 0.5 LSB and the sixth was

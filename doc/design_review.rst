@@ -242,9 +242,9 @@ to R-21. Figures below are from ``.ci/run`` on a clean clone unless the row name
        ps at tt, 0.791 at ss_hot, divide by 32, and 0.347 at ff_cold, divide by 33 (clean-clone
        run of 259f282). On 6633bee every run has a figure: 0.039 / 0.561 ps at tt, 0.823 / 1.223
        at ss_hot, 0.920 / 0.311 at ff_cold, divide by 32 / 33 (``signoff sim ... loop`` at each
-       corner and ratio), the same in the clean-clone run of 5de1fdf. The two drivers' 10-90 %
-       rise times on transistors, over the ten-cycle run, lie 0.94 to 1.13 % apart at every corner
-       and ratio (76 ps at tt, 97 ps at ss_hot, 64 ps at ff_cold; project row detector_edges, at
+       corner and ratio), the same in the clean-clone runs of 5de1fdf and df3081c. The two drivers'
+       10-90 % rise times on transistors, over the ten-cycle run, lie 0.94 to 1.13 % apart at every
+       corner and ratio (clean-clone run of df3081c) (76 ps at tt, 97 ps at ss_hot, 64 ps at ff_cold; project row detector_edges, at
        most 20 %). Met.
    * - R-15
      - The pump, spe and spur benches drove the detectors from equal buf_1 cells into light

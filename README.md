@@ -42,7 +42,7 @@ ref 100 MHz ─► buffer ─┬──────────► PFD ──► 
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 5de1fdf (2026-12-24, SIGNOFF OPEN), which runs `make test`, unless a row names another run. The detector_edges figures are the same run's ten-cycle waveforms read by the loop bench's measurement, which was added after it. Corners: tt is 1.8 V and 27 °C; ss_hot is
+Figures from `.ci/run` on a clean clone of commit df3081c (2026-12-24, SIGNOFF OPEN, exit 0), which runs `make test`, unless a row names another run. Corners: tt is 1.8 V and 27 °C; ss_hot is
 1.71 V, 125 °C with resistors and capacitors high; ff_cold is 1.89 V, -40 °C with them low. The
 source column says whether a figure comes from transistors (schematic with estimated wire loads),
 the real-number model or a model estimate. Pending means listed in `signoff/pending` with its reason.
@@ -79,7 +79,7 @@ Project rows:
 | ten_cycle_loop (faults), divide by 32 / 33 | 0 | 0 / 0 | 0 / 0 | 0 / 0 | transistors, `loop` | met |
 | warm_up_balance (warm-ups off balance), divide by 32 / 33 | 0 | 0 / 1 | 0 / 1 | 0 / 1 | transistors and settling run, `loop` | pending |
 | detector_gap (ps), divide by 32 / 33 | <= 5 | 0.039 / 0.561 | 0.823 / 1.223 | 0.920 / 0.311 | settling run, `loop` | met |
-| detector_edges, 10-90 % rise of refd against divd (% apart), divide by 32 / 33 | <= 20 | 0.99 / 0.94 | 0.94 / 1.03 | 1.10 / 1.13 | transistors, `loop` ten-cycle run | met |
+| detector_edges, 10-90 % rise of refd against divd (% apart), divide by 32 / 33 | <= 20 | 1.00 / 0.94 | 0.94 / 1.03 | 1.07 / 1.13 | transistors, `loop` ten-cycle run | met |
 | peaking_extreme (dB), divide by 32 / 33 | <= 1.5 | 0.88 / 1.14 | 0.97 / 1.04 | 0.74 / 0.91 | model at DR-1's four extremes, `model` | met |
 | integral_sign (% of the gap closed) | >= 75 | 131.25 | | | transistors, `sign` | met |
 | pump_skew, zero-charge skew (ps) | -1 to 1 | -0.521 | -0.650 | +0.533 | transistors, `pump` | met |
@@ -123,30 +123,34 @@ The largest band step is taken over all bands; at 3.2 GHz the step is 36.37 MHz 
 
 ### Run time
 
-`make test` on a clean clone of 5de1fdf took 57 minutes (3437 s) on this 8-core machine, while
-`make lock` and a second loop run shared it. Its time per bench, as it printed them, against the
-plan's budget (runs include the faults' reruns of the model, pump and logic benches):
+`make test` on a clean clone of df3081c took 43 minutes (2578 s) on this 8-core machine with
+nothing else running. Its time per bench, as it printed them, against the plan's budget (runs
+include the faults' reruns of the model, pump and logic benches):
 
 | bench | runs | wall, summed (min) | longest run (min) | budget (min) | CPU (min) |
 |---|---|---|---|---|---|
-| loop | 6 | 190.4 | 36.2 | 65 | 162.0 |
-| model | 12 | 54.1 | 7.3 | 30 | 42.7 |
-| sign | 1 | 31.6 | 31.6 | 15 | 38.1 |
-| spe | 90 | 26.5 | 0.7 | 20 | 20.1 |
-| pump | 6 | 10.5 | 2.4 | 8 | 16.4 |
-| spur | 3 | 16.7 | 5.7 | 8 | 14.3 |
-| div | 3 | 11.7 | 4.4 | 14 | 13.9 |
-| vco | 3 | 14.1 | 4.7 | 12 | 12.9 |
-| crossing | 2 | 1.7 | 0.9 | 5 | 1.9 |
-| logic | 2 | 1.0 | 0.5 | 1 | 0.8 |
-| all |  |  |  | 178 | 323.2 |
+| loop | 6 | 148.2 | 26.6 | 65 | 139.4 |
+| model | 12 | 34.8 | 3.7 | 30 | 34.9 |
+| sign | 1 | 24.8 | 24.8 | 15 | 31.8 |
+| spe | 90 | 17.2 | 0.3 | 20 | 16.3 |
+| pump | 6 | 8.2 | 1.4 | 8 | 15.0 |
+| spur | 3 | 10.0 | 3.4 | 8 | 11.6 |
+| div | 3 | 7.8 | 2.7 | 14 | 11.1 |
+| vco | 3 | 8.0 | 2.7 | 12 | 9.4 |
+| crossing | 2 | 1.2 | 0.6 | 5 | 1.6 |
+| logic | 2 | 0.9 | 0.5 | 1 | 0.8 |
+| all |  |  |  | 178 | 272.0 |
+
+The run of 5de1fdf, with `make lock` and a second loop run sharing the machine, took 57 minutes
+and 323 CPU-minutes, its longest loop run 36 minutes and its sign bench 32.
 
 The tree of 06377da, whose sign bench ran its two runs one after the other, took 60 minutes and
 297 CPU-minutes with one more sign run sharing the machine, and its sign bench 39 minutes. CI's
 time table for that tree on another machine listed no sign bench, which is what a bench stopped
-at its former limit of 45 minutes leaves, so the limit is now 90 minutes, as the loop bench's. signoff dispatches runs in the order of the
-limits file's rows, so the five loop runs of the settling row start about 13 minutes in, after the
-mismatch samples, and the faults' reruns add about 8 minutes at the end. The CPU time is over the
+at its former limit of 45 minutes leaves, so the limit is now 90 minutes, as the loop bench's.
+signoff dispatches runs in the order of the limits file's rows, so the five loop runs of the
+settling row start about 13 minutes in, after the mismatch samples, and the faults' reruns add
+about 8 minutes at the end. The CPU time is over the
 180-minute aim and is listed in `signoff/pending` (ci_cpu_budget).
 
 ## Set-up and use

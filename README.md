@@ -31,13 +31,13 @@ ref 100 MHz ─► buffer ─┬──────────► PFD ──► 
 
 | path | contents |
 |---|---|
-| `cells/` | one leaf block a file (bias, coil, vco_core, varactor_prop, band_bank, fine_bank, vco_buf, prescaler23, div2, mc_logic, retime, pfd, cp, lf_prop, bbpd); levels above: vco, divider, korclk_analog; generators of fine_bank and korclk_analog |
+| `cells/` | one leaf block a file (bias, coil, vco_core, varactor_prop, band_bank, fine_bank, vco_buf, prescaler23, div2, mc_logic, retime, det_driver, pfd, cp, lf_prop, bbpd); levels above: vco, divider, korclk_analog; generators of fine_bank and korclk_analog |
 | `rtl/` | korclk_logic and its modules (clkgen, seq, band_search, integral, lock_detect, watchdog, freq_count, monitor, regs) |
 | `tb/` | the integral path's bench, the reset test and the logic bench |
 | `model/` | real-number models of the analog half (`*_rn.sv`), their testbench and runner (`rnm.py`), block measurement (`measure.py`), noise budget (`budget.py`), loop runs (`run.py`), the RTL inside ngspice (`cosim.py`) |
 | `benches/` | VCO, divider, pump, spur and static phase error benches |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `tests/` | unit tests of every measurement, their inputs (`cases/`) and planted faults (`faults/`) |
+| `tests/` | unit tests of every measurement and of the co-simulation from a folder named with capitals, their inputs (`cases/`) and planted faults (`faults/`) |
 | `doc/` | design review, failures, crossings and plots |
 
 ## Results

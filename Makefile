@@ -2,13 +2,15 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/korclk.toml
+# the second, small configuration: the crossings with passives against the transistors (R-29)
+CROSSINGS := signoff/crossings.toml
 
 .PHONY: help check lock test rtl-test unit-test model-sweep clean
 
 help:
 	@echo "make lock         the whole transistor loop at tt, divide by 32 (over an hour), writes doc/plots/lock_tt.png"
-	@echo "make test         unit tests, RTL benches, signoff run of every bench and corner, signoff/pending,"
-	@echo "                  then wall and CPU time per bench"
+	@echo "make test         unit tests, RTL benches, signoff run of every bench and corner, then of the"
+	@echo "                  crossings configuration, signoff/pending, then wall and CPU time per bench"
 	@echo "make rtl-test     the integral path's bench and the reset test in Icarus"
 	@echo "make unit-test    the Python tests of every measurement the project writes"
 	@echo "make model-sweep  the model's VCO table shifted across two band steps in 1 MHz steps, both ratios"
@@ -59,10 +61,12 @@ test:
 	$(MAKE) --no-print-directory unit-test; unit=$$?; \
 	$(MAKE) --no-print-directory rtl-test; rtl=$$?; \
 	signoff run $(CONFIG); rc=$$?; \
+	echo "---- $(CROSSINGS): the crossings with passives against the transistors ----"; \
+	signoff run $(CROSSINGS); rc2=$$?; [ $$rc -ne 0 ] || rc=$$rc2; \
 	echo "---- signoff/pending (what is not met or not built yet) ----"; \
 	grep -v '^\s*$$' signoff/pending; \
 	echo "---- wall and CPU time per bench ----"; \
-	$(PYTHON) benches/bench_times.py build/signoff/korclk || rc=1; \
+	$(PYTHON) benches/bench_times.py build/signoff/korclk build/signoff/crossings || rc=1; \
 	echo "make test wall time: $$(( $$(date +%s) - start )) s"; \
 	echo "make test CPU time (this shell, then every process it ran, user and system):"; times; \
 	exit $$(( rc != 0 ? rc : (rtl != 0 ? rtl : unit) ))

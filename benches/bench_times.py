@@ -20,9 +20,10 @@ def read_time(path):
     return values["wall_s"], values["cpu_s"]
 
 
-def collect(build):
-    """Per bench: runs, summed wall, longest run's wall, summed CPU (seconds)."""
-    table = {}
+def collect(build, table=None):
+    """Per bench: runs, summed wall, longest run's wall, summed CPU (seconds); a bench of the same
+    name in a second configuration's folder adds to the first's."""
+    table = {} if table is None else table
     for top, _, files in os.walk(build):
         if "bench_time.txt" not in files:
             continue
@@ -37,12 +38,16 @@ def collect(build):
 
 
 def main():
-    build = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/korclk"
-    if not os.path.isdir(build):
-        sys.exit(f"error: no run folder {build}")
-    table = collect(build)
-    if not table:
-        sys.exit(f"error: no bench_time.txt under {build}")
+    builds = sys.argv[1:] or ["build/signoff/korclk"]
+    table = {}
+    for build in builds:
+        if not os.path.isdir(build):
+            sys.exit(f"error: no run folder {build}")
+        before = sum(entry[0] for entry in table.values())
+        collect(build, table)
+        if sum(entry[0] for entry in table.values()) == before:
+            sys.exit(f"error: no bench_time.txt under {build}")
+    print(f"CPU and wall time of {' and '.join(builds)}")
     print(f"{'bench':<10} {'runs':>5} {'wall min (sum)':>15} {'longest run min':>16} {'CPU min':>8} {'budget':>7}")
     total_cpu = 0.0
     for bench in sorted(table, key=lambda b: -table[b][3]):

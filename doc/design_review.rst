@@ -311,7 +311,7 @@ to R-21. Figures below are from ``.ci/run`` on a clean clone unless the row name
        with both passive extremes (``signoff sim`` on a copy of the configuration with those
        corners). The core starts at every crossing, the divider counts 32 and 33 over the whole
        chirp (smallest retiming margin 125.2 ps). Project rows crossing_* on the ``crossing``
-       bench at ss_hot moved to -40 C and ff_cold moved to 125 C and 1.71 V: start-up 17.42 / 10.85 ns, swing 0.938 / 1.203 V, duty error 1.08 / 0.70 %, no miscount (slow and cold / fast and hot).
+       bench at ss_hot moved to -40 C and ff_cold moved to 125 C and 1.71 V: start-up 17.42 / 10.85 ns, swing 0.938 / 1.203 V, duty error 1.08 / 0.70 %, no miscount, tuning range 2.8634 to 3.4311 / 3.0646 to 3.5817 GHz (slow and cold / fast and hot; the range rows crossing_cover_* added with signoff/crossings.toml, R-29).
        Still missed at the crossings and listed in ``signoff/pending``: coverage high 3.323 and
        3.314 GHz at ff, 125 C with capacitors high, Kvp 64 to 69 MHz/V and the fine LSB at ss,
        -40 C, fine-bank monotonicity at one slow, cold passive corner, and a 2 us bias start-up
@@ -393,9 +393,15 @@ looking for a part that would fail CI on its own or describe another loop than t
      - medium
      - A second small configuration, signoff/crossings.toml, with those two corners and the
        crossing bench alone.
-     - The same-direction crossings run in CI as the crossing_* rows; signoff/crossings.toml is
-       not built, and the two opposite crossings were run once by hand (``doc/crossings.md``).
-       Not built.
+     - signoff/crossings.toml holds ss_cold_rclow and ff_hot_rchigh with the crossing bench and
+       six rows (start-up, swing, duty, miscounts and the two ends of the tuning range); ``make
+       test`` runs it after the main configuration. ``signoff sim signoff/crossings.toml crossing
+       --corner ss_cold_rclow,ff_hot_rchigh``: start-up 10.34 / 22.36 ns, swing 1.333 / 0.827 V,
+       duty error 1.39 / 0.71 %, no miscount, band 0 low end 3.1558 / 2.7937 GHz, band 15 high end
+       3.6911 / 3.3226 GHz. Every row met but the high end at ff_hot_rchigh (3.33 GHz; pending
+       crossings:spec:crossing_cover_high). The slow, cold corner first ran past the bench's 5
+       minutes in ngspice's transient operating point; the bench now takes the bias's nodeset
+       from an operating point of the bias alone (doc/failures.md). Open.
    * - R-30
      - The tracking Ki was written in four places.
      - low

@@ -74,5 +74,34 @@ class DutyError(unittest.TestCase):
             crossing.load(CASES, "vco_short", 2, 40e-9)
 
 
+class BiasOperatingPoint(unittest.TestCase):
+    PRINTED = ("v(xbias.vgn) = 8.4636455491e-01\n"
+               "v(xbias.vgp) = 3.0839872502e-01\n"
+               "v(xbias.vgr) = 5.9573440531e-01\n"
+               "v(xbias.x) = 8.5360065324e-01\n"
+               "v(xbias.oa) = 6.7840116594e-01\n")
+
+    def test_every_node_read(self):
+        nodes = crossing.parse_bias("Note: Dynamic gmin stepping completed\n" + self.PRINTED)
+        self.assertEqual(set(nodes), set(crossing.BIAS_NODES))
+        self.assertAlmostEqual(nodes["vgp"], 0.30839872502)
+        self.assertAlmostEqual(nodes["x"], 0.85360065324)
+
+    def test_missing_node_fails(self):
+        cut = "\n".join(self.PRINTED.splitlines()[:3])
+        with self.assertRaisesRegex(RuntimeError, "x, oa"):
+            crossing.parse_bias(cut)
+
+    def test_garbled_value_fails(self):
+        with self.assertRaises(ValueError):
+            crossing.parse_bias(self.PRINTED.replace("8.5360065324e-01", "8.53x"))
+
+    def test_deck_prints_what_is_parsed(self):
+        text = crossing.bias_deck("h.spice", "n.spice")
+        for node in crossing.BIAS_NODES:
+            self.assertIn(f"v(xbias.{node})", text)
+        self.assertIn("\nop\n", text)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -35,8 +35,8 @@ ref 100 MHz ─► buffer ─┬──────────► PFD ──► 
 | `rtl/` | korclk_logic and its modules (clkgen, seq, band_search, integral, lock_detect, watchdog, freq_count, monitor, regs) |
 | `tb/` | the integral path's bench, the reset test and the logic bench |
 | `model/` | real-number models of the analog half (`*_rn.sv`), their testbench and runner (`rnm.py`), block measurement (`measure.py`), noise budget (`budget.py`), loop runs (`run.py`), the RTL inside ngspice (`cosim.py`) |
-| `benches/` | VCO, divider, pump, spur and static phase error benches |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `benches/` | VCO, divider, pump, spur, static phase error and crossing benches |
+| `signoff/` | sign-off configuration (`korclk.toml`), the second configuration of the two crossings with passives against the transistors (`crossings.toml`), the locked limits and the pending list |
 | `tests/` | unit tests of every measurement and of the co-simulation from a folder named with capitals, their inputs (`cases/`) and planted faults (`faults/`) |
 | `doc/` | design review, failures, crossings and plots |
 
@@ -86,6 +86,8 @@ Project rows:
 | detector_balance, distance from the pump's (ps) | <= 2 | 0.521 | 0.650 | 0.800 | transistors, `pump` | met |
 | pump_filter_skew, zero-charge skew on the loop filter (ps) | -5 to 5 | -0.158 | -1.081 | +0.549 | transistors, `pump` | met |
 | crossing rows: start-up (ns), swing (V), duty error (%), miscounts | 40, 0.8, 2, 0 | | 17.42, 0.938, 1.08, 0 | 10.85, 1.203, 0.70, 0 | transistors, `crossing` at ss, -40 C and ff, 125 C, 1.71 V | met |
+| crossing rows: tuning range, band 0 low end / band 15 high end (GHz) | <= 3.17 / >= 3.33 | | 2.8634 / 3.4311 | 3.0646 / 3.5817 | transistors, `crossing`, `signoff sim signoff/korclk.toml crossing --corner ss_hot,ff_cold` on the tree after 764c41a | met |
+| crossings with passives against the transistors: start-up (ns), swing (V), duty error (%), miscounts, range ends (GHz) | 40, 0.8, 2, 0, <= 3.17 / >= 3.33 | | ss, -40 C, res/cap low: 10.34, 1.333, 1.39, 0, 3.1558 / 3.6911 | ff, 125 C, 1.71 V, res/cap high: 22.36, 0.827, 0.71, 0, 2.7937 / 3.3226 | transistors, `signoff run signoff/crossings.toml` on the tree after 764c41a | high end at ff, 125 C open (pending) |
 
 Every jitter figure is an estimate. ngspice's devices are silent in transient, so `model/budget.py`
 combines .noise of the pump, filter and VCO with the VCO's impulse sensitivity function (from charge
@@ -163,7 +165,7 @@ that every failing item is on the pending list, which is not a sign-off.
 
 | target | what it runs |
 |---|---|
-| `make test` | the unit tests, the RTL benches, `signoff run signoff/korclk.toml`, then `signoff/pending` and the wall and CPU time per bench (CI runs it through `.ci/run`) |
+| `make test` | the unit tests, the RTL benches, `signoff run signoff/korclk.toml`, then `signoff run signoff/crossings.toml` (the two crossings with passives against the transistors), then `signoff/pending` and the wall and CPU time per bench of both runs (CI runs it through `.ci/run`); it fails when either run fails |
 | `make lock` | the whole transistor loop at tt, divide by 32, then its ten-cycle run, and `doc/plots/lock_tt.png`. It prints every figure of the loop bench, the row verdicts and the minutes it took, draws the plot when the run printed `locked = 1`, and ends with signoff's status. On a clean clone of f37c828 in a folder named LockRun it ended with status 0 after 83 minutes, while two signoff runs shared the machine: settling 13 cycles, settled error -0.088 ps, code drift 0.023 LSB, 56 % early decisions, detector gap 1.881 ps, ten-cycle faults 0, no warm-up off balance, 14.36 mW, the model 15.4 % apart (15 cycles) |
 | `make rtl-test` | the integral path's bench and the reset test in Icarus |
 | `make unit-test` | the Python tests of every measurement |

@@ -157,6 +157,44 @@ and miscounted divider periods (none). The rows take ss_hot with `at = {temp = -
 alone. A [[corner]] in the configuration has no key that keeps it to the project's rows, and every
 locked row without `corners` would run there.
 
+The bench also prints the two ends of the tuning range at vctl = vdd/2: band 0 with every fine
+unit off (`band_low_ghz`, against the 3.17 GHz of range_low) and band 15 with every unit on
+(`band_high_ghz`, against the 3.33 GHz of range_high), each from the last 8 ns of its run with the
+trapezoidal frequency correction of the VCO bench. They are rows at both crossings.
+
+### The crossings with passives against the transistors (R-29)
+
+A row's `at` changes temperature and supply but not the resistor and capacitor models, so the two
+crossings whose passives lie against the transistors are the corners of a second configuration,
+`signoff/crossings.toml`: ss_cold_rclow (ss, 1.71 V, -40 C, resistors and capacitors low) and
+ff_hot_rchigh (ff, 1.71 V, 125 C, resistors and capacitors high), with the crossing bench and its
+six rows alone. With the three sign-off corners that makes five corners. `make test` runs it after
+the main configuration.
+
+At ss_cold_rclow the bench first stopped at its 5 minutes: the whole deck's operating point failed
+gmin and source stepping under signoff's start-up file (`ngbehavior=hsa`; without it true gmin
+stepping converged), and ngspice's transient operating point then ran its 10 us at the deck's 6 ps
+largest step. The bias's two loops each have a zero-current state; the bias with the filter alone
+converges at once, so the bench now runs that operating point first and sets the whole deck's
+nodeset from its five inner nodes (`crossing_bias.sp`). The figures at the other four crossing
+runs were unchanged by it.
+
+`signoff sim signoff/crossings.toml crossing --corner ss_cold_rclow,ff_hot_rchigh -j 2` and
+`signoff sim signoff/korclk.toml crossing --corner ss_hot,ff_cold -j 2` (the rows' own
+temperatures and supply), on the tree of this change:
+
+| crossing | start-up (ns) | swing band 8 (V) | duty error (%) | miscounts | band 0 low end (GHz) | band 15 high end (GHz) |
+|---|---|---|---|---|---|---|
+| ss, -40 C, res/cap high (ss_hot at -40 C) | 17.42 | 0.938 | 1.08 | 0 | 2.8634 | 3.4311 |
+| ff, 125 C, 1.71 V, res/cap low (ff_cold at 125 C, 1.71 V) | 10.85 | 1.203 | 0.70 | 0 | 3.0646 | 3.5817 |
+| ss, -40 C, res/cap low (ss_cold_rclow) | 10.34 | 1.333 | 1.39 | 0 | 3.1558 | 3.6911 |
+| ff, 125 C, 1.71 V, res/cap high (ff_hot_rchigh) | 22.36 | 0.827 | 0.71 | 0 | 2.7937 | 3.3226 |
+
+Every row is met but the high end at ff_hot_rchigh, 3.3226 GHz against 3.33, the same miss as the
+VCO bench's coverage there (3.3230 GHz); it is listed in `signoff/pending`
+(crossings:spec:crossing_cover_high). The low end at ss_cold_rclow meets 3.17 GHz by 14 MHz, so a
+shift of the band plan alone cannot close the high end with margin at both.
+
 ## Pump
 
 The pump bench (`benches/pump.py`) was run once at four crossings of the sign-off corners, outside CI

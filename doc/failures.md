@@ -562,3 +562,12 @@ Each entry gives the change or symptom, its cause, the fix and the run that show
   MHz at the three corners.
 - A 40 ns stair warm-up left 0.19 to 0.27 MHz of curved drift across a tt stair, which the up-and-down
   order does not remove. Fix: 80 ns; drift 0.009 MHz or less at tt.
+- The crossing bench stopped at its 5 minutes at ss, 1.71 V, -40 C with resistors and capacitors low
+  (signoff/crossings.toml, ss_cold_rclow). Cause: band 0's deck failed its gmin and source stepping
+  under signoff's start-up file (`ngbehavior=hsa`), and ngspice's transient operating point then ran
+  10 us at the deck's 6 ps largest step; the bias's beta multiplier and V/R loop each have a
+  zero-current state, and the fixed nodeset (vgp 0.45 V) lay far from that corner's 0.31 V. Nodesets
+  on more bias nodes at fixed values or more gmin steps converged by chance in one try each and not
+  in the other. Fix: the bench runs the bias with its filter alone (dynamic gmin converges at once)
+  and sets the whole deck's nodeset from its five inner nodes; the corner then runs in about a
+  minute, with unchanged figures at the four other crossing runs (doc/crossings.md).

@@ -143,7 +143,8 @@ class ForcedPoints(unittest.TestCase):
             self.assertEqual(len(near), 41)
             self.assertLessEqual(np.diff(near).max(), 5e-12 + 1e-18)
             pulse = t[(t > c + 100e-12) & (t <= c + run.PULSE_END_S + 1e-15)]
-            self.assertLessEqual(np.diff(pulse).max(), 10e-12 + 1e-18)
+            self.assertLessEqual(np.diff(pulse).max(), run.PULSE_STEP_S + 1e-18)
+            self.assertGreater(len(pulse), (run.PULSE_END_S - 100e-12) / run.PULSE_STEP_S - 1)
             self.assertAlmostEqual(pulse[-1], c + run.PULSE_END_S, delta=1e-15)
         # the corners alternate, so each one is a breakpoint
         self.assertTrue(np.all(v[1:] != v[:-1]))

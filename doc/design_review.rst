@@ -258,12 +258,12 @@ to R-21. Figures below are from ``.ci/run`` on a clean clone unless the row name
        interpolation and its 5 to 10 ps drift was one sample moving.
      - high
      - Time points every 5 ps within the start error plus 50 ps of each expected detector-input
-       edge, and every 10 ps (now 20 ps, R-24) over the pump's pulses to 1.5 ns after it. The edges alone were not
+       edge, and every 10 ps over the pump's pulses to 1.5 ns after it. The edges alone were not
        enough: with 50 ps steps over the pulses each cycle's pump charge was off by up to 30 ps of
        Icp at random, and the phase error still wandered by +-10 ps (tt, divide by 33, also with
        the modulator held). With the pulses on the ruler the per-cycle pump charge scatters by
        0.34 ps and the wander is gone.
-     - Settling against a 2 ps largest step: at 2 ps the fitted deck stops with "timestep too small" where pfd_en rises, so the check ran at 3 ps; tt, divide by 33: 15 cycles against 16, settled error 0.220 against 0.205 ps, per-cycle errors up to 3.4 ps apart as the two runs' hunting drifts apart (doc/failures.md). Settling in the clean-clone run of 259f282: 16 / 17 cycles at tt, 16 at ss_hot, divide by 32, 13 at ff_cold, divide by 33; no figure at ss_hot, divide by 33 (fitted warm-up 77 % early) and at ff_cold, divide by 32 ("timestep too small" on the behavioural divider at 2.65 us); model_agreement 0.0 / 0.0 % at tt, 18.8 % at ss_hot, 32, and 23.1 % at ff_cold, 33. Then 200 Ohm between each behavioural divider source and its inverter, the fitted warm-up judged over its last 20 cycles, and the model started at its own lock code (doc/failures.md). On 6633bee (``signoff sim ... loop`` at each corner and ratio, divide by 32 / 33): settling 16 / 16 cycles at tt, 15 / 16 at ss_hot, 11 / 12 at ff_cold, met at every run; model_agreement 0.0 / 0.0, 6.7 / 0.0 and 27.3 / 16.7 %. Settling met; model_agreement open at ff_cold, divide by 32, with two attempts. The ruler over the pump's pulses then went from 10 to 20 ps for CPU (R-24): settling within one cycle and settled error within 0.22 ps of the 10 ps runs at all six, and model_agreement at ff_cold, divide by 32, 16.7 % (model 14 cycles, fitted run 12), met at all six runs by the ruler's spread of one cycle rather than by a change of the loop (doc/failures.md).
+     - Settling against a 2 ps largest step: at 2 ps the fitted deck stops with "timestep too small" where pfd_en rises, so the check ran at 3 ps; tt, divide by 33: 15 cycles against 16, settled error 0.220 against 0.205 ps, per-cycle errors up to 3.4 ps apart as the two runs' hunting drifts apart (doc/failures.md). Settling in the clean-clone run of 259f282: 16 / 17 cycles at tt, 16 at ss_hot, divide by 32, 13 at ff_cold, divide by 33; no figure at ss_hot, divide by 33 (fitted warm-up 77 % early) and at ff_cold, divide by 32 ("timestep too small" on the behavioural divider at 2.65 us); model_agreement 0.0 / 0.0 % at tt, 18.8 % at ss_hot, 32, and 23.1 % at ff_cold, 33. Then 200 Ohm between each behavioural divider source and its inverter, the fitted warm-up judged over its last 20 cycles, and the model started at its own lock code (doc/failures.md). On 6633bee (``signoff sim ... loop`` at each corner and ratio, divide by 32 / 33): settling 16 / 16 cycles at tt, 15 / 16 at ss_hot, 11 / 12 at ff_cold, met at every run; model_agreement 0.0 / 0.0, 6.7 / 0.0 and 27.3 / 16.7 %. Settling met; model_agreement open at ff_cold, divide by 32, with two attempts. A 20 ps ruler over the pump's pulses, tried for CPU (R-24), gave settling within one cycle and settled error within 0.22 ps of the 10 ps runs, and model_agreement 16.7 % at ff_cold, divide by 32 (the ruler's spread of one cycle), but left ``make lock`` unlocked; it was taken back (doc/failures.md).
    * - R-17
      - The transistor warm-up was accepted off balance (+156 ps at ss_hot, every decision early at
        tt), so the ten-cycle run's segments started beyond the detector's reach.
@@ -335,7 +335,7 @@ to R-21. Figures below are from ``.ci/run`` on a clean clone unless the row name
        each.
      - medium
      - The settling run continues the warm-up's deck instead of rerunning 1000 ns, the fitted warm-up is 1000 ns, the model's DR-4 subset has 4 points; the ruler over the pump's pulses and the longer, balanced transistor warm-up (560 ns) cost more than that saved.
-     - ``make test`` prints CPU per bench against the plan's budget: 268 CPU-minutes and 83 minutes on 8 cores in the clean-clone run, loop 110, model 40, sign 39 (README, Run time). The ruler over the pump's pulses went from 10 to 20 ps (doc/failures.md): the fitted settling run took 9.0 to 9.6 minutes against 12.9 to 14.9 at the six loop runs, with settling within a cycle. Clean-clone run of be62d45 with ``make lock`` sharing the machine: 57 minutes, 333 CPU-minutes (loop 153, model 48, sign 37); of df3081c with nothing else running: 43 minutes, 272 CPU-minutes. Open (pending ci_cpu_budget).
+     - ``make test`` prints CPU per bench against the plan's budget: 268 CPU-minutes and 83 minutes on 8 cores in the clean-clone run, loop 110, model 40, sign 39 (README, Run time). A 20 ps ruler over the pump's pulses cut the fitted settling run from 12.9 to 14.9 minutes to 9.0 to 9.6 at the six loop runs, with settling within a cycle, but moved ``make lock``'s warm-up start by 0.05 LSB and left it unlocked, so it was taken back (doc/failures.md). Clean-clone run of df3081c with nothing else running: 43 minutes, 272 CPU-minutes. Open (pending ci_cpu_budget).
    * - R-25
      - A slow reference near the watchdog's limit (12.6 MHz) set and cleared ref_lost without end,
        and below it ref_lost stayed set with cal_fail low.

@@ -42,7 +42,7 @@ ref 100 MHz ─► buffer ─┬──────────► PFD ──► 
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit be62d45 (2026-12-24, SIGNOFF OPEN for both configurations, exit 0), which runs `make test`, unless a row names another run. Corners: tt is 1.8 V and 27 °C; ss_hot is
+Figures from `.ci/run` on a clean clone of commit 764c41a (2026-12-24, SIGNOFF OPEN, exit 0), which runs `make test`, and for the crossing rows and `signoff/crossings.toml` from that of be62d45 (SIGNOFF OPEN for both configurations, exit 0), unless a row names another run. Corners: tt is 1.8 V and 27 °C; ss_hot is
 1.71 V, 125 °C with resistors and capacitors high; ff_cold is 1.89 V, -40 °C with them low. The
 source column says whether a figure comes from transistors (schematic with estimated wire loads),
 the real-number model or a model estimate. Pending means listed in `signoff/pending` with its reason.
@@ -65,8 +65,8 @@ the real-number model or a model estimate. Pending means listed in `signoff/pend
 | monitor_count (counts), divide by 32 / 33 | <= 2 | 0 / 1 | 1 / 0 | 1 / 1 | model with the real logic | met |
 | monitor_flag (windows) | <= 1 | 0.625 | 0.625 | 0.625 | model with the real logic | met |
 | monitor_false_flags | 0 | 0 | 0 | 0 | model with the real logic | met |
-| settling (cycles), divide by 32 / 33 | <= 40 | 15 / 17 | 15 / 16 | 12 / 13 | settling run, VCO and divider fitted to the corner, the rest transistors, `loop` | met |
-| model_agreement (%), divide by 32 / 33 | <= 20 | 6.7 / 5.9 | 6.7 / 0.0 | 16.7 / 7.7 | model against that settling run, `loop` | met (see below) |
+| settling (cycles), divide by 32 / 33 | <= 40 | 16 / 16 | 15 / 16 | 11 / 12 | settling run, VCO and divider fitted to the corner, the rest transistors, `loop` | met |
+| model_agreement (%), divide by 32 / 33 | <= 20 | 0.0 / 0.0 | 6.7 / 0.0 | 27.3 / 16.7 | model against that settling run, `loop` | pending |
 | calibration_fail (errors) | 0 | 0 | | | logic bench | met |
 | logic_bench (failures) | 0 | 0 | | | logic bench | met |
 | setup_slack, hold_slack, flow_drc | see limits | - | | | OpenROAD flow, not built | pending |
@@ -78,10 +78,10 @@ Project rows:
 |---|---|---|---|---|---|---|
 | ten_cycle_loop (faults), divide by 32 / 33 | 0 | 0 / 0 | 0 / 0 | 0 / 0 | transistors, `loop` | met |
 | warm_up_balance (warm-ups off balance), divide by 32 / 33 | 0 | 0 / 1 | 0 / 1 | 0 / 1 | transistors and settling run, `loop` | pending |
-| detector_gap (ps), divide by 32 / 33 | <= 5 | 0.187 / 0.466 | 0.888 / 1.269 | 0.459 / 0.055 | settling run, `loop` | met |
-| detector_edges, 10-90 % rise of refd against divd (% apart), divide by 32 / 33 | <= 20 | 0.97 / 0.94 | 0.94 / 0.95 | 1.13 / 1.11 | transistors, `loop` ten-cycle run | met |
+| detector_gap (ps), divide by 32 / 33 | <= 5 | 0.039 / 0.561 | 0.823 / 1.223 | 0.920 / 0.311 | settling run, `loop` | met |
+| detector_edges, 10-90 % rise of refd against divd (% apart), divide by 32 / 33 | <= 20 | 1.00 / 0.94 | 0.94 / 1.03 | 1.07 / 1.13 | transistors, `loop` ten-cycle run | met |
 | peaking_extreme (dB), divide by 32 / 33 | <= 1.5 | 0.88 / 1.14 | 0.97 / 1.04 | 0.74 / 0.91 | model at DR-1's four extremes, `model` | met |
-| integral_sign (% of the gap closed) | >= 75 | 135.94 | | | transistors, `sign` | met |
+| integral_sign (% of the gap closed) | >= 75 | 131.25 | | | transistors, `sign` | met |
 | pump_skew, zero-charge skew (ps) | -1 to 1 | -0.521 | -0.650 | +0.533 | transistors, `pump` | met |
 | detector_balance, distance from the pump's (ps) | <= 2 | 0.521 | 0.650 | 0.800 | transistors, `pump` | met |
 | pump_filter_skew, zero-charge skew on the loop filter (ps) | -5 to 5 | -0.158 | -1.081 | +0.549 | transistors, `pump` | met |
@@ -100,11 +100,10 @@ The warm-ups off balance at divide by 33 are the ten-cycle run's transistor warm
 early at tt, ss_hot and ff_cold, within 4 ps, its code trailing a lock code that still drifts). The
 ten-cycle run that continues it counts every divider period right and gives every segment's charge
 and code step the right sign.
-model_agreement is met at every run, by 3.3 points at ff_cold, divide by 32 (model 14 cycles, fitted
-run 12). With the ruler at 10 ps over the pump's pulses the fitted run took 11 cycles there (27.3 %);
-the move is the ruler's numerical spread of one cycle, and the cause of the gap, the fitted loop's pump
-giving about 10 % more charge per picosecond than the DC current that the model takes, is not mended
-(`doc/failures.md`).
+model_agreement misses at ff_cold, divide by 32 (model 14 cycles, fitted run 11): the fitted loop's
+pump gives about 10 % more charge per picosecond than its DC current, which the model takes. With a
+20 ps ruler over the pump's pulses the fitted run took 12 cycles there (16.7 %), the ruler's spread of
+one cycle; that ruler was taken back (`doc/failures.md`).
 
 ### Design budgets
 
@@ -150,10 +149,10 @@ include the faults' reruns of the model, pump and logic benches, and crossing th
 The same machine gives very different CPU-minutes for the same work as its load changes: the tree
 of df3081c took 43 minutes and 272 CPU-minutes with nothing else running (loop 139.4, model 34.9,
 sign 31.8), and the tree of 764c41a, which differs from it only in documents, 56 minutes and 324
-CPU-minutes while seven loop runs of an experiment shared the machine (loop 158.6). Against that
-run, the fitted settling run, which be62d45 cut by ruling the pump's pulses at 20 ps instead of
-10 ps, took 9.0 to 9.6 minutes of wall time against 12.9 to 14.9 at each of the six loop runs; the
-ten-cycle transistor run (12 to 14 minutes) and the open-loop runs (2 to 6) were not changed.
+CPU-minutes while seven loop runs of an experiment shared the machine (loop 158.6). be62d45 ruled
+the pump's pulses at 20 ps instead of 10 ps: its fitted settling runs took 9.0 to 9.6 minutes of wall
+time against 12.9 to 14.9, but `make lock` then ended unlocked, and the change was taken back
+(`doc/failures.md`).
 
 The tree of 06377da, whose sign bench ran its two runs one after the other, took 60 minutes and
 297 CPU-minutes with one more sign run sharing the machine, and its sign bench 39 minutes. CI's
@@ -205,7 +204,7 @@ Kvp against vctl itself, the fine LSB, the frequency at vmid's idle level and th
 bias, reference buffer, final drivers, PFD, pump, filter and detector are the transistor cells,
 wired as in `cells/korclk_analog.spice`, and an ammeter between the pump and vctl reads the pump's
 pulses. The deck's largest step is 50 ps, with time points forced every 5 ps within 100 ps of each
-expected detector-input edge and every 20 ps over the pump's pulses to 1.5 ns after it. The real-number model is then run
+expected detector-input edge and every 10 ps over the pump's pulses to 1.5 ns after it. The real-number model is then run
 from the same start on parameters from the same command's transistor runs (the open-loop table,
 pump gain, Kvp and divider delay, with the model bench's detector and C2 decks), and
 model_error_pct compares its settling with this run's. The ten-cycle transistor run starts its

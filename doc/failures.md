@@ -258,27 +258,28 @@ Each entry gives the change or symptom, its cause, the fix and the run that show
   change). The target still ends with status 1, because signoff judges every row of the loop bench
   and the whole run makes neither ten_cycle_loop nor detector_gap (no ammeter on the pump's output
   in the transistor netlist).
-- The fitted settling run took 13 of a loop run's 29 minutes (clean-clone run of 764c41a): a ruled
-  cycle held about 990 time points against 244 for a cycle without the ruler, and 400 of them lay
-  between 0.3 and 1.2 ns after the edge, over the pump's pulses, where the ruler forced a point every
+- The fitted settling run takes 13 of a loop run's 29 minutes (clean-clone run of 764c41a): a ruled
+  cycle holds about 990 time points against 244 for a cycle without the ruler, and 400 of them lie
+  between 0.3 and 1.2 ns after the edge, over the pump's pulses, where the ruler forces a point every
   10 ps (each costing about four steps). Inside the pulses ngspice itself steps at about 1.7 ps, so
-  the forced points there mostly add the steps that each breakpoint costs. Change: 20 ps over the
-  pulses; the 5 ps ruler within the start error plus 50 ps of each detector-input edge is kept.
-  Runs: `signoff sim signoff/korclk.toml loop --corner tt,ss_hot,ff_cold --at ndiv=32,33 -j 6` on
-  a copy of 0c3602d with the change: the fitted run took 9.0 to 9.6 minutes against 12.9 to 14.9,
-  with the machine as loaded. Figures, 10 ps then 20 ps, divide by 32 / 33: settling 16 / 16 then
-  15 / 17 cycles at tt, 15 / 16 then 15 / 16 at ss_hot, 11 / 12 then 12 / 13 at ff_cold; settled
-  error within 0.22 ps of each other (largest: ff_cold, 32, -0.234 then -0.451 ps; tt, 33, +0.114
-  then +0.236); detector gap 0.039 / 0.561, 0.823 / 1.223, 0.920 / 0.311 ps then 0.187 / 0.466,
-  0.888 / 1.269, 0.459 / 0.055 ps; code drift at most 0.027 LSB; every run locked; power, ten-cycle
-  faults and the warm-ups' balance unchanged. integral_sign 131.25 then 135.94 % (`signoff sim ...
-  sign --corner tt`). Resampling the 10 ps run's pump current over the pulses on 20 ps grids moved
-  each cycle's charge by 0.2 to 0.3 ps of Icp rms, against 1.2 to 1.5 ps rms on 50 ps grids.
-  model_agreement at ff_cold, divide by 32, then read 16.7 % (model 14 cycles, fitted run 12)
-  against 27.3 % (11) and is met at all six runs (at most 16.7 %). That move is the ruler's
-  numerical spread of one cycle in the fitted run, not a change of the loop; the cause recorded
-  above (the pump's charge per picosecond about 10 % above the DC current that the model takes at
-  ff_cold) is not mended, and the row is met by 3.3 points.
+  the forced points there mostly add the steps that each breakpoint costs. Attempt: 20 ps over the
+  pulses, the 5 ps ruler around each detector-input edge kept. Runs: `signoff sim
+  signoff/korclk.toml loop --corner tt,ss_hot,ff_cold --at ndiv=32,33 -j 6` on a copy of 0c3602d
+  with the change, then `.ci/run` on a clean clone of be62d45 (the same figures): the fitted run took
+  9.0 to 9.6 minutes against 12.9 to 14.9 with the machine as loaded. Figures, 10 ps then 20 ps,
+  divide by 32 / 33: settling 16 / 16 then 15 / 17 cycles at tt, 15 / 16 then 15 / 16 at ss_hot,
+  11 / 12 then 12 / 13 at ff_cold; settled error within 0.22 ps of each other; detector gap at most
+  1.27 ps; every run locked; power, ten-cycle faults and the warm-ups' balance unchanged;
+  integral_sign 131.25 then 135.94 %; model_agreement at ff_cold, divide by 32, 27.3 then 16.7 %
+  (the fitted run 11 then 12 cycles, the ruler's spread of one cycle). But `make lock` on a clean
+  clone of be62d45 ended unlocked: the fitted warm-up's lock offset, which moves the transistor
+  warm-up's start, went from -0.02 to +0.03 LSB; the transistor warm-up then hunted 0.88 LSB and the
+  tracking run walked its code up 0.058 LSB with 88 % early decisions (settling 13 cycles, -0.470 ps,
+  drift 0.070 LSB, detector gap 2.339 ps), where the same run with the 10 ps ruler had locked with
+  56 % early (clean clone of f37c828, whose loop decks are those of 764c41a). A 0.05 LSB move of the
+  start decides the whole transistor run's lock, so its warm-up is marginal, as the ten-cycle run's
+  at divide by 33 (warm_up_balance). The change was taken back; the CPU cut waits for a warm-up that
+  converges from any start within a tenth of an LSB.
 - The integral path ran at 10 fraction bits in the transistor and fitted decks while the design and
   the model use 11, and its tracking gear was written into run.py. Fix: run.py reads both from the
   RTL (the fraction width from korclk_logic, the tracking Ki from ki_trk's reset value, now 9).

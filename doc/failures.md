@@ -278,8 +278,11 @@ Each entry gives the change or symptom, its cause, the fix and the run that show
   drift 0.070 LSB, detector gap 2.339 ps), where the same run with the 10 ps ruler had locked with
   56 % early (clean clone of f37c828, whose loop decks are those of 764c41a). A 0.05 LSB move of the
   start decides the whole transistor run's lock, so its warm-up is marginal, as the ten-cycle run's
-  at divide by 33 (warm_up_balance). The change was taken back; the CPU cut waits for a warm-up that
-  converges from any start within a tenth of an LSB.
+  at divide by 33 (warm_up_balance). Read from that run's accumulator trace: in its 2^-4 gear the
+  code hunted from 88.87 to 89.75 LSB over 350 to 560 ns, the accepted mean was 89.35, but the deck
+  went on from the hunt's last value, 89.62, so the tracking gear (2^-9) spent the run walking it down
+  to 89.41, nearly every decision one way. The change was taken back; the CPU cut waits for a warm-up
+  whose tracking start does not depend on where a hunt of nearly an LSB happens to end.
 - The integral path ran at 10 fraction bits in the transistor and fitted decks while the design and
   the model use 11, and its tracking gear was written into run.py. Fix: run.py reads both from the
   RTL (the fraction width from korclk_logic, the tracking Ki from ki_trk's reset value, now 9).

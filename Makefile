@@ -4,16 +4,22 @@ PYTHON ?= python3
 CONFIG := signoff/korclk.toml
 # the second, small configuration: the crossings with passives against the transistors (R-29)
 CROSSINGS := signoff/crossings.toml
+# the drawn prescaler and div2, with a configuration of their own
+PRESCALER := signoff/prescaler.toml
+LAYOUTS := prescaler23 div2
 
-.PHONY: help check lock test rtl-test unit-test model-sweep clean
+.PHONY: help check layout lock test rtl-test unit-test model-sweep pre-sweep clean
 
 help:
 	@echo "make lock         the whole transistor loop at tt, divide by 32 (over an hour), writes doc/plots/lock_tt.png"
-	@echo "make test         unit tests, RTL benches, signoff run of every bench and corner, then of the"
-	@echo "                  crossings configuration, signoff/pending, then wall and CPU time per bench"
+	@echo "make test         the layouts, unit tests, RTL benches, signoff run of every bench and corner, then"
+	@echo "                  of the crossings and prescaler configurations, signoff/pending, then wall and"
+	@echo "                  CPU time per bench"
+	@echo "make layout       build/layout/prescaler23.gds and div2.gds from the Magic scripts in layout/"
 	@echo "make rtl-test     the integral path's bench and the reset test in Icarus"
 	@echo "make unit-test    the Python tests of every measurement the project writes"
 	@echo "make model-sweep  the model's VCO table shifted across two band steps in 1 MHz steps, both ratios"
+	@echo "make pre-sweep    the pre bench at every corner with divide by 32 beside the row's divide by 33"
 
 # check NAME...: fail with a clear message when PDK_ROOT or a tool is missing
 define need
@@ -25,6 +31,17 @@ check:
 	$(call need,signoff ngspice iverilog vvp $(PYTHON))
 	@$(PYTHON) -c 'import numpy' || { echo "error: $(PYTHON) lacks numpy (pip install -r requirements.txt)" >&2; exit 2; }
 	@echo "PDK_ROOT, signoff, ngspice, iverilog and $(PYTHON) with numpy are here"
+
+layout:
+	$(call need,magic)
+	@mkdir -p build/layout
+	@for cell in $(LAYOUTS); do \
+	  rm -f build/layout/$$cell.gds; \
+	  magic -dnull -noconsole -rcfile "$$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" layout/$$cell.tcl \
+	    > build/layout/$$cell.log 2>&1 </dev/null; \
+	  test -s build/layout/$$cell.gds || { echo "error: layout/$$cell.tcl wrote no build/layout/$$cell.gds (see build/layout/$$cell.log)" >&2; exit 1; }; \
+	  echo "build/layout/$$cell.gds"; \
+	done
 
 rtl-test:
 	$(call need,iverilog vvp $(PYTHON))
@@ -40,7 +57,11 @@ model-sweep:
 	$(PYTHON) model/rnm.py sweep --full --ndiv 32
 	$(PYTHON) model/rnm.py sweep --full --ndiv 33
 
-lock:
+pre-sweep: layout
+	$(call need,signoff ngspice $(PYTHON))
+	KORCLK_PRE_RATIOS=33,32 signoff sim $(PRESCALER) pre
+
+lock: layout
 	$(call need,signoff ngspice iverilog vvp $(PYTHON))
 	@# signoff judges every row of the run; the plot is drawn whenever the loop locked by the strict
 	@# test, and the target then ends with signoff's status
@@ -55,7 +76,7 @@ lock:
 	[ $$rc -eq 0 ] || echo "make lock: status $$rc (see the lines above)" >&2; \
 	exit $$rc
 
-test:
+test: layout
 	$(call need,signoff ngspice iverilog vvp $(PYTHON))
 	@start=$$(date +%s); \
 	$(MAKE) --no-print-directory unit-test; unit=$$?; \
@@ -63,10 +84,12 @@ test:
 	signoff run $(CONFIG); rc=$$?; \
 	echo "---- $(CROSSINGS): the crossings with passives against the transistors ----"; \
 	signoff run $(CROSSINGS); rc2=$$?; [ $$rc -ne 0 ] || rc=$$rc2; \
+	echo "---- $(PRESCALER): the drawn prescaler and div2 ----"; \
+	signoff run $(PRESCALER); rc3=$$?; [ $$rc -ne 0 ] || rc=$$rc3; \
 	echo "---- signoff/pending (what is not met or not built yet) ----"; \
 	grep -v '^\s*$$' signoff/pending; \
 	echo "---- wall and CPU time per bench ----"; \
-	$(PYTHON) benches/bench_times.py build/signoff/korclk build/signoff/crossings || rc=1; \
+	$(PYTHON) benches/bench_times.py build/signoff/korclk build/signoff/crossings build/signoff/prescaler || rc=1; \
 	echo "make test wall time: $$(( $$(date +%s) - start )) s"; \
 	echo "make test CPU time (this shell, then every process it ran, user and system):"; times; \
 	exit $$(( rc != 0 ? rc : (rtl != 0 ? rtl : unit) ))

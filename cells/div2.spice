@@ -8,7 +8,7 @@
 * Ports: ck (rising edge active), q, qb, vddd, vssd.
 * Devices: 11 MOS, L = 0.15 um (minimum) for speed; stage 1 must run at >= 2.0 GHz at ss_hot.
 * Diffusion geometry: one finger, ad = 0.29 w, pd = 2 w + 0.58.
-* Wire loads: estimates until the cell is drawn.
+* Drawn in layout/div2.tcl: the benches simulate its extraction, so this file carries no wire loads.
 
 .subckt div2 ck q qb vddd vssd
 * stage 1: s1 = NOT qb while ck low (held while ck high)
@@ -20,16 +20,11 @@ XP3 s2 ck vddd vddd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.
 XN2 s2 s1 c1 vssd sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ evaluate, 2-stack: sets clock-to-q
 XN3 c1 ck vssd vssd sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ clocked foot
 * stage 3: qb = NOT s2 while ck high, held while ck low
-XP4 qb s2 vddd vddd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ qb drives the next stage's clock (3 gates), MC logic, inverter
-XN4 qb ck c2 vssd sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clocked pull-down, 2-stack
-XN5 c2 s2 vssd vssd sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2-stack partner
+XP4 qb s2 vddd vddd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ qb drives the next stage's clock (3 gates), MC logic, inverter
+XN4 qb ck c2 vssd sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ clocked pull-down, 2-stack
+XN5 c2 s2 vssd vssd sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ 2-stack partner
 * static output: q = NOT qb
 XP6 q qb vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ drives the port and a few fF of wire
 XN6 q qb vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 2:1 for equal edges
 
-* estimated wire loads (not drawn yet)
-Cw1 s1 vssd 1f $ estimate: local node
-Cw2 s2 vssd 1f $ estimate: local node
-Cw3 qb vssd 3f $ estimate: qb runs to the next stage and the MC logic
-Cw4 q vssd 2f $ estimate
 .ends div2

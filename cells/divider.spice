@@ -28,4 +28,12 @@ Xd3  qb2 q3 qb3 vddd vssd div2
 Xd4  qb3 q4 qb4 vddd vssd div2
 Xmc  qb1 qb2 qb3 qb4 mod mc vddd vssd mc_logic
 Xrt  qb4 qb1 pqb div divb vddd vssd retime
+
+* wire loads between the cells, estimated until the divider is drawn
+Cwpq  pq  vssd 1f
+Cwpqb pqb vssd 3f $ to the first div2 and the retime cell
+Cwqb1 qb1 vssd 2f $ to the next div2, mc_logic and the retime cell
+Cwqb2 qb2 vssd 2f
+Cwqb3 qb3 vssd 2f
+Cwqb4 qb4 vssd 2f
 .ends divider

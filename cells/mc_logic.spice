@@ -15,8 +15,8 @@
 
 .subckt mc_logic qb1 qb2 qb3 qb4 mod mc vddd vssd
 * fast input: q1n = NOT qb1
-XP1 q1n qb1 vddd vddd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives one NAND input: fast edge, 2:1
-XN1 q1n qb1 vssd vssd sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2:1 for equal edges; light load on qb1
+XP1 q1n qb1 vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ q1n starts the fall of mc: fast edge, 2:1
+XN1 q1n qb1 vssd vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2:1 for equal edges; light load on qb1
 * slow inputs: y = NOR(qb2, qb3, qb4, mod), settled a prescaler cycle ahead
 XP2 a1 mod vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ static mod at the top of the stack
 XP3 a2 qb4 a1 vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 4-high stack: y has a whole prescaler cycle to rise
@@ -27,10 +27,10 @@ XN3 y qb4 vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 XN4 y qb3 vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, light load on qb3
 XN5 y qb2 vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, light load on qb2
 * mc = NAND(q1n, y): drives the 3 um header gate and M10 of the prescaler
-XP6 mc q1n vddd vddd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ mc rising (leaving /3) must beat the next sampling edge
+XP6 mc q1n vddd vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ mc rising (leaving /3) must beat the next sampling edge; mc drives the header gate
 XP7 mc y vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ slow input: smaller
-XN6 mc q1n c1 vssd sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ mc falling (entering /3): 2-stack, fast input next to the output
-XN7 c1 y vssd vssd sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 2-stack partner
+XN6 mc q1n c1 vssd sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ mc falling (entering /3) must beat the header wake-up: 2-stack, fast input next to the output
+XN7 c1 y vssd vssd sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 2-stack partner
 
 * estimated wire loads (not drawn yet)
 Cw1 q1n vssd 1f $ estimate: local node

@@ -25,7 +25,7 @@
 *        vddd vssd  digital supply
 * Devices: 23 MOS. L = 0.15 um (minimum) everywhere: speed. Diffusion geometry: one finger,
 * 0.29 um drain/source length (ad = 0.29 w, pd = 2 w + 0.58).
-* Wire loads: estimates until the cell is drawn (compact cell, ~10 um of metal a net).
+* Drawn in layout/prescaler23.tcl: the benches simulate its extraction, so this file carries no wire loads.
 
 .subckt prescaler23 ck mc q qb vddd vssd
 
@@ -45,11 +45,11 @@ XP25 q s22 vddd vddd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5
 XN25 q ck c22 vssd sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ clocked pull-down, 2-stack
 XN26 c22 s22 vssd vssd sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ 2-stack partner
 * output inverter: qb = NOT q (static; DFF1 data and the complementary output)
-XP27 qb q vddd vddd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ qb clocks the first div2 and the last retiming flop, and feeds DFF1: ~7 um of gates
-XN27 qb q vssd vssd sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2:1 for equal edges
+XP27 qb q vddd vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ qb clocks the first div2 and the last retiming flop, and feeds DFF1: ~7 um of gates
+XN27 qb q vssd vssd sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 2:1 for equal edges
 
 * ---- DFF1: TSPC on the header supply vh (off in divide-by-2) ----
-XP1A vh mc vddd vddd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ header M1a: feeds all of DFF1; wide so vh recovers in < 100 ps when mc falls
+XP1A vh mc vddd vddd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ header M1a: feeds all of DFF1; vh must recover within the wake-up that mc leaves it at 4.2 GHz ss_hot
 * stage 1 (E-TSPC-like, input PMOS removed as in Design-II): s11 = NOT qb while ck low
 XP11 s11 ck vh vddd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharges s11 in half a period through the header
 XN11 s11 qb vssd vssd sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ratioed: one NMOS overcomes header + clock PMOS in series
@@ -63,13 +63,4 @@ XN14 q1 ck c12 vssd sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.
 XN15 c12 s12 vssd vssd sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ 2-stack partner
 XN10 c12 mc vssd vssd sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ M10 on the clocked foot: clears q1 only while ck is high (NOR(s12, mc)); same size as XN15
 
-* estimated wire loads (not drawn yet)
-Cw1 s21 vssd 1f $ estimate: local node
-Cw2 s22 vssd 1f $ estimate: local node
-Cw3 q vssd 2f $ estimate: q stays inside the cell (DFF2 and the inverter)
-Cw4 qb vssd 4f $ estimate: qb runs to the first div2 and the retime cell
-Cw5 s11 vssd 1f $ estimate: local node
-Cw6 s12 vssd 1f $ estimate: local node
-Cw7 q1 vssd 2f $ estimate: q1 runs back to DFF2
-Cw8 vh vssd 2f $ estimate: header rail of DFF1
 .ends prescaler23

@@ -22,10 +22,10 @@ XM2np ckn yp vdda vdda sky130_fd_pr__pfet_01v8 w=15.75 l=0.15 ad=4.567 as=4.567 
 XM2nn ckn yp vssa vssa sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
 
 * divider drive and its dummy, for equal loads on yp and yn
-XMdp ckdiv yn vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; P/N 1.67: ckdiv 51.7 % at ff_cold, where 1.8 gave 52.35 %
-XMdn ckdiv yn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   ; drives the prescaler's clock input, 15 to 20 fF, rail to rail
-XMdmp dmy yp vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMdmn dmy yp vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMdp ckdiv yn vdda vdda sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58   ; P/N 1.67: ckdiv 50.5 % at ff_cold, where 1.8 gave 52.35 %
+XMdn ckdiv yn vssa vssa sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58   ; the prescaler's clock input, 15 to 20 fF: edges as fast for their load as ckp's, so the duty follows ckp's
+XMdmp dmy yp vdda vdda sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMdmn dmy yp vssa vssa sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
 
 * wire loads, estimated until drawn
 Cw_xp xp vssa 2f

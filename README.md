@@ -35,10 +35,11 @@ ref 100 MHz ─► buffer ─┬──────────► PFD ──► 
 | `rtl/` | korclk_logic and its modules (clkgen, seq, band_search, integral, lock_detect, watchdog, freq_count, monitor, regs) |
 | `tb/` | the integral path's bench, the reset test and the logic bench |
 | `model/` | real-number models of the analog half (`*_rn.sv`), their testbench and runner (`rnm.py`), block measurement (`measure.py`), noise budget (`budget.py`), loop runs (`run.py`), the RTL inside ngspice (`cosim.py`) |
-| `benches/` | VCO, divider, pump, spur, static phase error and crossing benches |
-| `signoff/` | sign-off configuration (`korclk.toml`), the second configuration of the two crossings with passives against the transistors (`crossings.toml`), the locked limits and the pending list |
+| `benches/` | VCO, divider, prescaler, pump, spur, static phase error and crossing benches |
+| `layout/` | Magic scripts of the two drawn cells, prescaler23 and div2, and the script of their plot |
+| `signoff/` | sign-off configuration (`korclk.toml`), the second configuration of the two crossings with passives against the transistors (`crossings.toml`), the drawn prescaler's configuration (`prescaler.toml`), the locked limits and the pending list |
 | `tests/` | unit tests of every measurement and of the co-simulation from a folder named with capitals, their inputs (`cases/`) and planted faults (`faults/`) |
-| `doc/` | design review, failures, crossings and plots |
+| `doc/` | datasheet (its prescaler section so far), design review, failures, crossings and plots |
 
 ## Results
 
@@ -166,18 +167,22 @@ row start about 8 to 13 minutes in, after the mismatch samples, and the faults' 
 ## Set-up and use
 
 korclk needs `signoff`, the sign-off command installed on this machine, ngspice 45 with XSPICE
-d_cosim, Icarus Verilog, Python 3 with numpy and matplotlib, and the SKY130 PDK under `$PDK_ROOT`.
+d_cosim, Icarus Verilog, Magic, Python 3 with numpy and matplotlib, and the SKY130 PDK under
+`$PDK_ROOT`; the layout plot needs KLayout's Python module (`$PYTHON_EXE layout/plot_layout.py
+doc/plots/prescaler_layout.png build/layout/prescaler23.gds build/layout/div2.gds`).
 Every make target checks these first, and `pip install -r requirements.txt` installs the Python
-packages. Only a last line of **SIGNOFF PASS** from each `signoff run` (`signoff/korclk.toml` and `signoff/crossings.toml`) is signed off. SIGNOFF OPEN means
+packages. Only a last line of **SIGNOFF PASS** from each `signoff run` (`signoff/korclk.toml`, `signoff/crossings.toml` and `signoff/prescaler.toml`) is signed off. SIGNOFF OPEN means
 that every failing item is on the pending list, which is not a sign-off.
 
 | target | what it runs |
 |---|---|
-| `make test` | the unit tests, the RTL benches, `signoff run signoff/korclk.toml`, then `signoff run signoff/crossings.toml` (the two crossings with passives against the transistors), then `signoff/pending` and the wall and CPU time per bench of both runs (CI runs it through `.ci/run`); it fails when either run fails |
+| `make layout` | `build/layout/prescaler23.gds` and `build/layout/div2.gds` from the Magic scripts in `layout/`; `make test` and `make lock` build them first, since the benches simulate their extraction |
+| `make test` | the layouts, the unit tests, the RTL benches, `signoff run signoff/korclk.toml`, then `signoff run signoff/crossings.toml` (the two crossings with passives against the transistors) and `signoff run signoff/prescaler.toml` (DRC, LVS and extraction of the drawn cells, the `pre` bench and the layout fault), then `signoff/pending` and the wall and CPU time per bench of the three runs (CI runs it through `.ci/run`); it fails when any run fails |
 | `make lock` | the whole transistor loop at tt, divide by 32, then its ten-cycle run, and `doc/plots/lock_tt.png`. It prints every figure of the loop bench, the row verdicts and the minutes it took, draws the plot when the run printed `locked = 1`, and ends with signoff's status. On a clean clone of f37c828 in a folder named LockRun it ended with status 0 after 83 minutes, while two signoff runs shared the machine: settling 13 cycles, settled error -0.088 ps, code drift 0.023 LSB, 56 % early decisions, detector gap 1.881 ps, ten-cycle faults 0, no warm-up off balance, 14.36 mW, the model 15.4 % apart (15 cycles) |
 | `make rtl-test` | the integral path's bench and the reset test in Icarus |
 | `make unit-test` | the Python tests of every measurement |
 | `make model-sweep` | the model's VCO table shifted -35 to +35 MHz in 1 MHz steps at both ratios (DR-4) |
+| `make pre-sweep` | the `pre` bench at every corner with divide by 32 beside the row's divide by 33 |
 
 ## Loop runs
 

@@ -545,6 +545,19 @@ Each entry gives the change or symptom, its cause, the fix and the run that show
   the written vectors saved. With the chirp still at 2.75 to 3.65 GHz the first and last counted
   periods moved inward (2.780 and 3.627 GHz at tt), so it now runs from 2.74 to 3.66 GHz. Run:
   `signoff sim ... div` at each corner, 4.1 to 4.5 CPU-minutes.
+- Before the prescaler was drawn, its schematic counted divide by 33 right only up to 4.054 GHz at
+  ss_hot (12.6 % above 3.6 GHz; divide by 32 to the sweep's top, 4.394 GHz), stepped upward from
+  2.8 GHz in 10 MHz steps by the `pre` bench. Cause: mc fell 387 ps after the clock edge that starts
+  the divide-by-3 cycle (prescaler about 90 ps, first div2 140 ps, mc_logic 140 ps), 100 ps before
+  the edge at which DFF1 takes q high, while the header needs about 75 ps to raise vh, so s11 was
+  precharged only to 0.7 V at 4.1 GHz. Fix: mc_logic's q1n inverter 2.0/1.0 um and both mc drivers
+  3.0 um, div2's stage-3 devices 2.4/1.6/1.6 um, the prescaler's qb inverter 3.0/1.5 um and the
+  header 4.5 um. Fixed-frequency runs at ss_hot then counted right to 4.4 GHz (each change alone
+  reached 4.2 to 4.3 GHz, the mc drivers alone failing at 4.3 GHz with an extra divide-by-3 cycle),
+  and the schematic counted both ratios right to the sweep's top, 4.394 GHz, at ss_hot and tt and
+  4.399 GHz at ff_cold, with the div bench at ff_cold still 2.762 to 3.645 GHz and a retiming margin
+  of 198.1 ps. Runs: `signoff sim signoff/prescaler.toml pre --corner C` on the schematic, before and
+  after, and `signoff sim ... div --corner ff_cold`.
 
 ## VCO, banks and buffer (coil, vco_core, varactor_prop, band_bank, fine_bank, vco_buf)
 - The first core (20/40 um pairs) left the tail at 54 mV, drawing 1 mA of 4. Fix: pairs of 48/240 um.
@@ -596,3 +609,11 @@ Each entry gives the change or symptom, its cause, the fix and the run that show
   in the other. Fix: the bench runs the bias with its filter alone (dynamic gmin converges at once)
   and sets the whole deck's nodeset from its five inner nodes; the corner then runs in about a
   minute, with unchanged figures at the four other crossing runs (doc/crossings.md).
+- With the drawn prescaler's extraction on ckdiv (3.1 fF of clock wiring in the cell), the crossing
+  bench at ss, 1.71 V, -40 C with resistors and capacitors low read a ckdiv duty of 47.76 % in band 15
+  (duty error 2.24 % against 2, where the schematic had given 1.39 %), while ff_cold read 51.55 %: the
+  divider drive (5/3 um into about 25 fF) had slower edges for its load than ckp's driver, so its
+  duty spread over the corners by nearly the whole window. Fix: the divider drive and its dummy
+  7.5/4.5 um, the same P/N. Duty error 0.74 % at that crossing and ckdiv 50.50 % at ff_cold, the
+  buffer 3.98 mW there against 3.81. Runs: `signoff sim signoff/crossings.toml crossing --corner
+  ss_cold_rclow` and `signoff sim ... vco --corner ff_cold`, both on the extraction.

@@ -531,12 +531,16 @@ WARM_GEARS = {"loop": [(150e-9, 3), (250e-9, 4), (350e-9, 5)],
 # The transistor deck's lock code still drifts by about 0.7 LSB between 300 and 560 ns, and in 2^-5
 # the code trailed it with every decision one way over 430 to 560 ns (tt and ss_hot, divide by 33).
 # The ten-cycle run needs a balanced start rather than a precise code, so its warm-up stays in 2^-4,
-# which keeps up with the drift, and is judged over 350 to 560 ns. The whole transistor run (make
-# lock) warms up the same way: in 2^-5 over 430 to 560 ns its 13 decisions read 23 % and then 77 %
-# early on two clean clones, the code rising 0.02 LSB a cycle; with this schedule it was 52 % early
-# and locked (doc/failures.md). The sign runs keep WARM_UP and WARM_GEARS.
+# which keeps up with the drift, and is judged over 350 to 560 ns. The sign runs keep WARM_UP and
+# WARM_GEARS.
 TEN_WARM_UP = (350e-9, 560e-9)
 TEN_WARM_GEARS = [(150e-9, 3), (250e-9, 4)]
+# The whole transistor run (make lock) goes on from that gear and halves Ki every 12 cycles, as the
+# sequencer's SHIFT state does, and is judged over its last gear. Straight from 2^-4 to tracking, the
+# tracking gear started wherever a hunt of 0.88 LSB happened to end, 0.27 LSB from its mean in one
+# run, and spent the run walking back (doc/failures.md).
+FULL_WARM_UP = (920e-9, 1040e-9)
+FULL_WARM_GEARS = TEN_WARM_GEARS + [(560e-9, 5), (680e-9, 6), (800e-9, 7), (920e-9, 8)]
 STEP_FROM = {"loop": 250e-9, "behav": 120e-9}   # the sign runs' first cycle
 WARM_WINDOW = 18
 START_SLIP_S = 100e-12   # a start-up phase further than this from the phase deck's is retried
@@ -684,11 +688,11 @@ def warm_up(mode, e, band, code, after=None):
     vdd = e["vdd"]
     ten = mode == "loop" and after == "ten"
     full = mode == "loop" and after == "settle"
-    average_from, t_end = TEN_WARM_UP if ten or full else WARM_UP[mode]
+    average_from, t_end = FULL_WARM_UP if full else TEN_WARM_UP if ten else WARM_UP[mode]
     cycles = {None: 0, "ten": TEN_CYCLES, "settle": CYCLES}[after]
     tstop = t_end + ((cycles + 0.5) * T_REF if after else 0.0)
     edges = ref_grid(e, mode, tstop)
-    steps = list(TEN_WARM_GEARS if ten or full else WARM_GEARS[mode])
+    steps = list(FULL_WARM_GEARS if full else TEN_WARM_GEARS if ten else WARM_GEARS[mode])
     first = None
     if after:
         first = next(k for k, t in enumerate(edges) if t >= t_end)

@@ -8,7 +8,7 @@ CROSSINGS := signoff/crossings.toml
 PRESCALER := signoff/prescaler.toml
 LAYOUTS := prescaler23 div2
 
-.PHONY: help check layout lock test rtl-test unit-test model-sweep pre-sweep clean
+.PHONY: help check layout lock test flow rtl-test unit-test model-sweep pre-sweep clean
 
 help:
 	@echo "make lock         the whole transistor loop at tt, divide by 32 (over an hour), writes doc/plots/lock_tt.png"
@@ -16,6 +16,7 @@ help:
 	@echo "                  of the crossings and prescaler configurations, signoff/pending, then wall and"
 	@echo "                  CPU time per bench"
 	@echo "make layout       build/layout/prescaler23.gds and div2.gds from the Magic scripts in layout/"
+	@echo "make flow         korclk_logic through OpenROAD-flow-scripts into build/flow (flow/run.sh)"
 	@echo "make rtl-test     the integral path's bench and the reset test in Icarus"
 	@echo "make unit-test    the Python tests of every measurement the project writes"
 	@echo "make model-sweep  the model's VCO table shifted across two band steps in 1 MHz steps, both ratios"
@@ -25,6 +26,10 @@ help:
 define need
 	@test -n "$$PDK_ROOT" -a -d "$$PDK_ROOT/sky130A" || { echo "error: PDK_ROOT must point at a folder holding sky130A (now: '$$PDK_ROOT')" >&2; exit 2; }
 	@for t in $(1); do command -v $$t >/dev/null 2>&1 || { echo "error: tool '$$t' is not on PATH" >&2; exit 2; }; done
+endef
+
+define need_flow
+	@test -n "$$FLOW_HOME" -a -f "$$FLOW_HOME/Makefile" || { echo "error: FLOW_HOME must point at OpenROAD-flow-scripts' flow folder (now: '$$FLOW_HOME')" >&2; exit 2; }
 endef
 
 check:
@@ -42,6 +47,11 @@ layout:
 	  test -s build/layout/$$cell.gds || { echo "error: layout/$$cell.tcl wrote no build/layout/$$cell.gds (see build/layout/$$cell.log)" >&2; exit 1; }; \
 	  echo "build/layout/$$cell.gds"; \
 	done
+
+flow:
+	$(call need,make yosys openroad klayout)
+	$(call need_flow)
+	flow/run.sh
 
 rtl-test:
 	$(call need,iverilog vvp $(PYTHON))
@@ -77,7 +87,8 @@ lock: layout
 	exit $$rc
 
 test: layout
-	$(call need,signoff ngspice iverilog vvp $(PYTHON))
+	$(call need,signoff ngspice iverilog vvp $(PYTHON) yosys openroad klayout)
+	$(call need_flow)
 	@start=$$(date +%s); \
 	$(MAKE) --no-print-directory unit-test; unit=$$?; \
 	$(MAKE) --no-print-directory rtl-test; rtl=$$?; \

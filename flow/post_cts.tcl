@@ -1,0 +1,10 @@
+# port budgets against the built tree
+set ::clock_tree_built 1
+source $::env(KORCLK_SDC)
+
+# repair
+estimate_parasitics -placement
+repair_timing_helper
+
+detailed_placement
+check_placement -verbose

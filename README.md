@@ -35,8 +35,9 @@ ref 100 MHz ─► buffer ─┬──────────► PFD ──► 
 | `rtl/` | korclk_logic and its modules (clkgen, seq, band_search, integral, lock_detect, watchdog, freq_count, monitor, regs) |
 | `tb/` | the integral path's bench, the reset test and the logic bench |
 | `model/` | real-number models of the analog half (`*_rn.sv`), their testbench and runner (`rnm.py`), block measurement (`measure.py`), noise budget (`budget.py`), loop runs (`run.py`), the RTL inside ngspice (`cosim.py`) |
-| `benches/` | VCO, divider, prescaler, pump, spur, static phase error and crossing benches |
+| `benches/` | VCO, divider, prescaler, pump, spur, static phase error, crossing and flow benches |
 | `layout/` | Magic scripts of the two drawn cells, prescaler23 and div2, and the script of their plot |
+| `flow/` | korclk_logic through OpenROAD-flow-scripts (sky130hd): `run.sh`, `config.mk`, the SDC, the flow's hooks and the sign-off timing script that `benches/flow.py` runs at each corner |
 | `signoff/` | sign-off configuration (`korclk.toml`), the second configuration of the two crossings with passives against the transistors (`crossings.toml`), the drawn prescaler's configuration (`prescaler.toml`), the locked limits and the pending list |
 | `tests/` | unit tests of every measurement and of the co-simulation from a folder named with capitals, their inputs (`cases/`) and planted faults (`faults/`) |
 | `doc/` | datasheet (its prescaler section so far), design review, failures, crossings and plots |
@@ -167,8 +168,8 @@ row start about 8 to 13 minutes in, after the mismatch samples, and the faults' 
 ## Set-up and use
 
 korclk needs `signoff`, the sign-off command installed on this machine, ngspice 45 with XSPICE
-d_cosim, Icarus Verilog, Magic, Python 3 with numpy and matplotlib, and the SKY130 PDK under
-`$PDK_ROOT`; the layout plot needs KLayout's Python module (`$PYTHON_EXE layout/plot_layout.py
+d_cosim, Icarus Verilog, Magic, OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys, OpenROAD and
+KLayout, Python 3 with numpy, matplotlib and KLayout's module, and the SKY130 PDK under `$PDK_ROOT`; the layout plot needs KLayout's Python module (`$PYTHON_EXE layout/plot_layout.py
 doc/plots/prescaler_layout.png build/layout/prescaler23.gds build/layout/div2.gds`).
 Every make target checks these first, and `pip install -r requirements.txt` installs the Python
 packages. Only a last line of **SIGNOFF PASS** from each `signoff run` (`signoff/korclk.toml`, `signoff/crossings.toml` and `signoff/prescaler.toml`) is signed off. SIGNOFF OPEN means
@@ -179,6 +180,7 @@ that every failing item is on the pending list, which is not a sign-off.
 | `make layout` | `build/layout/prescaler23.gds` and `build/layout/div2.gds` from the Magic scripts in `layout/`; `make test` and `make lock` build them first, since the benches simulate their extraction |
 | `make test` | the layouts, the unit tests, the RTL benches, `signoff run signoff/korclk.toml`, then `signoff run signoff/crossings.toml` (the two crossings with passives against the transistors) and `signoff run signoff/prescaler.toml` (DRC, LVS and extraction of the drawn cells, the `pre` bench and the layout fault), then `signoff/pending` and the wall and CPU time per bench of the three runs (CI runs it through `.ci/run`); it fails when any run fails |
 | `make lock` | the whole transistor loop at tt, divide by 32, then its ten-cycle run, and `doc/plots/lock_tt.png`. It prints every figure of the loop bench, the row verdicts and the minutes it took, draws the plot when the run printed `locked = 1`, and ends with signoff's status. On a clean clone of f37c828 in a folder named LockRun it ended with status 0 after 83 minutes, while two signoff runs shared the machine: settling 13 cycles, settled error -0.088 ps, code drift 0.023 LSB, 56 % early decisions, detector gap 1.881 ps, ten-cycle faults 0, no warm-up off balance, 14.36 mW, the model 15.4 % apart (15 cycles) |
+| `make flow` | korclk_logic through the flow into `build/flow` (`flow/run.sh`); the `flow` bench runs it, then OpenSTA at each corner and the kit's KLayout DRC |
 | `make rtl-test` | the integral path's bench and the reset test in Icarus |
 | `make unit-test` | the Python tests of every measurement |
 | `make model-sweep` | the model's VCO table shifted -35 to +35 MHz in 1 MHz steps at both ratios (DR-4) |

@@ -71,7 +71,7 @@ the real-number model or a model estimate. Pending means listed in `signoff/pend
 | model_agreement (%), divide by 32 / 33 | <= 20 | 0.0 / 0.0 | 6.7 / 0.0 | 27.3 / 16.7 | model against that settling run, `loop` | pending |
 | calibration_fail (errors) | 0 | 0 | | | logic bench | met |
 | logic_bench (failures) | 0 | 0 | | | logic bench | met |
-| setup_slack, hold_slack, flow_drc | see limits | - | | | OpenROAD flow, not built | pending |
+| setup_slack (ns), hold_slack (ns), flow_drc (violations) | >= 0, >= 0, 0 | 0.2954, 0.1124, 0 | | | routed logic, worst of OpenSTA at the Liberty corners ss 1.60 V 100 °C and ff 1.95 V -40 °C with 5 % derates, and the kit's KLayout DRC; `flow` (`signoff sim signoff/korclk.toml flow --corner tt` on 5090a8d) | met |
 | lock_time (us), stretch | <= 40 | 38.22 | 38.22 | 38.22 | model with the real logic | met |
 
 Project rows:

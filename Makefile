@@ -76,7 +76,7 @@ lock: layout
 	@# signoff judges every row of the run; the plot is drawn whenever the loop locked by the strict
 	@# test, and the target then ends with signoff's status
 	@start=$$(date +%s); \
-	KORCLK_FULL_LOOP=tt signoff sim $(CONFIG) loop --corner tt --at ndiv=32; rc=$$?; \
+	KORCLK_FULL_LOOP=tt signoff sim signoff/lock.toml loop --corner tt --at ndiv=32; rc=$$?; \
 	echo "make lock: $$(( ($$(date +%s) - start) / 60 )) minutes"; \
 	dir=$$(ls -d build/signoff/korclk.sim.loop/spec/loop/tt_ndiv_32* 2>/dev/null | head -n 1); \
 	if [ -n "$$dir" ] && grep -q '^locked = 1$$' "$$dir/command.log"; then \

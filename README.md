@@ -38,41 +38,48 @@ ref 100 MHz ─► buffer ─┬──────────► PFD ──► 
 | `benches/` | VCO, divider, prescaler, pump, spur, static phase error, crossing and flow benches |
 | `layout/` | Magic scripts of the two drawn cells, prescaler23 and div2, and the script of their plot |
 | `flow/` | korclk_logic through OpenROAD-flow-scripts (sky130hd): `run.sh`, `config.mk`, the SDC, the flow's hooks and the sign-off timing script that `benches/flow.py` runs at each corner |
-| `signoff/` | sign-off configuration (`korclk.toml`), the second configuration of the two crossings with passives against the transistors (`crossings.toml`), the drawn prescaler's configuration (`prescaler.toml`), the locked limits and the pending list |
+| `signoff/` | sign-off configuration (`korclk.toml`), the second configuration of the two crossings with passives against the transistors (`crossings.toml`), the drawn prescaler's configuration (`prescaler.toml`), make lock's configuration (`lock.toml`), the locked limits and the pending list |
 | `tests/` | unit tests of every measurement and of the co-simulation from a folder named with capitals, their inputs (`cases/`) and planted faults (`faults/`) |
 | `doc/` | datasheet (its prescaler section so far), design review, failures, crossings and plots |
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 764c41a (2026-12-24, SIGNOFF OPEN, exit 0), which runs `make test`, and for the crossing rows and `signoff/crossings.toml` from that of be62d45 (SIGNOFF OPEN for both configurations, exit 0), unless a row names another run. Corners: tt is 1.8 V and 27 °C; ss_hot is
+Figures from `.ci/run` on a clean clone of commit 6753d5a (2026-12-24, exit 0; SIGNOFF OPEN for `signoff/korclk.toml` and `signoff/crossings.toml`, SIGNOFF PASS for `signoff/prescaler.toml`), which runs `make test`, unless a row names another run. Corners: tt is 1.8 V and 27 °C; ss_hot is
 1.71 V, 125 °C with resistors and capacitors high; ff_cold is 1.89 V, -40 °C with them low. The
-source column says whether a figure comes from transistors (schematic with estimated wire loads),
-the real-number model or a model estimate. Pending means listed in `signoff/pending` with its reason.
+source column says whether a figure comes from transistors (schematics with estimated wire loads, with
+the drawn prescaler23 and div2 extracted), the real-number model or a model estimate. Pending means listed in `signoff/pending` with its reason.
 
 ### Rows of the specification
 
 | row | limit | tt | ss_hot | ff_cold | source | state |
 |---|---|---|---|---|---|---|
-| range_low: coverage low (GHz) | <= 3.17 | 2.9600 | 2.8176 | 3.1037 | transistors, `vco` | met |
-| range_high: coverage high (GHz) | >= 3.33 | 3.4917 | 3.3493 | 3.6363 | transistors, `vco` | met |
-| band_overlap (% of a step) | >= 30 | 92.37 | 62.37 | 136.82 | transistors, `vco` | met |
-| jitter, 10 kHz to 50 MHz (ps rms), divide by 32 / 33 | <= 1.5 (stretch 1.1) | 0.651 / 0.674 | 0.821 / 0.855 | 0.582 / 0.599 | model estimate, `model` | met |
-| power, locked at 3.3 GHz (mW) | <= 36 at tt | 14.38 | 12.25 | 15.78 | transistors, `loop` ten-cycle run | met |
-| ref_spur (dBc) | <= -42 | -57.90 | -59.94 | -54.52 | transistors, `spur` | met |
+| range_low: coverage low (GHz) | <= 3.17 | 2.9601 | 2.8177 | 3.1038 | transistors, `vco` | met |
+| range_high: coverage high (GHz) | >= 3.33 | 3.4918 | 3.3494 | 3.6364 | transistors, `vco` | met |
+| band_overlap (% of a step) | >= 30 | 92.42 | 62.35 | 136.78 | transistors, `vco` | met |
+| jitter, 10 kHz to 50 MHz (ps rms), divide by 32 / 33 | <= 1.5 (stretch 1.1) | 0.651 / 0.675 | 0.821 / 0.855 | 0.581 / 0.599 | model estimate, `model` | met |
+| power, locked at 3.3 GHz (mW) | <= 36 at tt | 14.67 | 12.51 | 16.10 | transistors, `loop` ten-cycle run | met |
+| ref_spur (dBc) | <= -42 | -58.00 | -59.72 | -54.53 | transistors, `spur` | met |
 | static_phase_error, worst of 30 samples (ps) | <= 30 | 56.04 | 79.06 | 41.90 | transistors under mismatch, `spe` | pending |
-| bandwidth, -3 dB (MHz), divide by 32 / 33 | 2 to 4.5 | 2.71 / 2.58 | 2.52 / 2.55 | 3.10 / 2.87 | model, `model` | met |
-| peaking (dB), divide by 32 / 33 | <= 1.5 | 0.58 / 0.68 | 0.50 / 0.56 | 0.40 / 0.52 | model, `model` | met |
-| divider_low (GHz) | <= 2.8 | <= 2.770 | <= 2.771 | <= 2.762 | transistors (schematic), `div` | met (bound: the chirp's end) |
-| divider_high (GHz) | >= 3.6 | >= 3.637 | >= 3.637 | >= 3.645 | transistors (schematic), `div` | met (bound: the chirp's end) |
-| monitor_count (counts), divide by 32 / 33 | <= 2 | 0 / 1 | 1 / 0 | 1 / 1 | model with the real logic | met |
+| bandwidth, -3 dB (MHz), divide by 32 / 33 | 2 to 4.5 | 2.79 / 2.62 | 2.54 / 2.41 | 3.09 / 3.02 | model, `model` | met |
+| peaking (dB), divide by 32 / 33 | <= 1.5 | 0.44 / 0.61 | 0.66 / 0.61 | 0.48 / 0.51 | model, `model` | met |
+| divider_low (GHz) | <= 2.8 | <= 2.771 | <= 2.771 | <= 2.770 | transistors (prescaler23 and div2 extracted), `div` | met (bound: the chirp's end) |
+| divider_high (GHz) | >= 3.6 | >= 3.637 | >= 3.637 | >= 3.636 | transistors (prescaler23 and div2 extracted), `div` | met (bound: the chirp's end) |
+| monitor_count (counts), divide by 32 / 33 | <= 2 | 1 / 1 | 1 / 1 | 1 / 1 | model with the real logic | met |
 | monitor_flag (windows) | <= 1 | 0.625 | 0.625 | 0.625 | model with the real logic | met |
 | monitor_false_flags | 0 | 0 | 0 | 0 | model with the real logic | met |
-| settling (cycles), divide by 32 / 33 | <= 40 | 16 / 16 | 15 / 16 | 11 / 12 | settling run, VCO and divider fitted to the corner, the rest transistors, `loop` | met |
-| model_agreement (%), divide by 32 / 33 | <= 20 | 0.0 / 0.0 | 6.7 / 0.0 | 27.3 / 16.7 | model against that settling run, `loop` | pending |
+| settling (cycles), divide by 32 / 33 | <= 40 | 16 / 17 | 15 / 15 | 11 / 12 | settling run, VCO and divider fitted to the corner, the rest transistors, `loop` | met |
+| model_agreement (%), divide by 32 / 33 | <= 20 | 6.2 / 5.9 | 6.7 / 13.3 | 27.3 / 16.7 | model against that settling run, `loop` | pending |
 | calibration_fail (errors) | 0 | 0 | | | logic bench | met |
 | logic_bench (failures) | 0 | 0 | | | logic bench | met |
 | setup_slack (ns), hold_slack (ns), flow_drc (violations) | >= 0, >= 0, 0 | 0.2954, 0.1124, 0 | | | routed logic, worst of OpenSTA at the Liberty corners ss 1.60 V 100 °C and ff 1.95 V -40 °C with 5 % derates, and the kit's KLayout DRC; `flow` (`signoff sim signoff/korclk.toml flow --corner tt` on 5090a8d) | met |
 | lock_time (us), stretch | <= 40 | 38.22 | 38.22 | 38.22 | model with the real logic | met |
+
+Row of `signoff/prescaler.toml` (the drawn prescaler23 and div2 on their extraction, with the rest
+of the divider from its schematics):
+
+| row | limit | tt | ss_hot | ff_cold | source | state |
+|---|---|---|---|---|---|---|
+| prescaler_range: highest input counted right from 2.8 GHz, divide by 33 (GHz) | >= 3.6 | >= 4.394 | 4.254 | >= 4.394 | transistors (extracted), `pre` | met |
 
 Project rows:
 
@@ -80,16 +87,16 @@ Project rows:
 |---|---|---|---|---|---|---|
 | ten_cycle_loop (faults), divide by 32 / 33 | 0 | 0 / 0 | 0 / 0 | 0 / 0 | transistors, `loop` | met |
 | warm_up_balance (warm-ups off balance), divide by 32 / 33 | 0 | 0 / 1 | 0 / 1 | 0 / 1 | transistors and settling run, `loop` | pending |
-| detector_gap (ps), divide by 32 / 33 | <= 5 | 0.039 / 0.561 | 0.823 / 1.223 | 0.920 / 0.311 | settling run, `loop` | met |
-| detector_edges, 10-90 % rise of refd against divd (% apart), divide by 32 / 33 | <= 20 | 1.00 / 0.94 | 0.94 / 1.03 | 1.07 / 1.13 | transistors, `loop` ten-cycle run | met |
-| peaking_extreme (dB), divide by 32 / 33 | <= 1.5 | 0.88 / 1.14 | 0.97 / 1.04 | 0.74 / 0.91 | model at DR-1's four extremes, `model` | met |
+| detector_gap (ps), divide by 32 / 33 | <= 5 | 0.099 / 0.470 | 0.720 / 1.234 | 0.968 / 0.647 | settling run, `loop` | met |
+| detector_edges, 10-90 % rise of refd against divd (% apart), divide by 32 / 33 | <= 20 | 0.97 / 0.95 | 0.95 / 0.98 | 1.07 / 1.13 | transistors, `loop` ten-cycle run | met |
+| peaking_extreme (dB), divide by 32 / 33 | <= 1.5 | 0.87 / 0.98 | 0.89 / 0.97 | 0.72 / 0.85 | model at DR-1's four extremes, `model` | met |
 | integral_sign (% of the gap closed) | >= 75 | 131.25 | | | transistors, `sign` | met |
 | pump_skew, zero-charge skew (ps) | -1 to 1 | -0.521 | -0.650 | +0.533 | transistors, `pump` | met |
 | detector_balance, distance from the pump's (ps) | <= 2 | 0.521 | 0.650 | 0.800 | transistors, `pump` | met |
 | pump_filter_skew, zero-charge skew on the loop filter (ps) | -5 to 5 | -0.158 | -1.081 | +0.549 | transistors, `pump` | met |
-| crossing rows: start-up (ns), swing (V), duty error (%), miscounts | 40, 0.8, 2, 0 | | 17.42, 0.938, 1.08, 0 | 10.85, 1.203, 0.70, 0 | transistors, `crossing` at ss, -40 C and ff, 125 C, 1.71 V | met |
-| crossing rows: tuning range, band 0 low end / band 15 high end (GHz) | <= 3.17 / >= 3.33 | | 2.8634 / 3.4311 | 3.0646 / 3.5817 | transistors, `crossing` at ss, -40 C and ff, 125 C, 1.71 V | met |
-| crossings with passives against the transistors: start-up (ns), swing (V), duty error (%), miscounts, range ends (GHz) | 40, 0.8, 2, 0, <= 3.17 / >= 3.33 | | ss, -40 C, res/cap low: 10.34, 1.333, 1.39, 0, 3.1558 / 3.6911 | ff, 125 C, 1.71 V, res/cap high: 22.36, 0.827, 0.71, 0, 2.7937 / 3.3226 | transistors, `crossing` in `signoff/crossings.toml` | high end at ff, 125 C open (pending) |
+| crossing rows: start-up (ns), swing (V), duty error (%), miscounts | 40, 0.8, 2, 0 | | 17.42, 0.939, 0.85, 0 | 10.85, 1.203, 0.73, 0 | transistors, `crossing` at ss, -40 C and ff, 125 C, 1.71 V | met |
+| crossing rows: tuning range, band 0 low end / band 15 high end (GHz) | <= 3.17 / >= 3.33 | | 2.8634 / 3.4311 | 3.0647 / 3.5819 | transistors, `crossing` at ss, -40 C and ff, 125 C, 1.71 V | met |
+| crossings with passives against the transistors: start-up (ns), swing (V), duty error (%), miscounts, range ends (GHz) | 40, 0.8, 2, 0, <= 3.17 / >= 3.33 | | ss, -40 C, res/cap low: 10.34, 1.334, 0.74, 0, 3.1558 / 3.6911 | ff, 125 C, 1.71 V, res/cap high: 22.36, 0.828, 0.73, 0, 2.7939 / 3.3227 | transistors, `crossing` in `signoff/crossings.toml` | high end at ff, 125 C open (pending) |
 
 Every jitter figure is an estimate. ngspice's devices are silent in transient, so `model/budget.py`
 combines .noise of the pump, filter and VCO with the VCO's impulse sensitivity function (from charge
@@ -98,8 +105,8 @@ shaped by the loop (`doc/plots/phase_noise_tt.png`). Divider and buffer noise is
 Bandwidth and peaking are measured at the locked loop's own detector noise (0.78 to 1.02 ps), with
 tones that leave 0.15 ps each at the detector and a fit.
 
-The warm-ups off balance at divide by 33 are the ten-cycle run's transistor warm-up (100, 86 and 0 %
-early at tt, ss_hot and ff_cold, within 4 ps, its code trailing a lock code that still drifts). The
+The warm-ups off balance at divide by 33 are the ten-cycle run's transistor warm-up (81, 86 and 10 %
+early at tt, ss_hot and ff_cold, within 3 ps, its code trailing a lock code that still drifts). The
 ten-cycle run that continues it counts every divider period right and gives every segment's charge
 and code step the right sign.
 model_agreement misses at ff_cold, divide by 32 (model 14 cycles, fitted run 11): the fitted loop's
@@ -111,17 +118,17 @@ one cycle; that ruler was taken back (`doc/failures.md`).
 
 | figure | budget | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
-| Kvp at vmid near 3.2 GHz (MHz/V) | 100 +-15 % | 91.60 | 89.64 | 103.24 | `vco` |
-| fine LSB (MHz) | 0.25 +-15 % | 0.2418 | 0.2309 | 0.2569 | `vco` |
-| largest band step, any band (MHz) | <= 37 at 3.2 GHz | 38.07 | 38.83 | 36.83 | `vco` |
+| Kvp at vmid near 3.2 GHz (MHz/V) | 100 +-15 % | 91.48 | 89.67 | 103.10 | `vco` |
+| fine LSB (MHz) | 0.25 +-15 % | 0.2418 | 0.2309 | 0.2568 | `vco` |
+| largest band step, any band (MHz) | <= 37 at 3.2 GHz | 38.07 | 38.83 | 36.84 | `vco` |
 | fine bank monotonic | yes | yes | yes | yes | `vco` |
-| tank swing (V differential peak) | >= 0.8 at ss_hot | 1.210 | 1.050 | 1.233 | `vco` |
-| ckp / ckdiv duty (%) | 50 +-2 | 51.10 / 50.27 | 50.92 / 50.12 | 51.48 / 51.74 | `vco` |
-| core / buffer power (mW) | <= 12 / <= 10 | 8.68 / 3.41 | 7.31 / 3.12 | 9.21 / 3.78 | `vco` |
-| smallest retiming margin (ps) | >= 50 (DR-9) | 237.7 | 150.6 | 205.6 | `div` |
-| divider power at 3.3 GHz (mW) | <= 3 | 0.452 | 0.416 | 0.492 | `div` |
+| tank swing (V differential peak) | >= 0.8 at ss_hot | 1.210 | 1.051 | 1.233 | `vco` |
+| ckp / ckdiv duty (%) | 50 +-2 | 51.08 / 50.21 | 50.89 / 49.96 | 51.49 / 50.50 | `vco` |
+| core / buffer power (mW) | <= 12 / <= 10 | 8.68 / 3.60 | 7.31 / 3.29 | 9.21 / 3.98 | `vco` |
+| smallest retiming margin (ps) | >= 50 (DR-9) | 233.0 | 139.7 | 208.6 | `div` |
+| divider power at 3.3 GHz (mW) | <= 3 | 0.544 | 0.498 | 0.595 | `div` |
 | Icp*(R + Rmid), divide by 32 (V) | 4.5 +-10 % | 4.53 | 4.28 | 4.79 | `loop` |
-| vctl ripple at the VCO frequency, divide by 32 / 33 (mV pk-pk) | - | 61.2 / 68.7 | 42.4 / 49.0 | 83.4 / 89.0 | `loop` |
+| vctl ripple at the VCO frequency, divide by 32 / 33 (mV pk-pk) | - | 61.1 / 68.6 | 42.4 / 49.0 | 83.7 / 89.3 | `loop` |
 | detector balance under mismatch, worst bracket edge (ps) | <= 10 | | 13.32 (worst of the three corners) | | `spe` (pending) |
 
 The largest band step is taken over all bands; at 3.2 GHz the step is 36.37 MHz at ss_hot
@@ -179,7 +186,7 @@ that every failing item is on the pending list, which is not a sign-off.
 |---|---|
 | `make layout` | `build/layout/prescaler23.gds` and `build/layout/div2.gds` from the Magic scripts in `layout/`; `make test` and `make lock` build them first, since the benches simulate their extraction |
 | `make test` | the layouts, the unit tests, the RTL benches, `signoff run signoff/korclk.toml`, then `signoff run signoff/crossings.toml` (the two crossings with passives against the transistors) and `signoff run signoff/prescaler.toml` (DRC, LVS and extraction of the drawn cells, the `pre` bench and the layout fault), then `signoff/pending` and the wall and CPU time per bench of the three runs (CI runs it through `.ci/run`); it fails when any run fails |
-| `make lock` | the whole transistor loop at tt, divide by 32, then its ten-cycle run, and `doc/plots/lock_tt.png`. It prints every figure of the loop bench, the row verdicts and the minutes it took, draws the plot when the run printed `locked = 1`, and ends with signoff's status. On a clean clone of f37c828 in a folder named LockRun it ended with status 0 after 83 minutes, while two signoff runs shared the machine: settling 13 cycles, settled error -0.088 ps, code drift 0.023 LSB, 56 % early decisions, detector gap 1.881 ps, ten-cycle faults 0, no warm-up off balance, 14.36 mW, the model 15.4 % apart (15 cycles) |
+| `make lock` | the whole transistor loop at tt, divide by 32, then its ten-cycle run, and `doc/plots/lock_tt.png`. It prints every figure of the loop bench, the row verdicts and the minutes it took, draws the plot when the run printed `locked = 1`, and ends with signoff's status. It runs through `signoff/lock.toml`, `signoff/korclk.toml` with its time-outs doubled, because the whole run takes longer than the loop bench's 90 minutes. The last run that reached its verdict was on a clean clone of f37c828, before the gear-down to 2^-8 and the drawn divider: status 0 after 83 minutes, while two signoff runs shared the machine, with settling 13 cycles, settled error -0.088 ps, code drift 0.023 LSB, 56 % early decisions, detector gap 1.881 ps, ten-cycle faults 0, no warm-up off balance, 14.36 mW and the model 15.4 % apart (15 cycles). On this tree it has not yet run to its verdict (`doc/failures.md`) |
 | `make flow` | korclk_logic through the flow into `build/flow` (`flow/run.sh`); the `flow` bench runs it, then OpenSTA at each corner and the kit's KLayout DRC. The flow's own `make lvs` fails as installed, so it is not run and the routed logic has no LVS |
 | `make rtl-test` | the integral path's bench and the reset test in Icarus |
 | `make unit-test` | the Python tests of every measurement |

@@ -195,6 +195,24 @@ VCO bench's coverage there (3.3230 GHz); it is listed in `signoff/pending`
 (crossings:spec:crossing_cover_high). The low end at ss_cold_rclow meets 3.17 GHz by 14 MHz, so a
 shift of the band plan alone cannot close the high end with margin at both.
 
+### On the drawn divider
+
+Once prescaler23 and div2 were drawn, every bench took their extraction, and the crossing rows ran
+again in `.ci/run` on a clean clone of 6753d5a. The extraction put 3.1 fF of clock wiring on ckdiv,
+and the duty error at ss_cold_rclow rose to 2.24 %, so the buffer's divider drive was widened
+(`doc/failures.md`) before that run.
+
+| crossing | start-up (ns) | swing band 8 (V) | duty error (%) | miscounts | band 0 low end (GHz) | band 15 high end (GHz) |
+|---|---|---|---|---|---|---|
+| ss, -40 C, res/cap high (ss_hot at -40 C) | 17.42 | 0.939 | 0.85 | 0 | 2.8634 | 3.4311 |
+| ff, 125 C, 1.71 V, res/cap low (ff_cold at 125 C, 1.71 V) | 10.85 | 1.203 | 0.73 | 0 | 3.0647 | 3.5819 |
+| ss, -40 C, res/cap low (ss_cold_rclow) | 10.34 | 1.334 | 0.74 | 0 | 3.1558 | 3.6911 |
+| ff, 125 C, 1.71 V, res/cap high (ff_hot_rchigh) | 22.36 | 0.828 | 0.73 | 0 | 2.7939 | 3.3227 |
+
+The high end at ff_hot_rchigh stays the one miss. The divider bench was not rerun at the eight
+crossings of the table above on the extraction; the prescaler's own range at the three sign-off
+corners is in the datasheet.
+
 ## Pump
 
 The pump bench (`benches/pump.py`) was run once at four crossings of the sign-off corners, outside CI

@@ -31,22 +31,22 @@ and `layout/div2.tcl`, with every wire placed in the script.
 
 ### Characteristics
 
-Figures from the extracted layouts (capacitance only) at the specification's three corners, from
-`signoff run signoff/prescaler.toml` with `KORCLK_PRE_RATIOS=33,32` (the setting of
-`make pre-sweep`) on the tree committed with this section. The clock comes from the VCO buffer driven
-by the weakest allowed tank swing (0.8 V differential behind 115 Ohm), and the rest of the divider
-(three more div2 stages, mc_logic and the retiming cell, from their schematics) is the load and
-drives mc.
+Figures from the extracted layouts (capacitance only) at the specification's three corners. Divide
+by 33, the wake-up margin and the currents come from `.ci/run` on a clean clone of 6753d5a
+(`signoff run signoff/prescaler.toml`), and divide by 32 from `make pre-sweep` on 0f5ca77, whose cells are those of 6753d5a,
+which repeated the other figures exactly. The clock comes from the VCO buffer driven by the weakest
+allowed tank swing (0.8 V differential behind 115 Ohm), and the rest of the divider (three more div2
+stages, mc_logic and the retiming cell, from their schematics) is the load and drives mc.
 
 | figure | tt | ss_hot | ff_cold | unit |
 |---|---|---|---|---|
-| highest input frequency counted right from 2.8 GHz, divide by 33 (row prescaler_range, at least 3.6) | >= 4.394 | 4.144 | >= 4.394 | GHz |
-| the same, divide by 32 | >= 4.394 | 4.354 | >= 4.394 | GHz |
-| header wake-up margin, least over 2.8 to 3.6 GHz | 262.2 | 167.5 | 290.4 | ps |
-| prescaler current, divide by 2 (DFF1 off its supply), 3.2 GHz | 132.1 | 126.7 | 136.5 | uA |
-| prescaler current, divide by 2 (DFF1 off its supply), 3.3 GHz | 135.8 | 130.0 | 140.8 | uA |
-| prescaler current, divide by 3, 3.2 GHz | 169.4 | 156.1 | 181.6 | uA |
-| prescaler current, divide by 3, 3.3 GHz | 172.7 | 159.2 | 184.8 | uA |
+| highest input frequency counted right from 2.8 GHz, divide by 33 (row prescaler_range, at least 3.6) | >= 4.394 | 4.254 | >= 4.394 | GHz |
+| the same, divide by 32 | >= 4.394 | >= 4.394 | >= 4.394 | GHz |
+| header wake-up margin, least over 2.8 to 3.6 GHz | 267.0 | 171.4 | 280.0 | ps |
+| prescaler current, divide by 2 (DFF1 off its supply), 3.2 GHz | 132.9 | 127.8 | 137.3 | uA |
+| prescaler current, divide by 2 (DFF1 off its supply), 3.3 GHz | 136.7 | 131.3 | 141.7 | uA |
+| prescaler current, divide by 3, 3.2 GHz | 171.7 | 158.4 | 185.3 | uA |
+| prescaler current, divide by 3, 3.3 GHz | 174.9 | 161.6 | 188.8 | uA |
 
 A figure written ">=" is the top of the sweep (4.4 GHz), where the count was still right. The
 wake-up margin is the time from vh reaching 90 % of vddd after mc falls to the clock edge at which

@@ -283,6 +283,15 @@ Each entry gives the change or symptom, its cause, the fix and the run that show
   went on from the hunt's last value, 89.62, so the tracking gear (2^-9) spent the run walking it down
   to 89.41, nearly every decision one way. The change was taken back; the CPU cut waits for a warm-up
   whose tracking start does not depend on where a hunt of nearly an LSB happens to end.
+- The whole transistor run (make lock) went from the 2^-4 gear straight to tracking, so its start
+  depended on where the hunt ended. Fix: from 560 ns it halves Ki every 12 cycles down to 2^-8, as
+  the sequencer's SHIFT state does, and is judged over 920 to 1040 ns. On clean clones of 4efca1c
+  (10 ps ruler) and of b76d63c (the same with the 20 ps ruler), the code came down from its 0.5 to 1 LSB
+  hunt to 88.94 and 88.92 LSB by 1040 ns and stayed within 0.05 LSB of that over the next microsecond
+  of tracking in both, the two rulers' starts 0.02 LSB apart. Both runs were stopped by the loop
+  bench's 90-minute limit at 2.15 and 2.25 us of the 2.6 us deck, while a CI run, the other make lock and a
+  flow run shared the machine, so neither printed its lock verdict. Fix: make lock runs through signoff/lock.toml, which
+  doubles the time-outs.
 - The integral path ran at 10 fraction bits in the transistor and fitted decks while the design and
   the model use 11, and its tracking gear was written into run.py. Fix: run.py reads both from the
   RTL (the fraction width from korclk_logic, the tracking Ki from ki_trk's reset value, now 9).

@@ -71,7 +71,7 @@ the drawn prescaler23 and div2 extracted), the real-number model or a model esti
 | model_agreement (%), divide by 32 / 33 | <= 20 | 6.2 / 5.9 | 6.7 / 13.3 | 27.3 / 16.7 | model against that settling run, `loop` | pending |
 | calibration_fail (errors) | 0 | 0 | | | logic bench | met |
 | logic_bench (failures) | 0 | 0 | | | logic bench | met |
-| setup_slack (ns), hold_slack (ns), flow_drc (violations) | >= 0, >= 0, 0 | 0.2954, 0.1124, 0 | | | routed logic, worst of OpenSTA at the Liberty corners ss 1.60 V 100 °C and ff 1.95 V -40 °C with 5 % derates, and the kit's KLayout DRC; `flow` (`signoff sim signoff/korclk.toml flow --corner tt` on 5090a8d) | met |
+| setup_slack (ns), hold_slack (ns), flow_drc (violations) | >= 0, >= 0, 0 | 0.2954, 0.1124, 0 | | | routed logic, worst of OpenSTA at the Liberty corners ss 1.60 V 100 °C and ff 1.95 V -40 °C with 5 % derates, and the kit's KLayout DRC; `flow` (`.ci/run` on a clean clone of 0f5ca77) | met |
 | lock_time (us), stretch | <= 40 | 38.22 | 38.22 | 38.22 | model with the real logic | met |
 
 Row of `signoff/prescaler.toml` (the drawn prescaler23 and div2 on their extraction, with the rest
@@ -136,41 +136,31 @@ The largest band step is taken over all bands; at 3.2 GHz the step is 36.37 MHz 
 
 ### Run time
 
-`make test` on a clean clone of be62d45 took 57 minutes (3426 s) on this 8-core machine while one
-`make lock` shared it. Its time per bench, as it printed them, against the plan's budget (runs
-include the faults' reruns of the model, pump and logic benches, and crossing the two runs of
-`signoff/crossings.toml`):
+`make test` on a clean clone of 0f5ca77 (SIGNOFF OPEN, OPEN and PASS for the three configurations,
+exit 0) took 64 minutes (3845 s) on this 8-core machine while one `make lock` shared it. Its time
+per bench, as it printed them, against the plan's budget (runs include the faults' reruns of the
+model, pump and logic benches; crossing adds the two runs of `signoff/crossings.toml`, and pre is
+`signoff/prescaler.toml`'s bench, whose budget is the project's own; flow has none yet):
 
 | bench | runs | wall, summed (min) | longest run (min) | budget (min) | CPU (min) |
 |---|---|---|---|---|---|
-| loop | 6 | 172.4 | 30.9 | 65 | 152.7 |
-| model | 12 | 49.1 | 4.9 | 30 | 47.9 |
-| sign | 1 | 28.4 | 28.4 | 15 | 36.6 |
-| spe | 90 | 28.4 | 0.5 | 20 | 25.7 |
-| pump | 6 | 12.8 | 2.3 | 8 | 22.0 |
-| div | 3 | 13.4 | 4.7 | 14 | 17.4 |
-| vco | 3 | 11.7 | 4.0 | 12 | 13.2 |
-| spur | 3 | 10.5 | 3.6 | 8 | 11.1 |
-| crossing | 4 | 3.9 | 1.3 | 5 | 5.1 |
-| logic | 2 | 1.2 | 0.6 | 1 | 1.0 |
-| all |  |  |  | 178 | 332.7 |
+| loop | 6 | 200.3 | 37.0 | 65 | 165.3 |
+| model | 12 | 57.3 | 7.5 | 30 | 42.3 |
+| sign | 1 | 33.7 | 33.7 | 15 | 39.2 |
+| spe | 90 | 25.0 | 0.7 | 20 | 20.6 |
+| flow | 1 | 12.9 | 12.9 | none | 16.9 |
+| pump | 6 | 9.5 | 1.8 | 8 | 16.1 |
+| spur | 3 | 15.9 | 5.6 | 8 | 14.7 |
+| div | 3 | 10.5 | 3.7 | 14 | 14.0 |
+| vco | 3 | 15.8 | 5.5 | 12 | 12.7 |
+| pre | 3 | 11.9 | 4.2 | 12 | 12.2 |
+| crossing | 4 | 4.8 | 3.0 | 5 | 7.0 |
+| logic | 2 | 1.1 | 0.6 | 1 | 0.9 |
+| all |  |  |  | 190 | 361.9 |
 
 The same machine gives very different CPU-minutes for the same work as its load changes: the tree
-of df3081c took 43 minutes and 272 CPU-minutes with nothing else running (loop 139.4, model 34.9,
-sign 31.8), and the tree of 764c41a, which differs from it only in documents, 56 minutes and 324
-CPU-minutes while seven loop runs of an experiment shared the machine (loop 158.6). be62d45 ruled
-the pump's pulses at 20 ps instead of 10 ps: its fitted settling runs took 9.0 to 9.6 minutes of wall
-time against 12.9 to 14.9, but `make lock` then ended unlocked, and the change was taken back
-(`doc/failures.md`).
-
-The tree of 06377da, whose sign bench ran its two runs one after the other, took 60 minutes and
-297 CPU-minutes with one more sign run sharing the machine, and its sign bench 39 minutes. CI's
-time table for that tree on another machine listed no sign bench, which is what a bench stopped
-at its former limit of 45 minutes leaves, so the limit is now 90 minutes, as the loop bench's.
-signoff dispatches runs in the order of the limits file's rows, so the loop runs of the settling
-row start about 8 to 13 minutes in, after the mismatch samples, and the faults' reruns add about
-12 minutes at the end. The CPU time is over the 180-minute aim and is listed in `signoff/pending`
-(ci_cpu_budget).
+of df3081c took 43 minutes and 272 CPU-minutes with nothing else running. The CPU time is over the
+180-minute aim and is listed in `signoff/pending` (ci_cpu_budget).
 
 ## Set-up and use
 

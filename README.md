@@ -176,7 +176,7 @@ that every failing item is on the pending list, which is not a sign-off.
 |---|---|
 | `make layout` | `build/layout/prescaler23.gds` and `build/layout/div2.gds` from the Magic scripts in `layout/`; `make test` and `make lock` build them first, since the benches simulate their extraction |
 | `make test` | the layouts, the unit tests, the RTL benches, `signoff run signoff/korclk.toml`, then `signoff run signoff/crossings.toml` (the two crossings with passives against the transistors) and `signoff run signoff/prescaler.toml` (DRC, LVS and extraction of the drawn cells, the `pre` bench and the layout fault), then `signoff/pending` and the wall and CPU time per bench of the three runs (CI runs it through `.ci/run`); it fails when any run fails |
-| `make lock` | the whole transistor loop at tt, divide by 32, then its ten-cycle run, and `doc/plots/lock_tt.png`. It prints every figure of the loop bench, the row verdicts and the minutes it took, draws the plot when the run printed `locked = 1`, and ends with signoff's status. It runs through `signoff/lock.toml`, `signoff/korclk.toml` with its time-outs doubled, because the whole run takes longer than the loop bench's 90 minutes. The last run that reached its verdict was on a clean clone of f37c828, before the gear-down to 2^-8 and the drawn divider: status 0 after 83 minutes, while two signoff runs shared the machine, with settling 13 cycles, settled error -0.088 ps, code drift 0.023 LSB, 56 % early decisions, detector gap 1.881 ps, ten-cycle faults 0, no warm-up off balance, 14.36 mW and the model 15.4 % apart (15 cycles). On this tree it has not yet run to its verdict (`doc/failures.md`) |
+| `make lock` | the whole transistor loop at tt, divide by 32, then its ten-cycle run, and `doc/plots/lock_tt.png`. It prints every figure of the loop bench, the row verdicts and the minutes it took, draws the plot when the run printed `locked = 1`, and ends with signoff's status. It runs through `signoff/lock.toml`, `signoff/korclk.toml` with its time-outs doubled, because the whole run takes longer than the loop bench's 90 minutes. The last run that reached its verdict was on a clean clone of f37c828, before the gear-down to 2^-8 and the drawn divider: status 0 after 83 minutes, while two signoff runs shared the machine, with settling 13 cycles, settled error -0.088 ps, code drift 0.023 LSB, 56 % early decisions, detector gap 1.881 ps, ten-cycle faults 0, no warm-up off balance, 14.36 mW and the model 15.4 % apart (15 cycles). On a clean clone of a4600d7 (gear-down and drawn divider) in a folder named LockRun3 the loop locked after 92 minutes, one CI run sharing the machine: settling 13 cycles, settled error 0.054 ps, code drift 0.027 LSB, 64 % early decisions, detector gap 1.710 ps, ten-cycle faults 0, 14.64 mW and the model 15.4 % apart. Its status was 1 because the ten-cycle run's own warm-up ended 24 % early (warm_up_balance, pending), while the whole run's warm-up was balanced |
 | `make flow` | korclk_logic through the flow into `build/flow` (`flow/run.sh`); the `flow` bench runs it, then OpenSTA at each corner and the kit's KLayout DRC. The flow's own `make lvs` fails as installed, so it is not run and the routed logic has no LVS |
 | `make rtl-test` | the integral path's bench and the reset test in Icarus |
 | `make unit-test` | the Python tests of every measurement |

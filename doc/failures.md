@@ -291,7 +291,9 @@ Each entry gives the change or symptom, its cause, the fix and the run that show
   of tracking in both, the two rulers' starts 0.02 LSB apart. Both runs were stopped by the loop
   bench's 90-minute limit at 2.15 and 2.25 us of the 2.6 us deck, while a CI run, the other make lock and a
   flow run shared the machine, so neither printed its lock verdict. Fix: make lock runs through signoff/lock.toml, which
-  doubles the time-outs.
+  doubles the time-outs. On a clean clone of a4600d7 it locked after 92 minutes (settling 13 cycles,
+  code drift 0.027 LSB, 64 % early, its warm-up balanced); its status was 1 only because the
+  ten-cycle run's own warm-up read 24 % early (warm_up_balance).
 - The integral path ran at 10 fraction bits in the transistor and fitted decks while the design and
   the model use 11, and its tracking gear was written into run.py. Fix: run.py reads both from the
   RTL (the fraction width from korclk_logic, the tracking Ki from ki_trk's reset value, now 9).

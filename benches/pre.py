@@ -12,7 +12,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 F_START = 2.8e9
 F_STEP = 10e6
 STEPS = 160            # 2.8 to 4.4 GHz
-LEAD = 3               # output periods at F_START before the first judged one
+SETTLE = 3             # output periods at F_START before the first judged one
 STEP = 10e-12
 TANK_OHM = 115
 SWING = 0.8
@@ -32,10 +32,10 @@ MODE_FROM, MODE_STOP = 20e-9, 40e-9
 # measurement
 
 def staircase(ratio):
-    """Input phase (rad) against time: LEAD periods at F_START, then one output period (ratio input
+    """Input phase (rad) against time: SETTLE periods at F_START, then one output period (ratio input
     cycles) at each frequency from F_START upward in F_STEP steps."""
     points = [(0.0, 0.0)]
-    for k in range(-LEAD, STEPS + 1):
+    for k in range(-SETTLE, STEPS + 1):
         f = F_START + max(k, 0) * F_STEP
         t, phase = points[-1]
         points.append((t + ratio / f, phase + 2 * np.pi * ratio))
@@ -59,7 +59,7 @@ def judge(t, phase, out, vdd, ratio, t_first):
     edges = crossings(t, out, vdd / 2, True)
     edges = edges[edges >= t_first - 0.5 * ratio / F_START]
     if len(edges) < 2:
-        raise RuntimeError(f"divide by {ratio}: fewer than two output edges after the lead-in")
+        raise RuntimeError(f"divide by {ratio}: fewer than two output edges after the settling periods")
     cycles = np.interp(edges, t, phase) / (2 * np.pi)
     counts = np.diff(cycles)
     freqs = counts / np.diff(edges)
@@ -212,7 +212,7 @@ def bench():
         d = load(workdir, f"pre_{ratio}", 7, stops[ratio])
         # the staircase's corners can repeat a time point
         d = d[np.concatenate(([True], np.diff(d[:, 0]) > 0))]
-        t_first = staircase(ratio)[LEAD][0]
+        t_first = staircase(ratio)[SETTLE][0]
         freqs, good = judge(d[:, 0], d[:, 1], d[:, 2], vdd, ratio, t_first)
         if ratio == 33:
             wake = wake_margin(d[:, 0], d[:, 1], d[:, 3], d[:, 4], d[:, 5], d[:, 6], vdd)

@@ -16,7 +16,7 @@
 .subckt mc_logic qb1 qb2 qb3 qb4 mod mc vddd vssd
 * fast input: q1n = NOT qb1
 XP1 q1n qb1 vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ q1n starts the fall of mc: fast edge, 2:1
-XN1 q1n qb1 vssd vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2:1 for equal edges; light load on qb1
+XN1 q1n qb1 vssd vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2:1 for equal edges
 * slow inputs: y = NOR(qb2, qb3, qb4, mod), settled a prescaler cycle ahead
 XP2 a1 mod vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ static mod at the top of the stack
 XP3 a2 qb4 a1 vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 4-high stack: y has a whole prescaler cycle to rise

@@ -220,9 +220,22 @@ Each entry gives the change or symptom, its cause, the fix and the run that show
   (fitted 16 / 17), 16 at ss_hot, divide by 32 (fitted 16) and 14 at ff_cold, divide by 33 (fitted
   13): 0 to 7.7 % (rnm.settle_run on each run's settle.params). In the loop bench on 6633bee: 0.0 / 0.0 % at
   tt, 6.7 / 0.0 % at ss_hot, 27.3 / 16.7 % at ff_cold (`signoff sim ... loop` at each corner and
-  ratio). At ff_cold, divide by 32, the model takes 14 cycles and the fitted run 11: the part left is
-  the pump's charge per picosecond, which the model takes as the DC current. Not yet mended; the
-  model's Icp is to come from a pulsed measurement of the pump on the filter.
+  ratio). At ff_cold, divide by 32, the model takes 14 cycles and the fitted run 11, and the pump's
+  charge per picosecond, which the model takes as the DC current, was the suspect left.
+- model_agreement, third attempt: the model's Icp from a pulsed measurement. The model bench's
+  detector deck was given eight more cycles at skews of 10 to 40 ps of either sign, with the pump's
+  output sensed into the filter, and Icp was fitted as charge over skew. Against the DC current the
+  pulsed slope is 0.88 / 0.90 at tt, 0.94 / 0.95 at ss_hot and 1.01 / 1.02 at ff_cold (divide by 32 /
+  33), so the pulse delivers no more charge than DC and the model only grows slower. With those
+  currents the model settles in 18 / 18 cycles at tt, 17 / 18 at ss_hot and 14 / 14 at ff_cold,
+  against the fitted runs' 16 / 17, 15 / 15 and 11 / 12, and ff_cold, divide by 32, stays at 27.3 %.
+  Run: the deck and `rnm.settle_run` on the six loop folders of the clean-clone run of 0f5ca77, by a
+  script outside the tree. The change was not kept. The two traces agree within 1.3 ps over the
+  first ten cycles (50.7 down to 6.2 ps), and the fitted run then falls about 0.75 a cycle while the
+  model falls about 0.85, so the model's error is still 5.4 ps at cycle 13, where the fitted run's
+  is 2.7 ps, and the model enters the 5 ps band three cycles later. The difference lies in the last 2 to 3 ps of the tail,
+  which the settling count turns into three cycles. The 20 ps ruler's run of be62d45 read 16.7 %
+  there (fitted 12 cycles), the ruler's own spread of one cycle.
 - The ten-cycle run's transistor warm-up stayed off balance at tt and ss_hot, divide by 33: its
   start code, the open-loop count moved by the fitted warm-up's lock offset, lies about 1.5 LSB below
   the transistor deck's lock code, and the lock code still drifts by about 0.7 LSB between 300 and

@@ -129,7 +129,7 @@ one cycle; that ruler was taken back (`doc/failures.md`).
 | divider power at 3.3 GHz (mW) | <= 3 | 0.544 | 0.498 | 0.595 | `div` |
 | Icp*(R + Rmid), divide by 32 (V) | 4.5 +-10 % | 4.53 | 4.28 | 4.79 | `loop` |
 | vctl ripple at the VCO frequency, divide by 32 / 33 (mV pk-pk) | - | 61.1 / 68.6 | 42.4 / 49.0 | 83.7 / 89.3 | `loop` |
-| detector balance under mismatch, worst bracket edge (ps) | <= 10 | | 13.32 (worst of the three corners) | | `spe` (pending) |
+| detector balance under mismatch, worst bracket edge (ps) | <= 10 | | 18.21 (ss_hot, sample 27, worst of the three corners) | | `spe` (pending) |
 
 The largest band step is taken over all bands; at 3.2 GHz the step is 36.37 MHz at ss_hot
 (`doc/crossings.md`).

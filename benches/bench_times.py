@@ -2,7 +2,7 @@
 import os
 import sys
 
-# CPU-minutes a bench may take in the whole run, faults' reruns included (the plan's budget)
+# CPU minutes a bench may take in a whole run, faults' reruns included
 BUDGET_MIN = {"loop": 65, "model": 30, "sign": 15, "spe": 20, "div": 14, "vco": 12, "pump": 8, "spur": 8,
               "crossing": 5, "logic": 1, "pre": 12}
 

@@ -28,16 +28,14 @@ MIN_BIAS_A = 30e-6
 FREQ_WINDOW = 8e-9
 
 # the bias's two loops (beta multiplier on vgn and vgp, V/R loop on vgr, x and oa) each have a
-# zero-current state, so the whole deck's operating point can fail its gmin and source stepping
-# (ss, 1.71 V, -40 C with resistors and capacitors low), and ngspice's transient operating point
-# then runs 10 us at the deck's 6 ps step. The bias and the filter alone settle in one operating
-# point, whose five node voltages become the whole deck's nodeset.
+# zero-current state, so the whole deck's operating point can fail (ss, 1.71 V, -40 C with resistors
+# and capacitors low) and ngspice then runs 10 us of transient operating point at 6 ps. The bias and
+# the filter alone settle in one operating point, whose five node voltages become the nodeset.
 BIAS_NODES = ("vgn", "vgp", "vgr", "x", "oa")
 
-# band, fine code (all units off or on), divide ratio and whether the duty cycle is judged; band 0
-# lies below 3 GHz at every corner, outside the 3.2 and 3.3 GHz of operation, so its duty is printed only.
-# Band 0 with every fine unit off and band 15 with every unit on are the two ends of the tuning range,
-# whose frequencies bound the range rows (3.17 and 3.33 GHz) at the crossings.
+# band, fine code (all units off or on), divide ratio and whether the duty cycle is judged
+# band 0 lies below 3 GHz at every corner, so its duty is printed only. Band 0 with every unit off and
+# band 15 with every unit on are the ends of the tuning range and bound the range rows at the crossings.
 RUNS = [("crossing_low", 0, 0, 33, False), ("crossing_mid", 8, 0, 32, True),
         ("crossing_high", 15, 1, 32, True)]
 

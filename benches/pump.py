@@ -13,7 +13,7 @@ WARM_CYCLES = 6
 FINE_STEPS_PS = [0, 0.25, 0.5, 0.75, 1, 1.5, 2, 3, 4, 6, 10, 20]
 FIT_SPAN_PS = 20.0
 
-# The acquisition pair runs last, because the pump needs about five cycles to recover from a 2 ns
+# the acquisition pair runs last, because the pump needs about five cycles to recover from a 2 ns
 # pulse (several fC a cycle off the line). A wrong decision there leaves no bracket.
 ACQUISITION_PS = [2000.0, -2000.0]
 
@@ -286,7 +286,7 @@ def environment():
 def main():
     try:
         header, netlist, workdir = environment()
-        # The ff_cold skew moved by 0.08 ps from reltol 1e-4 at 10 ps to 1e-5 at 5 ps, most of its
+        # the ff_cold skew moved by 0.08 ps from reltol 1e-4 at 10 ps to 1e-5 at 5 ps, most of its
         # margin, so the nominal run is made at the tighter setting.
         with ThreadPoolExecutor(max_workers=2) as pool:
             held = pool.submit(simulate, header, netlist, workdir, FINE_STEPS_PS, 5, options="reltol=1e-5",

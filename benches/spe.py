@@ -3,12 +3,12 @@ import sys
 
 import pump
 
-# Wide steps out to 100 ps put pump zeros of mismatch samples between two measured skews, and the
+# wide steps out to 100 ps put pump zeros of mismatch samples between two measured skews, and the
 # fine ones near zero resolve the detector's bracket.
 STEPS_PS = [0, 0.5, 1, 1.5, 2, 3, 4, 6, 8, 12, 20, 35, 60, 100]
 WARM_CYCLES = 4
 
-# The step is left to the truncation error with the charge tolerance at 0.1 fC (default 10 fC),
+# the step is left to the truncation error with the charge tolerance at 0.1 fC (default 10 fC),
 # which resolves the pump's pulses at about half the time of a fixed 20 ps step. Against a 2 ps step
 # with reltol 1e-5 (tt, samples 2, 5, 6, 12 and 13) the bracket edges and the zero move by up to
 # 0.63 ps; a 5 ps step with reltol 1e-5 stays within 0.13 ps at nine times the CPU.

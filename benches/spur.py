@@ -215,7 +215,7 @@ def bench():
     header, netlist, workdir = pump.environment()
 
     # band nearest the target, bands 0 and 15 in two runs at once
-    # A band switch inside one run takes about 2 ns to settle, longer than a measuring window.
+    # each band has its own run, because a band switch takes about 2 ns to settle, longer than a window
     stop = OSC_SETTLE + OSC_MEASURE
     runs = [(f"spur_band{band}", band) for band in (0, 15)]
     started = [(name, run(workdir, name, oscillator_deck(header, netlist, [(0, band)], [(0, 0.0)], stop,
@@ -229,8 +229,8 @@ def bench():
     band = band_for([0, 15], freqs)
 
     # Kvp, swing and common mode at that band
-    # The tank is still drifting after the warm-up, so vctl goes low, high and low again and the
-    # two low segments are averaged, which cancels a linear drift.
+    # the tank still drifts after the warm-up, so vctl goes low, high and low again and the two low
+    # segments are averaged to cancel a linear drift
     switch = KVP_SETTLE + OSC_MEASURE
     second = switch + SWITCH_SETTLE + OSC_MEASURE
     stop = second + SWITCH_SETTLE + OSC_MEASURE

@@ -28,9 +28,8 @@ REPEAT_TOLERANCE_HZ = 0.1e6
 HALVES = [list(range(0, 16, 2)), list(range(1, 16, 2))]
 
 # each stair visits its codes up and back down (c, c+1, c+2, c+1, c) in equal slots, so a linear
-# drift adds the same offset to the mean of every code and leaves the steps alone. A curved drift
-# is not removed and reads the first step of a stair high, so the stairs warm up as long as the
-# Kvp run.
+# drift leaves the steps alone. A curved drift would read the first step high, so the stairs warm up
+# as long as the Kvp run.
 STAIR_CODES = [0, 127, 253]
 STAIR_WARMUP = WARMUP
 STAIR_SETTLE = 1e-9
@@ -395,8 +394,7 @@ def bench():
     clean(workdir)
 
     # every band at both fine ends
-    # all 255 bits of a sweep share one source, so every unit of a tank side sees the same waveform
-    # and the units merge into one per side, driven from the shared node.
+    # all 255 bits of a sweep share one source, so the units merge into one per side
     swept = reduce_fine_bank({"netlist": netlist, "dir": workdir}, N_THERM, N_THERM - 1,
                              "vco_sweep_bank.spice")
     if sorted(swept.values()) != [127, 128]:
@@ -429,8 +427,7 @@ def bench():
     code = int(round((F_KVP_HZ - ends[band][0]) / lsb))
 
     # settled Kvp, power, swing and duty, and single-LSB stairs in that band
-    # units whose bit holds for the whole deck are merged per side and state, and the stepped
-    # units stay as drawn.
+    # units whose bit holds for the whole deck are merged per side and state, the stepped ones stay
     decks = []
     reduced = {"netlist": netlist, "dir": workdir}
     reduce_fine_bank(reduced, code, code - 1, "vco_kvp_bank.spice")

@@ -10,6 +10,7 @@ XMl3  oa   ob   vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 m=1    $ latch PM
 XMl4  ob   oa   vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 m=1    $ latch PMOS, equal to XMl3
 XMr1  oa   ref  vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1   $ precharge of the div half, gated by ref: minimum, so a winner pulls well below it
 XMr2  ob   div  vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1   $ precharge of the ref half, gated by div: mirror of XMr1
+
 * output inverters, set and reset, keeper
 XMa1  da   oa   vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1   $ da = not oa: high once div has won; minimum load on oa
 XMa2  da   oa   vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1   $ threshold below mid-supply: da rises only on a clear low (ignores the common dip)
@@ -21,6 +22,7 @@ XMk1  early  earlyb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 $ keeper
 XMk2  earlyb early  vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 $ equal
 XMk3  early  earlyb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1 $ keeper PMOS: minimum, overruled by the set NMOS; drives early high
 XMk4  earlyb early  vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1 $ equal
+
 * wire loads, estimated until drawn
 Cw_oa oa vssa 1f
 Cw_ob ob vssa 1f

@@ -1,7 +1,6 @@
-* coil: pi model of the tank inductor, about 1 nH differential, Q about 11 at 3.2 GHz.
-* The only leaf cell with ideal elements: a coil stays a pi model outside any drawn cell.
-* Q check: Z(p,n) at 3.2 GHz with the shunt branches gives L_eff 1.01 nH, Q 11.0,
-* equivalent parallel loss 230 ohm differential.
+* coil: pi model of the tank inductor, the one leaf cell of ideal elements because a coil stays
+* outside any drawn cell
+* with the shunt branches, Z(p,n) at 3.2 GHz gives 1.01 nH, Q 11.0 and a differential parallel loss of 230 ohm
 .subckt coil p n vssa
 L1 p mid 1.0n       ; series inductance: 1 nH differential, resonates 2.47 pF diff at 3.2 GHz
 R1 mid n 1.8        ; series metal loss: wL/R = 20.1/1.8 = 11.2 at 3.2 GHz

@@ -1,16 +1,13 @@
-* both gates of a switch pair are high while it changes over, so tp and tn are never left floating
-* the main units are written out, not merged with m = 9, so that each draws its own mismatch
-* both switches on out are NMOS, so their gate edges kick out the same way. On the loop filter out
-* rose by 40 mV in each pulse, and the charge that tp and tn took with it put the zero-charge point
-* 14 ps off. Dummies on out, driven by local inverters of up and dn, take the kick back. upb and dnb
-* cannot drive them, because both gates of a pair are high at each change-over and out would still
-* rise at both edges.
+* cp: charge pump with steered sources, replica loop and idle buffer
 .subckt cp up upb dn dnb ib r33 out vdda vssa
 * reference and divide-by-33 step
 XMn0   ib   ib   vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=1 m=1        $ reference diode, one unit at 50 uA
 XMn0x  n33  ib   vssa vssa sky130_fd_pr__nfet_01v8 w=0.64 l=1 m=1     $ r33 finger: diode grows by 1/0.94-1, so every copy drops to 0.94 (width trimmed in simulation for narrow-width effect)
 XMs33  ib   r33  n33  vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1     $ r33 switch: few mV drop at 3 uA, negligible error
+
 * main sources and steering switches
+* the units are written out, not merged with m = 9, so that each draws its own mismatch. Both gates
+* of a switch pair are high while it changes over, so tp and tn are never left floating.
 XMnt1 tn   ib   vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=1  $ down source: 9 units = 450 uA
 XMnt2 tn   ib   vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=1
 XMnt3 tn   ib   vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=1
@@ -65,19 +62,25 @@ XMsd2_6 idle dnb  tn   vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
 XMsd2_7 idle dnb  tn   vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
 XMsd2_8 idle dnb  tn   vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
 XMsd2_9 idle dnb  tn   vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
-* kick cancellation on out (the inverters run from vdda, since cp has no digital supply)
+
+* kick cancellation on out
+* the switches' gate edges raised out by 40 mV a pulse on the loop filter and put the zero-charge
+* point 14 ps off. The dummies take that kick back, driven by local inverters from vdda because upb
+* and dnb are both high at each change-over.
 XMiu1 upd  up   vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15         $ inverter of up: small, a light extra load on up; its edges trail up's by about 60 ps at both ends of a pulse (tt)
 XMiu2 upd  up   vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15           $ pull-up, 2x for the hole mobility
 XMid1 dnd  dn   vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15         $ inverter of dn, equal to that of up
 XMid2 dnd  dn   vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15           $ pull-up, equal to XMiu2
 XMdu  out  upd  out  vssa sky130_fd_pr__nfet_01v8_lvt w=15 l=0.15      $ up dummy: 15 um of the switch's 36 um keeps the filter's zero within 0.5 ps of the held one at every corner (18 um overshot by 2.6 ps); one device, as it carries no current
 XMdd  out  dnd  out  vssa sky130_fd_pr__nfet_01v8_lvt w=15 l=0.15      $ down dummy, equal to XMdu
+
 * replica, 1/9 scale, switches on
 XMpr   xp   vbp  vdda vdda sky130_fd_pr__pfet_01v8 w=24 l=1 m=1       $ one unit of the up source
 XMspr  xp   vdda x    vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 m=1 $ one unit of XMsu1: same drop at 1/9 current
 XMsnr  x    vdda xn   vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 m=1 $ one unit of XMsd1
 XMnr   xn   ib   vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=1 m=1        $ one unit of the down source
 XRx    x    idle vssa sky130_fd_pr__res_xhigh_po_0p35 l=17.5          $ Rx about 100 kOhm: x's pole far above the loop's crossover; carries only the buffer offset / Rx (nA)
+
 * replica amplifier
 XMa1   a    x    ta   vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=1  $ input on x (non-inverting side); lvt keeps the tail in saturation at out = 0.9 V
 XMa2   vbp  out  ta   vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=1  $ input on out
@@ -85,6 +88,7 @@ XMa3   a    a    vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 m=1        $ mirror l
 XMa4   vbp  a    vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 m=1        $ mirror load, output
 XMa5   ta   ib   vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 m=1        $ tail 25 uA (half a unit), mirrored from ib
 XCvbp  vbp  vdda sky130_fd_pr__cap_mim_m3_1 w=20 l=20                 $ 0.8 pF: with the sources' gates, the dominant pole of the replica loop
+
 * idle buffer
 XMb1   b    out  tb   vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 m=1  $ PMOS input on out: the NMOS mirror's diode then sits near idle's voltage
 XMb2   idle idle tb   vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 m=1  $ input on idle (feedback)
@@ -92,6 +96,7 @@ XMb3   b    b    vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 m=1        $ mirror l
 XMb4   idle b    vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 m=1        $ mirror load, output
 XMb5   tb   vbp  vdda vdda sky130_fd_pr__pfet_01v8 w=24 l=1 m=1       $ tail: one up-source unit, 50 uA
 XCidle idle vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22                 $ 1 pF: holds idle while a skewed pulse steers one source alone
+
 * wire loads, estimated until drawn
 Cw_out  out  vssa 5f
 Cw_idle idle vssa 3f

@@ -1,23 +1,14 @@
-* mc_logic: modulus control of the 32/33 divider, MC = qb1 + qb2 + qb3 + qb4 + mod.
-*
-* As in "CMOS Low Power, High Speed Dual-Modulus 32/33 Prescaler in sub-nanometer Technology"
-* (IJSTE), section IV: MC is low only in the count state 1111 with mod low, so the 2/3 prescaler
-* divides by 3 once in 16 of its cycles (33); with mod high MC stays high (32) and the prescaler's
-* DFF1 stays off its supply for the whole count ("Design and Analysis of Ultra Low Power True
-* Single Phase Clock CMOS 2/3 Prescaler", IEEE TCAS-I 2010, section VI-B).
-*
-* Timing: the state 1111 is entered and left by qb1 alone (the counter counts up, q1 is its LSB),
-* qb2..qb4 having settled one prescaler cycle earlier. So qb1 has a two-gate path to mc:
-*     q1n = NOT qb1;   y = NOR(qb2, qb3, qb4, mod);   mc = NAND(q1n, y)
-* and the slow four-high NOR is off the critical path.
-* Ports: qb1 qb2 qb3 qb4 mod mc vddd vssd.   Devices: 14 MOS, L = 0.15 um.
-* Diffusion geometry: one finger, ad = 0.29 w, pd = 2 w + 0.58.  Wire loads: estimates.
+* mc_logic: modulus control of the 32/33 divider, mc = qb1 + qb2 + qb3 + qb4 + mod, as in "CMOS Low
+* Power, High Speed Dual-Modulus 32/33 Prescaler in sub-nanometer Technology" (IJSTE), section IV
+* qb2 to qb4 settle a prescaler cycle before qb1 enters or leaves the state 1111, so qb1 alone has a
+* two-gate path to mc and the four-high NOR is off the critical path
 
 .subckt mc_logic qb1 qb2 qb3 qb4 mod mc vddd vssd
-* fast input: q1n = NOT qb1
+* fast input, q1n = not qb1
 XP1 q1n qb1 vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ q1n starts the fall of mc: fast edge, 2:1
 XN1 q1n qb1 vssd vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2:1 for equal edges
-* slow inputs: y = NOR(qb2, qb3, qb4, mod), settled a prescaler cycle ahead
+
+* slow inputs, y = nor(qb2, qb3, qb4, mod)
 XP2 a1 mod vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ static mod at the top of the stack
 XP3 a2 qb4 a1 vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 4-high stack: y has a whole prescaler cycle to rise
 XP4 a3 qb3 a2 vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ same
@@ -26,14 +17,15 @@ XN2 y mod vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 XN3 y qb4 vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, light load on qb4
 XN4 y qb3 vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, light load on qb3
 XN5 y qb2 vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, light load on qb2
-* mc = NAND(q1n, y): drives the 3 um header gate and M10 of the prescaler
+
+* mc = nand(q1n, y), to the prescaler's header and M10
 XP6 mc q1n vddd vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ mc rising (leaving /3) must beat the next sampling edge; mc drives the header gate
 XP7 mc y vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ slow input: smaller
 XN6 mc q1n c1 vssd sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ mc falling (entering /3) must beat the header wake-up: 2-stack, fast input next to the output
 XN7 c1 y vssd vssd sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 2-stack partner
 
-* estimated wire loads (not drawn yet)
-Cw1 q1n vssd 1f $ estimate: local node
-Cw2 y vssd 1f $ estimate: local node
-Cw3 mc vssd 3f $ estimate: mc runs to the prescaler
+* wire loads, estimated until drawn
+Cw1 q1n vssd 1f
+Cw2 y vssd 1f
+Cw3 mc vssd 3f $ runs to the prescaler
 .ends mc_logic

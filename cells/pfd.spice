@@ -7,6 +7,7 @@ Xfu ref  vddd rstb vssd vssd vddd vddd qu sky130_fd_sc_hd__dfrtp_1    $ up flop:
 Xfd div  vddd rstb vssd vssd vddd vddd qd sky130_fd_sc_hd__dfrtp_1    $ down flop: identical to the up flop
 Xnb qu   qd   vssd vssd vddd vddd bothb sky130_fd_sc_hd__nand2_1      $ both high -> bothb low
 Xrs bothb en  vssd vssd vddd vddd rstb  sky130_fd_sc_hd__and2_1       $ reset = both or not en; its two stages are the reset delay
+
 * up driver
 XMua1 qub  qu   vssd vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15     $ qb inverter: small, a light load on the x1 flop output
 XMua2 qub  qu   vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15     $ qb inverter pull-up, 2x for the hole mobility
@@ -18,6 +19,7 @@ XMuc1 upb  qu   vddd vddd sky130_fd_pr__pfet_01v8 w=6 l=0.15     $ upb = nand(qu
 XMuc2 upb  up   vddd vddd sky130_fd_pr__pfet_01v8 w=6 l=0.15     $ pull-up from the cross-coupled input
 XMuc3 upb  qu   nuc  vssd sky130_fd_pr__nfet_01v8 w=4 l=0.15     $ series pull-down: falls only once up is high
 XMuc4 nuc  up   vssd vssd sky130_fd_pr__nfet_01v8 w=4 l=0.15     $ series pull-down
+
 * down driver
 XMda1 qdb  qd   vssd vssd sky130_fd_pr__nfet_01v8 w=0.91 l=0.15  $ as XMua1 x 0.912, on the 5 nm grid
 XMda2 qdb  qd   vddd vddd sky130_fd_pr__pfet_01v8 w=1.825 l=0.15  $ as XMua2 x 0.912
@@ -29,6 +31,7 @@ XMdc1 dnb  qd   vddd vddd sky130_fd_pr__pfet_01v8 w=5.47 l=0.15  $ as XMuc1 x 0.
 XMdc2 dnb  dn   vddd vddd sky130_fd_pr__pfet_01v8 w=5.47 l=0.15  $ as XMuc2 x 0.912
 XMdc3 dnb  qd   ndc  vssd sky130_fd_pr__nfet_01v8 w=3.65 l=0.15  $ as XMuc3 x 0.912
 XMdc4 ndc  dn   vssd vssd sky130_fd_pr__nfet_01v8 w=3.65 l=0.15  $ as XMuc4 x 0.912
+
 * wire loads, estimated until drawn
 Cw_up  up   vssd 3f
 Cw_upb upb  vssd 3f

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""korclk loop equations: the hybrid loop's linear phase-domain model, used to set Icp, R, C2, Kvp and Ki.
+"""Loop equations: the hybrid loop's linear phase-domain model, used to set Icp, R, C2, Kvp and Ki.
 
 Proportional path (pump into R to vmid with C2): a phase error theta (rad at the reference) gives a mean
 pump current Icp*theta/(2*pi), a control voltage through Z(s) = R/(1 + s*R*C2), and a frequency Kvp*v:
@@ -12,9 +12,10 @@ Ki LSB of df_lsb Hz each:
 
     Li(s) = Kbb * Ki * df_lsb / (N * s^2)                          zero wz = Kbb*Ki*df_lsb/(Icp*R*Kvp)
 
-Closed loop H = L/(1+L); the -3 dB point and peaking are read from |H| on a log grid (DR-1: the row judges
-the -3 dB point, not the crossover). The discrete-time step of a 50 ps start, with the proportional path
-alone, gives the settling estimate: each reference cycle removes a share a = wc/f_ref of the error.
+Closed loop H = L/(1+L). The -3 dB point and peaking are read from |H| on a log grid, because the
+-3 dB point, not the crossover, is the figure judged. The discrete-time step of a 50 ps start, with the
+proportional path alone, gives the settling estimate: each reference cycle removes a share a = wc/f_ref
+of the error.
 """
 import math
 import os

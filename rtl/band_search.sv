@@ -2,7 +2,7 @@
 
 module band_search #(
   parameter int SETTLE_CYCLES = 16,
-  // A long-window count within 7 of 1024 puts the target within about 22 MHz of mid fine
+  // a long-window count within 7 of 1024 puts the target within about 22 MHz of mid fine
   // code, about 10 MHz inside the fine range's half-span of 32 MHz.
   parameter int ACCEPT_COUNTS = 7
 ) (

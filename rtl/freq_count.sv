@@ -9,7 +9,7 @@ module freq_count (
   output logic [11:0] half_total
 );
 
-  // A reference at the watchdog's limit gives 8 divider cycles a reference cycle, so a
+  // a reference at the watchdog's limit gives 8 divider cycles a reference cycle, so a
   // 1024-cycle window counts up to 8192. The divider count is 14 bits wide so that no such
   // window wraps onto its target.
   function automatic logic [13:0] to_gray(input logic [13:0] value);

@@ -39,10 +39,9 @@ module integral #(
     if (!rst_n) {early_first, early_second} <= 2'b01;
     else        {early_first, early_second} <= {early_second, bb_early};
 
-  // Both decisions are registered in clk_log before the adder because the half-cycle path from
-  // the falling edge misses timing at ss. The pair taken at the first clk_log edge after reset
-  // can hold a reset value, so updates are armed one edge later. A pair taken during load or
-  // hold is dropped too, because it would otherwise move the code one cycle after the release.
+  // both decisions are registered in clk_log before the adder, because the half-cycle path from
+  // the falling edge misses timing at ss. The first pair after reset can hold a reset value, and a
+  // pair taken during load or hold would move the code a cycle after the release, so both are dropped.
   logic armed;
 
   always_ff @(posedge clk_log or negedge rst_n)
@@ -66,7 +65,7 @@ module integral #(
   end
 
   // saturating update
-  // Conditional operators are used rather than if/else, so that an unknown decision or control
+  // conditional operators are used rather than if/else, so that an unknown decision or control
   // input reaches acc instead of being taken as a late decision.
   logic [W-1:0] acc_down, acc_up, acc_step, acc_loop;
   logic         split;
@@ -90,7 +89,7 @@ module integral #(
   assign hop_wanted  = hop_enable & ~hold & ~load & (blank == '0) & (near_low | near_high);
   assign hop_blocked = (near_low & (band == 4'd0)) | (near_high & (band == 4'd15)) | (hops == 2'd2);
 
-  // The code is reloaded one edge after the request, on the edge where the band moves, so
+  // the code is reloaded one edge after the request, on the edge where the band moves, so
   // that the two steps cancel instead of kicking the phase for a cycle.
   logic [W-1:0] acc_n, acc_hop;
 

@@ -29,15 +29,14 @@ module lock_detect #(
   logic [8:0]  early_count;
   logic        code_ok, was_unbalanced, spanned;
 
-  // The count is judged against the total expected since the gear shift began, so a slip of
-  // any size or rate keeps growing until it leaves the tolerance. The subtraction wraps at the
-  // counter width, which is far wider than the tolerance.
-  //
-  // Lock is declared on a total of two windows or more within 1 count and then held within 2.
-  // One window within 2 counts passes a 0.5 % slip (1.3 counts), so a loop that cannot hold
-  // lock would be declared locked again after every band search.
+  // the count is judged against the total expected since the gear shift began, so a slip of any
+  // size or rate keeps growing until it leaves the tolerance. The subtraction wraps at the counter
+  // width, which is far wider than the tolerance.
   wire [13:0] window_count = div_total - start_total;
   wire [13:0] total_count  = div_total - expected_total;
+  // lock is declared on two or more windows within 1 count and held within 2, because one window
+  // within 2 passes a 0.5 % slip (1.3 counts) and a loop that cannot hold lock would be declared
+  // locked again after every band search
   wire [13:0] tolerance    = locked ? 14'(COUNT_TOLERANCE) : 14'(DECLARE_TOLERANCE);
   wire        count_ok = (total_count >= TARGET - tolerance) && (total_count <= TARGET + tolerance);
   wire        balanced = (early_count >= EARLY_LOW) && (early_count <= EARLY_HIGH);

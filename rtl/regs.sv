@@ -111,7 +111,7 @@ module regs (
     end
 
   // configuration into clk_log
-  // The whole word is sent on every change and on the clk_log side's request after its own
+  // the whole word is sent on every change and on the clk_log side's request after its own
   // reset, because a reset of rst_n alone must not fall back to the reset values.
   logic [CONFIG_BITS-1:0] config_shadow;
   logic          send_toggle, dirty, config_ack, last_restart_toggle;
@@ -166,7 +166,7 @@ module regs (
     end
 
   // status into pclk
-  // Each word is held in clk_log until pclk has taken it, so a read never mixes two updates.
+  // each word is held in clk_log until pclk has taken it, so a read never mixes two updates.
   logic [STATUS_BITS-1:0] status_hold;
   logic          status_toggle, status_ack;
   logic [1:0]    status_ack_stages, status_stages;

@@ -9,6 +9,9 @@ module watchdog (
 );
 
   // divider cycles
+  // SLOW_GAP sits below TIMEOUT by more than the synchroniser's jitter, so a reference whose gaps
+  // straddle TIMEOUT is known slow before they trip it. A slow reference waits for SLOW_TIMEOUT,
+  // because ref_lost on every long gap would restart the sequencer without end.
   localparam int TIMEOUT = 16;
   localparam int SLOW_GAP = 12;
   localparam int SLOW_TIMEOUT = 1023;
@@ -17,12 +20,6 @@ module watchdog (
   localparam int BEATS_TO_CLEAR = 4;
   localparam int BEATS_TO_SLOW = 4;
 
-  // Heartbeats come every two reference cycles, so about two divider cycles apart. Four beats
-  // in a row, each SLOW_GAP or more after the last, mark the reference slow. SLOW_GAP sits
-  // further below TIMEOUT than the synchroniser's jitter, so a reference whose gaps straddle
-  // TIMEOUT is known slow before they trip it. While the reference is slow, ref_lost waits for
-  // SLOW_TIMEOUT instead, because setting it on every long gap would restart the sequencer
-  // without end.
   logic [2:0] beat_stages;
   logic [9:0] quiet_cycles;
   logic [2:0] beats_seen, slow_beats, fast_beats;

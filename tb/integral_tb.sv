@@ -25,7 +25,7 @@ module integral_tb #(
   always @(posedge clk_ref) clk_log <= ~clk_log;
 
   // cycle model
-  // The pair of decisions taken in one logic cycle moves the code at the end of the next one,
+  // the pair of decisions taken in one logic cycle moves the code at the end of the next one,
   // and the first two cycles after reset move nothing.
   longint m_acc = longint'(128) << F;
   longint m_dsm = 0;

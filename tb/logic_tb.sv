@@ -213,7 +213,7 @@ module logic_tb;
   always @(posedge lock)
     if (watch_return && !searched) check(1'b0, "lock high before the relock");
 
-  // A zero-delay simulation cannot tear a word across a synchroniser, so the crossing is
+  // a zero-delay simulation cannot tear a word across a synchroniser, so the crossing is
   // checked instead: outside resets, every pclk copy must equal a clk_log word that had been
   // steady for at least two pclk cycles.
   realtime hold_changed = 0;
@@ -246,7 +246,7 @@ module logic_tb;
   always @(posedge ref_lost) ref_lost_rises++;
   always @(negedge cal_fail) cal_fail_falls++;
 
-  // A step of the VCO's frequency while locked must drop lock and restart the band search,
+  // a step of the VCO's frequency while locked must drop lock and restart the band search,
   // and the loop must lock again at the new frequency. Steps add to the offset already set.
   real vco_fraction = 0.0;
 
@@ -288,7 +288,7 @@ module logic_tb;
     check(data[7:0] >= 8 && data[7:0] <= 247, "code within 8 LSB of a rail");
     end_case();
 
-    // A 3 % step is beyond the proportional path's reach, so the loop slips about one cycle
+    // a 3 % step is beyond the proportional path's reach, so the loop slips about one cycle
     // a window while the detector stays balanced.
     begin_case("VCO steps of +0.5 %, -0.5 % and +3 % at /32 (R-19)");
     vco_step(0.005);
@@ -316,7 +316,7 @@ module logic_tb;
     vco_fraction = 0.0;
     set_shift(0.0);
 
-    // Whether the write toggle left from before a reset alone would carry the configuration
+    // whether the write toggle left from before a reset alone would carry the configuration
     // depends on its parity, so a write between two pulses makes one of them rely on the
     // copy request.
     begin_case("rst_n pulsed at /33 (R-9)");
@@ -511,7 +511,7 @@ module logic_tb;
     end_case();
     ref_half = REF_HALF_100;
 
-    // Every point starts from reset at band 8, where the watchdog's limit of 16 divider cycles
+    // every point starts from reset at band 8, where the watchdog's limit of 16 divider cycles
     // between heartbeats falls at f_div/8 and its slow threshold at f_div/6. Above f_div/6 the
     // band search's counts must fail, below it the watchdog.
     begin_case("slow references f_div/20 to f_div/4 (R-20, R-25)");

@@ -13,7 +13,7 @@ import budget  # noqa: E402
 import loop_params  # noqa: E402
 
 PLAN = loop_params.PLAN
-# the plan's 10 kOhm split between R and vmid's source resistance, which carry the same current
+# 10 kOhm split between R and vmid's source resistance, which carry the same current
 PARAMS = dict(icp_a=PLAN["icp"], r_ohm=PLAN["r"] - 2.5e3, rmid_ohm=2.5e3, c2_f=PLAN["c2"], kvp_hz_per_v=PLAN["kvp"],
               f_lock_c64_hz=3.2e9 - 64 * PLAN["df_lsb"], f_lock_c192_hz=3.2e9 + 64 * PLAN["df_lsb"],
               div_delay_s=0.3e-9, pfd_reset_s=0.37e-9)

@@ -344,11 +344,11 @@ most 37 MHz at 3.2 GHz, a swing of at least 0.8 V at ss_hot and a duty cycle of 
 largest step over all bands exceeds 37 MHz at tt and ss_hot, while the step at 3.2 GHz is within it
 at every corner.
 
-![VCO tuning at tt, each band from fine code 0 to 255 at vctl = VDD/2 (benches/plot_tuning.py)](plots/tuning_tt.png)
+![VCO tuning at tt, each band from fine code 0 to 255 at vctl = VDD/2, with Kvp marked at band 8, code 81 (benches/plot_tuning.py)](plots/tuning_tt.png)
 
-The tuning plot was drawn on the tree of a0d7637, before the core's low-Vt pairs and the resized
-tank capacitors. Its band edges lie above those of the current cells, and the table above supersedes
-it.
+The plot was drawn from `signoff sim signoff/korclk.toml vco --corner tt` on the tree of 1962bbf
+(band 0 2.9601 to 3.0113 GHz, band 15 3.4176 to 3.4918 GHz, Kvp 91.48 MHz/V at 3.2005 GHz), the
+figures of the table's tt column.
 
 ### Loop parameters
 
@@ -430,10 +430,10 @@ floor, divide by 32 / 33. Divider and buffer noise is not estimated.
 
 Both the binding row and the stretch row are met at every corner and ratio.
 
-![Output phase noise by source at tt, divide by 32, an estimate (model/plot_noise.py)](plots/phase_noise_tt.png)
+![Output phase noise by source at tt, divide by 32, an estimate with each source's rms jitter from 10 kHz to 50 MHz (model/plot_noise.py)](plots/phase_noise_tt.png)
 
-The phase-noise plot was drawn on the tree of 0c2aef0, before later changes to the pump and the
-budget, so its curves are not those of the table's run.
+The plot was drawn from `signoff sim signoff/korclk.toml model --corner tt --at ndiv=32` on the tree
+of 1962bbf. Its jitter terms are those of the table's tt column at divide by 32.
 
 ### Reference spur, static phase error and pump
 
@@ -561,7 +561,37 @@ corner.
 | korclk_logic, all instances | 128175.43 µm² | final report of the same run, fill cells included |
 | korclk_logic, standard cells by class | sequential 25585.79, multi-input combinational 18104.86, timing-repair buffers 3907.50, clock buffers 3055.43, taps 2163.32, inverters 1129.83, clock inverters 885.85, antenna 7.51, fill 73335.33 µm² | the same report |
 | korclk_logic after synthesis | 45393.54 µm² | Yosys, before placement and repair, the same run |
-| every other analog block | not estimated | none of them is drawn, and no area estimate was made |
+
+The analog blocks other than prescaler23 and div2 are not drawn. Their areas are estimates from
+the cell netlists by `python3 benches/area.py` (tree of 8a311fd). Each device's footprint is the one
+the kit's Magic generators draw. MOSFETs, poly resistors and kit standard cells are multiplied by
+2.1 for routing and spacing, the ratio of drawn area to device footprints in prescaler23 (div2 gives
+1.75), and MIM capacitors by 1.2. The coil is taken as a two-turn octagonal spiral in met5 sized to
+the model's 1.0 nH and 1.8 Ω (195 µm across, a lower bound because skin effect calls for a wider
+winding) with a 25 µm keep-out on each side.
+
+| block | instances | devices | estimate (µm²) | drawn (µm²) |
+|---|---|---|---|---|
+| coil | 1 | 1 | 60234 | |
+| band_bank | 1 | 137 | 4464 | |
+| vco_core | 1 | 233 | 4340 | |
+| fine_bank | 1 | 1280 | 3748 | |
+| lf_prop | 1 | 6 | 3248 | |
+| cp | 1 | 80 | 2967 | |
+| bias | 1 | 25 | 1276 | |
+| vco_buf | 1 | 16 | 850 | |
+| varactor_prop | 1 | 26 | 421 | |
+| pfd | 1 | 24 | 279 | |
+| div2 | 4 | 44 | 131 | 109.3 |
+| prescaler23 | 1 | 23 | 84 | 83.5 |
+| retime | 1 | 26 | 69 | |
+| mc_logic | 1 | 14 | 46 | |
+| bbpd | 1 | 18 | 40 | |
+| det_driver | 2 | 8 | 28 | |
+| reference buffer (kit buf_1) | 1 | 1 | 8 | |
+| korclk_analog | | 1962 | 82235 | 82213 with the drawn cells |
+
+Without the coil the analog half comes to about 22000 µm².
 
 ## Prescaler and first divide-by-2
 

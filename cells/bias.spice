@@ -15,7 +15,7 @@ XMN2d vgp  vgn  ns   vssa sky130_fd_pr__nfet_01v8 w=4 l=1 m=1         $ k unit 4
 XRs   ns   vssa vssa sky130_fd_pr__res_high_po_0p35 l=2.85             $ sets 25 uA with k = 4, trimmed in simulation
 
 * start-up
-XMst1 vgp  vgp  st   vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=1       $ conducts only while vgp - vgn > vth (zero-current state), off once running because vgp < vgn
+XMst1 st   x    vgp  vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=1     $ on while x is low (v/r loop not running), off once x sits at vmid above vgn; lvt because its well at vdda raises the threshold, l = 2 um for low leakage at ff hot
 XMst2 st   en   vgn  vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=1       $ en switch, source at vgn so that it is fully on
 
 * enable

@@ -668,7 +668,7 @@ simulated from its schematic with estimated wire loads.
 | every analog leaf cell | schematic with the kit's devices and estimated wire loads, at tt, ss_hot and ff_cold | vco, div, pump, spur, spe, model, loop, sign and crossing benches |
 | prescaler23 and div2 | Magic extraction, capacitance only, in every bench that holds them | vco, div, spur, model, loop, sign, crossing and pre benches |
 | both ratios | divide by 32 and 33 in the div, model and loop benches, divide by 33 in the pre bench | divide by 32 on the extraction through `make pre-sweep` |
-| mismatch | 30 fixed-seed samples a corner of the PFD, pump, filter, detector, final drivers and bias. Two bias devices are single instances with m=4, so each draws one value for four units | spe bench only |
+| mismatch | 30 fixed-seed samples a corner of the PFD, pump, filter, detector, final drivers and bias, each unit drawn on its own | spe bench only |
 | crossings | start-up, swing, duty, count and range ends at four crossings in CI | crossing bench |
 | closed loop | the specification's two runs at every corner and ratio, which are the fitted settling run and ten cycles on transistors alone, started in lock | loop bench |
 | whole transistor loop | tt, divide by 32 only, outside CI | `make lock` |
@@ -680,5 +680,7 @@ simulated from its schematic with estimated wire loads.
 These were not simulated: the rest of the analog half as a layout, wire resistance, supply drop and
 supply noise, the coil beyond its pi model, mismatch in the oscillator, divider and whole loop, the
 routed logic at gate level in the loop, the logic's power, and noise of the divider and buffer. The
-bias block's start-up from a supply ramp was run outside CI on the bias alone, and at ss and -40 °C
-it takes about 2 µs. In every bench en is tied high, so the enable itself was never switched.
+bias block's start-up was run outside CI on the bias with the filter and diode loads, with
+signoff's corner headers: from a 20 ns supply ramp it takes 0.08 to 0.12 µs at tt, ss_hot and
+ff_cold and 0.16 to 0.20 µs at ss, 1.71 V, -40 °C, and from a step of en 1 µs after the supply it
+takes 0.06 to 0.18 µs. In every bench en is tied high.

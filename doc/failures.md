@@ -471,6 +471,18 @@ Each entry gives the change or symptom, its cause, the fix and the run that show
 ## Pump group (pfd, cp, lf_prop, bbpd, bias)
 - Bias start-up took 1.7 us: the enable device was a source follower near threshold. Fix: a diode
   from vgp with the enable switch sourced at vgn; 199 ns.
+- At ss, 1.71 V, -40 C the bias took about 2 us to start from a 20 ns supply ramp (1.98 us with
+  resistors and capacitors high) and 6.3 us after a 10 us ramp. Cause: the start-up diode from vgp
+  conducts only while vgp - vgn exceeds its threshold, which body effect raises there (its source
+  sits on vgn near 0.55 V). It cut off 30 to 50 ns into the run with vgp still at 1.2 to 1.3 V, above
+  the PMOS pair's turn-on near 0.75 V, so the beta multiplier escaped only by its own regeneration
+  from nA. A low-Vt NMOS diode of the same and other sizes gave 0.68 to 0.71 us. Fix: an lvt PMOS
+  (2/2 um) from vgp to the enable switch, gated by the V/R node x: it conducts while x is low, before
+  the V/R loop runs, and is off once x sits at vmid. Start-up 0.16 to 0.20 us at the four slow, cold
+  crossings and 0.08 to 0.12 us at tt, ss_hot and ff_cold (both supplies and currents within 99 %),
+  with ib_vco and ib_cp unchanged to six digits in `.op` at tt, ss_hot, ff_cold and ff, 1.71 V, 125 C
+  with both passives low, where the start-up device leaks 43 pA. Runs: the bias with lf_prop and
+  diode loads in decks of its own, with signoff's corner headers and start-up file.
 - The V/R amplifier's pass PMOS sat in triode (ib_cp -1.7 %). Fix: low-Vt pass device and loads; +0.3 %.
 - Pump zero-charge skew of -145 ps: the idle PMOS switch opened before the out switch closed, and the
   charge on the tail's drain went to out. Fix: upb = inv(Q), up = inv(upb), so the out switches lead

@@ -8,11 +8,11 @@ A tri-state PFD and a current-steering charge pump drive a resistor to mid-rail 
 capacitor, which tunes a varactor and forms the proportional path. A sense-amplifier bang-bang
 detector feeds the digital integral path, an accumulator with a first-order delta-sigma modulator on
 a 255-unit thermometer fine bank. A 4-bit MIM band bank sets the range of a complementary
-cross-coupled LC oscillator. The divider is a TSPC 2/3 prescaler whose PMOS header takes its first
-flip-flop off the supply in divide-by-2, four TSPC divide-by-2 stages and cascade retiming. The logic
-(sequencer, band search, integral path, lock detection, watchdog, monitor and APB registers) runs at
-50 MHz, the reference halved. The analog blocks are transistor-level SPICE on the PDK's devices and
-the logic is synthesisable SystemVerilog.
+cross-coupled LC oscillator. The divider contains a TSPC 2/3 prescaler, four TSPC divide-by-2 stages
+and cascade retiming. The prescaler's PMOS header takes its first flip-flop off the supply in
+divide-by-2. The logic (sequencer, band search, integral path, lock detection, watchdog, monitor and
+APB registers) runs at 50 MHz, the reference halved. The analog blocks are transistor-level SPICE on
+the PDK's devices, and the logic is synthesisable SystemVerilog.
 
 ## Block diagram
 
@@ -31,7 +31,7 @@ ref 100 MHz ─► buffer ─┬──────────► PFD ──► 
 
 | path | contents |
 |---|---|
-| `cells/` | one leaf block a file (bias, coil, vco_core, varactor_prop, band_bank, fine_bank, vco_buf, prescaler23, div2, mc_logic, retime, det_driver, pfd, cp, lf_prop, bbpd); levels above: vco, divider, korclk_analog; generators of fine_bank and korclk_analog |
+| `cells/` | one leaf block per file (bias, coil, vco_core, varactor_prop, band_bank, fine_bank, vco_buf, prescaler23, div2, mc_logic, retime, det_driver, pfd, cp, lf_prop, bbpd), the levels above them (vco, divider, korclk_analog) and the generators of fine_bank and korclk_analog |
 | `rtl/` | korclk_logic and its modules (clkgen, seq, band_search, integral, lock_detect, watchdog, freq_count, monitor, regs) |
 | `tb/` | the integral path's bench, the reset test and the logic bench |
 | `model/` | real-number models of the analog half (`*_rn.sv`), their testbench and runner (`rnm.py`), block measurement (`measure.py`), noise budget (`budget.py`), loop runs (`run.py`), the RTL inside ngspice (`cosim.py`) |
@@ -40,14 +40,17 @@ ref 100 MHz ─► buffer ─┬──────────► PFD ──► 
 | `flow/` | korclk_logic through OpenROAD-flow-scripts (sky130hd): `run.sh`, `config.mk`, the SDC, the flow's hooks and the sign-off timing script that `benches/flow.py` runs at each corner |
 | `signoff/` | sign-off configuration (`korclk.toml`), the second configuration of the two crossings with passives against the transistors (`crossings.toml`), the drawn prescaler's configuration (`prescaler.toml`), make lock's configuration (`lock.toml`), the locked limits and the pending list |
 | `tests/` | unit tests of every measurement and of the co-simulation from a folder named with capitals, their inputs (`cases/`) and planted faults (`faults/`) |
-| `doc/` | datasheet (its prescaler section so far), design review, failures, crossings and plots |
+| `doc/` | datasheet, design review, failures, crossings and plots |
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 6753d5a (2026-12-24, exit 0; SIGNOFF OPEN for `signoff/korclk.toml` and `signoff/crossings.toml`, SIGNOFF PASS for `signoff/prescaler.toml`), which runs `make test`, unless a row names another run. Corners: tt is 1.8 V and 27 °C; ss_hot is
-1.71 V, 125 °C with resistors and capacitors high; ff_cold is 1.89 V, -40 °C with them low. The
-source column says whether a figure comes from transistors (schematics with estimated wire loads, with
-the drawn prescaler23 and div2 extracted), the real-number model or a model estimate. Pending means listed in `signoff/pending` with its reason.
+The figures come from `.ci/run` on a clean clone of commit 6753d5a, which runs `make test`, unless a
+row names another run. That run exited 0 on 2026-12-24, with SIGNOFF OPEN for `signoff/korclk.toml`
+and `signoff/crossings.toml` and SIGNOFF PASS for `signoff/prescaler.toml`. Corner tt is 1.8 V and
+27 °C. Corner ss_hot is 1.71 V and 125 °C with resistors and capacitors high, and ff_cold is 1.89 V
+and -40 °C with them low. The source column says whether a figure comes from transistors (schematics
+with estimated wire loads, with the drawn prescaler23 and div2 extracted), the real-number model or a
+model estimate. A row marked pending is listed in `signoff/pending` with its reason.
 
 ### Rows of the specification
 
@@ -98,21 +101,24 @@ Project rows:
 | crossing rows: tuning range, band 0 low end / band 15 high end (GHz) | <= 3.17 / >= 3.33 | | 2.8634 / 3.4311 | 3.0647 / 3.5819 | transistors, `crossing` at ss, -40 C and ff, 125 C, 1.71 V | met |
 | crossings with passives against the transistors: start-up (ns), swing (V), duty error (%), miscounts, range ends (GHz) | 40, 0.8, 2, 0, <= 3.17 / >= 3.33 | | ss, -40 C, res/cap low: 10.34, 1.334, 0.74, 0, 3.1558 / 3.6911 | ff, 125 C, 1.71 V, res/cap high: 22.36, 0.828, 0.73, 0, 2.7939 / 3.3227 | transistors, `crossing` in `signoff/crossings.toml` | high end at ff, 125 C open (pending) |
 
-Every jitter figure is an estimate. ngspice's devices are silent in transient, so `model/budget.py`
-combines .noise of the pump, filter and VCO with the VCO's impulse sensitivity function (from charge
-kicks in one transient), the -150 dBc/Hz reference floor, and the modulator and bang-bang terms, each
-shaped by the loop (`doc/plots/phase_noise_tt.png`). Divider and buffer noise is not estimated.
-Bandwidth and peaking are measured at the locked loop's own detector noise (0.78 to 1.02 ps), with
-tones that leave 0.15 ps each at the detector and a fit.
+Every jitter figure is an estimate, because ngspice's devices are silent in transient.
+`model/budget.py` combines .noise of the pump, filter and VCO with the VCO's impulse sensitivity
+function (from charge kicks in one transient), the -150 dBc/Hz reference floor, and the modulator
+and bang-bang terms, each shaped by the loop (`doc/plots/phase_noise_tt.png`). Divider and buffer
+noise is not estimated. Bandwidth and peaking are measured at the locked loop's own detector noise
+(0.78 to 1.02 ps), with tones that leave 0.15 ps each at the detector and a fit.
 
-The warm-ups off balance at divide by 33 are the ten-cycle run's transistor warm-up (81, 86 and 10 %
-early at tt, ss_hot and ff_cold, within 3 ps, its code trailing a lock code that still drifts). The
-ten-cycle run that continues it counts every divider period right and gives every segment's charge
+In the clean-clone run of 6753d5a, the warm-ups off balance at divide by 33 are the ten-cycle run's
+transistor warm-ups, with 81, 86 and 10 % early decisions at tt, ss_hot and ff_cold. Their mean
+phase error stayed within 3 ps, and their code trailed a lock code that still drifts. The ten-cycle
+run that continues each of them counts every divider period right and gives every segment's charge
 and code step the right sign.
-model_agreement misses at ff_cold, divide by 32 (model 14 cycles, fitted run 11): the fitted loop's
-pump gives about 10 % more charge per picosecond than its DC current, which the model takes. With a
-20 ps ruler over the pump's pulses the fitted run took 12 cycles there (16.7 %), the ruler's spread of
-one cycle; that ruler was taken back (`doc/failures.md`).
+
+In the same run, model_agreement misses at ff_cold, divide by 32, where the model took 14 cycles and
+the fitted run 11. The fitted loop's pump gives about 10 % more charge per picosecond than its DC
+current, which the model takes. With a 20 ps ruler over the pump's pulses, in the clean-clone run of
+be62d45, the fitted run took 12 cycles there (16.7 %), which is the ruler's spread of one cycle.
+That ruler was taken back (`doc/failures.md`).
 
 ### Design budgets
 
@@ -131,16 +137,17 @@ one cycle; that ruler was taken back (`doc/failures.md`).
 | vctl ripple at the VCO frequency, divide by 32 / 33 (mV pk-pk) | - | 61.1 / 68.6 | 42.4 / 49.0 | 83.7 / 89.3 | `loop` |
 | detector balance under mismatch, worst bracket edge (ps) | <= 10 | | 18.21 (ss_hot, sample 27, worst of the three corners) | | `spe` (pending) |
 
-The largest band step is taken over all bands; at 3.2 GHz the step is 36.37 MHz at ss_hot
+The largest band step is taken over all bands. At 3.2 GHz the step is 36.37 MHz at ss_hot
 (`doc/crossings.md`).
 
 ### Run time
 
-`make test` on a clean clone of 0f5ca77 (SIGNOFF OPEN, OPEN and PASS for the three configurations,
-exit 0) took 64 minutes (3845 s) on this 8-core machine while one `make lock` shared it. Its time
-per bench, as it printed them, against the plan's budget (runs include the faults' reruns of the
-model, pump and logic benches; crossing adds the two runs of `signoff/crossings.toml`, and pre is
-`signoff/prescaler.toml`'s bench, whose budget is the project's own; flow has none yet):
+`make test` on a clean clone of 0f5ca77 exited 0 with SIGNOFF OPEN, OPEN and PASS for the three
+configurations. It took 64 minutes (3845 s) on this 8-core machine while one `make lock` shared it.
+The table gives its time per bench as it printed them, against each bench's budget. The runs include
+the faults' reruns of the model, pump and logic benches. The crossing bench adds the two runs of
+`signoff/crossings.toml`, and pre is the bench of `signoff/prescaler.toml`, whose budget is the
+project's own. The flow bench has no budget yet.
 
 | bench | runs | wall, summed (min) | longest run (min) | budget (min) | CPU (min) |
 |---|---|---|---|---|---|
@@ -158,29 +165,38 @@ model, pump and logic benches; crossing adds the two runs of `signoff/crossings.
 | logic | 2 | 1.1 | 0.6 | 1 | 0.9 |
 | all |  |  |  | 190 | 361.9 |
 
-The same machine gives very different CPU-minutes for the same work as its load changes: the tree
-of df3081c took 43 minutes and 272 CPU-minutes with nothing else running. The CPU time is over the
-180-minute aim and is listed in `signoff/pending` (ci_cpu_budget).
+The same machine gives very different CPU-minutes for the same work as its load changes. `make test`
+on the tree of df3081c took 43 minutes and 272 CPU-minutes with nothing else running. The CPU time
+is over the 180-minute aim and is listed in `signoff/pending` (ci_cpu_budget).
 
 ## Set-up and use
 
-korclk needs `signoff`, the sign-off command installed on this machine, ngspice 45 with XSPICE
-d_cosim, Icarus Verilog, Magic, OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys, OpenROAD and
-KLayout, Python 3 with numpy, matplotlib and KLayout's module, and the SKY130 PDK under `$PDK_ROOT`; the layout plot needs KLayout's Python module (`$PYTHON_EXE layout/plot_layout.py
-doc/plots/prescaler_layout.png build/layout/prescaler23.gds build/layout/div2.gds`).
-Every make target checks these first, and `pip install -r requirements.txt` installs the Python
-packages. Only a last line of **SIGNOFF PASS** from each `signoff run` (`signoff/korclk.toml`, `signoff/crossings.toml` and `signoff/prescaler.toml`) is signed off. SIGNOFF OPEN means
-that every failing item is on the pending list, which is not a sign-off.
+korclk needs these tools:
+
+- `signoff`, the sign-off command installed on this machine
+- ngspice 45 with XSPICE d_cosim
+- Icarus Verilog
+- Magic
+- OpenROAD-flow-scripts under `$FLOW_HOME`, with Yosys, OpenROAD and KLayout
+- Python 3 with numpy, matplotlib and KLayout's module
+- the SKY130 PDK under `$PDK_ROOT`
+
+Every make target checks these first. `pip install -r requirements.txt` installs the Python packages.
+The layout plot is drawn with `$PYTHON_EXE layout/plot_layout.py doc/plots/prescaler_layout.png build/layout/prescaler23.gds build/layout/div2.gds`.
+
+Only a last line of **SIGNOFF PASS** from each `signoff run` (`signoff/korclk.toml`,
+`signoff/crossings.toml` and `signoff/prescaler.toml`) is signed off. SIGNOFF OPEN means that every
+failing item is on the pending list, which is not a sign-off.
 
 | target | what it runs |
 |---|---|
-| `make layout` | `build/layout/prescaler23.gds` and `build/layout/div2.gds` from the Magic scripts in `layout/`; `make test` and `make lock` build them first, since the benches simulate their extraction |
-| `make test` | the layouts, the unit tests, the RTL benches, `signoff run signoff/korclk.toml`, then `signoff run signoff/crossings.toml` (the two crossings with passives against the transistors) and `signoff run signoff/prescaler.toml` (DRC, LVS and extraction of the drawn cells, the `pre` bench and the layout fault), then `signoff/pending` and the wall and CPU time per bench of the three runs (CI runs it through `.ci/run`); it fails when any run fails |
-| `make lock` | the whole transistor loop at tt, divide by 32, then its ten-cycle run, and `doc/plots/lock_tt.png`. It prints every figure of the loop bench, the row verdicts and the minutes it took, draws the plot when the run printed `locked = 1`, and ends with signoff's status. It runs through `signoff/lock.toml`, `signoff/korclk.toml` with its time-outs doubled, because the whole run takes longer than the loop bench's 90 minutes. The last run that reached its verdict was on a clean clone of f37c828, before the gear-down to 2^-8 and the drawn divider: status 0 after 83 minutes, while two signoff runs shared the machine, with settling 13 cycles, settled error -0.088 ps, code drift 0.023 LSB, 56 % early decisions, detector gap 1.881 ps, ten-cycle faults 0, no warm-up off balance, 14.36 mW and the model 15.4 % apart (15 cycles). On a clean clone of a4600d7 (gear-down and drawn divider) in a folder named LockRun3 the loop locked after 92 minutes, one CI run sharing the machine: settling 13 cycles, settled error 0.054 ps, code drift 0.027 LSB, 64 % early decisions, detector gap 1.710 ps, ten-cycle faults 0, 14.64 mW and the model 15.4 % apart. Its status was 1 because the ten-cycle run's own warm-up ended 24 % early (warm_up_balance, pending), while the whole run's warm-up was balanced |
-| `make flow` | korclk_logic through the flow into `build/flow` (`flow/run.sh`); the `flow` bench runs it, then OpenSTA at each corner and the kit's KLayout DRC. The flow's own `make lvs` fails as installed, so it is not run and the routed logic has no LVS |
+| `make layout` | `build/layout/prescaler23.gds` and `build/layout/div2.gds` from the Magic scripts in `layout/`. `make test` and `make lock` build them first, because the benches simulate their extraction |
+| `make test` | the layouts, the unit tests, the RTL benches, `signoff run signoff/korclk.toml`, then `signoff run signoff/crossings.toml` (the two crossings with passives against the transistors) and `signoff run signoff/prescaler.toml` (DRC, LVS and extraction of the drawn cells, the `pre` bench and the layout fault), then `signoff/pending` and the wall and CPU time per bench of the three runs. CI runs it through `.ci/run`. It fails when any run fails |
+| `make lock` | the whole transistor loop at tt, divide by 32, then its ten-cycle run, and `doc/plots/lock_tt.png`. It prints every figure of the loop bench, the row verdicts and the minutes it took, draws the plot when the run printed `locked = 1`, and ends with signoff's status. It runs through `signoff/lock.toml`, which is `signoff/korclk.toml` with its time-outs doubled, because the whole run takes longer than the loop bench's 90 minutes. Its runs are given under Loop runs |
+| `make flow` | korclk_logic through the flow into `build/flow` (`flow/run.sh`). The `flow` bench runs it, then OpenSTA at each corner and the kit's KLayout DRC. The flow's own `make lvs` fails as installed, so it is not run and the routed logic has no LVS |
 | `make rtl-test` | the integral path's bench and the reset test in Icarus |
 | `make unit-test` | the Python tests of every measurement |
-| `make model-sweep` | the model's VCO table shifted -35 to +35 MHz in 1 MHz steps at both ratios (DR-4) |
+| `make model-sweep` | the model's VCO table shifted -35 to +35 MHz in 1 MHz steps at both ratios |
 | `make pre-sweep` | the `pre` bench at every corner with divide by 32 beside the row's divide by 33 |
 
 ## Loop runs
@@ -216,38 +232,51 @@ warm-up from the open-loop count moved by the fitted warm-up's lock offset. It c
 divider period counts the ratio and that a reference moved 30 ps early or late for three cycles
 gets pump charge and a code step of the right sign (row ten_cycle_loop). A warm-up off balance does
 not stop the runs that continue it. It is counted in `warm_up_unbalanced` (row warm_up_balance),
-over the settling run's warm-up and the ten-cycle run's. `make lock` runs the whole transistor loop
-at tt, divide by 32, with an ammeter on the pump's output in a copy of the analog top in its run
-folder, and then the ten-cycle run in a folder of its own, so that every row of the loop bench has a
-figure.
+over the settling run's warm-up and the ten-cycle run's.
+
+`make lock` runs the whole transistor loop at tt, divide by 32, with an ammeter on the pump's output
+in a copy of the analog top in its run folder. It then runs the ten-cycle run in a folder of its
+own, so that every row of the loop bench has a figure. On a clean clone of a4600d7, with the
+gear-down to 2^-8 and the drawn divider, in a folder named LockRun3 and with one CI run sharing the
+machine, the loop locked after 92 minutes. It settled in 13 cycles to a settled error of 0.054 ps,
+with a code drift of 0.027 LSB, 64 % early decisions, a detector gap of 1.710 ps and no ten-cycle
+fault. It drew 14.64 mW, and the model was 15.4 % apart. Its status was 1 because the ten-cycle
+run's own warm-up ended 24 % early (warm_up_balance, pending), while the whole run's warm-up was
+balanced. Before those two changes, the last run that reached its verdict was on a clean clone of
+f37c828. It ended with status 0 after 83 minutes, while two signoff runs shared the machine. It
+settled in 13 cycles to a settled error of -0.088 ps, with a code drift of 0.023 LSB, 56 % early
+decisions, a detector gap of 1.881 ps, no ten-cycle fault and no warm-up off balance. It drew 14.36
+mW, and the model was 15.4 % apart (15 cycles).
 
 `loop.detector_gap_ps` is each pump pulse's charge above the current between pulses, over the last
 49 cycles of the settling run, divided by Icp. The loop settles where the detector balances, so the
-gap is the phase at which the pump would balance against it. The equal final drivers brought the
-pump's mean output in lock from -2.6 uA to about -0.5 uA, and the dummy switches on the pump's
-output took the remaining -13 ps of Icp away (`doc/failures.md`). The lock code now lies within a
-quarter LSB of the open-loop count.
+gap is the phase at which the pump would balance against it. In the fitted settling run at tt,
+divide by 33, the equal final drivers brought the pump's mean output in lock from -2.6 uA to about
+-0.5 uA. The dummy switches on the pump's output then took away the remaining -13 ps of Icp, which
+the pump bench's deck showed at tt with out on the loop filter (`doc/failures.md`). The lock code
+lies within a quarter LSB of the open-loop count.
 
 ## Design notes
 
 - **Detector.** The detector is a symmetric arbiter. Each input clocks its own half of a StrongARM
   latch, and the first rising edge wins, so the balance point does not depend on the latch delay.
 - **Detector inputs.** ref and div each reach the PFD and the detector through one `det_driver`
-  (two inverters, 3/1.5 um output) with an equal 10 fF route, because the kit flip-flops'
-  clock-to-Q grows with input slew and the arbiter's does not in the same way. The pump, spe, spur,
+  (two inverters, 3/1.5 um output) with an equal 10 fF route. The kit flip-flops' clock-to-Q grows
+  with input slew, and the arbiter's does not grow in the same way. The pump, spe, spur,
   div and model benches drive the detectors through the same cells.
 - **VCO core.** Both cross-coupled pairs are low-Vt. With regular-Vt pairs the stack took 1.69 of
-  the 1.71 V at ss, -40 C and the core did not oscillate (`doc/crossings.md`).
+  the 1.71 V in the `vco` bench at ss, -40 C, and the core did not oscillate (`doc/crossings.md`).
 - **Logic.** Lock is declared when the divider count accumulated since the gear shift is within 1 of
   its target over two windows or more, and held while it stays within 2, so a slipping loop never
   stays locked. A reference whose heartbeats keep arriving with gaps of 12 divider cycles or more is
-  marked slow and ends in CAL_FAIL; a missing one sets ref_lost.
+  marked slow and ends in CAL_FAIL. A missing reference sets ref_lost.
 - **Pump.** Both currents are steered by identical low-Vt NMOS switches (nine instances of the
   replica's device each), driven by make-before-break NAND pairs from the PFD's kit flip-flops. The
   down driver is 0.912 of the up driver, because out is the up switch's source but the down switch's
   drain. Both switches on out are NMOS, so their gate edges kick out the same way. A 15 um dummy on
-  out for each, driven by its own inverter of up or dn, takes the kick back: on the loop filter the
-  zero-charge skew moved from +14.4 ps to -0.16 ps at tt (row pump_filter_skew).
+  out for each switch, driven by its own inverter of up or dn, takes the kick back. In the `pump`
+  bench at tt it moved the zero-charge skew on the loop filter from +14.4 ps to -0.16 ps (row
+  pump_filter_skew).
 - **Fine bank.** Every unit is an inversion-mode NMOS varactor driven by its own two-inverter buffer
   on vdda. The loop runs merge the units whose bits hold still into one device group with m on the
   kit devices, which is exact for a nominal run.

@@ -111,8 +111,9 @@ two bracketing bands and fails if its count is more than 7 from 1024. A count wi
 target within about 22 MHz of mid fine code, about 10 MHz inside the fine range's half-span.
 
 From reset release to lock, these add to 1900 logic cycles (38.00 µs) plus the reset and
-configuration cycles. The model measured 38.222 µs at every corner and ratio, and the logic bench
-38.23 µs at divide by 32 and 38.18 µs at divide by 33 (figures under Electrical characteristics).
+configuration cycles. In the CI run of 0f5ca77 (figures under Electrical characteristics), the model
+bench measured 38.222 µs at every corner and ratio, and the logic bench 38.23 µs at divide by 32 and
+38.18 µs at divide by 33.
 
 ### Restart, rate change and loss of lock
 
@@ -263,7 +264,7 @@ own:
 | ss_hot | ss | 1.71 | 125 | high |
 | ff_cold | ff | 1.89 | -40 | low |
 
-The crossings of the specification's ranges that run in CI:
+These crossings of the specification's ranges run in CI.
 
 | crossing | made from | process | vdd (V) | temperature (°C) | resistors and capacitors | configuration |
 |---|---|---|---|---|---|---|
@@ -321,7 +322,8 @@ specification that is not met is marked so and is listed in `signoff/pending`.
 
 ### Frequency and tuning
 
-Bench vco, source transistors. The tank is loaded by the buffer and the divider.
+These figures come from the vco bench on transistors, with the tank loaded by the buffer and the
+divider.
 
 | figure | specification | tt | ss_hot | ff_cold | unit |
 |---|---|---|---|---|---|
@@ -346,14 +348,14 @@ at every corner.
 
 ![VCO tuning at tt, each band from fine code 0 to 255 at vctl = VDD/2, with Kvp marked at band 8, code 81 (benches/plot_tuning.py)](plots/tuning_tt.png)
 
-The plot was drawn from `signoff sim signoff/korclk.toml vco --corner tt` on the tree of 1962bbf
-(band 0 2.9601 to 3.0113 GHz, band 15 3.4176 to 3.4918 GHz, Kvp 91.48 MHz/V at 3.2005 GHz), the
-figures of the table's tt column.
+The plot was drawn from `signoff sim signoff/korclk.toml vco --corner tt` on the tree of 1962bbf,
+which gave the figures of the table's tt column (band 0 2.9601 to 3.0113 GHz, band 15 3.4176 to
+3.4918 GHz, Kvp 91.48 MHz/V at 3.2005 GHz).
 
 ### Loop parameters
 
-Bench loop, source transistors (the loop deck's own open-loop runs), divide by 32 / 33 unless a row
-says otherwise. C2 is the capacitance on vctl as the model bench measured it.
+These figures come from the loop bench on transistors (the loop deck's own open-loop runs), at divide
+by 32 / 33 unless a row says otherwise. C2 is the capacitance on vctl as the model bench measured it.
 
 | figure | tt | ss_hot | ff_cold | unit |
 |---|---|---|---|---|
@@ -372,7 +374,7 @@ still met.
 
 ### Loop dynamics and lock
 
-Divide by 32 / 33 in every row.
+Every row gives its figures at divide by 32 / 33.
 
 | figure | specification | tt | ss_hot | ff_cold | unit | source, bench |
 |---|---|---|---|---|---|---|
@@ -416,8 +418,8 @@ was 1 because the ten-cycle run's own warm-up ended with 24 % early decisions (w
 
 ### Jitter and phase noise
 
-Bench model, source estimate. The figures are rms from 10 kHz to 50 MHz with a -150 dBc/Hz reference
-floor, divide by 32 / 33. Divider and buffer noise is not estimated.
+These figures are estimates from the model bench, rms from 10 kHz to 50 MHz with a -150 dBc/Hz
+reference floor, at divide by 32 / 33. Divider and buffer noise is not estimated.
 
 | term | tt | ss_hot | ff_cold | unit |
 |---|---|---|---|---|
@@ -437,7 +439,7 @@ of 1962bbf. Its jitter terms are those of the table's tt column at divide by 32.
 
 ### Reference spur, static phase error and pump
 
-Source transistors.
+Every figure in this table comes from transistors.
 
 | figure | specification | tt | ss_hot | ff_cold | unit | bench |
 |---|---|---|---|---|---|---|
@@ -455,9 +457,10 @@ ps design budget. The project's checks put the held skew within ±1 ps, the skew
 
 ### Divider
 
-Source transistors (prescaler23 and div2 extracted, the rest of the divider from its schematics),
-bench div. The divider is driven by the buffer from a tank stand-in with the weakest allowed swing
-(0.8 V differential behind 115 Ω) and loaded by the final driver, PFD and detector.
+These figures come from the div bench on transistors (prescaler23 and div2 extracted, the rest of
+the divider from its schematics). The divider is driven by the buffer from a tank stand-in with the
+weakest allowed swing (0.8 V differential behind 115 Ω) and loaded by the final driver, PFD and
+detector.
 
 | figure | specification | tt | ss_hot | ff_cold | unit |
 |---|---|---|---|---|---|
@@ -471,7 +474,8 @@ first divide-by-2.
 
 ### Monitor and reference loss
 
-Bench model, source model, divide by 32 and 33 at every corner, unless a row names the logic bench.
+These figures come from the real-number model in the model bench, at divide by 32 and 33 and at
+every corner, unless a row names the logic bench.
 
 | figure | specification | every corner and ratio | unit |
 |---|---|---|---|
@@ -491,8 +495,8 @@ to 10.24 µs, and each of 32 slow references from 5.07 to 25.35 MHz ended in CAL
 
 ### Crossings
 
-Bench crossing, source transistors. The core starts from a 0.1 fC kick with the bias at its
-operating point, in band 0 at divide by 33 and bands 8 and 15 at divide by 32.
+These figures come from the crossing bench on transistors. The core starts from a 0.1 fC kick with
+the bias at its operating point, in band 0 at divide by 33 and bands 8 and 15 at divide by 32.
 
 | figure | check | slow, cold | fast, hot | ss_cold_rclow | ff_hot_rchigh | unit |
 |---|---|---|---|---|---|---|
@@ -511,8 +515,8 @@ below the 85 MHz/V of its design budget.
 
 ### Logic timing
 
-Bench flow, source the routed logic in OpenSTA with 5 % derates. The rows take the worst of the two
-corners.
+These figures come from the flow bench, with the routed logic in OpenSTA and 5 % derates. The rows
+take the worst of the two corners.
 
 | figure | specification | slow (ss, 1.60 V, 100 °C) | fast (ff, 1.95 V, -40 °C) | unit |
 |---|---|---|---|---|
@@ -526,10 +530,10 @@ flow's own LVS step fails as installed.
 
 ## Power
 
-The loop bench's figure is every supply of korclk_analog (vdda and vddd) over the ten-cycle
-transistor run, buffer and the 50 fF clock loads included. That run does not print the split between
-vdda and vddd. The block figures below come from block benches and are not parts of the loop's
-figure.
+In the CI run, the loop bench's figure covers every supply of korclk_analog (vdda and vddd) over the
+ten-cycle transistor run, with the buffer and the 50 fF clock loads included. That run does not print
+the split between vdda and vddd. The block figures below come from the vco and div benches of the
+same run and are not parts of the loop's figure.
 
 | supply | part | condition | tt | ss_hot | ff_cold | source, bench |
 |---|---|---|---|---|---|---|
@@ -622,14 +626,14 @@ matched 23 devices and 6 ports in prescaler23 and 11 devices and 5 ports in div2
 
 ### Characteristics
 
-Figures from the extracted layouts (capacitance only) at the specification's three corners. Divide
-by 33, the wake-up margin and the currents come from `signoff run signoff/prescaler.toml` (bench
-pre, `python3 benches/pre.py`) in `.ci/run` on clean clones of 6753d5a and of 0f5ca77, which gave
-the same figures. Divide by 32 comes from `make pre-sweep` on 0f5ca77, whose cells are those of
-6753d5a, and that run repeated the other figures exactly. The clock comes from the VCO buffer driven
-by the weakest allowed tank swing (0.8 V differential behind 115 Ω), and the rest of the divider
-(three more div2 stages, mc_logic and the retiming cell, from their schematics) is the load and
-drives mc.
+The figures below come from the extracted layouts (capacitance only) at the specification's three
+corners. Divide by 33, the wake-up margin and the currents come from `signoff run
+signoff/prescaler.toml` (bench pre, `python3 benches/pre.py`) in `.ci/run` on clean clones of
+6753d5a and of 0f5ca77, which gave the same figures. Divide by 32 comes from `make pre-sweep` on
+0f5ca77, whose cells are those of 6753d5a, and that run repeated the other figures exactly. The
+clock comes from the VCO buffer driven by the weakest allowed tank swing (0.8 V differential behind
+115 Ω), and the rest of the divider (three more div2 stages, mc_logic and the retiming cell, from
+their schematics) is the load and drives mc.
 
 | figure | tt | ss_hot | ff_cold | unit |
 |---|---|---|---|---|
@@ -679,8 +683,9 @@ simulated from its schematic with estimated wire loads.
 
 These were not simulated: the rest of the analog half as a layout, wire resistance, supply drop and
 supply noise, the coil beyond its pi model, mismatch in the oscillator, divider and whole loop, the
-routed logic at gate level in the loop, the logic's power, and noise of the divider and buffer. The
-bias block's start-up was run outside CI on the bias with the filter and diode loads, with
-signoff's corner headers: from a 20 ns supply ramp it takes 0.08 to 0.12 µs at tt, ss_hot and
-ff_cold and 0.16 to 0.20 µs at ss, 1.71 V, -40 °C, and from a step of en 1 µs after the supply it
-takes 0.06 to 0.18 µs. In every bench en is tied high.
+routed logic at gate level in the loop, the logic's power, and noise of the divider and buffer.
+
+The bias block's start-up was run outside CI on the bias with the filter and diode loads, with
+signoff's corner headers. From a 20 ns supply ramp it takes 0.08 to 0.12 µs at tt, ss_hot and
+ff_cold and 0.16 to 0.20 µs at ss, 1.71 V, -40 °C. From a step of en 1 µs after the supply it takes
+0.06 to 0.18 µs. In every bench en is tied high.

@@ -685,7 +685,8 @@ These were not simulated: the rest of the analog half as a layout, wire resistan
 supply noise, the coil beyond its pi model, mismatch in the oscillator, divider and whole loop, the
 routed logic at gate level in the loop, the logic's power, and noise of the divider and buffer.
 
-The bias block's start-up was run outside CI on the bias with the filter and diode loads, with
-signoff's corner headers. From a 20 ns supply ramp it takes 0.08 to 0.12 µs at tt, ss_hot and
-ff_cold and 0.16 to 0.20 µs at ss, 1.71 V, -40 °C. From a step of en 1 µs after the supply it takes
-0.06 to 0.18 µs. In every bench en is tied high.
+The bias block's start-up is simulated outside CI by `make bias-start` (tree of 80e654d), on the
+bias with the filter, the VCO core's tail diode and the pump's reference diode. From a 20 ns supply
+ramp both currents reach 99 % of their settled values in 0.09 to 0.12 µs at tt, ss_hot and ff_cold,
+0.16 to 0.20 µs at ss, 1.71 V, -40 °C and 0.08 to 0.10 µs at ff, 1.71 V, 125 °C. From a step of en
+1 µs after the supply they take 0.06 to 0.18 µs. In the other benches en is tied high.

@@ -63,6 +63,83 @@ class DrcCounts(unittest.TestCase):
             flow.drc_counts("/nonexistent/drc.lyrdb")
 
 
+POWER_JSON = """{
+  "Sequential": {"internal": 2.0e-03, "switching": 4.0e-05, "leakage": 1.0e-08, "total": 2.04001e-03},
+  "Combinational": {"internal": 1.0e-04, "switching": 1.0e-04, "leakage": 1.0e-08, "total": 2.0001e-04},
+  "Clock": {"internal": 1.0e-03, "switching": 1.0e-03, "leakage": 0.0, "total": 2.0e-03},
+  "Macro": {"internal": 0.0, "switching": 0.0, "leakage": 0.0, "total": 0.0},
+  "Pad": {"internal": 0.0, "switching": 0.0, "leakage": 0.0, "total": 0.0},
+  "Total": {"internal": 3.1e-03, "switching": 1.14e-03, "leakage": 2.0e-08, "total": 4.24002e-03}
+}
+"""
+
+
+class ActivityWindow(unittest.TestCase):
+    def test_reads(self):
+        text = "VCD info: dumpfile x opened\nactivity lock_us 39.24 window_us 20.0\n"
+        self.assertEqual(flow.activity_window(text), {"lock_us": 39.24, "window_us": 20.0})
+
+    def test_missing_or_bad_fails(self):
+        for text in ("", "FATAL: activity_tb: no lock\n", "activity lock_us 39.2 window_us 0\n",
+                     "activity lock_us 1 window_us 2\nactivity lock_us 1 window_us 2\n"):
+            with self.assertRaises(flow.FlowError):
+                flow.activity_window(text)
+
+
+class PowerLog(unittest.TestCase):
+    def test_reads(self):
+        self.assertEqual(flow.power_log("[INFO ODB-0227] x\nAnnotated 15795 pin activities.\n"), 15795)
+
+    def test_failures(self):
+        for text in ("Annotated 0 pin activities.\n", "",
+                     "[ERROR STA-0820] No clocks have been defined.\nAnnotated 5 pin activities.\n",
+                     "[WARNING STA-1452] clock clk_div vcd period 10.000 differs from SDC clock period "
+                     "8.500\nAnnotated 5 pin activities.\n",
+                     "[WARNING STA-1453] clock pclk pin pclk has no vcd transitions.\n"
+                     "Annotated 5 pin activities.\n"):
+            with self.assertRaises(flow.FlowError):
+                flow.power_log(text)
+
+
+class Annotation(unittest.TestCase):
+    def test_diodes_alone_may_be_missed(self):
+        text = "vcd         15795\nunannotated     2\nUnannotated pins:\n ANTENNA_1/DIODE\n ANTENNA_2/DIODE\n"
+        self.assertEqual(flow.annotation(text), 15795)
+        self.assertEqual(flow.annotation("vcd 12\nunannotated 0\n"), 12)
+
+    def test_failures(self):
+        for text in ("unannotated 0\n", "vcd 0\n",
+                     "vcd 10\nunannotated 1\nUnannotated pins:\n _123_/A\n",
+                     "vcd 10\nunannotated 2\nUnannotated pins:\n ANTENNA_1/DIODE\n"):
+            with self.assertRaises(flow.FlowError):
+                flow.annotation(text)
+
+
+class PowerTable(unittest.TestCase):
+    def test_reads(self):
+        table = flow.power_table(POWER_JSON)
+        self.assertAlmostEqual(table["Total"]["total"], 4.24002e-03)
+        self.assertAlmostEqual(table["Clock"]["switching"], 1.0e-03)
+
+    def test_unreadable_fails(self):
+        broken = (
+            "", "{", "[]", POWER_JSON.replace('"Clock"', '"Clocks"'),
+            POWER_JSON.replace('"leakage": 2.0e-08', '"leakage": NaN'),
+            POWER_JSON.replace('"leakage": 2.0e-08', '"leakage": "-"'),
+            POWER_JSON.replace('"internal": 1.0e-04', '"internal": -1.0e-04'),
+            POWER_JSON.replace('"total": 4.24002e-03', '"total": 5.0e-03'),
+        )
+        for text in broken:
+            with self.assertRaises(flow.FlowError):
+                flow.power_table(text)
+
+    def test_zero_fails(self):
+        zero = "{" + ", ".join(f'"{group}": {{"internal": 0, "switching": 0, "leakage": 0, "total": 0}}'
+                               for group in flow.POWER_GROUPS + ("Total",)) + "}"
+        with self.assertRaises(flow.FlowError):
+            flow.power_table(zero)
+
+
 class FlowVariables(unittest.TestCase):
     def test_reads_and_requires(self):
         text = "RESULTS_DIR: /a/b\nSDC_FILE: /c.sdc\nmake: nothing\n"

@@ -547,13 +547,13 @@ The bias, pump, filter, detector, PFD, reference buffer, final drivers and the f
 were not reported on their own. The prescaler's current in each mode is under Prescaler and first
 divide-by-2.
 
-The logic's power was not simulated. The flow's final report stage (the flow bench's run, file
-`6_report.log`) prints a total power of 1.20 mW on VDD in its IR-drop analysis at the slow Liberty
-corner with a 1.80 V supply. No switching activity was given to the flow, so the figure rests on the
-tool's defaults. The flow runs with its metrics report switched off, so no `report_power` table was
-written. Added to the loop's 14.67 mW at tt and 3.3 GHz, that gives 15.87 mW, against the
-specification's 36 mW. The sum mixes a transistor figure at tt with the flow's estimate at its slow
-corner.
+The logic draws 4.89 mW at the typical Liberty corner (25 °C, 1.80 V): 2.37 mW in the clock tree,
+2.30 mW in the registers, 0.22 mW in the gates and 25 nW of leakage. The activity comes from a
+zero-delay Icarus simulation of the routed netlist against the real-number analog model, locked at
+divide by 32 with a 100 MHz reference and the bus idle, over a 20 µs window. OpenSTA reads that
+activity with the routed parasitics (`signoff sim signoff/korclk.toml flow --corner tt` on the tree
+of 1962bbf with the power steps of d74e30e). Glitches are not counted. Added to the loop's 14.67 mW
+at tt and 3.3 GHz, korclk draws about 19.6 mW, against the specification's 36 mW.
 
 ## Area
 
@@ -683,7 +683,7 @@ simulated from its schematic with estimated wire loads.
 
 These were not simulated: the rest of the analog half as a layout, wire resistance, supply drop and
 supply noise, the coil beyond its pi model, mismatch in the oscillator, divider and whole loop, the
-routed logic at gate level in the loop, the logic's power, and noise of the divider and buffer.
+routed logic at gate level in the loop (its power comes from a gate-level run against the model), and noise of the divider and buffer.
 
 The bias block's start-up is simulated outside CI by `make bias-start` (tree of 80e654d), on the
 bias with the filter, the VCO core's tail diode and the pump's reference diode. From a 20 ns supply

@@ -543,9 +543,33 @@ same run and are not parts of the loop's figure.
 | vdda | buffer (vco_buf) | band holding 3.2 GHz | 3.60 | 3.29 | 3.98 | transistors, vco |
 | vddd | divider | divide by 33 at 3.3 GHz | 0.544 | 0.498 | 0.595 | transistors, div |
 
-The bias, pump, filter, detector, PFD, reference buffer, final drivers and the fine and band drivers
-were not reported on their own. The prescaler's current in each mode is under Prescaler and first
-divide-by-2.
+`make block-power` (`python3 benches/block_power.py CORNER`, tree of a8bfbcf, run outside CI at each
+corner) puts every block on its own supply in two decks a ratio. One holds the oscillator and
+divider at the band and code that give 3.2 or 3.3 GHz, the other the phase side with the reference
+and divider at 100 MHz and zero skew. The figures are supply currents in µA, divide by 32 / 33. Their
+sums agree with the loop bench's figures within 0.005 mW at every corner. The phase side runs at zero
+skew rather than in the loop's dithering lock, so the detector's figure is indicative only.
+
+| block | supply | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| bias (ib_vco and ib_cp included) | vdda | 274.2 / 274.2 | 261.3 / 261.3 | 293.3 / 293.3 |
+| lf_prop (vmid divider) | vdda | 179.9 / 179.9 | 147.5 / 147.5 | 219.0 / 219.0 |
+| vco_core | vdda | 4720 / 4695 | 4163 / 4110 | 4774 / 4765 |
+| band_bank and fine_bank drivers, codes held | vdda | 0.07 / 0.07 | 1.09 / 1.44 | 0.03 / 0.02 |
+| vco_buf | vdda | 2017 / 2080 | 1927 / 1988 | 2126 / 2188 |
+| cp (replica, amplifier, idle buffer and dummies included) | vdda | 578.5 / 544.3 | 471.4 / 445.6 | 709.4 / 663.9 |
+| bbpd | vdda | 1.71 / 1.71 | 1.74 / 1.74 | 1.78 / 1.78 |
+| prescaler23 (extracted) | vddd | 155.1 / 161.7 | 147.9 / 154.0 | 161.3 / 169.4 |
+| div2, four stages (extracted) | vddd | 98.7 / 98.9 | 95.9 / 96.1 | 101.9 / 102.2 |
+| mc_logic | vddd | 12.7 / 18.2 | 12.5 / 18.1 | 13.0 / 18.6 |
+| retime | vddd | 24.8 / 24.8 | 24.5 / 24.4 | 25.6 / 25.5 |
+| pfd | vddd | 59.8 / 59.8 | 57.5 / 57.5 | 62.9 / 62.9 |
+| det_driver, both | vddd | 9.5 / 9.5 | 9.2 / 9.2 | 9.8 / 9.8 |
+| reference buffer (kit buf_1) | vddd | 1.24 / 1.24 | 1.19 / 1.19 | 1.29 / 1.29 |
+| sum (mW) | | 14.643 / 14.671 | 12.522 / 12.511 | 16.065 / 16.105 |
+
+The sum includes the loop bench's early-capture flop (about 1 µA). The prescaler's current in each
+mode on its own is under Prescaler and first divide-by-2.
 
 The logic draws 4.89 mW at the typical Liberty corner (25 °C, 1.80 V): 2.37 mW in the clock tree,
 2.30 mW in the registers, 0.22 mW in the gates and 25 nW of leakage. The activity comes from a

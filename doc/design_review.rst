@@ -62,7 +62,7 @@ Plan review
      - high
      - ref_lost comes from a watchdog on the divider clock that resets to 1; lock and mon_flag are
        gated at the ports; bias and VCO enables follow rst_n.
-     - Model and logic bench: with no reference at power-up both flags are high at reset release; in a 1 ms outage lock and mon_flag go low and high within 0.18 us, and the loop relocks in 37.3 us. Logic-bench trials with the mon_flag gating removed fail. Met. The planted port-gating fault is not an entry (the model bench already carries one circuit fault).
+     - Model and logic bench: with no reference at power-up both flags are high at reset release; in a 1 ms outage lock goes low and mon_flag high 0.18 us after the reference stops, and the loop relocks 38.2 us after it returns (``signoff sim ... model --corner tt --at ndiv=32``). Logic-bench trials with the mon_flag gating removed fail. Met. The planted bug that removes the port gating (``tests/faults/port_gating_removed.patch``) has no fault entry yet. On a patched copy the same command exits with status 1 and makes no monitor_flag_windows, because the outage run sees no mon_flag before its end and the power-up run without a reference reaches its 3000 us stop, while the tree gives 0.6249 windows. signoff counts a stopped bench as no catch, so the entry waits for the model bench to print the outage's flag time as a failed figure (pending dr6_port_gating_fault). Lock still falls 0.18 us into the outage on the copy, through the asynchronous clear of the sequencer by ref_lost, so only mon_flag shows the fault.
    * - DR-7
      - The monitor flags every fresh lock for about 90 us.
      - medium
@@ -107,7 +107,7 @@ Cases against the revised plan
      - high
      - Project row integral_sign: two transistor loop runs in the acquisition gear, preset 8 LSB
        above and below the locked code, must close at least 75 % of the gap between them.
-     - Row integral_sign: two transistor-loop runs in the acquisition gear, preset 4 LSB above and below the code the warm-up acquires, 30 cycles: 93.75 % of the gap closed (``signoff sim ... sign --corner tt``). Met. The planted inverted-sense patch exists but has no fault entry (pending integral_sign_fault).
+     - Row integral_sign: two transistor-loop runs in the acquisition gear, preset 4 LSB above and below the code the warm-up acquires, 30 cycles: 131.25 % of the gap closed, the codes moving from 92.96 and 84.96 to 87.71 and 90.21 (``signoff sim ... sign --corner tt --at ndiv=32``). Met. The planted bug with the detector's inputs swapped (``tests/faults/inverted_detector_sense.patch``) is the fault entry inverted_detector_sense in ``signoff/korclk.toml``, run only by ``signoff run signoff/korclk.toml --release`` because the sign bench costs about 35 CPU-minutes. The same command on a patched copy, run outside signoff's fault check, gave runs that part from 90.46 and 82.46 to 97.21 and 75.71, so -168.75 % of the gap closes and the row misses its 75 % limit. The tree's run took 2105 CPU-s and 1639 s of wall time, the copy's 2518 CPU-s and 1967 s, on a machine shared with other runs.
    * - 3
      - Temperature drift spends the two band hops and ends in CAL_FAIL, because the hop count never
        clears.

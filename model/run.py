@@ -658,12 +658,17 @@ class WarmUpError(RunError):
 WARM_EARLY_PCT = (25.0, 75.0)
 WARM_ERROR_PS = 15.0
 # The fitted deck's ruler: time points every 5 ps within the start error plus 50 ps of each expected
-# detector-input edge, then every 10 ps over the pump's pulses. With 50 ps steps there, each cycle's
+# detector-input edge, then every 20 ps over the pump's pulses. With 50 ps steps there, each cycle's
 # pump charge came out up to 30 ps of Icp off, at random with the step placement, and the phase error
-# wandered by +-10 ps. Each forced point costs about four steps, so only these windows get them.
+# wandered by +-10 ps. Each forced point costs about four steps, so only these windows get them: a
+# ruled cycle took about 990 steps at 10 ps over the pulses against 244 without the ruler, 40 % of
+# them between 0.3 and 1.2 ns after the edge, where the pulses lie (the pump's current is back within
+# 0.1 uA of its level between pulses 0.94 ns after the edge at ff_cold, 1.19 ns at tt and 1.56 ns at
+# ss_hot, where what follows 1.5 ns carries under 0.03 ps of Icp). 20 ps moved settling by at most
+# one cycle and the settled error by at most 0.22 ps at the six runs (doc/failures.md).
 GRID_STEP_S = 5e-12
 GRID_MARGIN_S = 50e-12
-PULSE_STEP_S = 10e-12
+PULSE_STEP_S = 20e-12
 PULSE_END_S = 1.5e-9
 FINE_FROM_S = {"fitted": 300e-9}
 

@@ -208,7 +208,9 @@ A closed-loop warm-up in the same deck then acquires the integral code. Its inte
 Ki 2^-9 while the bias and the pump's replica loop settle, acquires at 2^-3 and halves Ki in steps
 (to 2^-5 in the transistor deck and 2^-7 in the fitted one), and the code is averaged over the last
 gear. The ten-cycle run's transistor warm-up stops at 2^-4 and is judged over 350 to 560 ns, because
-it needs a balanced start more than a precise code. A warm-up is accepted only when its code and divider
+it needs a balanced start more than a precise code. The whole transistor run of `make lock` goes on
+from 2^-4 and halves Ki every 12 cycles down to 2^-8, as the sequencer's SHIFT state does, and is
+judged over 920 to 1040 ns. A warm-up is accepted only when its code and divider
 period have settled and, over that gear, 25 to 75 % of the detector's decisions are early and the
 mean phase error is within 15 ps. The settling and ten-cycle runs continue the accepted warm-up's
 deck in the tracking gear (Ki 2^-9, read from ki_trk's reset value), with the reference stepped

@@ -226,7 +226,7 @@ Kvp against vctl itself, the fine LSB, the frequency at vmid's idle level and th
 bias, reference buffer, final drivers, PFD, pump, filter and detector are the transistor cells,
 wired as in `cells/korclk_analog.spice`, and an ammeter between the pump and vctl reads the pump's
 pulses. The deck's largest step is 50 ps, with time points forced every 5 ps within 100 ps of each
-expected detector-input edge and every 10 ps over the pump's pulses to 1.5 ns after it. The real-number model is then run
+expected detector-input edge and every 20 ps over the pump's pulses to 1.5 ns after it. The real-number model is then run
 from the same start on parameters from the same command's transistor runs (the open-loop table,
 pump gain, Kvp and divider delay, with the model bench's detector and C2 decks), and
 model_error_pct compares its settling with this run's. The ten-cycle transistor run starts its
@@ -238,7 +238,13 @@ over the settling run's warm-up and the ten-cycle run's.
 
 `make lock` runs the whole transistor loop at tt, divide by 32, with an ammeter on the pump's output
 in a copy of the analog top in its run folder. It then runs the ten-cycle run in a folder of its
-own, so that every row of the loop bench has a figure. On a clean clone of a4600d7, with the
+own, so that every row of the loop bench has a figure. On a clean clone of 3b95cb6 (the 20 ps ruler
+over the pump's pulses on 1962bbf, landed as 52cecd0), in a folder named LockRun5 while four helper
+runs shared the machine, the loop locked after 87 minutes. It settled in 13 cycles to a settled
+error of 0.137 ps, with a code drift of 0.0195 LSB, 58 % early decisions, a detector gap of 1.638 ps
+and no ten-cycle fault. It drew 14.64 mW, and the model was 15.4 % apart (15 cycles against 13). Its
+status was 1 because the ten-cycle run's own warm-up ended 24 % early (warm_up_balance, pending).
+`doc/plots/lock_tt.png` is drawn from that run. On a clean clone of a4600d7, with the
 gear-down to 2^-8 and the drawn divider, in a folder named LockRun3 and with one CI run sharing the
 machine, the loop locked after 92 minutes. It settled in 13 cycles to a settled error of 0.054 ps,
 with a code drift of 0.027 LSB, 64 % early decisions, a detector gap of 1.710 ps and no ten-cycle

@@ -408,13 +408,14 @@ reference cycles, so the detector's sense against the RTL is right.
 
 The whole loop on transistors, with the integral path as RTL, runs outside CI through `make lock`
 (`KORCLK_FULL_LOOP=tt signoff sim signoff/lock.toml loop --corner tt --at ndiv=32`). On a clean
-clone of a4600d7, whose cells are those of 0f5ca77, the run took 92 minutes and the loop locked. It
-settled in 13 cycles to a settled error of 0.054 ps, the code drifted 0.0273 LSB over the last 50
-cycles, 64 % of the decisions were early and the detector gap was 1.710 ps. The loop drew 14.640 mW,
+clone of 3b95cb6 (the settling run's 20 ps ruler on 1962bbf, whose cells are those of the bias
+before its written-out units and new start-up), the run took 87 minutes and the loop locked. It
+settled in 13 cycles to a settled error of 0.137 ps, the code drifted 0.0195 LSB over the last 50
+cycles, 58 % of the decisions were early and the detector gap was 1.638 ps. The loop drew 14.64 mW,
 the ten-cycle run had no fault, and the model settled in 15 cycles, 15.4 % apart. The exit status
 was 1 because the ten-cycle run's own warm-up ended with 24 % early decisions (warm_up_balance).
 
-![Whole transistor loop at tt, divide by 32, from a 50 ps start in the tracking gear (make lock on a4600d7)](plots/lock_tt.png)
+![Whole transistor loop at tt, divide by 32, from a 50 ps start in the tracking gear (make lock on 3b95cb6)](plots/lock_tt.png)
 
 ### Jitter and phase noise
 

@@ -307,6 +307,12 @@ Each entry gives the change or symptom, its cause, the fix and the run that show
   doubles the time-outs. On a clean clone of a4600d7 it locked after 92 minutes (settling 13 cycles,
   code drift 0.027 LSB, 64 % early, its warm-up balanced); its status was 1 only because the
   ten-cycle run's own warm-up read 24 % early (warm_up_balance).
+- With the gear-down in place the 20 ps ruler over the pump's pulses came back (3b95cb6). The six
+  loop runs on it met every loop row but warm_up_balance, model_agreement included (16.7 % at
+  ff_cold at both ratios), with settling 12 to 16 cycles and detector gaps of 1.29 ps at most
+  (`signoff sim signoff/korclk.toml loop --corner tt,ss_hot,ff_cold --at ndiv=32,33 -j 6` on a copy),
+  and `make lock` on a clean clone locked after 87 minutes (settling 13 cycles, code drift 0.0195
+  LSB, 58 % early). Kept.
 - The integral path ran at 10 fraction bits in the transistor and fitted decks while the design and
   the model use 11, and its tracking gear was written into run.py. Fix: run.py reads both from the
   RTL (the fraction width from korclk_logic, the tracking Ki from ki_trk's reset value, now 9).
@@ -488,6 +494,18 @@ Each entry gives the change or symptom, its cause, the fix and the run that show
   charge on the tail's drain went to out. Fix: upb = inv(Q), up = inv(upb), so the out switches lead
   the idle switches on both edges.
 - Pump switches starved (tail VSD 0.46 V) with regular-Vt switches near mid-rail. Fix: low-Vt switches.
+- C2 on vctl is 1.616 / 1.611 pF at ss_hot, divide by 32 / 33, against the 1.5 pF budget that
+  keeps the filter pole at least 4.4 times the crossover (it sat at 4.44 there). XC2 is 1.184 pF
+  of it (the MIM's high corner), the varactor, pump and wires 0.43 pF. Attempt 1: XC2 from 22.8 to
+  21.3 um square, so C2 is 1.4665 / 1.4619 pF at ss_hot and the pole 4.89 times the crossover, at a
+  cost of 0.6 to 0.8 dB of ref_spur (-53.92 dBc at ff_cold), 10 % more vctl ripple at the VCO
+  frequency and 1.7 % of bandwidth. The last moves the DR-1 low extreme (Kvp x0.85, Icp*R x0.9) from
+  1.988 / 1.900 to 1.975 / 1.870 MHz at ss_hot and puts tt, divide by 33, below 2 MHz as well
+  (1.960). The loop at ss_hot, divide by 32, settled in 16 cycles with the model 0.0 % apart. Runs:
+  `signoff sim signoff/korclk.toml model --corner tt,ss_hot,ff_cold`, `... spur` and `... loop
+  --corner ss_hot --at ndiv=32` on copies before and after. Not kept: the bandwidth lost at the
+  extremes has to come back through loop gain first, and Icp (R + Rmid) is already 4.79 V at
+  ff_cold.
 - Poly-resistor tails in the replica amplifier moved the zero-charge skew by 59 ps (25 mV offset
   between idle and out). Fix: back to ib-mirrored MOS tails.
 - dfrtp_2 flops, or dfrbp_1 with Q_N, made the skew worse (+35 / -120 ps). Kept dfrtp_1.

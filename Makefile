@@ -8,7 +8,7 @@ CROSSINGS := signoff/crossings.toml
 PRESCALER := signoff/prescaler.toml
 LAYOUTS := prescaler23 div2
 
-.PHONY: help check layout lock test flow rtl-test unit-test model-sweep pre-sweep clean
+.PHONY: help check layout lock test flow rtl-test unit-test model-sweep pre-sweep bias-start block-power clean
 
 help:
 	@echo "make lock         the whole transistor loop at tt, divide by 32 (over an hour), writes doc/plots/lock_tt.png"
@@ -21,6 +21,9 @@ help:
 	@echo "make unit-test    the Python tests of every measurement the project writes"
 	@echo "make model-sweep  the model's VCO table shifted across two band steps in 1 MHz steps, both ratios"
 	@echo "make pre-sweep    the pre bench at every corner with divide by 32 beside the row's divide by 33"
+	@echo "make bias-start   the bias block's start-up from a supply ramp and from en, at the sign-off corners"
+	@echo "                  and the eight crossings"
+	@echo "make block-power  each analog block's supply current in lock at both ratios, CORNER=tt by default"
 
 # check NAME...: fail with a clear message when PDK_ROOT or a tool is missing
 define need
@@ -70,6 +73,14 @@ model-sweep:
 pre-sweep: layout
 	$(call need,signoff ngspice $(PYTHON))
 	KORCLK_PRE_RATIOS=33,32 signoff sim $(PRESCALER) pre
+
+bias-start:
+	$(call need,ngspice $(PYTHON))
+	$(PYTHON) benches/bias_start.py
+
+block-power: layout
+	$(call need,ngspice magic $(PYTHON))
+	$(PYTHON) benches/block_power.py $(or $(CORNER),tt)
 
 lock: layout
 	$(call need,signoff ngspice iverilog vvp $(PYTHON))

@@ -312,10 +312,12 @@ to R-21. Figures below are from ``.ci/run`` on a clean clone unless the row name
        corners). The core starts at every crossing, the divider counts 32 and 33 over the whole
        chirp (smallest retiming margin 125.2 ps). Project rows crossing_* on the ``crossing``
        bench at ss_hot moved to -40 C and ff_cold moved to 125 C and 1.71 V: start-up 17.42 / 10.85 ns, swing 0.938 / 1.203 V, duty error 1.08 / 0.70 %, no miscount, tuning range 2.8634 to 3.4311 / 3.0646 to 3.5817 GHz (slow and cold / fast and hot; the range rows crossing_cover_* added with signoff/crossings.toml, R-29).
-       Still missed at the crossings and listed in ``signoff/pending``: coverage high 3.323 and
-       3.314 GHz at ff, 125 C with capacitors high, Kvp 64 to 69 MHz/V and the fine LSB at ss,
-       -40 C, fine-bank monotonicity at one slow, cold passive corner, and a 2 us bias start-up
-       at ss, -40 C. Open.
+       Rerun on 1962bbf and 901f68f (``doc/crossings.md``). Still missed at the crossings and
+       listed in ``signoff/pending``: coverage high 3.3231 and 3.3137 GHz and a 37.3 to 37.5 MHz
+       band step at ff, 125 C with capacitors high, Kvp 64 to 69 MHz/V and the fine LSB at ss,
+       -40 C, and the pump's zero-charge skew at ss, -40 C (+5.75 to +51.4 ps) and at two other
+       crossings. The bias now starts in 0.16 to 0.20 us at ss, -40 C (``make bias-start``), and
+       the fine bank is monotonic at every crossing. Open.
    * - R-22
      - The detector gap read from the pump's mean current also counts rectified ripple.
      - medium

@@ -511,8 +511,14 @@ the bias at its operating point, in band 0 at divide by 33 and bands 8 and 15 at
 The high end at ff_hot_rchigh misses 3.33 GHz, the specification's range_high at a crossing that the
 sign-off corners do not cover. The VCO, divider and pump benches were also run at crossings outside
 CI, as described in the project's document "Crossings of the specification's ranges", sections VCO
-and buffer, Divider and Pump. Kvp there falls to 63.6 to 68.6 MHz/V at every slow, cold crossing,
-below the 85 MHz/V of its design budget.
+and buffer, Divider and Pump, on the trees of 1962bbf and 901f68f. The divider counts both ratios
+over its whole chirp at every crossing. Kvp falls to 63.65 to 68.60 MHz/V at every slow, cold
+crossing, below the 85 MHz/V of its design budget, and the band step at 3.2 GHz reaches 37.3 to
+37.5 MHz at two fast, hot crossings against 37. The pump misses at the slow, cold crossings: its held
+zero-charge skew is +5.75 to +6.42 ps with the resistors high and +48.0 to +51.4 ps with them low,
+against ±1 ps, and on the filter it has no zero within ±20 ps. Its up switches drop 0.44 to 0.70 V
+there. The loop's static phase error at those crossings is therefore not bounded by the sign-off
+figures. These misses are listed in `signoff/pending`.
 
 ### Logic timing
 

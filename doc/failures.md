@@ -654,6 +654,14 @@ Each entry gives the change or symptom, its cause, the fix and the run that show
   MHz at the three corners.
 - A 40 ns stair warm-up left 0.19 to 0.27 MHz of curved drift across a tt stair, which the up-and-down
   order does not remove. Fix: 80 ns; drift 0.009 MHz or less at tt.
+- The fine-bank monotonicity check failed at codes 253 to 255 at ss, 1.71 V, -40 C with resistors low
+  and capacitors high. Cause: not the bank. That deck found no operating point, and ngspice's
+  transient start-up left the bias in its zero-current state (x at 0 V, vgr at 1.335 V), so the
+  tank was silent for 70 ns and its swing grew across the stair's slots; code 253's two visits read
+  3.2555 and 3.2466 GHz (rerun on 06377da at that crossing). With the bias's new start-up device
+  (901f68f) no crossing deck needs that start-up and every stair passes, steps 0.2064 to 0.2480 MHz
+  at the four slow, cold crossings. The vco bench still takes a fixed guess for the bias and does not
+  check that it runs (pending vco_bench_start).
 - The crossing bench stopped at its 5 minutes at ss, 1.71 V, -40 C with resistors and capacitors low
   (signoff/crossings.toml, ss_cold_rclow). Cause: band 0's deck failed its gmin and source stepping
   under signoff's start-up file (`ngbehavior=hsa`), and ngspice's transient operating point then ran

@@ -35,9 +35,9 @@ ref 100 MHz ─► buffer ─┬──────────► PFD ──► 
 | `rtl/` | korclk_logic and its modules (clkgen, seq, band_search, integral, lock_detect, watchdog, freq_count, monitor, regs) |
 | `tb/` | the integral path's bench, the reset test and the logic bench |
 | `model/` | real-number models of the analog half (`*_rn.sv`), their testbench and runner (`rnm.py`), block measurement (`measure.py`), noise budget (`budget.py`), loop runs (`run.py`), the RTL inside ngspice (`cosim.py`) |
-| `benches/` | VCO, divider, prescaler, pump, spur, static phase error, crossing and flow benches |
+| `benches/` | VCO, divider, prescaler, pump, spur, static phase error, crossing and flow benches, and three characterisation commands outside CI: the bias start-up (`bias_start.py`), each block's supply current (`block_power.py`) and the analog area estimate (`area.py`) |
 | `layout/` | Magic scripts of the two drawn cells, prescaler23 and div2, and the script of their plot |
-| `flow/` | korclk_logic through OpenROAD-flow-scripts (sky130hd): `run.sh`, `config.mk`, the SDC, the flow's hooks and the sign-off timing script that `benches/flow.py` runs at each corner |
+| `flow/` | korclk_logic through OpenROAD-flow-scripts (sky130hd): `run.sh`, `config.mk`, the SDC, the flow's hooks, the sign-off timing script that `benches/flow.py` runs at each corner, and the locked-state testbench and OpenSTA script of the logic's power |
 | `signoff/` | sign-off configuration (`korclk.toml`), the second configuration of the two crossings with passives against the transistors (`crossings.toml`), the drawn prescaler's configuration (`prescaler.toml`), make lock's configuration (`lock.toml`), the locked limits and the pending list |
 | `tests/` | unit tests of every measurement and of the co-simulation from a folder named with capitals, their inputs (`cases/`) and planted faults (`faults/`) |
 | `doc/` | datasheet, design review, failures, crossings and plots |
@@ -198,6 +198,10 @@ failing item is on the pending list, which is not a sign-off.
 | `make unit-test` | the Python tests of every measurement |
 | `make model-sweep` | the model's VCO table shifted -35 to +35 MHz in 1 MHz steps at both ratios |
 | `make pre-sweep` | the `pre` bench at every corner with divide by 32 beside the row's divide by 33 |
+| `make bias-start` | the bias block's start-up from a 20 ns supply ramp and from an en step at tt, ss_hot, ff_cold and the eight crossings, with the settled currents and the start-up device's current. It fails when a run fails or the bias does not start within 2 us. About 8 CPU-seconds |
+| `make block-power` | each analog block's supply current on its own supply in lock at 3.2 and 3.3 GHz, at `CORNER` (tt by default), beside the loop bench's total. About 4.5 CPU-minutes a corner |
+| `python3 benches/area.py` | the area estimate of every analog block from the cell netlists, calibrated on the drawn prescaler23 |
+| `signoff run signoff/korclk.toml --release` | the release run, which adds the planted fault inverted_detector_sense (the sign bench on a copy with the detector's inputs swapped, about 35 CPU-minutes) to the faults of every run |
 
 ## Loop runs
 

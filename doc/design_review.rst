@@ -62,7 +62,7 @@ Plan review
      - high
      - ref_lost comes from a watchdog on the divider clock that resets to 1; lock and mon_flag are
        gated at the ports; bias and VCO enables follow rst_n.
-     - Model and logic bench: with no reference at power-up both flags are high at reset release; in a 1 ms outage lock goes low and mon_flag high 0.18 us after the reference stops, and the loop relocks 38.2 us after it returns (``signoff sim ... model --corner tt --at ndiv=32``). Logic-bench trials with the mon_flag gating removed fail. Met. The planted bug that removes the port gating (``tests/faults/port_gating_removed.patch``) has no fault entry yet. On a patched copy the same command exits with status 1 and makes no monitor_flag_windows, because the outage run sees no mon_flag before its end and the power-up run without a reference reaches its 3000 us stop, while the tree gives 0.6249 windows. signoff counts a stopped bench as no catch, so the entry waits for the model bench to print the outage's flag time as a failed figure (pending dr6_port_gating_fault). Lock still falls 0.18 us into the outage on the copy, through the asynchronous clear of the sequencer by ref_lost, so only mon_flag shows the fault.
+     - Model and logic bench: with no reference at power-up both flags are high at reset release; in a 1 ms outage lock goes low and mon_flag high 0.18 us after the reference stops, and the loop relocks 38.2 us after it returns (``signoff sim ... model --corner tt --at ndiv=32``). Logic-bench trials with the mon_flag gating removed fail. Met. The planted bug that removes the port gating (``tests/faults/port_gating_removed.patch``) is the fault entry port_gating_removed, run by ``signoff run signoff/korclk.toml --release`` because it reruns the model bench at every corner and ratio. The model bench counts a mon_flag that never comes as the time watched, a lower bound in windows, so that the row fails rather than the run. On a patched copy the same command gives 12.9177 windows (no mon_flag in the 1058 us watched from the outage's start, none in the 246 us after reset release without a reference) against the tree's 0.6249, and the row misses its limit (tree of 853b9c8 with the model bench's change, both copies). Lock still falls 0.18 us into the outage on the copy, through the asynchronous clear of the sequencer by ref_lost, so only mon_flag shows the fault.
    * - DR-7
      - The monitor flags every fresh lock for about 90 us.
      - medium

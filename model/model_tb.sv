@@ -327,11 +327,13 @@ module model_tb #(
         t_flag = 1.0e30;
         fork
           begin wait (mon_flag === 1'b1 && ref_lost === 1'b1 && lock === 1'b0); t_flag = $realtime; end
-          #(1.0e7);
+          #(3.0 * WINDOW_PS);
         join_any
         disable fork;
+        // a missing flag is a figure, the time watched, so that the row fails rather than the run
         if (t_flag < 1.0e30) $display("noref_flag_us = %.4f", us(t_flag - t_release));
-        #(5.0e6 - ($realtime - t_release));
+        else $display("noref_flag_watched_us = %.4f", us($realtime - t_release));
+        if ($realtime - t_release < 5.0e6) #(5.0e6 - ($realtime - t_release));
         ref_on = 1'b1;
         t_onset = $realtime;
         wait_lock(300.0e6, locked);
@@ -435,7 +437,7 @@ module model_tb #(
         join_any
         disable fork;
         if (t_flag < 1.0e30) $display("outage_flag_us = %.4f", us(t_flag - t_onset));
-        else $display("fail: no mon_flag from the outage to the end of the run");
+        else $display("outage_flag_watched_us = %.4f", us($realtime - t_onset));
         if (t_low < 1.0e30) $display("outage_lock_low_us = %.4f", us(t_low - t_onset));
         else $display("fail: lock stayed high from the outage to the end of the run");
         if (locked) begin

@@ -421,12 +421,15 @@ def settle_cycles(errors_ps):
     return (0 if len(outside) == 0 else int(outside[-1]) + 1), float(settled)
 
 
+FLAG_CASES = ("plus", "minus", "missing", "power-up")
+
+
 def worst_flag(flags):
-    """Slowest of the three flag cases, in windows; every case must be there."""
-    missing = {"plus", "minus", "missing"} - set(flags)
+    """Slowest of the flag cases, in windows; every case must be there."""
+    missing = set(FLAG_CASES) - set(flags)
     if missing:
         raise RnmError(f"flag cases missing: {', '.join(sorted(missing))}")
-    return max(flags[k] for k in ("plus", "minus", "missing"))
+    return max(flags[k] for k in FLAG_CASES)
 
 
 def rail_distance(code):
@@ -598,25 +601,37 @@ def run_all(params, ndiv, run_dir, detector_sigma=None):
             flags[label] = need(f, "flag_windows", f"offset_{label}")
     attempt("offset", offsets)
 
+    def unflagged(f, run, label):
+        watched = need(f, f"{run}_flag_watched_us", run)
+        info.append(f"{run}: no mon_flag in the {watched:.1f} us watched, counted as {watched / WINDOW_US:.4f}"
+                    " windows, a lower bound")
+        flags[label] = watched / WINDOW_US
+
     def outage():
         f = r.run("outage", "outage", ["+outage_us=1000"])
-        flag_us = need(f, "outage_flag_us", "outage")
-        flags["missing"] = flag_us / WINDOW_US
-        out["outage_flag_us"] = flag_us
+        if "outage_flag_us" in f:
+            flags["missing"] = f["outage_flag_us"] / WINDOW_US
+            out["outage_flag_us"] = f["outage_flag_us"]
+        else:
+            unflagged(f, "outage", "missing")
         out["outage_lock_low_us"] = need(f, "outage_lock_low_us", "outage")
         out["outage_relock_us"] = need(f, "outage_relock_us", "outage")
         out["outage_lock_rises"] = need(f, "outage_lock_rises", "outage")
         out["outage_lock_held"] = need(f, "outage_lock_held", "outage")
     attempt("outage", outage)
 
-    attempt("monitor_flag", lambda: out.update(monitor_flag_windows=worst_flag(flags)))
-    info.append("monitor flag (windows): " + ", ".join(f"{k} {v:.4f}" for k, v in flags.items()))
-
     def noref():
         f = r.run("noref", "noref")
-        out["noref_flag_us"] = need(f, "noref_flag_us", "noref")
+        if "noref_flag_us" in f:
+            flags["power-up"] = f["noref_flag_us"] / WINDOW_US
+            out["noref_flag_us"] = f["noref_flag_us"]
+        else:
+            unflagged(f, "noref", "power-up")
         out["noref_lock_us"] = need(f, "noref_lock_us", "noref")
     attempt("noref", noref)
+
+    attempt("monitor_flag", lambda: out.update(monitor_flag_windows=worst_flag(flags)))
+    info.append("monitor flag (windows): " + ", ".join(f"{k} {v:.4f}" for k, v in flags.items()))
 
     # phase transfer at the detector noise of the locked loop, nominal and at the budget's extremes
     def transfer_case(name, label, changes):

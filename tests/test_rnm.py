@@ -270,10 +270,13 @@ class Figures(unittest.TestCase):
             rnm.peaking([0.1, float("nan")])
 
     def test_worst_flag_both_orders(self):
-        self.assertEqual(rnm.worst_flag({"plus": 0.6, "minus": 0.9, "missing": 0.01}), 0.9)
-        self.assertEqual(rnm.worst_flag({"plus": 0.9, "minus": 0.6, "missing": 0.01}), 0.9)
+        self.assertEqual(rnm.worst_flag({"plus": 0.6, "minus": 0.9, "missing": 0.01, "power-up": 0.0}), 0.9)
+        self.assertEqual(rnm.worst_flag({"plus": 0.9, "minus": 0.6, "missing": 0.01, "power-up": 0.0}), 0.9)
+        self.assertEqual(rnm.worst_flag({"plus": 0.6, "minus": 0.6, "missing": 12.2, "power-up": 2.4}), 12.2)
         with self.assertRaises(rnm.RnmError):
             rnm.worst_flag({"plus": 0.6, "missing": 0.01})
+        with self.assertRaises(rnm.RnmError):
+            rnm.worst_flag({"plus": 0.6, "minus": 0.9, "missing": 0.01})
 
     def test_rms_jitter_of_sine_and_drift(self):
         k = np.arange(4000)

@@ -473,6 +473,14 @@ Each entry gives the change or symptom, its cause, the fix and the run that show
   missing. A crash, a lost lock or any other missing figure still fails the bench. Run: `signoff run
   ... --only faults` on a copy of the tree: with the bug the bandwidth is 1.36 to 1.70 MHz at the six
   runs and the peaking rows have no value.
+- With the port gating removed (DR-6's planted bug) the model bench stopped without a monitor_flag
+  figure: the outage run printed a failure line when no mon_flag came, and the power-up run without a
+  reference, whose flag never came either, computed a negative wait before the reference arrived and
+  ran to its 3000 us stop. A stopped bench catches no fault. Fix: a missing flag is printed as the
+  time watched and counted as that many windows, a lower bound, the power-up run watches 3 windows and
+  joins the monitor_flag cases, and the wait before the reference arrives is never negative. The
+  tree's figure is unchanged (0.6249 windows); the patched copy gives 12.9177
+  (`signoff sim signoff/korclk.toml model --corner tt --at ndiv=32` on both).
 
 ## Pump group (pfd, cp, lf_prop, bbpd, bias)
 - Bias start-up took 1.7 us: the enable device was a source follower near threshold. Fix: a diode

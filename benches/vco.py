@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import os
+import re
 import subprocess
 import sys
 
@@ -36,6 +37,17 @@ STAIR_SETTLE = 1e-9
 STAIR_SLOT = 6e-9
 # a single-LSB step must rise by more than a quarter of the band's mean LSB
 MIN_STEP_LSB = 0.25
+# a stair's two visits to one code must agree as closely as the Kvp run's repeated point, or the
+# stair measured a drift rather than the bank
+STAIR_REPEAT_TOLERANCE_HZ = REPEAT_TOLERANCE_HZ
+
+# a deck whose operating point fails can start with the bias in its zero-current state (ss, 1.71 V,
+# -40 C), so each deck takes its nodeset from the bias's own operating point and must hold at least
+# this fraction of that point's core current from its first instant to its first measurement
+MIN_BIAS_FRACTION = 0.5
+# the preamble's default, which the crossing bench replaces with its own
+GUESS_NODESET = ".nodeset v(xbias.vgn)=0.8 v(xbias.vgp)=0.45"
+DIODE = "@m.xvco.xcore.xmd.msky130_fd_pr__nfet_01v8[id]"
 
 # simulators a corner runs at once
 JOBS = int(os.environ.get("KORCLK_VCO_JOBS", "2"))
@@ -151,6 +163,26 @@ def palindrome(first, count=3):
     return up + up[-2::-1]
 
 
+def revisits(sequence, freqs):
+    """Each code that an up-and-down stair visits twice, with its second reading less its first."""
+    if len(sequence) != len(freqs):
+        raise ValueError("a stair needs one frequency a slot")
+    half = len(sequence) // 2
+    return [(sequence[k], freqs[-1 - k] - freqs[k]) for k in range(half)]
+
+
+def bias_running(t, current, reference, instants, fraction=MIN_BIAS_FRACTION):
+    """The first of `instants` at which the current is below `fraction` of `reference`, with the
+    current there, or None when the bias runs at every one."""
+    if not reference > 0:
+        raise ValueError("the bias's operating point gives no core current")
+    for instant in instants:
+        value = float(np.interp(instant, t, current))
+        if not value >= fraction * reference:
+            return instant, value
+    return None
+
+
 def code_means(sequence, freqs):
     """Codes of an up-and-down stair in rising order and the mean frequency of each."""
     if len(sequence) != len(freqs) or len(sequence) < 3 or len(sequence) % 2 == 0:
@@ -194,7 +226,8 @@ def bit_sources(schedule, vdd):
     return lines
 
 
-def preamble(header, netlist, title, band_sources, fine_sources, tports, vctl):
+def preamble(header, netlist, title, band_sources, fine_sources, tports, vctl,
+             nodeset=GUESS_NODESET):
     lines = [f"* korclk vco bench: {title}",
              f".include {header}",
              f".include {netlist}",
@@ -209,9 +242,9 @@ def preamble(header, netlist, title, band_sources, fine_sources, tports, vctl):
              "",
              "* bias and filter",
              "Xbias vana vmid ibv ibc vana 0 bias",
-             "* at ss and -40 C the operating point can leave the bias in its zero-current state,",
-             "* which its start-up leaves only after about 2 us",
-             ".nodeset v(xbias.vgn)=0.8 v(xbias.vgp)=0.45",
+             "* the bias's nodes from its own operating point, because at ss and -40 C the deck's",
+             "* can leave it in its zero-current state",
+             nodeset,
              "XMcp ibc ibc 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58",
              "Xlf vctl vmid vana 0 lf_prop",
              f"Vctl vctl 0 {vctl}",
@@ -242,17 +275,18 @@ def sweep_plan():
     return low, high, switch, high[1] + 0.1e-9
 
 
-def sweep_deck(header, netlist, vdd, bands, name):
+def sweep_deck(header, netlist, vdd, bands, name, nodeset=GUESS_NODESET):
     low, high, switch, stop = sweep_plan()
     band_sources = [f"Vb{bit} b{bit} 0 {vdd if (bands[0] >> bit) & 1 else 0.0}" for bit in range(4)]
     fine = [f"Vfine fine 0 {pwl([(switch, vdd)], 0.0)}"]
     lines = preamble(header, netlist, "bands at both fine ends", band_sources, fine,
-                     " ".join(["fine"] * N_THERM), "{vdd/2}")
-    lines += [".save v(outp) v(outn)", ".control", "set num_threads=1", "set wr_singlescale"]
+                     " ".join(["fine"] * N_THERM), "{vdd/2}", nodeset)
+    lines += [f".save v(outp) v(outn) {DIODE}", ".control", "set num_threads=1",
+              "set wr_singlescale"]
     for band in bands:
         lines += [f"alter vb{bit} dc = {vdd if (band >> bit) & 1 else 0.0}" for bit in range(4)]
         lines += [f"tran 1p {stop:.4e} 0 {STEP:.1e}",
-                  f"wrdata {name}_{band}.txt v(outp)-v(outn)", "destroy all"]
+                  f"wrdata {name}_{band}.txt v(outp)-v(outn) {DIODE}", "destroy all"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", low, high, stop
 
@@ -269,18 +303,18 @@ def band_lines(vdd, band):
     return [f"Vb{bit} b{bit} 0 {vdd if (band >> bit) & 1 else 0.0}" for bit in range(4)]
 
 
-def kvp_deck(header, netlist, vdd, band, code, name):
+def kvp_deck(header, netlist, vdd, band, code, name, nodeset=GUESS_NODESET):
     starts, vctl = kvp_plan(vdd)
     stop = starts[-1] + SEGMENT + 0.1e-9
     lines = preamble(header, netlist, f"Kvp, band {band}, code {code}", band_lines(vdd, band),
-                     bit_sources([(0.0, code)], vdd), " ".join(f"t{i}" for i in range(N_THERM)), vctl)
+                     bit_sources([(0.0, code)], vdd), " ".join(f"t{i}" for i in range(N_THERM)), vctl,
+                     nodeset)
     tail = "@m.xvco.xcore.xmt.msky130_fd_pr__nfet_01v8[id]"
-    diode = "@m.xvco.xcore.xmd.msky130_fd_pr__nfet_01v8[id]"
-    lines += [f".save v(outp) v(outn) v(ckp) v(ckn) v(ckdiv) i(vsup) {tail} {diode}",
+    lines += [f".save v(outp) v(outn) v(ckp) v(ckn) v(ckdiv) i(vsup) {tail} {DIODE}",
               ".control", "set num_threads=1", "set wr_singlescale",
               f"tran 1p {stop:.4e} 0 {STEP:.1e}",
               f"wrdata {name}.txt v(outp)-v(outn) v(outp)+v(outn) v(ckp) v(ckn) v(ckdiv) "
-              f"i(vsup) {tail} {diode}",
+              f"i(vsup) {tail} {DIODE}",
               "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", starts, stop
 
@@ -292,15 +326,15 @@ def stair_plan(sequence):
     return starts, windows, starts[-1] + STAIR_SLOT + 0.1e-9
 
 
-def stair_deck(header, netlist, vdd, band, sequence, name):
+def stair_deck(header, netlist, vdd, band, sequence, name, nodeset=GUESS_NODESET):
     starts, windows, stop = stair_plan(sequence)
     schedule = [(0.0, sequence[0])] + list(zip(starts[1:], sequence[1:]))
     lines = preamble(header, netlist, f"fine steps from code {sequence[0]}, band {band}",
                      band_lines(vdd, band), bit_sources(schedule, vdd),
-                     " ".join(f"t{i}" for i in range(N_THERM)), "{vdd/2}")
-    lines += [".save v(outp) v(outn)", ".control", "set num_threads=1", "set wr_singlescale",
-              f"tran 1p {stop:.4e} 0 {STEP:.1e}",
-              f"wrdata {name}.txt v(outp)-v(outn)", "quit", ".endc", ".end"]
+                     " ".join(f"t{i}" for i in range(N_THERM)), "{vdd/2}", nodeset)
+    lines += [f".save v(outp) v(outn) {DIODE}", ".control", "set num_threads=1",
+              "set wr_singlescale", f"tran 1p {stop:.4e} 0 {STEP:.1e}",
+              f"wrdata {name}.txt v(outp)-v(outn) {DIODE}", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", windows, stop
 
 
@@ -370,6 +404,39 @@ def run_decks(decks, workdir, parallel=JOBS):
 
 
 
+def bias_point(header, netlist, workdir):
+    """Nodeset from the operating point of the bias and filter alone, and the core's current
+    there."""
+    # crossing imports this module at its top, so it is imported here
+    from crossing import bias_deck, parse_bias, BIAS_NODES
+
+    diode = "@m.xmv.msky130_fd_pr__nfet_01v8[id]"
+    text = bias_deck(header, netlist)
+    if "\nquit\n" not in text:
+        raise RuntimeError("the crossing bench's bias deck has no quit to print before")
+    run_decks([("vco_bias", text.replace("\nquit\n", f"\nprint {diode}\nquit\n", 1))], workdir)
+    with open(os.path.join(workdir, "vco_bias.log")) as fh:
+        log = fh.read()
+    nodes = parse_bias(log)
+    match = re.search(r"^@m\.xmv\.msky130_fd_pr__nfet_01v8\[id\]\s*=\s*(\S+)", log, re.M)
+    if not match:
+        raise RuntimeError("the bias's operating point gave no core current (see vco_bias.log)")
+    nodeset = ".nodeset " + " ".join(f"v(xbias.{node})={nodes[node]:.5f}" for node in BIAS_NODES)
+    return nodeset, float(match.group(1))
+
+
+def check_bias(name, t, current, reference, instants):
+    """Fail when a deck's core current is not running at its first instant or at the start of
+    its measurement."""
+    stopped = bias_running(t, current, reference, instants)
+    if stopped:
+        instant, value = stopped
+        raise RuntimeError(f"{name}: the bias is not running at {instant * 1e9:.1f} ns "
+                           f"(ib_vco {value * 1e6:.1f} uA, under {MIN_BIAS_FRACTION} of the "
+                           f"{reference * 1e6:.1f} uA of its operating point); the deck did not "
+                           "start from the bias's operating point (see its log)")
+
+
 def clean(workdir):
     for name in os.listdir(workdir):
         if name.startswith("vco_") and name.endswith((".sp", ".log", ".txt", ".spice")):
@@ -392,6 +459,8 @@ def bench():
     header, netlist, workdir, vdd = environment()
     os.makedirs(workdir, exist_ok=True)
     clean(workdir)
+    nodeset, ib_point = bias_point(header, netlist, workdir)
+    print(f"# bias operating point: {nodeset}, ib_vco {ib_point * 1e6:.1f} uA")
 
     # every band at both fine ends
     # all 255 bits of a sweep share one source, so the units merge into one per side
@@ -403,12 +472,14 @@ def bench():
     decks = []
     for k, bands in enumerate(HALVES):
         text, low_window, high_window, stop = sweep_deck(header, sweep_netlist, vdd, bands,
-                                                         f"vco_sweep{k}")
+                                                         f"vco_sweep{k}", nodeset)
         decks.append((f"vco_sweep{k}", text))
     run_decks(decks, workdir)
     ends = []
     for band in range(16):
-        data = load(workdir, f"vco_sweep{band % 2}_{band}", 2, stop)
+        name = f"vco_sweep{band % 2}_{band}"
+        data = load(workdir, name, 3, stop)
+        check_bias(name, data[:, 0], data[:, 2], ib_point, (0.0, low_window[0]))
         ends.append(tuple(trap_corrected(frequency(data[:, 0], data[:, 1], *w), STEP)
                           for w in (low_window, high_window)))
     with open(os.path.join(workdir, "tuning.csv"), "w") as fh:
@@ -431,7 +502,8 @@ def bench():
     decks = []
     reduced = {"netlist": netlist, "dir": workdir}
     reduce_fine_bank(reduced, code, code - 1, "vco_kvp_bank.spice")
-    text, starts, kvp_stop = kvp_deck(header, reduced["netlist_run"], vdd, band, code, "vco_kvp")
+    text, starts, kvp_stop = kvp_deck(header, reduced["netlist_run"], vdd, band, code, "vco_kvp",
+                                      nodeset)
     decks.append(("vco_kvp", text))
     stairs = []
     for first in STAIR_CODES:
@@ -440,16 +512,24 @@ def bench():
         reduced = {"netlist": netlist, "dir": workdir}
         reduce_fine_bank(reduced, first, sequence[len(sequence) // 2] - 1, name + "_bank.spice")
         text, windows, stair_stop = stair_deck(header, reduced["netlist_run"], vdd, band, sequence,
-                                               name)
+                                               name, nodeset)
         decks.append((name, text))
         stairs.append((name, sequence, windows, stair_stop))
     run_decks(decks, workdir)
     data = load(workdir, "vco_kvp", 9, kvp_stop)
+    check_bias("vco_kvp", data[:, 0], data[:, 8], ib_point, (0.0, starts[0]))
     settled = settled_figures(data, starts, vdd)
-    stair_codes, stair_freqs = [], []
+    stair_codes, stair_freqs, rejected = [], [], []
     for name, sequence, windows, stair_stop in stairs:
-        data = load(workdir, name, 2, stair_stop)
-        codes, means = code_means(sequence, stair_frequencies(data[:, 0], data[:, 1], windows))
+        data = load(workdir, name, 3, stair_stop)
+        check_bias(name, data[:, 0], data[:, 2], ib_point, (0.0, windows[0][0]))
+        freqs = stair_frequencies(data[:, 0], data[:, 1], windows)
+        moved = [(c, d) for c, d in revisits(sequence, freqs) if abs(d) > STAIR_REPEAT_TOLERANCE_HZ]
+        if moved:
+            rejected.append(f"{name}: " + ", ".join(f"code {c} moved {d / 1e6:+.3f} MHz"
+                                                     for c, d in moved))
+            continue
+        codes, means = code_means(sequence, freqs)
         stair_codes += codes
         stair_freqs += means
     single = [b - a for (ca, a), (cb, b) in zip(zip(stair_codes, stair_freqs),
@@ -465,15 +545,20 @@ def bench():
     falling = average(data[:, 0], data[:, 1], ramp_start + ramp, ramp_start + 2 * ramp)
     cvctl = abs(rising - falling) / (2 * (2 * DV_KVP / ramp))
 
-    rising = monotonic(stair_codes, stair_freqs, MIN_STEP_LSB * lsb)
     figures = [
         ("cover_low_ghz", low[0] / 1e9, 4), ("cover_high_ghz", high[0] / 1e9, 4),
         ("overlap_min_pct", min(overlaps), 2),
         ("fine_lsb_mhz", lsb / 1e6, 4), ("fine_range_mhz", ranges[band] / 1e6, 2),
-        ("fine_range_min_mhz", min(ranges) / 1e6, 2),
-        ("fine_lsb_min_mhz", min(single) / 1e6, 4),
-        ("fine_lsb_max_mhz", max(single) / 1e6, 4),
-        ("fine_monotonic", 1 if rising else 0, 0),
+        ("fine_range_min_mhz", min(ranges) / 1e6, 2)]
+
+    # a rejected stair leaves the stairs' figures unprinted, so their rows fail
+    rising = None
+    if not rejected:
+        rising = monotonic(stair_codes, stair_freqs, MIN_STEP_LSB * lsb)
+        figures += [("fine_lsb_min_mhz", min(single) / 1e6, 4),
+                    ("fine_lsb_max_mhz", max(single) / 1e6, 4),
+                    ("fine_monotonic", 1 if rising else 0, 0)]
+    figures += [
         ("band_step_max_mhz", max(steps) / 1e6, 2),
         ("band_step_at_3g2_mhz", steps[min(band, 14)] / 1e6, 2),
         ("fine_over_step_min", min(ranges[b] / steps[min(b, 14)] for b in range(16)), 3),
@@ -491,7 +576,11 @@ def bench():
         print(f"{name} = {value:.{digits}f}")
 
     failures = []
-    if not rising:
+    if rejected:
+        failures.append("a stair's two visits to one code differ by more than "
+                        f"{STAIR_REPEAT_TOLERANCE_HZ / 1e6:.1f} MHz, so it measured a drift and not "
+                        f"the fine bank ({'; '.join(rejected)})")
+    elif not rising:
         text = ", ".join(f"{c}:{f / 1e9:.6f}" for c, f in zip(stair_codes, stair_freqs))
         failures.append(f"the fine bank is not monotonic: a step is below {MIN_STEP_LSB} of the "
                         f"{lsb / 1e6:.4f} MHz LSB (code:GHz {text})")

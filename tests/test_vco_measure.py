@@ -232,5 +232,52 @@ class Tuning(unittest.TestCase):
         self.assertEqual(len(lines), vco.N_THERM)
 
 
+class BiasStart(unittest.TestCase):
+    def test_revisits(self):
+        sequence = vco.palindrome(0)
+        freqs = [3.2e9, 3.2e9 + 0.2e6, 3.2e9 + 0.4e6, 3.2e9 + 0.25e6, 3.2e9 - 0.05e6]
+        moved = vco.revisits(sequence, freqs)
+        self.assertEqual([code for code, _ in moved], [0, 1])
+        self.assertTrue(np.allclose([d for _, d in moved], [-0.05e6, 0.05e6]))
+        with self.assertRaises(ValueError):
+            vco.revisits(sequence, freqs[:4])
+
+    def test_stair_of_a_growing_tank_is_caught(self):
+        # code 0 read 6.19 MHz lower at its second visit at ss, 1.71 V, -40 C (doc/crossings.md)
+        sequence = vco.palindrome(0)
+        freqs = [3.1917e9, 3.1869e9, 3.1843e9, 3.1845e9, 3.1855e9]
+        worst = max(abs(d) for _, d in vco.revisits(sequence, freqs))
+        self.assertGreater(worst, vco.STAIR_REPEAT_TOLERANCE_HZ)
+
+    def test_bias_running(self):
+        t = np.linspace(0.0, 100e-9, 1001)
+        running = np.full_like(t, 80e-6)
+        self.assertIsNone(vco.bias_running(t, running, 80e-6, (0.0, 81e-9)))
+        late = np.where(t < 72e-9, 1e-9, 80e-6)
+        instant, value = vco.bias_running(t, late, 80e-6, (0.0, 81e-9))
+        self.assertEqual(instant, 0.0)
+        self.assertLess(value, 1e-6)
+        self.assertIsNone(vco.bias_running(t, late, 80e-6, (81e-9,)))
+        self.assertIsNotNone(vco.bias_running(t, 0.45 * running, 80e-6, (0.0,)))
+        with self.assertRaises(ValueError):
+            vco.bias_running(t, running, 0.0, (0.0,))
+
+    def test_decks_take_the_given_nodeset(self):
+        nodeset = ".nodeset v(xbias.vgn)=0.71234 v(xbias.vgp)=0.31234"
+        text = vco.stair_deck("h.spice", "n.spice", 1.8, 3, vco.palindrome(0), "s", nodeset)[0]
+        self.assertIn(nodeset, text.splitlines())
+        self.assertNotIn(vco.GUESS_NODESET, text)
+        self.assertIn(f"wrdata s.txt v(outp)-v(outn) {vco.DIODE}", text)
+        text = vco.sweep_deck("h.spice", "n.spice", 1.8, [0, 2], "w", nodeset)[0]
+        self.assertIn(nodeset, text.splitlines())
+        self.assertIn(f"wrdata w_2.txt v(outp)-v(outn) {vco.DIODE}", text)
+        self.assertIn(nodeset, vco.kvp_deck("h.spice", "n.spice", 1.8, 3, 100, "k", nodeset)[0])
+
+    def test_preamble_keeps_a_bias_nodeset_line(self):
+        # the crossing bench replaces this line with its own
+        lines = vco.preamble("h.spice", "n.spice", "t", [], [], "fine", "0.9")
+        self.assertEqual(sum(ln.startswith(".nodeset v(xbias.") for ln in lines), 1)
+
+
 if __name__ == "__main__":
     unittest.main()

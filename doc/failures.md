@@ -514,6 +514,30 @@ Each entry gives the change or symptom, its cause, the fix and the run that show
   --corner ss_hot --at ndiv=32` on copies before and after. Not kept: the bandwidth lost at the
   extremes has to come back through loop gain first, and Icp (R + Rmid) is already 4.79 V at
   ff_cold.
+- At the four ss, 1.71 V, -40 C crossings the pump's held zero-charge skew is +5.75 to +51.4 ps and
+  on the filter it has no zero within +-20 ps (doc/crossings.md). Cause: the up switches are lvt
+  NMOS with their source on out and their body on vssa. With 0.855 V of body bias and 0.855 V of
+  gate drive one 4/0.15 um unit saturates near 30 uA at ss, -40 C (64 uA at tt) but must carry 44
+  to 59 uA, so the switch, not the PMOS source, sets the up current; tp rises until the source goes
+  linear and the replica loop drives vbp down (a DC sweep of one unit). Four attempts on a copy,
+  each run with `signoff sim signoff/korclk.toml pump --corner tt,ss_hot,ff_cold -j 1` and the pump
+  bench at ss_cold_hh and ss_cold_ll on a copy of the configuration with those corners
+  (held / filter skew in ps):
+  1. The up switch's body on out and the replica's on x, in deep n-well: the crossings drop to
+     +5.10 / +12.41 and +6.81 / +14.28, but the gate-body capacitance couples onto out and the
+     filter zero sits 6 ps off the held one (tt +2.237 / +8.284).
+  2. The bodies on tp (xp for the replica): the switch drop at ss_cold_ll falls from 0.70 V to
+     56 mV and the crossings come to -1.51 / -4.08 and -1.02 / -4.64, but the held skew moves by
+     -1.1 to -3.1 ps at the sign-off corners (tt -2.553, ss_hot -3.773).
+  3. As 2, with the PFD's down driver at 0.885 of the up driver (was 0.912): tt -0.51, ss_hot
+     -1.648, ff_cold +1.552, ss_cold_hh +1.663, ss_cold_ll +2.169 held, every filter zero found.
+     The spread over the five corners stays 3.2 to 3.8 ps, so no uniform trim fits +-1 ps.
+  4. As 3 with the dummy switches at 10 um: the held skew did not move (ss_hot -1.724, ff_cold
+     +1.446) and the filter zero moved +2.6 to +4.6 ps.
+  None kept. The body tie fixes the headroom, Icp is unchanged (529.5 uA at ss_cold_ll), and the
+  residual runs negative hot and positive cold, so the next attempt needs a correction that differs
+  between hot and cold. The tie also needs a deep n-well around the up switches, whose capacitance
+  lands on tp.
 - Poly-resistor tails in the replica amplifier moved the zero-charge skew by 59 ps (25 mV offset
   between idle and out). Fix: back to ib-mirrored MOS tails.
 - dfrtp_2 flops, or dfrbp_1 with Q_N, made the skew worse (+35 / -120 ps). Kept dfrtp_1.
@@ -668,8 +692,18 @@ Each entry gives the change or symptom, its cause, the fix and the run that show
   tank was silent for 70 ns and its swing grew across the stair's slots; code 253's two visits read
   3.2555 and 3.2466 GHz (rerun on 06377da at that crossing). With the bias's new start-up device
   (901f68f) no crossing deck needs that start-up and every stair passes, steps 0.2064 to 0.2480 MHz
-  at the four slow, cold crossings. The vco bench still takes a fixed guess for the bias and does not
-  check that it runs (pending vco_bench_start).
+  at the four slow, cold crossings. - The VCO bench gave the bias a fixed nodeset (vgn 0.8 V, vgp 0.45 V) and never checked that it
+  ran. On 1962bbf at ss, 1.71 V, -40 C, two band-sweep decks failed to converge (singular matrix at
+  xvco.xbuf.xp) and ran about 810 s each, and the stair deck above started with the bias at zero
+  current. Fix: the bench first runs the crossing bench's bias deck (the bias with its filter alone)
+  and takes every deck's nodeset from its five inner nodes. It stops when the core's mirror current
+  is below half its operating-point value at a deck's first instant or at the start of its
+  measurement, and it rejects a stair whose two visits to one code differ by more than 0.1 MHz, the
+  Kvp repeat tolerance, leaving the stair figures unprinted. Every figure and `tuning.csv` at tt and
+  ss_hot are unchanged (`signoff sim ... vco --corner tt`, `--corner ss_hot`, before and after); at
+  ss, 1.71 V, -40 C with resistors low and capacitors high the stairs pass with visits within 0.028
+  MHz. The stop on a dead bias has fired only in unit tests, because no current deck starts with it
+  off.
 - The crossing bench stopped at its 5 minutes at ss, 1.71 V, -40 C with resistors and capacitors low
   (signoff/crossings.toml, ss_cold_rclow). Cause: band 0's deck failed its gmin and source stepping
   under signoff's start-up file (`ngbehavior=hsa`), and ngspice's transient operating point then ran

@@ -201,7 +201,7 @@ failing item is on the pending list, which is not a sign-off.
 | `make bias-start` | the bias block's start-up from a 20 ns supply ramp and from an en step at tt, ss_hot, ff_cold and the eight crossings, with the settled currents and the start-up device's current. It fails when a run fails or the bias does not start within 2 us. About 8 CPU-seconds |
 | `make block-power` | each analog block's supply current on its own supply in lock at 3.2 and 3.3 GHz, at `CORNER` (tt by default), beside the loop bench's total. About 4.5 CPU-minutes a corner |
 | `python3 benches/area.py` | the area estimate of every analog block from the cell netlists, calibrated on the drawn prescaler23 |
-| `signoff run signoff/korclk.toml --release` | the release run, which adds the planted fault inverted_detector_sense (the sign bench on a copy with the detector's inputs swapped, about 35 CPU-minutes) to the faults of every run |
+| `signoff run signoff/korclk.toml --release` | the release run, which adds two planted faults to those of every run: inverted_detector_sense (the sign bench on a copy with the detector's inputs swapped, about 35 CPU-minutes) and port_gating_removed (the model bench at every corner and ratio on a copy without the ref_lost gating of lock and mon_flag) |
 
 ## Loop runs
 

@@ -481,7 +481,7 @@ every corner, unless a row names the logic bench.
 | figure | specification | every corner and ratio | unit |
 |---|---|---|---|
 | largest count error of a locked loop (monitor_count) | <= 2 | 1 | counts |
-| time from a +0.5 % or -0.5 % offset or a missing reference to the flag (monitor_flag) | <= 1 | 0.6249 | windows of 8192 reference cycles |
+| time from a +0.5 % or -0.5 % offset, a missing reference or a power-up without one to the flag (monitor_flag) | <= 1 | 0.6249 | windows of 8192 reference cycles |
 | flags raised on a locked loop (monitor_false_flags) | 0 | 0 | |
 | flag and lock low after the reference stops | | 0.1791 to 0.1906 | µs |
 | relock after a 1 ms outage, from the reference's return | | 38.215 | µs |

@@ -34,8 +34,9 @@ class BenchTimes(unittest.TestCase):
     def test_budget_marks(self):
         self.assertEqual(bench_times.over("loop", 66 * 60), "  over")
         self.assertEqual(bench_times.over("loop", 64 * 60), "")
-        self.assertEqual(bench_times.over("flow", 1.0), "  over")
-        self.assertEqual(bench_times.budget_text("flow"), "none")
+        self.assertEqual(bench_times.over("flow", 15 * 60), "")
+        self.assertEqual(bench_times.over("extra", 1.0), "  over")
+        self.assertEqual(bench_times.budget_text("extra"), "none")
 
     def test_garbled_fails(self):
         with tempfile.TemporaryDirectory() as root:

@@ -149,8 +149,9 @@ The largest band step is taken over all bands. At 3.2 GHz the step is 36.37 MHz 
 configurations. It took 61 minutes (3645 s) on this 8-core machine with nothing else running. The
 table gives its time per bench as it printed them, against each bench's budget. The runs include the
 faults' reruns of the model, pump and logic benches. The crossing bench adds the two runs of
-`signoff/crossings.toml`, and pre is the bench of `signoff/prescaler.toml`, whose budget is the
-project's own. The flow bench has no budget yet.
+`signoff/crossings.toml`, and pre is the bench of `signoff/prescaler.toml`. The plan's budgets
+cover the other benches and add up to 178 minutes. The pre and flow budgets are the project's own,
+and they bring the sum to 206 minutes, above the 180-minute aim.
 
 | bench | runs | wall, summed (min) | longest run (min) | budget (min) | CPU (min) |
 |---|---|---|---|---|---|
@@ -159,14 +160,14 @@ project's own. The flow bench has no budget yet.
 | model | 12 | 32.7 | 3.2 | 30 | 32.7 |
 | spe | 90 | 18.0 | 0.4 | 20 | 17.2 |
 | pump | 6 | 8.7 | 1.6 | 8 | 16.1 |
-| flow | 1 | 10.2 | 10.2 | none | 15.7 |
+| flow | 1 | 10.2 | 10.2 | 16 | 15.7 |
 | div | 3 | 8.5 | 3.1 | 14 | 12.1 |
 | pre | 3 | 11.5 | 4.2 | 12 | 11.7 |
 | spur | 3 | 9.2 | 3.3 | 8 | 10.7 |
 | vco | 3 | 7.6 | 2.6 | 12 | 9.4 |
 | crossing | 4 | 3.8 | 2.1 | 5 | 4.8 |
 | logic | 2 | 0.8 | 0.4 | 1 | 0.8 |
-| all |  |  |  | 190 | 309.5 |
+| all |  |  |  | 206 | 309.5 |
 
 The CPU time is over the 180-minute aim and is listed in `signoff/pending` (ci_cpu_budget). The two
 release-only faults are not in it.

@@ -1,18 +1,19 @@
 Design review
 =============
 
-The plan was reviewed by reviewers who had no part in it: once before any circuit existed (DR-1
-to DR-9), once as a list of four failing cases against the revised plan (cases 1 to 4), on the
-first closed loop and on the plan revised after it (R-1 to R-13), on the corners work (R-14 to
-R-25), on the repair plan's parts (R-26 to R-30) and on the warm-up (R-31, R-32). Each finding
-below is given with its failing case, its severity, the fix or the reason for none, and the test or
-run that covers it with its figure and state. A figure names the run that made it. States are met
+The plan and the design were reviewed before any circuit existed (DR-1 to DR-9), as a list of four
+failing cases against the revised plan (cases 1 to 4), on the first closed loop and on the plan
+revised after it (R-1 to R-13), on the corners work (R-14 to R-25), on the repair plan's parts (R-26
+to R-30) and on the warm-up (R-31, R-32). Each finding below is given with its failing case, its
+severity, the fix or the reason for none, and the test or run that covers it with its figure and
+state. A figure names the run that made it. Many figures are historical, from the run recorded
+when the finding was closed, and the present figures are in the README's results. States are met
 (the test runs in CI and passes), open (it runs and misses, and is listed in ``signoff/pending``)
 and not built (listed in ``signoff/pending``). ``signoff sim ... BENCH`` stands for ``signoff sim
 signoff/korclk.toml BENCH --corner C`` at the corners named.
 
-Severity: high means the product misses a binding row or the loop fails to lock; medium means a
-figure is wrong or untested; low means a budget or a test is weaker than it should be.
+Severity is high when the product misses a binding row or the loop fails to lock, medium when a
+figure is wrong or untested, and low when a budget or a test is weaker than it should be.
 
 Plan review
 -----------
@@ -33,18 +34,18 @@ Plan review
      - high
      - The -3 dB point is budgeted: fc near 2.25 MHz, Kvp within 15 %, Icp R within 10 % by a V/R
        pump current, Icp x 0.94 at divide by 33.
-     - ``model.bandwidth_mhz`` and ``model.peaking_db`` at every corner and both ratios: 2.71 to 3.01 MHz and 0.30 to 0.39 dB. Each model run also runs the budget's extremes (Kvp and Icp R at +15/+10 % and -15/-10 % of that corner's values): 3.41 to 4.00 MHz high and 2.06 to 2.22 MHz low (``.ci/run`` on a clean clone). The proportional path's resistance includes vmid's source resistance (2.16 to 2.90 kOhm), which carries the pump's current too; R is 7.5 kOhm so that the sum is the budgeted 10 kOhm. Met.
+     - ``model.bandwidth_mhz`` and ``model.peaking_db`` at every corner and both ratios in ``.ci/run`` on a clean clone of febcbc4: 2.71 to 3.01 MHz and 0.30 to 0.39 dB. Each model run also runs the budget's extremes (Kvp and Icp R at +15/+10 % and -15/-10 % of that corner's values), which gave 3.41 to 4.00 MHz high and 2.06 to 2.22 MHz low in the same run. The proportional path's resistance includes vmid's source resistance (2.16 to 2.90 kOhm), which carries the pump's current too; R is 7.5 kOhm so that the sum is the budgeted 10 kOhm. Met.
    * - DR-2
      - The fine range was too short for a 30 % band overlap at the corners.
      - high
      - 255 thermometer units and one dither unit, LSB 0.25 MHz within 15 %, fine range at least 1.3
        band steps.
-     - ``vco`` bench at every corner: overlap 98.1 / 71.1 / 138.2 %, fine LSB 0.242 / 0.236 / 0.258 MHz, fine range at least 1.69 band steps (tt / ss_hot / ff_cold). Met.
+     - ``vco`` bench at every corner: overlap 98.1 / 71.1 / 138.2 %, fine LSB 0.242 / 0.236 / 0.258 MHz, fine range at least 1.69 band steps (tt / ss_hot / ff_cold, ``.ci/run`` on a clean clone of 355ff46). Met.
    * - DR-3
      - The DSM jitter term was too small: a first-order DSM at 50 MHz leaves LSB T / sqrt(12).
      - medium
      - LSB 0.25 MHz, budget recomputed to 0.84 ps rss.
-     - ``model.jitter_rms_ps`` with its terms by source: DSM term 0.38 to 0.42 ps, total 0.61 to 0.93 ps (estimates). A model run with the DSM as the only noise source gives 0.37 to 0.49 ps, within about 15 % of the budget term. Met.
+     - ``model.jitter_rms_ps`` with its terms by source: DSM term 0.38 to 0.42 ps, total 0.61 to 0.93 ps (estimates, model bench at every corner and ratio in ``.ci/run`` on a clean clone of 355ff46). Each model run also runs the model with the DSM as the only noise source (``model.dr3_dsm_jitter_ps``), which gives 0.37 to 0.49 ps, within about 15 % of the budget term. Met.
    * - DR-4
      - The band search could end on a band whose fine range does not hold the target.
      - high
@@ -67,19 +68,19 @@ Plan review
      - The monitor flags every fresh lock for about 90 us.
      - medium
      - Sub-counts restart at lock's rising edge and partial sums of five or more are judged.
-     - Model: no cycle with mon_flag high while lock is high through start-up and the 32, 33, 32 rate writes. A 0.5 % offset one cycle after lock is flagged at 0.625 windows, because lock is declared only on a count of two windows or more within 1, so a slipping loop is not declared again and the monitor is not restarted (``model.monitor_flag_windows``, ``monitor_false_flags`` at every corner and ratio). Met.
+     - Model: no cycle with mon_flag high while lock is high through start-up and the 32, 33, 32 rate writes. A 0.5 % offset one cycle after lock is flagged at 0.625 windows, because lock is declared only on a count of two windows or more within 1, so a slipping loop is not declared again and the monitor is not restarted (``model.monitor_flag_windows``, ``monitor_false_flags`` at every corner and ratio, ``.ci/run`` on a clean clone of 355ff46). Met.
    * - DR-8
      - The 5 ps settling window was smaller than the offsets the plan allows.
      - medium
      - Settling is judged against the settled value, the preset is this corner's locked code, and
        the pump skew budget is 1 ps.
-     - Settling judged against the settled value; pump zero-charge skew +0.038 / -0.122 / +0.889 ps (``pump`` bench, row pump_skew) and the detector within 1.16 ps of it (row detector_balance). Met. The settling row is open: the settling run, with transistor bias, PFD, pump, filter and detector around the fitted VCO and divider, takes 15 / 76, 52 / 51 and 132 / 17 cycles at tt, ss_hot and ff_cold, divide by 32 / 33, because the error drifts by 5 to 10 ps after the fast part (``.ci/run`` on a clean clone; pending korclk:spec:settling).
+     - Settling judged against the settled value; pump zero-charge skew +0.038 / -0.122 / +0.889 ps (``pump`` bench, row pump_skew) and the detector within 1.16 ps of it (row detector_balance), both at tt / ss_hot / ff_cold in ``.ci/run`` on a clean clone of 355ff46. Met. The settling row is open: the settling run, with transistor bias, PFD, pump, filter and detector around the fitted VCO and divider, takes 15 / 76, 52 / 51 and 132 / 17 cycles at tt, ss_hot and ff_cold, divide by 32 / 33, because the error drifts by 5 to 10 ps after the fast part (``.ci/run`` on a clean clone of febcbc4; pending korclk:spec:settling).
    * - DR-9
      - One retiming flop samples a five-stage ripple, which crosses a whole VCO period somewhere in
        2.8 to 3.6 GHz.
      - high
      - Cascade retiming with at least 50 ps margin at every step.
-     - ``div`` bench, a chirp over 2.75 to 3.65 GHz with every period checked: counts right from 2.757 GHz or lower to 3.638 GHz or higher at every corner (both figures are the chirp's ends, so bounds), smallest retiming margin 149.6 ps at ss_hot. Met.
+     - ``div`` bench, a chirp over 2.75 to 3.65 GHz with every period checked: counts right from 2.757 GHz or lower to 3.638 GHz or higher at every corner (both figures are the chirp's ends, so bounds), smallest retiming margin 149.6 ps at ss_hot (``.ci/run`` on a clean clone of 355ff46). Met.
 
 Cases against the revised plan
 ------------------------------
@@ -138,12 +139,12 @@ Review of the first closed loop and of the revised plan
      - high
      - Warm-up past the bias start-up, preset from the divider period in the same deck, and a strict
        locked test.
-     - The loop bench prints code_drift_lsb, early_share_pct and settled_error_ps and exits non-zero when unlocked. The preset now comes from a closed-loop warm-up in the same deck. The whole transistor loop at tt, divide by 32, failed the test at first (drift 0.19 LSB, 100 % early, settled error 1.4 ps, with R at 10 kOhm). ``make lock`` on a clean clone of f37c828 passes it: drift 0.023 LSB, 56 % early, settled error -0.088 ps, settling 13 cycles. Met.
+     - The loop bench prints code_drift_lsb, early_share_pct and settled_error_ps and exits non-zero when unlocked. The preset now comes from a closed-loop warm-up in the same deck. The whole transistor loop at tt, divide by 32, failed the test at first (drift 0.19 LSB, 100 % early, settled error 1.4 ps, with R at 10 kOhm, ``KORCLK_FULL_LOOP=tt signoff sim ... loop --corner tt --at ndiv=32``). ``make lock`` on a clean clone of f37c828 passes it: drift 0.023 LSB, 56 % early, settled error -0.088 ps, settling 13 cycles. Met.
    * - R-2
      - The VCO bench measured a settling oscillator (Kvp 104 to 110 MHz/V by step order).
      - medium
      - Warm-up of 30 ns, vctl down, up, down with the drift removed, real bias block.
-     - ``vco`` bench: 80 ns warm-up, real bias block, vctl stepped vmid, down, up, down, vmid with the drift removed; the vmid repeat is 0.002 MHz at ss_hot and 0.043 MHz at ff_cold (limit 0.1). Fine-bank monotonicity checked at each corner. vmid repeat 0.017 / 0.002 / 0.043 MHz and single-LSB steps 0.230 to 0.262 MHz (tt / ss_hot / ff_cold, ``signoff sim ... vco``). Met.
+     - ``vco`` bench: 80 ns warm-up, real bias block, vctl stepped vmid, down, up, down, vmid with the drift removed, and a limit of 0.1 MHz on the vmid repeat. The bench tests the fine bank's monotonicity at each corner. vmid repeat 0.017 / 0.002 / 0.043 MHz and single-LSB steps 0.230 to 0.262 MHz (tt / ss_hot / ff_cold, ``signoff sim ... vco``). Met.
    * - R-3
      - Ideal sources stood between blocks: the reference, the fine bank's bits, an unloaded early,
        a sine-driven divider.
@@ -156,19 +157,19 @@ Review of the first closed loop and of the revised plan
      - medium
      - Longest runs first, split sweeps, the two-run fallback where a corner's loop takes over 30
        minutes.
-     - ``make test`` prints wall and CPU time per bench. The two-run fallback serves every corner in CI. The whole run on a clean clone took 46 minutes on 8 cores and 239 CPU-minutes (loop 108, model with its fault 36, sign 27, spe 20, div 15). Open (pending ci_cpu_budget).
+     - ``make test`` prints wall and CPU time per bench. The two-run fallback serves every corner in CI. The whole run on a clean clone of febcbc4 took 46 minutes on 8 cores and 239 CPU-minutes (loop 108, model with its fault 36, sign 27, spe 20, div 15). Open (pending ci_cpu_budget).
    * - R-5
      - The planned detector balanced at +32.5 ps.
      - high
      - Symmetric arbiter (built in the first loop).
-     - ``pump`` bench at every corner prints the detector's bracket: -0.26 to 0 ps, -0.26 to 0 ps, -0.27 to 0 ps (tt / ss_hot / ff_cold). Met.
+     - ``pump`` bench at every corner prints the detector's bracket: -0.26 to 0 ps, -0.26 to 0 ps, -0.27 to 0 ps (tt / ss_hot / ff_cold, ``signoff sim ... pump``). Met.
    * - R-6
      - The integral RTL hid unknowns, had a half-cycle path with negative slack and paired the reset
        value with a real decision.
      - medium
      - Unknowns propagate, decisions registered in clk_log, updates armed after the first clk_log
        edge.
-     - integral_tb: updates armed after reset at both clk_log phases, and an unknown decision or hold reaches the code; reset_tb: no unknown output in 30135 samples across resets. Met. The half-cycle path's slack waits for the flow (pending setup_slack).
+     - integral_tb: updates armed after reset at both clk_log phases, and an unknown decision or hold reaches the code; reset_tb: no unknown output in 30135 samples across resets (``make rtl-test``). Met. The half-cycle path's slack waits for the flow (pending setup_slack).
    * - R-7
      - Corner figures of the pump and detector came from hand-made deck copies.
      - medium
@@ -191,7 +192,7 @@ Review of the first closed loop and of the revised plan
        budget.
      - medium
      - Ki halved every 8 to 16 logic cycles, budgeted at 1.5 us.
-     - Gear shift one step every 12 logic cycles; the code's offset at the last gear step is 0.000 LSB (divide by 32) and -0.039 LSB (33) in the model; lock 37.3 us. Met.
+     - Gear shift one step every 12 logic cycles; the code's offset at the last gear step is 0.000 LSB (divide by 32) and -0.039 LSB (33) in the model. Lock came at 37.3 us at every corner and ratio (model bench, ``.ci/run`` on a clean clone of 355ff46). Met.
    * - R-11
      - lock can pulse high for 10 to 30 ns when the reference returns.
      - medium
@@ -202,7 +203,7 @@ Review of the first closed loop and of the revised plan
      - medium
      - Its own test: every divider period counts right and an imposed offset of either sign gets a
        correction of the right sign.
-     - Project row ten_cycle_loop: every divider period counts the ratio, and the reference moved 30 ps early and late for three cycles each gets pump charge and a code step of the right sign. 0 faults at tt, divide by 33, and at ff_cold at both ratios (tt, divide by 33: code steps of the right sign, every count 33). 1 fault at tt, divide by 32, and at ss_hot at both ratios, where the warm-up passes its own test unlocked (+156 and +109 ps at ss_hot; every decision early at tt), so one segment's code step has the wrong sign (``.ci/run`` on a clean clone). Open (pending korclk:spec:ten_cycle_loop).
+     - Project row ten_cycle_loop: every divider period counts the ratio, and the reference moved 30 ps early and late for three cycles each gets pump charge and a code step of the right sign. 0 faults at tt, divide by 33, and at ff_cold at both ratios (tt, divide by 33: code steps of the right sign, every count 33). 1 fault at tt, divide by 32, and at ss_hot at both ratios, where the warm-up passes its own test unlocked (+156 and +109 ps at ss_hot; every decision early at tt), so one segment's code step has the wrong sign (``.ci/run`` on a clean clone of febcbc4). Open (pending korclk:spec:ten_cycle_loop).
    * - R-13
      - Re-measuring every block in every model run breaks the CPU cap.
      - medium
@@ -212,9 +213,9 @@ Review of the first closed loop and of the revised plan
 Review of the corners work
 --------------------------
 
-The third review read the logic, the model and the corners as they stood, with a clean-clone
+This review read the logic, the model and the corners as they stood, with a clean-clone
 ``signoff run`` (SIGNOFF OPEN, 38 minutes, 206 CPU-minutes), and reran one pump bench with the
-loop's reference load. A second reader then worked R-22 to R-25 through the plan revised for R-14
+loop's reference load. A second reviewer then worked R-22 to R-25 through the plan revised for R-14
 to R-21. Figures below are from ``.ci/run`` on a clean clone unless the row names another run.
 
 .. list-table::
@@ -236,23 +237,24 @@ to R-21. Figures below are from ``.ci/run`` on a clean clone unless the row name
      - ``loop.detector_gap_ps`` from the settling run at every corner and ratio, project row
        detector_gap (at most 5 ps). The equal drivers took the pump's share in lock from -2.6 uA to
        -0.7 uA; the rest was the pump's own offset when its output moves (-13 ps of Icp on the
-       loop filter, -0.05 ps held). A 15 um dummy switch on out for each side, driven by its own
-       inverter, and the down driver at 0.912 took it away: pump bench on the filter -0.16 / -1.08
-       / +0.55 ps (tt / ss_hot / ff_cold, new row pump_filter_skew), and in the loop 0.007 / 0.587
+       loop filter, -0.05 ps held, from the pump bench's deck run in ngspice at tt outside signoff).
+       A 15 um dummy switch on out for each side, driven by its own inverter, and the down driver
+       at 0.912 took it away: pump bench on the filter -0.16 / -1.08 / +0.55 ps (tt / ss_hot /
+       ff_cold, ``signoff sim ... pump``, new row pump_filter_skew), and in the loop 0.007 / 0.587
        ps at tt, 0.791 at ss_hot, divide by 32, and 0.347 at ff_cold, divide by 33 (clean-clone
        run of 259f282). On 6633bee every run has a figure: 0.039 / 0.561 ps at tt, 0.823 / 1.223
        at ss_hot, 0.920 / 0.311 at ff_cold, divide by 32 / 33 (``signoff sim ... loop`` at each
        corner and ratio), the same in the clean-clone runs of 5de1fdf and df3081c. The two drivers'
        10-90 % rise times on transistors, over the ten-cycle run, lie 0.94 to 1.13 % apart at every
-       corner and ratio (clean-clone run of df3081c) (76 ps at tt, 97 ps at ss_hot, 64 ps at ff_cold; project row detector_edges, at
-       most 20 %). Met.
+       corner and ratio in the clean-clone run of df3081c (76 ps at tt, 97 ps at ss_hot and 64 ps
+       at ff_cold, project row detector_edges, at most 20 %). Met.
    * - R-15
      - The pump, spe and spur benches drove the detectors from equal buf_1 cells into light
        loads, a drive the loop does not have.
      - medium
      - Each bench drives ref and div through a kit buf_1 and a ``det_driver``, as the loop does.
      - ``pump``, ``spe`` and ``spur`` decks hold the same ``det_driver`` cells and routes as
-       ``korclk_analog``; pump_skew +0.039 / -0.133 / +0.960 ps and detector_balance 0.30 / 0.14 / 1.23 ps (tt / ss_hot / ff_cold). Met.
+       ``korclk_analog``; pump_skew +0.039 / -0.133 / +0.960 ps and detector_balance 0.30 / 0.14 / 1.23 ps (tt / ss_hot / ff_cold, ``signoff sim ... pump`` before R-14's dummy switches). Met.
    * - R-16
      - The settling run was integrated at a 50 ps largest step, so its phase error was an
        interpolation and its 5 to 10 ps drift was one sample moving.
@@ -337,7 +339,7 @@ to R-21. Figures below are from ``.ci/run`` on a clean clone unless the row name
        each.
      - medium
      - The settling run continues the warm-up's deck instead of rerunning 1000 ns, the fitted warm-up is 1000 ns, the model's DR-4 subset has 4 points; the ruler over the pump's pulses and the longer, balanced transistor warm-up (560 ns) cost more than that saved.
-     - ``make test`` prints CPU per bench against the plan's budget: 268 CPU-minutes and 83 minutes on 8 cores in the clean-clone run, loop 110, model 40, sign 39 (README, Run time). A 20 ps ruler over the pump's pulses cut the fitted settling run from 12.9 to 14.9 minutes to 9.0 to 9.6 at the six loop runs, with settling within a cycle, but moved ``make lock``'s warm-up start by 0.05 LSB and left it unlocked, so it was taken back (doc/failures.md). Clean-clone run of df3081c with nothing else running: 43 minutes, 272 CPU-minutes. Open (pending ci_cpu_budget).
+     - ``make test`` prints CPU per bench against the plan's budget: 268 CPU-minutes and 83 minutes on 8 cores in the clean-clone run, loop 110, model 40, sign 39. A 20 ps ruler over the pump's pulses cut the fitted settling run from 12.9 to 14.9 minutes to 9.0 to 9.6 at the six loop runs, with settling within a cycle, but moved ``make lock``'s warm-up start by 0.05 LSB and left it unlocked, so it was taken back (doc/failures.md). Clean-clone run of df3081c with nothing else running: 43 minutes, 272 CPU-minutes. Open (pending ci_cpu_budget).
    * - R-25
      - A slow reference near the watchdog's limit (12.6 MHz) set and cleared ref_lost without end,
        and below it ref_lost stayed set with cal_fail low.
@@ -352,7 +354,7 @@ to R-21. Figures below are from ``.ci/run`` on a clean clone unless the row name
 Review of the repair plan's parts
 ---------------------------------
 
-A fourth reader worked the repairs for R-14 to R-25 through the tree as it stood, part by part,
+One reviewer worked the repairs for R-14 to R-25 through the tree as it stood, part by part,
 looking for a part that would fail CI on its own or describe another loop than the design's.
 
 .. list-table::
@@ -372,7 +374,7 @@ looking for a part that would fail CI on its own or describe another loop than t
        driver at 0.912 of the up driver (R-14).
      - ``pump`` bench on the loop's ``det_driver`` cells: pump_skew -0.521 / -0.650 / +0.533 ps,
        detector_balance 0.521 / 0.650 / 0.800 ps, pump_filter_skew -0.158 / -1.081 / +0.549 ps
-       (tt / ss_hot / ff_cold, ``.ci/run`` on a clean clone, 2026-12-23). Met.
+       (tt / ss_hot / ff_cold, ``.ci/run`` on a clean clone of 2ce2061, 2026-12-23). Met.
    * - R-27
      - A warm-up that fails its balance test would stop the loop and sign benches, so that
        integral_sign and the ten-cycle run's power lose their figures.
@@ -381,15 +383,15 @@ looking for a part that would fail CI on its own or describe another loop than t
        every run after it still goes on; only a warm-up that does not lock at all stops the run.
      - Row warm_up_balance at every corner and ratio: 0 at divide by 32, 1 at divide by 33 at each
        corner (the ten-cycle run's warm-up), while power (14.38 mW at tt, divide by 33) and
-       integral_sign (131.25 %) keep their figures. Open (pending korclk:spec:warm_up_balance).
+       integral_sign (131.25 %) keep their figures (``.ci/run`` on a clean clone of 2ce2061). Open (pending korclk:spec:warm_up_balance).
    * - R-28
      - Planted patches stop applying when the code they edit changes.
      - medium
      - tests/faults/pfd_equal_drivers.patch was rewritten against the new PFD drivers in the
        change that moved them; lock_without_count.patch still applies to the new lock_detect,
        whose loss rule it edits, and still fails the logic bench.
-     - The faults check at every landing: 3 of 3 faults caught in ``.ci/run`` on a clean clone.
-       Met.
+     - The faults run in every ``signoff run``: 3 of 3 faults caught in ``.ci/run`` on a clean
+       clone of 2ce2061. Met.
    * - R-29
      - A row's ``at`` cannot reach the two crossings with passives against the transistors.
      - medium
@@ -439,7 +441,8 @@ detector inputs, and with gentler warm-up gears.
        (phase error within 0.3 ps, hunting at most 0.09 LSB, within 0.25 LSB of the open-loop
        count); the ten-cycle run's transistor warm-up is balanced at divide by 32 and ends off
        balance at divide by 33 at each corner, 1.5 to 2.6 LSB from its start and still walking
-       (row warm_up_balance, ``.ci/run`` on a clean clone of the recovered tree, 2026-12-23).
+       (row warm_up_balance, ``.ci/run`` on a clean clone of 2ce2061, the tree recovered as 06377da,
+       2026-12-23).
        ``make lock`` on a clean clone of f37c828: the whole transistor loop at tt, divide by 32,
        locked by the strict test (13 cycles, drift 0.023 LSB, 56 % early, -0.088 ps, detector gap
        1.881 ps, its warm-up balanced) and ended with status 0 after 83 minutes on a shared

@@ -141,7 +141,7 @@ where it took 11, against the model's 14, which is the ruler's spread of one cyc
 | detector balance under mismatch, worst bracket edge (ps) | <= 10 | | 20.52 (ss_hot, sample 14, worst of the three corners) | | `spe` (pending) |
 
 The largest band step is taken over all bands. At 3.2 GHz the step is 36.37 MHz at ss_hot
-(`doc/crossings.md`).
+(`band_step_at_3g2_mhz` of the same run's `vco` bench).
 
 ### Run time
 
@@ -201,10 +201,10 @@ failing item is on the pending list, which is not a sign-off.
 | `make unit-test` | the Python tests of every measurement |
 | `make model-sweep` | the model's VCO table shifted -35 to +35 MHz in 1 MHz steps at both ratios |
 | `make pre-sweep` | the `pre` bench at every corner with divide by 32 beside the row's divide by 33 |
-| `make bias-start` | the bias block's start-up from a 20 ns supply ramp and from an en step at tt, ss_hot, ff_cold and the eight crossings, with the settled currents and the start-up device's current. It fails when a run fails or the bias does not start within 2 us. About 8 CPU-seconds |
-| `make block-power` | each analog block's supply current on its own supply in lock at 3.2 and 3.3 GHz, at `CORNER` (tt by default), beside the loop bench's total. About 4.5 CPU-minutes a corner |
+| `make bias-start` | the bias block's start-up from a 20 ns supply ramp and from an en step at tt, ss_hot, ff_cold and the eight crossings, with the settled currents and the start-up device's current. It fails when a run fails or the bias does not start within 2 us. Its run on the tree of 80e654d took about 8 CPU-seconds |
+| `make block-power` | each analog block's supply current on its own supply in lock at 3.2 and 3.3 GHz, at `CORNER` (tt by default), beside the loop bench's total. Its runs on the tree of a8bfbcf took about 4.5 CPU-minutes a corner |
 | `python3 benches/area.py` | the area estimate of every analog block from the cell netlists, calibrated on the drawn prescaler23 |
-| `signoff run signoff/korclk.toml --release` | the release run, which adds two planted faults to those of every run: inverted_detector_sense (the sign bench on a copy with the detector's inputs swapped, about 35 CPU-minutes) and port_gating_removed (the model bench at every corner and ratio on a copy without the ref_lost gating of lock and mon_flag) |
+| `signoff run signoff/korclk.toml --release` | the release run, which adds two planted faults to those of every run: inverted_detector_sense (the sign bench on a copy with the detector's inputs swapped, about 35 CPU-minutes at tt, divide by 32, as in the design review's case 2) and port_gating_removed (the model bench at every corner and ratio on a copy without the ref_lost gating of lock and mon_flag) |
 
 ## Loop runs
 
@@ -267,9 +267,11 @@ mW, and the model was 15.4 % apart (15 cycles).
 49 cycles of the settling run, divided by Icp. The loop settles where the detector balances, so the
 gap is the phase at which the pump would balance against it. In the fitted settling run at tt,
 divide by 33, the equal final drivers brought the pump's mean output in lock from -2.6 uA to about
--0.5 uA. The dummy switches on the pump's output then took away the remaining -13 ps of Icp, which
-the pump bench's deck showed at tt with out on the loop filter (`doc/failures.md`). The lock code
-lies within a quarter LSB of the open-loop count.
+-0.5 uA (`signoff sim signoff/korclk.toml loop --corner tt --at ndiv=33`). The dummy switches on the
+pump's output then took away the remaining -13 ps of Icp, which the pump bench's deck showed when run
+in ngspice outside signoff at tt with out on the loop filter (`doc/failures.md`, section Loop runs).
+In the clean-clone run of 2ce2061 (the tree recovered as 06377da), the fitted warm-ups' lock codes
+lay within a quarter LSB of the open-loop count.
 
 ## Design notes
 
@@ -280,7 +282,8 @@ lies within a quarter LSB of the open-loop count.
   with input slew, and the arbiter's does not grow in the same way. The pump, spe, spur,
   div and model benches drive the detectors through the same cells.
 - **VCO core.** Both cross-coupled pairs are low-Vt. With regular-Vt pairs the stack took 1.69 of
-  the 1.71 V in the `vco` bench at ss, -40 C, and the core did not oscillate (`doc/crossings.md`).
+  the 1.71 V in the `vco` bench at ss, -40 C, and the core did not oscillate (`doc/crossings.md`,
+  section VCO and buffer).
 - **Logic.** Lock is declared when the divider count accumulated since the gear shift is within 1 of
   its target over two windows or more, and held while it stays within 2, so a slipping loop never
   stays locked. A reference whose heartbeats keep arriving with gaps of 12 divider cycles or more is
@@ -289,9 +292,9 @@ lies within a quarter LSB of the open-loop count.
   replica's device each), driven by make-before-break NAND pairs from the PFD's kit flip-flops. The
   down driver is 0.912 of the up driver, because out is the up switch's source but the down switch's
   drain. Both switches on out are NMOS, so their gate edges kick out the same way. A 15 um dummy on
-  out for each switch, driven by its own inverter of up or dn, takes the kick back. In the `pump`
-  bench at tt it moved the zero-charge skew on the loop filter from +14.4 ps to -0.16 ps (row
-  pump_filter_skew).
+  out for each switch, driven by its own inverter of up or dn, takes the kick back. It moved the
+  zero-charge skew on the loop filter from +14.4 ps to -0.16 ps (row pump_filter_skew, `signoff sim
+  signoff/korclk.toml pump --corner tt` before and after the change).
 - **Fine bank.** Every unit is an inversion-mode NMOS varactor driven by its own two-inverter buffer
   on vdda. The loop runs merge the units whose bits hold still into one device group with m on the
   kit devices, which is exact for a nominal run.

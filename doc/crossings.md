@@ -40,8 +40,9 @@ logs are left in DIR/spec/BENCH/CORNER.
 
 ## VCO and buffer
 
-Before the changes below, the core did not oscillate at any slow, cold crossing. At ss, 1.71 V, -40
-C its operating point put 0.91 V across the PMOS pair and 0.78 V across the NMOS pair, which left
+Before the changes below, which landed with 06377da, the core did not oscillate at any slow, cold
+crossing in runs of the command above at the eight crossings (table below). At ss, 1.71 V, -40 C its
+operating point put 0.91 V across the PMOS pair and 0.78 V across the NMOS pair, which left
 the tail 15 mV and 0.34 mA (40 x ib would be 2.7 mA). The bench's 1 pC kick rang down within 10 ns,
 so the VCO bench stopped at its duty-cycle measurement. At fast and hot, every duty cycle was above
 52 %, and Kvp was above 115 MHz/V with the resistors high.
@@ -84,9 +85,10 @@ step is the band step at 3.2 GHz.
 
 The swing is taken in the band that holds 3.2 GHz, and the duty cycles are those of that run. The
 fine bank was monotonic at every crossing, with single-LSB steps of 0.2064 to 0.2480 MHz at slow and
-cold and 0.2242 to 0.2629 MHz at fast and hot. Against the runs on the schematic divider, the buffer
-draws 0.12 to 0.18 mW more with its wider divider drive, and the band ends moved by less than 0.2
-MHz. On 1962bbf, ss_cold_lh and ss_cold_ll printed the same figures as in the table.
+cold and 0.2242 to 0.2629 MHz at fast and hot. Against the runs of the same command on the schematic
+divider (tree of 06377da), the buffer draws 0.12 to 0.18 mW more with its wider divider drive, and
+the band ends moved by less than 0.2 MHz. On 1962bbf, ss_cold_lh and ss_cold_ll printed the same
+figures as in the table.
 
 The VCO bench sets the bias's nodes with `.nodeset` (vgn 0.8 V, vgp 0.45 V), because at ss and -40 C
 the operating point can otherwise leave the bias in its zero-current state, which makes band 0 ring
@@ -196,11 +198,11 @@ prescaler23 and div2 extracted (`signoff sim COPY.toml div -j 1` at the eight cr
 
 At every crossing both ratios count every period of the chirp (2.751 to 3.643 GHz), so f_low and
 f_high are the chirp's ends, bounds rather than the edges of the range. The smallest retiming margin
-is 122.5 ps, at ss_cold_ll, against the 50 ps of DR-9. On the schematic divider the same crossings
-had given 125.2 to 125.3 ps at slow and cold and 243.7 ps at fast and hot, with 0.386 and 0.427 mW,
-so the extraction and the buffer's wider divider drive add about 0.08 mW and move the margin by less
-than 10 ps. The sign-off corners' figures on the extraction are in the korclk datasheet, section
-Divider. Nothing in the divider needed mending.
+is 122.5 ps, at ss_cold_ll, against the 50 ps of DR-9. On the schematic divider the same command at
+the same crossings (tree of 06377da) had given 125.2 to 125.3 ps at slow and cold and 243.7 ps at
+fast and hot, with 0.386 and 0.427 mW, so the extraction and the buffer's wider divider drive add
+about 0.08 mW and move the margin by less than 10 ps. The sign-off corners' figures on the
+extraction are in the korclk datasheet, section Divider. Nothing in the divider needed mending.
 
 ## Crossing bench in CI
 
@@ -226,12 +228,12 @@ ff_hot_rchigh (ff, 1.71 V, 125 C, resistors and capacitors high), with the cross
 six rows alone. With the three sign-off corners that makes five corners. `make test` runs it after
 the main configuration.
 
-At ss_cold_rclow the bench first stopped at its 5 minutes: the whole deck's operating point failed
-gmin and source stepping under signoff's start-up file (`ngbehavior=hsa`; without it true gmin
-stepping converged), and ngspice's transient operating point then ran its 10 us at the deck's 6 ps
-largest step. The bias's two loops each have a zero-current state; the bias with the filter alone
-converges at once, so the bench now runs that operating point first and sets the whole deck's
-nodeset from its five inner nodes (`crossing_bias.sp`).
+At ss_cold_rclow the bench first stopped at its 5 minutes. The whole deck's operating point failed
+gmin and source stepping under signoff's start-up file (`ngbehavior=hsa`), although true gmin
+stepping converged without it, and ngspice's transient operating point then ran its 10 us at the
+deck's 6 ps largest step. The bias's two loops each have a zero-current state, while the bias with
+the filter alone converges at once. The bench now runs that operating point first and sets the whole
+deck's nodeset from its five inner nodes (`crossing_bias.sp`).
 
 The rows on the tree of 1962bbf (the runs of the start-up table above):
 
@@ -301,8 +303,9 @@ The following are missed:
   ss_hot_ll, against 2 ps.
 
 The detector stays within 0.3 ps of zero skew at every corner, so the misses are the pump's. Before
-the dummy switches and the new driver ratio, a hand run at ss, 1.71 V, -40 C with both passives high
-gave +0.452 ps held, and ss_hot_ll gave +1.382 ps.
+the dummy switches and the new driver ratio, `python3 benches/pump.py` run outside signoff with
+signoff's headers and start-up file (tree of 355ff46) gave +0.452 ps held at ss, 1.71 V, -40 C with
+both passives high and +1.382 ps at ss_hot_ll.
 
 The operating points at the start of each held run (the bench's pump.log) show the up switches of
 the pump leaving their design region at ss and -40 C. Their source is out (0.855 V), so at 1.71 V on
@@ -320,10 +323,10 @@ the up source's PMOS is left with 0.15 V, in its linear region. The replica loop
 current equal to the down current only by pulling vbp down. This points to the up switches, whose
 current then depends on their gate voltage through each edge of up.
 
-Two reruns of the held deck at ss_cold_hh separate the parts. They were run by hand in copies of the
-corner's folder, with signoff's start-up file (`SPICE_USERINIT_DIR=DIR/spice ngspice -b pump.sp`).
-Without the dummy switches and their two inverters the held zero moved from +6.417 to +2.577 ps, so
-the kick cancellation, trimmed at the sign-off corners, adds about 3.8 ps here. With the switches'
-channel currents saved, in the zero-skew cycle one unit of the up switch peaked at 58.4 uA and one
-of the down switch at 78.6 uA, while tp swung between 1.26 and 1.52 V. The cause was not run down
-further, and the pump was not changed.
+Two reruns of the held deck at ss_cold_hh separate the parts. They were run directly in ngspice in
+copies of the corner's folder, with signoff's start-up file (`SPICE_USERINIT_DIR=DIR/spice ngspice
+-b pump.sp`). Without the dummy switches and their two inverters the held zero moved from +6.417 to
++2.577 ps, so the kick cancellation, trimmed at the sign-off corners, adds about 3.8 ps here. With
+the switches' channel currents saved, in the zero-skew cycle one unit of the up switch peaked at
+58.4 uA and one of the down switch at 78.6 uA, while tp swung between 1.26 and 1.52 V. The cause was
+not run down further, and the pump was not changed.

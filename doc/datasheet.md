@@ -283,7 +283,9 @@ Unless a table says otherwise, its figures come from `.ci/run` on a clean clone 
 (here, the CI run). That script runs `make test`, which runs `signoff run signoff/korclk.toml`,
 `signoff run signoff/crossings.toml` and `signoff run signoff/prescaler.toml`. Each figure is what a
 bench printed in its run folder. The same script on a clean clone of 6753d5a, whose cells are the
-same, printed the same value for every row except the flow's, which it did not yet run. signoff runs
+same, printed the same value for every row except the flow's, which it did not yet run. The README's
+results come from a later run of the script, on a clean clone of 4cc9411, in which the loop, model,
+sign, pump, spe and crossing benches printed figures that differ from these. signoff runs
 every command below as `python3 benches/timed.py COMMAND` at each corner, and SIGNOFF_NDIV sets the
 ratio where a row asks for both.
 
@@ -394,13 +396,13 @@ Every row gives its figures at divide by 32 / 33.
 | warm-ups off balance | | 0 / 1 | 0 / 1 | 0 / 1 | | transistors and fitted run, loop |
 | lock from reset release (lock_time, stretch) | <= 40 | 38.222 / 38.222 | 38.222 / 38.222 | 38.222 / 38.222 | µs | model, model |
 
-model_agreement is not met at ff_cold, divide by 32. The project's warm_up_balance check is not met
-either. The ten-cycle run's transistor warm-up at divide by 33 ends off balance at every corner (81,
-86 and 10 % early at tt, ss_hot and ff_cold), and the ten-cycle run that continues it still counts
-every divider period right and gives every segment's charge and code step the right sign. The
-project's checks put the detector gap at 5 ps and the edge difference at 20 % at most, and both
-hold. The bandwidth at the low extreme of Kvp and Icp·R falls below 2 MHz at ss_hot. No row judges
-it.
+In the CI run, model_agreement is not met at ff_cold, divide by 32. The project's warm_up_balance
+row is not met either. The ten-cycle run's transistor warm-up at divide by 33 ends off balance at
+every corner (81, 86 and 10 % early at tt, ss_hot and ff_cold), and the ten-cycle run that continues
+it still counts every divider period right and gives every segment's charge and code step the right
+sign. The project's rows put the detector gap at 5 ps and the edge difference at 20 % at most, and
+both hold. The bandwidth at the low extreme of Kvp and Icp·R falls below 2 MHz at ss_hot. No row
+judges it.
 
 The sign run (tt, divide by 32, transistors) presets the code 4 LSB above and below the warm-up's
 lock code in the acquisition gear. The two runs closed 131.25 % of the 8 LSB gap between them in 30
@@ -453,7 +455,7 @@ Every figure in this table comes from transistors.
 
 static_phase_error is not met. 26 of the 90 samples exceed 30 ps, and the worst lies at ss_hot.
 Under mismatch the detector's bracket reaches 18.21 ps from zero (ss_hot, sample 27) against its 10
-ps design budget. The project's checks put the held skew within ±1 ps, the skew on the filter within
+ps design budget. The project's rows put the held skew within ±1 ps, the skew on the filter within
 ±5 ps and the bracket within 2 ps of the pump's zero, and all hold.
 
 ### Divider
@@ -590,9 +592,9 @@ at tt and 3.3 GHz, korclk draws about 19.6 mW, against the specification's 36 mW
 
 | block | area | how it was obtained |
 |---|---|---|
-| prescaler23 | 83.471 µm² | drawn in Magic, signoff's area figure in the LVS check of `signoff run signoff/prescaler.toml` |
+| prescaler23 | 83.471 µm² | drawn in Magic, signoff's area figure in the LVS check of `signoff run signoff/prescaler.toml` in the CI run |
 | div2 (one of the four stages) | 27.331 µm² | drawn in Magic, the same run |
-| korclk_logic, die | 368.16 µm by 368.16 µm | floorplan of the flow bench's run at 35 % core utilisation |
+| korclk_logic, die | 368.16 µm by 368.16 µm | floorplan of the flow bench's run in the CI run, at 35 % core utilisation |
 | korclk_logic, all instances | 128175.43 µm² | final report of the same run, fill cells included |
 | korclk_logic, standard cells by class | sequential 25585.79, multi-input combinational 18104.86, timing-repair buffers 3907.50, clock buffers 3055.43, taps 2163.32, inverters 1129.83, clock inverters 885.85, antenna 7.51, fill 73335.33 µm² | the same report |
 | korclk_logic after synthesis | 45393.54 µm² | Yosys, before placement and repair, the same run |

@@ -25,13 +25,13 @@ Each entry gives the change or symptom, its cause, the fix and the run that show
   (a 17 MHz pole, tau 9.5 ns: bias noise above the loop bandwidth is still filtered), and vctl held at
   vmid in the open-loop runs.
 - Second attempt at tt (tail filter 5 kOhm, open-loop runs with vctl held at vmid; `.ci/run` on a
-  clean clone): the loop still starts away from its lock point; the code walks down every cycle.
+  clean clone of e4ab8c1): the loop still starts away from its lock point; the code walks down every cycle.
   Cause: the simulated VCO frequency depends on the deck's integration details: the same netlist at
   the same code gives 3.19973 GHz at a 6 ps step and 3.20267 GHz at 3 ps in the open-loop deck, and
   the loop deck (XSPICE bridges and d_cosim present) runs at about 3.2029 GHz in its warm-up. The
   preset taken from separate open-loop decks is therefore about 3 MHz (12 LSB) off in the loop deck.
   Fix: the preset is taken in the loop deck itself (below).
-- The sign run in the whole run (`make test`, clean clone) stopped on its own check: the up run's
+- The sign run in the whole run (`make test` on a clean clone of e4ab8c1) stopped on its own check: the up run's
   code left the window of units kept as drawn (preset +-12 LSB), since the loop locks about 12 LSB
   below the open-loop estimate. The traces give 85.9 % of the gap closed. Fix: the preset from the
   loop deck's own closed-loop warm-up (below); the sign run then read 93.75 % (`signoff sim ... sign
@@ -56,7 +56,7 @@ Each entry gives the change or symptom, its cause, the fix and the run that show
   vctl still rises after the warm-up (-37.8 mV at 80 ns, -22.7 mV at 300 ns), because the pump's
   replica loop settles slowly in closed loop. Open: a longer warm-up or a faster replica loop.
 - At ss_hot, divide by 32, the ten-cycle run's warm-up had not locked by 280 ns (code 173.1 to 173.9,
-  divider period 9.9983 ns; `.ci/run` on a clean clone). First cause: the divider's start-up counted
+  divider period 9.9983 ns; `.ci/run` on a clean clone of 355ff46). First cause: the divider's start-up counted
   one VCO cycle more than in the phase deck, whose fine bank is merged otherwise, so the loop closed
   on -338 ps of phase error (+276 ps at divide by 33) and the fast gear walked 10 LSB the wrong way.
   Fix: a warm-up that fails with its divider more than 100 ps from the phase deck's phase runs again
@@ -69,7 +69,7 @@ Each entry gives the change or symptom, its cause, the fix and the run that show
   up the rest before 280 ns. Change: the warm-up starts 22 mV times Kvp above the phase deck's count.
   Run: the same command, from code 193.69: the fast gear again followed the start-up phase error
   (-53 ps) 10 LSB down, and the phase overshot to +75 ps (+71 ps mean at the end, one sign fault).
-- The second change was taken back: in the whole run on a clean clone (`.ci/run`) the sign run at
+- The second change was taken back: in the whole run on a clean clone of 443884e (`.ci/run`) the sign run at
   tt, divide by 32, then closed only 43.75 % of its gap (93.75 % before).
 - Third change, not kept: the integral path idled (Ki 2^-15) for 60 ns after the loop closed, so that
   the proportional path would pull the phase in before the fast gear moved, and the fast gear ran to
@@ -106,7 +106,7 @@ Each entry gives the change or symptom, its cause, the fix and the run that show
   pump settled, so the reference steps at 1000 ns. Settling then takes 15 to 132 cycles (row
   settling, pending): after the fast part the error drifts by 5 to 10 ps over 50 to 100 cycles while
   the integral path walks off its preset. A smaller replica-loop capacitor in the pump (0.8 to
-  0.2 pF, the track deck at ss_hot, divide by 32, rerun by hand) gave 47 cycles against 53, and vbp
+  0.2 pF, the track deck at ss_hot, divide by 32, rerun outside signoff) gave 47 cycles against 53, and vbp
   moved by under 1 mV in either run, so the replica loop is not the cause. Runs: `signoff sim ...
   loop` at tt and ss_hot (both ratios) and ff_cold (both ratios).
 - ngspice lowercases the d_cosim library path, so in a folder with capitals the RTL never loaded and
@@ -127,7 +127,7 @@ Each entry gives the change or symptom, its cause, the fix and the run that show
   spur, div and detector decks. Run: tt, divide by 33, fitted settling run, mean output -0.52 uA
   and a pulse-charge gap of -11.6 ps (`signoff sim ... loop --corner tt --at ndiv=33`).
 - The gap that remains is the pump's own (pending korclk:spec:detector_gap). Cause, from the pump
-  bench's deck run by hand at tt with 60 cycles a case: with out held at vdd/2 the pulse charge at
+  bench's deck run in ngspice outside signoff at tt with 60 cycles a case: with out held at vdd/2 the pulse charge at
   zero skew is -0.05 ps of Icp, with out on the loop filter -13.3 ps, and with 100 pF added on vctl
   -0.2 ps; with the filter the charge against skew is a straight line of slope one, offset by
   -13.3 ps from -20 to +20 ps. Switching transients of the pair drivers move out by 30 to 40 mV
@@ -250,7 +250,7 @@ Each entry gives the change or symptom, its cause, the fix and the run that show
   at each corner and ratio.
 - At ff_cold, divide by 33, the transistor pre-run's operating point failed gmin and source stepping
   (singular at the VCO buffer's coupling node xp), and ngspice's transient operating point, 10 us in
-  100 ns steps by default, ran until the bench's limit. The same deck converged when rerun by hand,
+  100 ns steps by default, ran until the bench's limit. The same deck converged when rerun directly in ngspice,
   because signoff's spiceinit (ngbehavior=hsa and others, read through SPICE_USERINIT_DIR) was not
   loaded; with it the failure repeats every time. A nodeset on the bias did not help, nor did 100
   gmin and source steps. rshunt=1e12 let true gmin stepping finish there, but then the tt, divide
@@ -258,7 +258,7 @@ Each entry gives the change or symptom, its cause, the fix and the run that show
   both operating points. Fix: the transient operating point is bounded to 200 steps of 10 ps, and a
   transistor deck whose log shows that fallback is run again without KLU; the bias starts on its
   running branch as in the VCO bench. Runs: both failing decks with signoff's spiceinit through
-  run_spice by hand (tt, 32: KLU, 4 s; ff_cold, 33: KLU then sparse, 14 s for 0.1 ns).
+  run_spice, called directly (tt, 32: KLU, 4 s; ff_cold, 33: KLU then sparse, 14 s for 0.1 ns).
 - `make lock` on a clean clone of 6633bee stopped after 37 minutes: the whole transistor loop's
   warm-up was judged off balance, 23 % early decisions at +0.4 ps over 430 to 560 ns (3 of 13). Its
   code rose from 89.10 to 89.57 LSB between 330 and 560 ns, as the bias settles: 0.02 LSB a cycle,
@@ -567,10 +567,10 @@ Each entry gives the change or symptom, its cause, the fix and the run that show
 - The remaining -4.9 ps with equal drivers: the switches' channel charge splits unequally (out is the
   up switch's source but the down switch's drain), and the skew is sensitive to the load on the
   flop's Q. Fix: every width of the down driver is 0.93 of the up driver's (a fixed design sizing, not
-  a trim). The corner figures of -1.08 ps (ss_hot) and +1.44 ps (ff_cold) came from hand-run decks
-  without signoff's start-up file (ngbehavior=hsa); the pump bench under signoff gives +0.038,
+  a trim). The corner figures of -1.08 ps (ss_hot) and +1.44 ps (ff_cold) came from decks run directly
+  in ngspice without signoff's start-up file (ngbehavior=hsa); the pump bench under signoff gives +0.038,
   -0.122 and +0.889 ps at tt, ss_hot and ff_cold (`signoff sim ... pump`).
-- Three attempts on the corner skew, run by hand without signoff's start-up file, were not kept:
+- Three attempts on the corner skew, run directly in ngspice without signoff's start-up file, were not kept:
   dummy switches on upb (-5.63 ps ss_hot, +0.78 ff_cold), dummy switches on dnb (+8.54, +5.84), idle
   NANDs widened 1.4 and 1.17 times (+14.7, +17.4, +13.8 at tt).
 - The tolerance moved the ff_cold skew by up to 0.08 ps (0.901, 0.969, 0.889 ps at reltol 1e-3, 1e-4,
@@ -611,7 +611,7 @@ Each entry gives the change or symptom, its cause, the fix and the run that show
   ff_cold, 13.6 CPU-seconds a sample. The zero moved by at most 1.7 / 7.0 / 2.8 ps, and a detector
   decision flipped on some samples (tt sample 12: bracket edge -14.02 to -7.70 ps). A 2 ps step with
   reltol 1e-5 gives -7.62 ps there, so the old figure was the wrong one. Against that reference (tt,
-  samples 2, 5, 6, 12 and 13, decks rerun by hand) the bench's settings are within 0.63 ps on every
+  samples 2, 5, 6, 12 and 13, decks rerun directly in ngspice) the bench's settings are within 0.63 ps on every
   bracket edge and 0.57 ps on the zero. A 5 ps step with reltol 1e-5 is within 0.13 ps, but at about
   115 CPU-seconds a sample (nearly 3 CPU-hours for 90 samples) it does not fit in CI.
 
@@ -670,7 +670,7 @@ Each entry gives the change or symptom, its cause, the fix and the run that show
   at 13 um overshot the duty to 52.90 %; at 12 um (P/N 2.4) every ss_hot budget is met, duty 50.43 %.
 - The repeated vmid point moved 0.12 MHz at tt after a 50 ns warm-up: the tail gate filter and the
   off band switches (40 kOhm, 10 to 20 ns) were still settling. Fix: 2 kOhm filter and 80 ns warm-up;
-  repeat 0.002 MHz at ss_hot.
+  repeat 0.002 MHz at ss_hot (`signoff sim ... vco --corner ss_hot`, design review R-2).
 - At ss_hot band 0 was still growing 15 ns after a 50 fC start-up kick. Fix: a 1 pC kick.
 - A band change inside one transient moved the frequency by up to 5 MHz for over 40 ns. Fix: a fresh
   operating point for each band.
@@ -683,16 +683,18 @@ Each entry gives the change or symptom, its cause, the fix and the run that show
   254). Cause: 2 ns windows after a 0.5 ns settle, where scatter and drift were near one LSB. Fix:
   three stairs of their own (codes c, c+1, c+2, c+1, c in 6 ns slots after an 80 ns warm-up, each
   code's two visits averaged) and a step must exceed a quarter LSB; single-LSB steps 0.230 to 0.262
-  MHz at the three corners.
+  MHz at the three corners (`signoff sim ... vco --corner tt,ss_hot,ff_cold`, design review R-2).
 - A 40 ns stair warm-up left 0.19 to 0.27 MHz of curved drift across a tt stair, which the up-and-down
   order does not remove. Fix: 80 ns; drift 0.009 MHz or less at tt.
 - The fine-bank monotonicity check failed at codes 253 to 255 at ss, 1.71 V, -40 C with resistors low
   and capacitors high. Cause: not the bank. That deck found no operating point, and ngspice's
   transient start-up left the bias in its zero-current state (x at 0 V, vgr at 1.335 V), so the
   tank was silent for 70 ns and its swing grew across the stair's slots; code 253's two visits read
-  3.2555 and 3.2466 GHz (rerun on 06377da at that crossing). With the bias's new start-up device
+  3.2555 and 3.2466 GHz (the vco bench rerun at that crossing on 06377da, doc/crossings.md,
+  section Fine-bank monotonicity at the slow, cold crossings). With the bias's new start-up device
   (901f68f) no crossing deck needs that start-up and every stair passes, steps 0.2064 to 0.2480 MHz
-  at the four slow, cold crossings. - The VCO bench gave the bias a fixed nodeset (vgn 0.8 V, vgp 0.45 V) and never checked that it
+  at the four slow, cold crossings.
+- The VCO bench gave the bias a fixed nodeset (vgn 0.8 V, vgp 0.45 V) and never checked that it
   ran. On 1962bbf at ss, 1.71 V, -40 C, two band-sweep decks failed to converge (singular matrix at
   xvco.xbuf.xp) and ran about 810 s each, and the stair deck above started with the bias at zero
   current. Fix: the bench first runs the crossing bench's bias deck (the bias with its filter alone)

@@ -63,7 +63,7 @@ Plan review
      - high
      - ref_lost comes from a watchdog on the divider clock that resets to 1; lock and mon_flag are
        gated at the ports; bias and VCO enables follow rst_n.
-     - Model and logic bench: with no reference at power-up both flags are high at reset release; in a 1 ms outage lock goes low and mon_flag high 0.18 us after the reference stops, and the loop relocks 38.2 us after it returns (``signoff sim ... model --corner tt --at ndiv=32``). Logic-bench trials with the mon_flag gating removed fail. Met. The planted bug that removes the port gating (``tests/faults/port_gating_removed.patch``) is the fault entry port_gating_removed, run by ``signoff run signoff/korclk.toml --release`` because it reruns the model bench at every corner and ratio. The model bench counts a mon_flag that never comes as the time watched, a lower bound in windows, so that the row fails rather than the run. On a patched copy the same command gives 12.9177 windows (no mon_flag in the 1058 us watched from the outage's start, none in the 246 us after reset release without a reference) against the tree's 0.6249, and the row misses its limit (tree of 853b9c8 with the model bench's change, both copies). Lock still falls 0.18 us into the outage on the copy, through the asynchronous clear of the sequencer by ref_lost, so only mon_flag shows the fault.
+     - Model and logic bench: with no reference at power-up both flags are high at reset release; in a 1 ms outage lock goes low and mon_flag high 0.18 us after the reference stops, and the loop relocks 38.2 us after it returns (``signoff sim ... model --corner tt --at ndiv=32``). Met. The planted bug that removes the port gating (``tests/faults/port_gating_removed.patch``) is the fault entry port_gating_removed, run by ``signoff run signoff/korclk.toml --release`` because it reruns the model bench at every corner and ratio. The model bench counts a mon_flag that never comes as the time watched, a lower bound in windows, so that the row fails rather than the run. On a patched copy the same command gives 12.9177 windows (no mon_flag in the 1058 us watched from the outage's start, none in the 246 us after reset release without a reference) against the tree's 0.6249, and the row misses its limit (tree of 853b9c8 with the model bench's change, both copies). Lock still falls 0.18 us into the outage on the copy, through the asynchronous clear of the sequencer by ref_lost, so only mon_flag shows the fault.
    * - DR-7
      - The monitor flags every fresh lock for about 90 us.
      - medium
@@ -74,7 +74,7 @@ Plan review
      - medium
      - Settling is judged against the settled value, the preset is this corner's locked code, and
        the pump skew budget is 1 ps.
-     - Settling judged against the settled value; pump zero-charge skew +0.038 / -0.122 / +0.889 ps (``pump`` bench, row pump_skew) and the detector within 1.16 ps of it (row detector_balance), both at tt / ss_hot / ff_cold in ``.ci/run`` on a clean clone of 355ff46. Met. The settling row is open: the settling run, with transistor bias, PFD, pump, filter and detector around the fitted VCO and divider, takes 15 / 76, 52 / 51 and 132 / 17 cycles at tt, ss_hot and ff_cold, divide by 32 / 33, because the error drifts by 5 to 10 ps after the fast part (``.ci/run`` on a clean clone of febcbc4; pending korclk:spec:settling).
+     - Settling judged against the settled value; pump zero-charge skew +0.038 / -0.122 / +0.889 ps (``pump`` bench, row pump_skew) and the detector within 1.16 ps of it (row detector_balance), both at tt / ss_hot / ff_cold in ``.ci/run`` on a clean clone of 355ff46. Met. The settling row was open in the clean-clone run of febcbc4 (15 / 76, 52 / 51 and 132 / 17 cycles at tt, ss_hot and ff_cold, divide by 32 / 33, the error drifting by 5 to 10 ps after the fast part); R-16 found the cause in the settling run's time step. Settling is now met: 16 / 16, 16 / 16 and 12 / 13 cycles (``.ci/run`` on a clean clone of 4cc9411).
    * - DR-9
      - One retiming flop samples a five-stage ripple, which crosses a whole VCO period somewhere in
        2.8 to 3.6 GHz.
@@ -169,7 +169,7 @@ Review of the first closed loop and of the revised plan
      - medium
      - Unknowns propagate, decisions registered in clk_log, updates armed after the first clk_log
        edge.
-     - integral_tb: updates armed after reset at both clk_log phases, and an unknown decision or hold reaches the code; reset_tb: no unknown output in 30135 samples across resets (``make rtl-test``). Met. The half-cycle path's slack waits for the flow (pending setup_slack).
+     - integral_tb: updates armed after reset at both clk_log phases, and an unknown decision or hold reaches the code; reset_tb: no unknown output in 30135 samples across resets (``make rtl-test``). Met. The half-cycle path is in the routed logic's timing: setup slack 0.2954 ns, hold slack 0.1124 ns, worst of the slow and fast Liberty corners with 5 % derates (``flow`` bench in ``.ci/run`` on a clean clone of 4cc9411). Met.
    * - R-7
      - Corner figures of the pump and detector came from hand-made deck copies.
      - medium
@@ -203,7 +203,7 @@ Review of the first closed loop and of the revised plan
      - medium
      - Its own test: every divider period counts right and an imposed offset of either sign gets a
        correction of the right sign.
-     - Project row ten_cycle_loop: every divider period counts the ratio, and the reference moved 30 ps early and late for three cycles each gets pump charge and a code step of the right sign. 0 faults at tt, divide by 33, and at ff_cold at both ratios (tt, divide by 33: code steps of the right sign, every count 33). 1 fault at tt, divide by 32, and at ss_hot at both ratios, where the warm-up passes its own test unlocked (+156 and +109 ps at ss_hot; every decision early at tt), so one segment's code step has the wrong sign (``.ci/run`` on a clean clone of febcbc4). Open (pending korclk:spec:ten_cycle_loop).
+     - Project row ten_cycle_loop: every divider period counts the ratio, and the reference moved 30 ps early and late for three cycles each gets pump charge and a code step of the right sign. 0 faults at tt, divide by 33, and at ff_cold at both ratios (tt, divide by 33: code steps of the right sign, every count 33). 1 fault at tt, divide by 32, and at ss_hot at both ratios, where the warm-up passes its own test unlocked (+156 and +109 ps at ss_hot; every decision early at tt), so one segment's code step has the wrong sign (``.ci/run`` on a clean clone of febcbc4). R-17 and R-27 then gave the warm-up its own test and row; ten_cycle_loop has 0 faults at every corner and ratio (``.ci/run`` on a clean clone of 4cc9411). Met.
    * - R-13
      - Re-measuring every block in every model run breaks the CPU cap.
      - medium
@@ -265,7 +265,7 @@ to R-21. Figures below are from ``.ci/run`` on a clean clone unless the row name
        Icp at random, and the phase error still wandered by +-10 ps (tt, divide by 33, also with
        the modulator held). With the pulses on the ruler the per-cycle pump charge scatters by
        0.34 ps and the wander is gone.
-     - Settling against a 2 ps largest step: at 2 ps the fitted deck stops with "timestep too small" where pfd_en rises, so the check ran at 3 ps; tt, divide by 33: 15 cycles against 16, settled error 0.220 against 0.205 ps, per-cycle errors up to 3.4 ps apart as the two runs' hunting drifts apart (doc/failures.md). Settling in the clean-clone run of 259f282: 16 / 17 cycles at tt, 16 at ss_hot, divide by 32, 13 at ff_cold, divide by 33; no figure at ss_hot, divide by 33 (fitted warm-up 77 % early) and at ff_cold, divide by 32 ("timestep too small" on the behavioural divider at 2.65 us); model_agreement 0.0 / 0.0 % at tt, 18.8 % at ss_hot, 32, and 23.1 % at ff_cold, 33. Then 200 Ohm between each behavioural divider source and its inverter, the fitted warm-up judged over its last 20 cycles, and the model started at its own lock code (doc/failures.md). On 6633bee (``signoff sim ... loop`` at each corner and ratio, divide by 32 / 33): settling 16 / 16 cycles at tt, 15 / 16 at ss_hot, 11 / 12 at ff_cold, met at every run; model_agreement 0.0 / 0.0, 6.7 / 0.0 and 27.3 / 16.7 %. Settling met; model_agreement open at ff_cold, divide by 32, with two attempts. A 20 ps ruler over the pump's pulses, tried for CPU (R-24), gave settling within one cycle and settled error within 0.22 ps of the 10 ps runs, and model_agreement 16.7 % at ff_cold, divide by 32 (the ruler's spread of one cycle), but left ``make lock`` unlocked; it was taken back (doc/failures.md).
+     - Settling against a 2 ps largest step: at 2 ps the fitted deck stops with "timestep too small" where pfd_en rises, so the check ran at 3 ps; tt, divide by 33: 15 cycles against 16, settled error 0.220 against 0.205 ps, per-cycle errors up to 3.4 ps apart as the two runs' hunting drifts apart (doc/failures.md). Settling in the clean-clone run of 259f282: 16 / 17 cycles at tt, 16 at ss_hot, divide by 32, 13 at ff_cold, divide by 33; no figure at ss_hot, divide by 33 (fitted warm-up 77 % early) and at ff_cold, divide by 32 ("timestep too small" on the behavioural divider at 2.65 us); model_agreement 0.0 / 0.0 % at tt, 18.8 % at ss_hot, 32, and 23.1 % at ff_cold, 33. Then 200 Ohm between each behavioural divider source and its inverter, the fitted warm-up judged over its last 20 cycles, and the model started at its own lock code (doc/failures.md). On 6633bee (``signoff sim ... loop`` at each corner and ratio, divide by 32 / 33): settling 16 / 16 cycles at tt, 15 / 16 at ss_hot, 11 / 12 at ff_cold, met at every run; model_agreement 0.0 / 0.0, 6.7 / 0.0 and 27.3 / 16.7 %. Settling met; model_agreement open at ff_cold, divide by 32, with two attempts. A 20 ps ruler over the pump's pulses, tried for CPU (R-24), gave settling within one cycle and settled error within 0.22 ps of the 10 ps runs, and model_agreement 16.7 % at ff_cold, divide by 32 (the ruler's spread of one cycle), but left ``make lock`` unlocked; it was taken back (doc/failures.md). With the transistor warm-up's gear-down the ruler came back (3b95cb6) and ``make lock`` on a clean clone locked with it (doc/failures.md). Settling 16 / 16, 16 / 16 and 12 / 13 cycles, model_agreement 6.2 / 0.0, 0.0 / 6.2 and 16.7 / 7.7 % at tt, ss_hot and ff_cold, divide by 32 / 33 (``.ci/run`` on a clean clone of 4cc9411): settling and model_agreement met. The comparison with the finer step is open: the per-cycle errors are 3.4 ps apart, not within 1 ps (pending settling_step_check).
    * - R-17
      - The transistor warm-up was accepted off balance (+156 ps at ss_hot, every decision early at
        tt), so the ten-cycle run's segments started beyond the detector's reach.
@@ -333,7 +333,7 @@ to R-21. Figures below are from ``.ci/run`` on a clean clone unless the row name
      - high
      - The ruler is centred on the source edge plus the reference delay that the pre-run of the
        same deck measures (149 to 230 ps to the detector inputs).
-     - As R-16. At ss_hot, divide by 32, the 3 ps rerun now runs through: settling 17 cycles against 15, settled error 0.022 against 0.084 ps, per-cycle errors up to 3.0 ps apart (0.79 ps rms), doc/failures.md. Open: the settled values agree within 0.07 ps, the per-cycle trajectories do not stay within 1 ps at either check.
+     - As R-16. At ss_hot, divide by 32, the 3 ps rerun now runs through: settling 17 cycles against 15, settled error 0.022 against 0.084 ps, per-cycle errors up to 3.0 ps apart (0.79 ps rms), doc/failures.md. Open: the settled values agree within 0.07 ps, the per-cycle trajectories do not stay within 1 ps at either check (pending settling_step_check).
    * - R-24
      - The CPU cap did not close: 206 CPU-minutes, and forced time points cost about four steps
        each.

@@ -55,7 +55,8 @@ LOADS = {
 }
 
 
-def deck(header, netlist, skews_ps, data_file, max_step_ps, options="", warm=WARM_CYCLES, load="held"):
+def deck(header, netlist, skews_ps, data_file, max_step_ps, options="", warm=WARM_CYCLES, load="held", r33="0",
+         extra=""):
     if load not in LOADS:
         raise BenchError(f"deck: unknown load {load!r}")
     output, probes = LOADS[load]
@@ -68,7 +69,7 @@ Vddd vddd 0 {{vdd}}
 Vdda vdda 0 {{vdd}}
 Vaux vaux 0 {{vdd}}
 Ven en 0 {{vdd}}
-Vr33 r33 0 0
+Vr33 r33 0 {r33}
 
 * clocks
 Vrefs refs 0 pwl({ref})
@@ -86,6 +87,7 @@ Xcp up upb dn dnb ib r33 out vdda 0 cp
 Xbias en vmid ibvco ib vaux 0 bias
 Rvco ibvco 0 5k
 {output}
+{extra}
 Xbbpd ref div early vdda 0 bbpd
 
 * early loaded by the logic's input flop, clocked apart so that ref and div carry equal loads
@@ -243,14 +245,14 @@ def excursion(data, vdd, skews_ps, warm=WARM_CYCLES, span=FIT_SPAN_PS):
     return peak
 
 
-def run_deck(header, netlist, workdir, skews, max_step_ps, tag, options="", warm=WARM_CYCLES, load="held"):
+def run_deck(header, netlist, workdir, skews, max_step_ps, tag, options="", warm=WARM_CYCLES, load="held", r33="0"):
     data_file = f"{tag}.txt"
     for name in (data_file, f"{tag}.sp", f"{tag}.log"):
         path = os.path.join(workdir, name)
         if os.path.exists(path):
             os.remove(path)
     with open(os.path.join(workdir, f"{tag}.sp"), "w") as handle:
-        handle.write(deck(header, netlist, skews, data_file, max_step_ps, options, warm, load))
+        handle.write(deck(header, netlist, skews, data_file, max_step_ps, options, warm, load, r33))
     with open(os.path.join(workdir, f"{tag}.log"), "w") as log:
         code = subprocess.call(["ngspice", "-b", f"{tag}.sp"], stdout=log, stderr=subprocess.STDOUT, cwd=workdir)
     if code != 0:

@@ -2,11 +2,15 @@
 import math
 import os
 import re
+import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 import run
+
+sys.path.insert(0, os.path.join(run.ROOT, "benches"))
+import pump as pump_bench  # noqa: E402
 
 # 6 ps reads 3.9 MHz low at 3.2 GHz; trap_correction() brings it within 30 kHz of a 3 ps run
 STEP_S = 6e-12
@@ -428,6 +432,64 @@ def pump_noise_deck(e, tank_cm):
     return out
 
 
+# pump gain: charge per picosecond of skew as the loop settles
+#
+# The skews keep one sign and shrink by SLOPE_RATIO a cycle, as a settling loop's error does, because
+# each pulse leaves vctl and the replica loop off their rest for the next one: the slope of such a run
+# lies up to 15 % above the DC current, where a staircase of alternating sign reads about the DC
+# current. The line is
+# fitted over both signs within SLOPE_SPAN_PS, where the settling count is decided, and the larger
+# skews before it give the tail its history. A 10 ps step at reltol 1e-4 reads the slope 0.5 % below
+# 5 ps at 1e-5, in half the time.
+SLOPE_START_PS = 50.0
+SLOPE_RATIO = 0.75
+SLOPE_END_PS = 2.0
+SLOPE_REST = 4
+SLOPE_SPAN_PS = 20.0
+
+
+def slope_skews():
+    magnitudes = []
+    skew = SLOPE_START_PS
+    while skew >= SLOPE_END_PS:
+        magnitudes.append(skew)
+        skew *= SLOPE_RATIO
+    return magnitudes + [0.0] * SLOPE_REST + [-m for m in magnitudes] + [0.0] * SLOPE_REST
+
+
+def charge_slope(skews_ps, charges_fc, span_ps=SLOPE_SPAN_PS):
+    """Slope (A) of the line through charge (fC) against skew (ps) over the skews within span_ps of
+    zero; at least three skews of each sign are needed."""
+    skews = np.asarray(skews_ps, dtype=float)
+    charges = np.asarray(charges_fc, dtype=float)
+    if skews.ndim != 1 or skews.shape != charges.shape or not np.all(np.isfinite(charges)):
+        raise MeasureError("pump slope: skews and charges must be equal 1-D arrays of numbers")
+    used = np.abs(skews) <= span_ps
+    if np.count_nonzero(used & (skews > 0.5)) < 3 or np.count_nonzero(used & (skews < -0.5)) < 3:
+        raise MeasureError(f"pump slope: fewer than three skews of each sign within {span_ps:g} ps")
+    slope = np.polyfit(skews[used], charges[used], 1)[0]
+    if not slope > 0:
+        raise MeasureError(f"pump slope: charge falls with skew ({slope:.4f} fC/ps)")
+    return float(slope) * 1e-3
+
+
+def pump_slope_deck(e, tank_cm):
+    """The PFD and pump on the loop filter and the VCO's proportional varactor, as in the loop, through
+    the pump bench's deck, with the skews of slope_skews(); returns the charge slope (A)."""
+    skews = slope_skews()
+    r33 = "0" if e["ndiv"] == 32 else "{vdd}"
+    load = f"Vtank tank 0 {tank_cm:.4f}\nXvar tank tank vctl 0 varactor_prop"
+    text = pump_bench.deck(e["header"], e["netlist"], skews, "pump_slope.txt", 10, "reltol=1e-4", load="filter",
+                           r33=r33, extra=load)
+    run.run_spice([ln for ln in text.splitlines() if ln.strip().lower() != ".end"], "pump_slope", e)
+    try:
+        data = pump_bench.read_data(os.path.join(e["dir"], "pump_slope.txt"), 6)
+        measured, charges, _ = pump_bench.cycles(data, e["vdd"], skews)
+    except pump_bench.BenchError as err:
+        raise MeasureError(f"pump slope: {err}")
+    return charge_slope(measured, charges)
+
+
 def parse_prints(text, names):
     found = {}
     for line in text.splitlines():
@@ -537,17 +599,19 @@ def measure(e):
     tank_cm = float(np.mean(0.5 * (w["outp"] + w["outn"])[w["time"] > WARM_NS * 1e-9]))
     f_osc = kvp["f_osc"]
     points = bias_points(w, kvp["edges"], BIAS_POINTS)
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=3) as pool:
         pump_job = pool.submit(pump_noise_deck, e, tank_cm)
         vco_job = pool.submit(vco_noise_deck, e, band, points, f_osc)
+        slope_job = pool.submit(pump_slope_deck, e, tank_cm)
         pump = pump_job.result()
         vco_noise = vco_job.result()
+        icp_slope = slope_job.result()
     coefficients = isf_fit(kvp["isf_phase"], kvp["isf"])
 
     params = dict(f_b0_hz=f_b0, f_b15_hz=f_b15, lock_band=band,
                   f_lock_c64_hz=trap_correction(codes["f_low"], STEP_S),
                   f_lock_c192_hz=trap_correction(codes["f_high"], STEP_S),
-                  kvp_hz_per_v=kvp["kvp"], vmid_v=pump["idle"]["vmid"], icp_a=gain["icp"], r_ohm=gain["r"], rmid_ohm=gain["rmid"],
+                  kvp_hz_per_v=kvp["kvp"], vmid_v=pump["idle"]["vmid"], icp_a=icp_slope, r_ohm=gain["r"], rmid_ohm=gain["rmid"],
                   c2_f=pump["idle"]["c_vctl"], pfd_reset_s=detector["pfd_reset_s"],
                   bb_balance_s=detector["bb_balance_s"], bb_resolve_s=detector["bb_resolve_s"],
                   div_delay_s=divider_delay(w, e["vdd"]), shift_hz=0.0)

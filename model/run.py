@@ -5,6 +5,7 @@
     python3 model/run.py sign    the integral path's sign through the transistor loop (bench `sign`)
     python3 model/run.py behav   the loop on the behavioural analog half at tt values
     python3 model/run.py model   block parameters, the real-number model and the jitter budget (bench `model`)
+    python3 model/run.py converge  the model against fitted settling runs on finer rulers (bench `converge`)
 
 Figures are printed as "name = number". Any failed simulation, missing measure or unlocked loop
 exits non-zero.
@@ -577,7 +578,7 @@ def loop_lines(mode, e, band, code, ki_shift, ref_edges, t_release, tstop, name,
     if mode != "behav":
         lines.append(BIAS_NODESET)
     lines += grid
-    step = MAX_STEP[mode]
+    step = e["ruler"]["max_step"] if mode == "fitted" and "ruler" in e else MAX_STEP[mode]
     # the phase error is read at the pfd's and the detector's own inputs
     refd, divd = ("v(ref)", "v(div)") if mode == "behav" else ("v(xana.refd)", "v(xana.divd)")
     probes = ["v(ref)", refd, divd, "v(vctl)", "v(vmid)", "v(early)", "i(vdda)", "i(vddd)", *extra_save]
@@ -671,13 +672,14 @@ GRID_MARGIN_S = 50e-12
 PULSE_STEP_S = 20e-12
 PULSE_END_S = 1.5e-9
 FINE_FROM_S = {"fitted": 300e-9}
+RULER = dict(name="20ps", grid_s=GRID_STEP_S, pulse_s=PULSE_STEP_S, max_step=MAX_STEP["fitted"])
 
 
-def forced_points(centres, half_width):
-    """A source on an unconnected node whose PWL corners force time points every GRID_STEP_S within
-    half_width of each centre, then every PULSE_STEP_S up to PULSE_END_S after it."""
-    offsets = np.concatenate((np.arange(-half_width, half_width + GRID_STEP_S / 2, GRID_STEP_S),
-                              np.arange(half_width + PULSE_STEP_S, PULSE_END_S + PULSE_STEP_S / 2, PULSE_STEP_S)))
+def forced_points(centres, half_width, grid_step=GRID_STEP_S, pulse_step=PULSE_STEP_S):
+    """A source on an unconnected node whose PWL corners force time points every grid_step within
+    half_width of each centre, then every pulse_step up to PULSE_END_S after it."""
+    offsets = np.concatenate((np.arange(-half_width, half_width + grid_step / 2, grid_step),
+                              np.arange(half_width + pulse_step, PULSE_END_S + pulse_step / 2, pulse_step)))
     times = [t for c in centres for t in c + offsets if t > 0]
     pts = [f"{t:.7e} {1e-3 * (k % 2):g}" for k, t in enumerate(times, start=1)]
     rows = [" ".join(pts[i:i + 8]) for i in range(0, len(pts), 8)]
@@ -712,8 +714,9 @@ def warm_up(mode, e, band, code, after=None):
     grid = []
     if mode == "fitted":
         centres = [t + e["ref_delay_s"] for t in edges if t >= FINE_FROM_S[mode]]
+        ruler = e.get("ruler", RULER)
         grid = forced_points(centres, (START_ERROR_PS * 1e-12 if after == "settle" else WARM_ERROR_PS * 1e-12)
-                             + GRID_MARGIN_S)
+                             + GRID_MARGIN_S, ruler["grid_s"], ruler["pulse_s"])
     run_spice(loop_lines(mode, e, band, code, KI_WARM[mode], edges, close_time(edges), tstop, "warmup", extra,
                          ki_later=steps, grid=grid), "warmup", e)
     acc = cosim.read_acc_trace(e["dir"], F_BITS)
@@ -1178,6 +1181,57 @@ def run_loop(mode, e):
         print(f"# the ten-cycle run has {faults} faults", file=sys.stderr)
 
 
+# The fitted run's settling count can move by a cycle with its ruler, so the converge bench refines
+# the loop bench's ruler until two successive rulers give the same count, and holds the model against
+# that count. The grid stays at 2.5 ps, because 1.25 ps with a 12.5 ps largest step stopped with
+# "timestep too small" on the behavioural divider.
+CONVERGE_RULERS = [RULER,
+                   dict(name="10ps", grid_s=GRID_STEP_S / 2, pulse_s=PULSE_STEP_S / 2, max_step="25p"),
+                   dict(name="5ps", grid_s=GRID_STEP_S / 2, pulse_s=PULSE_STEP_S / 4, max_step="12.5p")]
+
+
+def converged_count(counts):
+    """The settling count once two successive rulers agree, or None."""
+    for a, b in zip(counts, counts[1:]):
+        if a == b:
+            return b
+    return None
+
+
+def run_converge(e):
+    band, code, trace = find_preset("loop", e)
+    pump = pump_gain(e)
+    e["pump"] = (pump["icp"], pump["r"])
+    values, eb, bband, bcode = fitted_deck(e, band, code, pump)
+
+    def ruled(ruler):
+        er = dict(eb, ruler=ruler, dir=os.path.join(eb["dir"], ruler["name"]))
+        os.makedirs(er["dir"], exist_ok=True)
+        tag = (f"fitted to {e['corner']} transistors, divide by {e['ndiv']}, forced steps"
+               f" {ruler['grid_s']*1e12:g} / {ruler['pulse_s']*1e12:g} ps, largest step {ruler['max_step']}")
+        r, warm, cycles, fig = full_run("fitted", er, bband, bcode, tag)
+        if not fig["locked"]:
+            raise RunError(f"the fitted run with the {ruler['name']} ruler is not locked")
+        print(f"settle_cycles_{ruler['name']} = {cycles}")
+        print(f"settled_error_{ruler['name']}_ps = {fig['settled_error_ps']:.3f}")
+        return cycles
+
+    # the first two side by side, then one finer ruler at a time
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        counts = list(pool.map(ruled, CONVERGE_RULERS[:2]))
+    for ruler in CONVERGE_RULERS[2:]:
+        if converged_count(counts) is not None:
+            break
+        counts.append(ruled(ruler))
+    cycles = converged_count(counts)
+    if cycles is None:
+        raise RunError(f"the settling count still moves with the ruler ({', '.join(map(str, counts))} cycles):"
+                       " no converged count to hold the model against")
+    print(f"converged_settle_cycles = {cycles}")
+    model_error(e, cycles, "the fitted run with its step converged",
+                loop_params_measured(e, band, trace, pump, values))
+
+
 def print_gap(r, icp, ndiv):
     gap, mean_current = detector_gap(r["w"]["time"], r["w"]["icp_out"], r["times"][-SETTLED_LAST:], icp, ndiv)
     print(f"# detector gap: pulse charge over the last {SETTLED_LAST - 1} cycles of the settling run, over Icp")
@@ -1209,21 +1263,26 @@ def lock_shift(warm):
 
 
 def loop_params_measured(e, band, trace, pump, fitted):
-    """The model's parameters from this bench's own transistor runs (the open-loop VCO table, the
-    pump gain, the fitted Kvp and divider delay), with the detector and C2 decks of the model bench
-    added. The open-loop runs' step reads the frequency low, hence the trapezoidal correction."""
+    """The model's parameters from this bench's own transistor runs (the open-loop VCO table, R and
+    vmid from the DC pump runs, the fitted Kvp and divider delay), with the detector, C2 and pump
+    charge-slope decks of the model bench added. The open-loop runs' step reads the frequency low,
+    hence the trapezoidal correction."""
     import measure
     freq = {name: measure.trap_correction(f, OPEN_STEP_S) for name, f in trace}
     e = dict(e, dir=os.path.join(e["dir"], "model"))
     os.makedirs(e["dir"], exist_ok=True)
     try:
-        detector = measure.detector_deck(e)
-        c2 = measure.pump_noise_deck(e, fitted["bv_tank_cm"])["idle"]["c_vctl"]
+        with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+            detector_job = pool.submit(measure.detector_deck, e)
+            c2_job = pool.submit(measure.pump_noise_deck, e, fitted["bv_tank_cm"])
+            slope_job = pool.submit(measure.pump_slope_deck, e, fitted["bv_tank_cm"])
+            detector, c2, icp_slope = detector_job.result(), c2_job.result()["idle"]["c_vctl"], slope_job.result()
     except measure.MeasureError as err:
         raise RunError(f"model parameters: {err}")
+    print(f"icp_slope_ua = {icp_slope * 1e6:.2f}")
     return dict(f_b0_hz=freq["band0_mid"], f_b15_hz=freq["band15_mid"], lock_band=band,
                 f_lock_c64_hz=freq[f"band{band}_c64"], f_lock_c192_hz=freq[f"band{band}_c192"],
-                kvp_hz_per_v=fitted["bv_kvp"], vmid_v=pump["vmid"], icp_a=pump["icp"],
+                kvp_hz_per_v=fitted["bv_kvp"], vmid_v=pump["vmid"], icp_a=icp_slope,
                 icp_r33=1.0 if e["ndiv"] == 33 else 0.0, r_ohm=pump["r"], rmid_ohm=pump["rmid"], c2_f=c2,
                 pfd_reset_s=detector["pfd_reset_s"], bb_balance_s=detector["bb_balance_s"],
                 bb_resolve_s=detector["bb_resolve_s"], div_delay_s=fitted["bv_tdiv"], shift_hz=0.0)
@@ -1385,12 +1444,18 @@ def run_model(e):
 
 
 def main():
-    if len(sys.argv) not in (2, 3) or sys.argv[1] not in ("loop", "behav", "sign", "model") or \
+    if len(sys.argv) not in (2, 3) or sys.argv[1] not in ("loop", "behav", "sign", "model", "converge") or \
             (len(sys.argv) == 3 and sys.argv[2] != "behav"):
-        fail("usage: run.py loop|behav|sign|model [behav]")
+        fail("usage: run.py loop|behav|sign|model|converge [behav]")
     what = sys.argv[1]
     if what == "model":
         run_model(env("model"))
+        return
+    if what == "converge":
+        try:
+            run_converge(env("loop"))
+        except RunError as err:
+            fail(str(err))
         return
     mode = "behav" if "behav" in sys.argv[1:] else "loop"
     e = env(mode)

@@ -153,6 +153,34 @@ class ForcedPoints(unittest.TestCase):
         t, _ = self.times(run.forced_points([50e-12], 100e-12))
         self.assertGreater(t[1], 0)
 
+    def test_finer_ruler(self):
+        t, _ = self.times(run.forced_points([100e-9], 100e-12, 2.5e-12, 5e-12))
+        near = t[(t >= 100e-9 - 100e-12 - 1e-15) & (t <= 100e-9 + 100e-12 + 1e-15)]
+        self.assertEqual(len(near), 81)
+        pulse = t[t > 100e-9 + 100e-12]
+        self.assertLessEqual(np.diff(pulse).max(), 5e-12 + 1e-18)
+        self.assertAlmostEqual(pulse[-1], 100e-9 + run.PULSE_END_S, delta=1e-15)
+
+    def test_every_refinement_is_finer(self):
+        rulers = run.CONVERGE_RULERS
+        self.assertIs(rulers[0], run.RULER)
+        for a, b in zip(rulers, rulers[1:]):
+            self.assertLessEqual(b["grid_s"], a["grid_s"])
+            self.assertLess(b["pulse_s"], a["pulse_s"])
+            self.assertLess(float(b["max_step"].rstrip("p")), float(a["max_step"].rstrip("p")))
+
+
+class ConvergedCount(unittest.TestCase):
+    def test_first_agreeing_pair(self):
+        self.assertEqual(run.converged_count([12, 12]), 12)
+        self.assertEqual(run.converged_count([13, 11, 11]), 11)
+        self.assertEqual(run.converged_count([11, 13, 13]), 13)
+
+    def test_moving_count_has_none(self):
+        self.assertIsNone(run.converged_count([12, 11, 12]))
+        self.assertIsNone(run.converged_count([12]))
+        self.assertIsNone(run.converged_count([]))
+
 
 class PhaseErrors(unittest.TestCase):
     def waves(self, lag_ps):

@@ -196,6 +196,35 @@ class ImpulseSensitivity(unittest.TestCase):
             measure.isf_fit(np.linspace(0, 1, 5), np.ones(5))
 
 
+class PumpSlope(unittest.TestCase):
+    def test_known_slope_with_offset(self):
+        skews = np.array(measure.slope_skews())
+        self.assertAlmostEqual(measure.charge_slope(skews, 0.62 * skews - 0.3), 0.62e-3, places=9)
+
+    def test_skews_shrink_with_one_sign_then_the_other(self):
+        skews = measure.slope_skews()
+        positive = [s for s in skews if s > 0]
+        negative = [s for s in skews if s < 0]
+        self.assertEqual(positive, sorted(positive, reverse=True))
+        self.assertEqual(negative, sorted(negative))
+        self.assertLess(skews.index(positive[-1]), skews.index(negative[0]))
+
+    def test_only_the_settling_span_is_fitted(self):
+        skews = np.array([-40.0, -30.0, -15.0, -8.0, -4.0, 4.0, 8.0, 15.0, 30.0, 40.0])
+        charges = np.where(np.abs(skews) <= 20, 0.6 * skews, 0.3 * skews)
+        self.assertAlmostEqual(measure.charge_slope(skews, charges), 0.6e-3, places=9)
+
+    def test_one_sign_or_garbled_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.charge_slope([2.0, 4.0, 8.0, 16.0], [1.0, 2.0, 4.0, 8.0])
+        with self.assertRaises(measure.MeasureError):
+            measure.charge_slope([-4.0, -2.0, -1.0, 1.0, 2.0, 4.0], [1.0, 0.5, float("nan"), -0.2, -0.5, -1.0])
+        with self.assertRaises(measure.MeasureError):
+            measure.charge_slope([-4.0, -2.0, -1.0, 1.0, 2.0, 4.0], [2.0, 1.0, 0.5, -0.5, -1.0, -2.0])
+        with self.assertRaises(measure.MeasureError):
+            measure.charge_slope([-4.0, -2.0, 1.0, 2.0], [-2.0, -1.0, 0.5])
+
+
 class Divider(unittest.TestCase):
     def test_delay_through_prescaler(self):
         period = 312.5e-12

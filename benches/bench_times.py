@@ -2,10 +2,10 @@
 import os
 import sys
 
-# CPU minutes a bench may take in a whole run, faults' reruns included; pre and flow came after
-# the plan's table and their budgets are the project's own
+# CPU minutes a bench may take in a whole run, faults' reruns included; pre, flow and converge came
+# after the plan's table and their budgets are the project's own
 BUDGET_MIN = {"loop": 65, "model": 30, "sign": 15, "spe": 20, "div": 14, "vco": 12, "pump": 8, "spur": 8,
-              "crossing": 5, "logic": 1, "pre": 12, "flow": 16}
+              "crossing": 5, "logic": 1, "pre": 12, "flow": 16, "converge": 35}
 
 
 def read_time(path):

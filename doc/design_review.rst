@@ -4,10 +4,11 @@ Design review
 The plan and the design were reviewed before any circuit existed (DR-1 to DR-9), as a list of four
 failing cases against the revised plan (cases 1 to 4), on the first closed loop and on the plan
 revised after it (R-1 to R-13), on the corners work (R-14 to R-25), on the repair plan's parts (R-26
-to R-30) and on the warm-up (R-31, R-32). Each finding below is given with its failing case, its
-severity, the fix or the reason for none, and the test or run that covers it with its figure and
-state. A figure names the run that made it. Many figures are historical, from the run recorded
-when the finding was closed, and the present figures are in the README's results. States are met
+to R-30), on the warm-up (R-31, R-32) and on the model's pump gain (R-33). Each finding below is
+given with its failing case, its severity, the fix or the reason for none, and the test or run that
+covers it with its figure and state. A figure names the run that made it. Many figures are
+historical, from the run recorded when the finding was closed, and the present figures are in the
+README's results. States are met
 (the test runs in CI and passes), open (it runs and misses, and is listed in ``signoff/pending``)
 and not built (listed in ``signoff/pending``). ``signoff sim ... BENCH`` stands for ``signoff sim
 signoff/korclk.toml BENCH --corner C`` at the corners named.
@@ -455,3 +456,8 @@ detector inputs, and with gentler warm-up gears.
        refused, and "unable to open input file" fails a run.
      - tests/test_cosim.py runs a short co-simulation from a folder named CloneB and checks the
        accumulator trace (before the fix: no trace). Met.
+   * - R-33
+     - At ff_cold, divide by 32, the model settled in 14 cycles, the transistor loop in 11: its Icp was the DC current.
+     - medium
+     - Icp is the pump's charge slope as the loop settles.
+     - Rows model_agreement and model_agreement_converged. Met.

@@ -45,7 +45,9 @@ ref 100 MHz ─► buffer ─┬──────────► PFD ──► 
 ## Results
 
 The figures come from `.ci/run` on a clean clone of commit 4cc9411, which runs `make test`, unless a
-row names another run. That run exited 0 on 2026-12-24, with SIGNOFF OPEN for `signoff/korclk.toml`
+row names another run. A row marked 8dc9633 comes from `signoff sim signoff/korclk.toml BENCH
+--corner tt,ss_hot,ff_cold --at ndiv=32,33` on the tree of 8dc9633 (the `converge` bench at ff_cold,
+divide by 32, alone), where the model's Icp became the pump's charge slope as the loop settles. That run exited 0 on 2026-12-24, with SIGNOFF OPEN for `signoff/korclk.toml`
 and `signoff/crossings.toml` and SIGNOFF PASS for `signoff/prescaler.toml`. Corner tt is 1.8 V and
 27 °C. Corner ss_hot is 1.71 V and 125 °C with resistors and capacitors high, and ff_cold is 1.89 V
 and -40 °C with them low. The source column says whether a figure comes from transistors (schematics
@@ -59,24 +61,24 @@ model estimate. A row marked pending is listed in `signoff/pending` with its rea
 | range_low: coverage low (GHz) | <= 3.17 | 2.9601 | 2.8177 | 3.1038 | transistors, `vco` | met |
 | range_high: coverage high (GHz) | >= 3.33 | 3.4918 | 3.3494 | 3.6364 | transistors, `vco` | met |
 | band_overlap (% of a step) | >= 30 | 92.42 | 62.35 | 136.78 | transistors, `vco` | met |
-| jitter, 10 kHz to 50 MHz (ps rms), divide by 32 / 33 | <= 1.5 (stretch 1.1) | 0.651 / 0.675 | 0.821 / 0.855 | 0.581 / 0.599 | model estimate, `model` | met |
+| jitter, 10 kHz to 50 MHz (ps rms), divide by 32 / 33 | <= 1.5 (stretch 1.1) | 0.633 / 0.656 | 0.819 / 0.846 | 0.569 / 0.585 | model estimate, `model` (8dc9633) | met |
 | power, locked at 3.3 GHz (mW) | <= 36 at tt | 14.67 | 12.51 | 16.10 | transistors, `loop` ten-cycle run | met |
 | power of korclk_logic, locked (mW) | | 4.89 | | | routed netlist in OpenSTA with a gate-level activity, typical Liberty, `flow` | |
 | ref_spur (dBc) | <= -42 | -58.00 | -59.72 | -54.53 | transistors, `spur` | met |
 | static_phase_error, worst of 30 samples (ps) | <= 30 | 61.09 | 89.60 | 46.05 | transistors under mismatch, `spe` | pending |
-| bandwidth, -3 dB (MHz), divide by 32 / 33 | 2 to 4.5 | 2.73 / 2.66 | 2.54 / 2.41 | 3.11 / 3.03 | model, `model` | met |
-| peaking (dB), divide by 32 / 33 | <= 1.5 | 0.56 / 0.65 | 0.66 / 0.61 | 0.35 / 0.50 | model, `model` | met |
+| bandwidth, -3 dB (MHz), divide by 32 / 33 | 2 to 4.5 | 3.13 / 2.97 | 2.70 / 2.51 | 3.68 / 3.62 | model, `model` (8dc9633) | met |
+| peaking (dB), divide by 32 / 33 | <= 1.5 | 0.40 / 0.50 | 0.48 / 0.68 | 0.36 / 0.45 | model, `model` (8dc9633) | met |
 | divider_low (GHz) | <= 2.8 | <= 2.771 | <= 2.771 | <= 2.770 | transistors (prescaler23 and div2 extracted), `div` | met (bound: the chirp's end) |
 | divider_high (GHz) | >= 3.6 | >= 3.637 | >= 3.637 | >= 3.636 | transistors (prescaler23 and div2 extracted), `div` | met (bound: the chirp's end) |
-| monitor_count (counts), divide by 32 / 33 | <= 2 | 1 / 1 | 1 / 1 | 1 / 1 | model with the real logic | met |
-| monitor_flag (windows) | <= 1 | 0.625 | 0.625 | 0.625 | model with the real logic | met |
-| monitor_false_flags | 0 | 0 | 0 | 0 | model with the real logic | met |
-| settling (cycles), divide by 32 / 33 | <= 40 | 16 / 16 | 16 / 16 | 12 / 13 | settling run, VCO and divider fitted to the corner, the rest transistors, `loop` | met |
-| model_agreement (%), divide by 32 / 33 | <= 20 | 6.2 / 0.0 | 0.0 / 6.2 | 16.7 / 7.7 | model against that settling run, `loop` | met |
+| monitor_count (counts), divide by 32 / 33 | <= 2 | 1 / 1 | 1 / 1 | 1 / 1 | model with the real logic (8dc9633) | met |
+| monitor_flag (windows) | <= 1 | 0.625 | 0.625 | 0.625 | model with the real logic (8dc9633) | met |
+| monitor_false_flags | 0 | 0 | 0 | 0 | model with the real logic (8dc9633) | met |
+| settling (cycles), divide by 32 / 33 | <= 40 | 16 / 16 | 16 / 16 | 12 / 13 | settling run, VCO and divider fitted to the corner, the rest transistors, `loop` (8dc9633) | met |
+| model_agreement (%), divide by 32 / 33 | <= 20 | 6.2 / 12.5 | 0.0 / 0.0 | 8.3 / 7.7 | model against that settling run, `loop` (8dc9633) | met |
 | calibration_fail (errors) | 0 | 0 | | | logic bench | met |
 | logic_bench (failures) | 0 | 0 | | | logic bench | met |
 | setup_slack (ns), hold_slack (ns), flow_drc (violations) | >= 0, >= 0, 0 | 0.2954, 0.1124, 0 | | | routed logic, worst of OpenSTA at the Liberty corners ss 1.60 V 100 °C and ff 1.95 V -40 °C with 5 % derates, and the kit's KLayout DRC; `flow` | met |
-| lock_time (us), stretch | <= 40 | 38.22 | 38.22 | 38.22 | model with the real logic | met |
+| lock_time (us), stretch | <= 40 | 38.22 | 38.22 | 38.22 | model with the real logic (8dc9633) | met |
 
 Row of `signoff/prescaler.toml` (the drawn prescaler23 and div2 on their extraction, with the rest
 of the divider from its schematics):
@@ -93,7 +95,8 @@ Project rows:
 | warm_up_balance (warm-ups off balance), divide by 32 / 33 | 0 | 1 / 1 | 1 / 1 | 0 / 1 | transistors and settling run, `loop` | pending |
 | detector_gap (ps), divide by 32 / 33 | <= 5 | 0.017 / 0.337 | 0.674 / 1.241 | 0.506 / 0.056 | settling run, `loop` | met |
 | detector_edges, 10-90 % rise of refd against divd (% apart), divide by 32 / 33 | <= 20 | 1.01 / 0.88 | 0.93 / 0.98 | 1.03 / 1.12 | transistors, `loop` ten-cycle run | met |
-| peaking_extreme (dB), divide by 32 / 33 | <= 1.5 | 0.87 / 0.99 | 0.93 / 0.97 | 0.70 / 0.85 | model at DR-1's four extremes, `model` | met |
+| peaking_extreme (dB), divide by 32 / 33 | <= 1.5 | 0.76 / 0.76 | 0.96 / 1.00 | 0.57 / 0.64 | model at DR-1's four extremes, `model` (8dc9633) | met |
+| model_agreement_converged (%), divide by 32 | <= 20 | | | 8.3 (model 11 cycles, fitted run 12 at both rulers) | model against the fitted run with its ruler refined until the count held, `converge` (8dc9633) | met |
 | integral_sign (% of the gap closed) | >= 75 | 135.94 | | | transistors, `sign` | met |
 | pump_skew, zero-charge skew (ps) | -1 to 1 | -0.522 | -0.650 | +0.530 | transistors, `pump` | met |
 | detector_balance, distance from the pump's (ps) | <= 2 | 0.522 | 0.650 | 0.797 | transistors, `pump` | met |
@@ -107,7 +110,7 @@ Every jitter figure is an estimate, because ngspice's devices are silent in tran
 function (from charge kicks in one transient), the -150 dBc/Hz reference floor, and the modulator
 and bang-bang terms, each shaped by the loop (`doc/plots/phase_noise_tt.png`). Divider and buffer
 noise is not estimated. Bandwidth and peaking are measured at the locked loop's own detector noise
-(0.771 to 0.993 ps, model bench), with tones that leave 0.15 ps each at the
+(0.761 to 0.986 ps, model bench on 8dc9633), with tones that leave 0.15 ps each at the
 detector and a fit. The logic's power adds to the analog half's 14.67 mW at tt for about 19.6 mW in
 all.
 
@@ -118,10 +121,12 @@ in its 2^-4 gear. The fifth is the settling run's fitted warm-up at ss_hot, divi
 -0.4 ps). Every run locks, and every ten-cycle run counts every divider period right and gives every
 segment's charge and code step the right sign.
 
-model_agreement is met at every corner and ratio since the settling run's ruler over the pump's
-pulses went from 10 to 20 ps (3b95cb6). The fitted run at ff_cold, divide by 32, now takes 12 cycles
-where it took 11, against the model's 14, which is the ruler's spread of one cycle
-(`doc/failures.md`).
+The model's Icp is the pump's charge slope as the loop settles, 505.5 / 475.2 uA at tt, 371.0 /
+358.0 at ss_hot and 644.4 / 605.3 at ff_cold (divide by 32 / 33, `loop` on 8dc9633), against DC
+currents of 453.1 / 425.6, 368.4 / 347.8 and 555.7 / 519.4 uA. The model then settles in 15 / 14,
+16 / 16 and 11 / 12 cycles. At ff_cold, divide by 32, the fitted run settles in 12 cycles with the
+loop bench's ruler and with the `converge` bench's second ruler, and in 12 with its third ruler
+(run alone on a copy of 8dc9633), so that count does not depend on the step.
 
 ### Design budgets
 
@@ -170,7 +175,11 @@ and they bring the sum to 206 minutes, above the 180-minute aim.
 | all |  |  |  | 206 | 309.5 |
 
 The CPU time is over the 180-minute aim and is listed in `signoff/pending` (ci_cpu_budget). The two
-release-only faults are not in it.
+release-only faults are not in it. The `converge` bench and the pump slope deck of the model and
+loop benches came after that run. `benches/bench_times.py` gives converge a budget of 35 minutes of
+the project's own, and its one run on 8dc9633 took 34 CPU-minutes with the machine loaded. The
+slope deck took 83 CPU-seconds at tt, and it runs in each model and loop run and in the fault's
+reruns of the model bench.
 
 ## Set-up and use
 
@@ -234,9 +243,16 @@ bias, reference buffer, final drivers, PFD, pump, filter and detector are the tr
 wired as in `cells/korclk_analog.spice`, and an ammeter between the pump and vctl reads the pump's
 pulses. The deck's largest step is 50 ps, with time points forced every 5 ps within 100 ps of each
 expected detector-input edge and every 20 ps over the pump's pulses to 1.5 ns after it. The real-number model is then run
-from the same start on parameters from the same command's transistor runs (the open-loop table,
-pump gain, Kvp and divider delay, with the model bench's detector and C2 decks), and
-model_error_pct compares its settling with this run's. The ten-cycle transistor run starts its
+from the same start on parameters from the same command's transistor runs (the open-loop table, R
+and vmid's source resistance, Kvp and divider delay, with the model bench's detector, C2 and pump
+slope decks), and model_error_pct compares its settling with this run's. The model's Icp is the
+pump's charge slope as the loop settles: the PFD and pump drive the loop filter and the proportional
+varactor with skews of one sign that shrink by 0.75 a cycle from 50 to 2 ps, then of the other sign,
+and a line is fitted to the charge over the skews within 20 ps. The `converge` bench repeats the
+settling run at ff_cold, divide by 32, with the ruler refined (forced steps of 2.5 ps at the edges
+and 10 ps over the pulses, a 25 ps largest step, then 5 ps over the pulses and a 12.5 ps step) until
+two successive rulers give the same count, and holds the model against that count (row
+model_agreement_converged). The ten-cycle transistor run starts its
 warm-up from the open-loop count moved by the fitted warm-up's lock offset. It checks that every
 divider period counts the ratio and that a reference moved 30 ps early or late for three cycles
 gets pump charge and a code step of the right sign (row ten_cycle_loop). A warm-up off balance does

@@ -298,6 +298,7 @@ ratio where a row asks for both.
 | spe | `python3 benches/spe.py` | tt, ss_hot, ff_cold, 30 mismatch samples each |
 | model | `python3 model/run.py model` | tt, ss_hot, ff_cold, divide by 32 and 33 |
 | loop | `python3 model/run.py loop` | tt, ss_hot, ff_cold, divide by 32 and 33 |
+| converge | `python3 model/run.py converge` | ff_cold, divide by 32 |
 | sign | `python3 model/run.py sign` | tt, divide by 32 |
 | logic | `python3 tb/logic_bench.py` | once, no corner |
 | flow | `python3 benches/flow.py` | once, at the two Liberty corners |
@@ -358,10 +359,15 @@ which gave the figures of the table's tt column (band 0 2.9601 to 3.0113 GHz, ba
 
 These figures come from the loop bench on transistors (the loop deck's own open-loop runs), at divide
 by 32 / 33 unless a row says otherwise. C2 is the capacitance on vctl as the model bench measured it.
+The charge slope is that of the PFD and pump on the loop filter and the proportional varactor, with
+skews of one sign shrinking by 0.75 a cycle from 50 to 2 ps and then of the other, fitted within
+20 ps, from `signoff sim signoff/korclk.toml loop --corner tt,ss_hot,ff_cold --at ndiv=32,33` on
+the tree of 8dc9633.
 
 | figure | tt | ss_hot | ff_cold | unit |
 |---|---|---|---|---|
-| pump current Icp | 453.12 / 425.64 | 368.43 / 347.75 | 555.66 / 519.43 | µA |
+| pump current Icp, DC | 453.12 / 425.64 | 368.43 / 347.75 | 555.66 / 519.43 | µA |
+| pump charge slope as the loop settles, the model's Icp (8dc9633) | 505.47 / 475.15 | 371.01 / 358.04 | 644.35 / 605.29 | µA |
 | R, vctl to vmid | 7.500 | 8.727 | 6.455 | kΩ |
 | vmid source resistance | 2.501 | 2.902 | 2.157 | kΩ |
 | Icp times (R + vmid source), divide by 32 | 4.532 | 4.285 | 4.785 | V |
@@ -376,18 +382,22 @@ still met.
 
 ### Loop dynamics and lock
 
-Every row gives its figures at divide by 32 / 33.
+Every row gives its figures at divide by 32 / 33. A row marked 8dc9633 comes from `signoff sim
+signoff/korclk.toml BENCH --corner tt,ss_hot,ff_cold --at ndiv=32,33` on the tree of 8dc9633 (the
+converge bench at ff_cold, divide by 32, alone), and so do the model bench's rows.
 
 | figure | specification | tt | ss_hot | ff_cold | unit | source, bench |
 |---|---|---|---|---|---|---|
-| closed-loop -3 dB bandwidth (bandwidth) | 2 to 4.5 | 2.79 / 2.62 | 2.54 / 2.41 | 3.09 / 3.02 | MHz | model, model |
-| peaking (peaking) | <= 1.5 | 0.44 / 0.61 | 0.66 / 0.61 | 0.48 / 0.51 | dB | model, model |
-| peaking, worst of Kvp ± 15 % and Icp·R ± 10 % | | 0.87 / 0.98 | 0.89 / 0.97 | 0.72 / 0.85 | dB | model, model |
-| bandwidth at Kvp × 0.85 and Icp·R × 0.9 | | 2.05 / 2.02 | 1.99 / 1.90 | 2.40 / 2.30 | MHz | model, model |
-| detector timing noise in lock | | 0.824 / 0.843 | 0.964 / 0.993 | 0.771 / 0.784 | ps rms | estimate, model |
-| settling from a 50 ps error to within 5 ps of the settled value (settling) | <= 40 | 16 / 17 | 15 / 15 | 11 / 12 | reference cycles | fitted run, loop |
-| the model's settling from the same start | | 17 / 16 | 16 / 17 | 14 / 14 | reference cycles | model, loop |
-| model against the fitted run (model_agreement) | <= 20 | 6.2 / 5.9 | 6.7 / 13.3 | 27.3 / 16.7 | % | loop |
+| closed-loop -3 dB bandwidth (bandwidth) | 2 to 4.5 | 3.13 / 2.97 | 2.70 / 2.51 | 3.68 / 3.62 | MHz | model, model |
+| peaking (peaking) | <= 1.5 | 0.40 / 0.50 | 0.48 / 0.68 | 0.36 / 0.45 | dB | model, model |
+| peaking, worst of Kvp ± 15 % and Icp·R ± 10 % | | 0.76 / 0.76 | 0.96 / 1.00 | 0.57 / 0.64 | dB | model, model |
+| bandwidth at Kvp × 0.85 and Icp·R × 0.9 | | 2.32 / 2.30 | 2.01 / 1.91 | 2.71 / 2.67 | MHz | model, model |
+| detector timing noise in lock | | 0.810 / 0.829 | 0.962 / 0.986 | 0.761 / 0.773 | ps rms | estimate, model |
+| settling from a 50 ps error to within 5 ps of the settled value (settling, 8dc9633) | <= 40 | 16 / 16 | 16 / 16 | 12 / 13 | reference cycles | fitted run, loop |
+| the model's settling from the same start (8dc9633) | | 15 / 14 | 16 / 16 | 11 / 12 | reference cycles | model, loop |
+| model against the fitted run (model_agreement, 8dc9633) | <= 20 | 6.2 / 12.5 | 0.0 / 0.0 | 8.3 / 7.7 | % | loop |
+| fitted run's settling, ruler refined until the count holds (8dc9633) | | | | 12 / | reference cycles | fitted run, converge |
+| model against it (model_agreement_converged, 8dc9633) | <= 20 | | | 8.3 / | % | converge |
 | settled phase error | | -0.046 / 0.035 | -0.029 / -0.017 | -0.283 / -0.288 | ps | fitted run, loop |
 | early decisions over the settled cycles | | 52 / 56 | 36 / 60 | 54 / 52 | % | fitted run, loop |
 | detector gap, pump pulse charge over Icp | | 0.099 / 0.470 | 0.720 / 1.234 | 0.968 / 0.647 | ps | fitted run, loop |
@@ -396,13 +406,12 @@ Every row gives its figures at divide by 32 / 33.
 | warm-ups off balance | | 0 / 1 | 0 / 1 | 0 / 1 | | transistors and fitted run, loop |
 | lock from reset release (lock_time, stretch) | <= 40 | 38.222 / 38.222 | 38.222 / 38.222 | 38.222 / 38.222 | µs | model, model |
 
-In the CI run, model_agreement is not met at ff_cold, divide by 32. The project's warm_up_balance
-row is not met either. The ten-cycle run's transistor warm-up at divide by 33 ends off balance at
+The project's warm_up_balance row is not met. The ten-cycle run's transistor warm-up at divide by 33 ends off balance at
 every corner (81, 86 and 10 % early at tt, ss_hot and ff_cold), and the ten-cycle run that continues
 it still counts every divider period right and gives every segment's charge and code step the right
 sign. The project's rows put the detector gap at 5 ps and the edge difference at 20 % at most, and
-both hold. The bandwidth at the low extreme of Kvp and Icp·R falls below 2 MHz at ss_hot. No row
-judges it.
+both hold. The bandwidth at the low extreme of Kvp and Icp·R falls below 2 MHz at ss_hot, divide by
+33. No row judges it.
 
 The sign run (tt, divide by 32, transistors) presets the code 4 LSB above and below the warm-up's
 lock code in the acquisition gear. The two runs closed 131.25 % of the 8 LSB gap between them in 30
@@ -422,23 +431,24 @@ was 1 because the ten-cycle run's own warm-up ended with 24 % early decisions (w
 ### Jitter and phase noise
 
 These figures are estimates from the model bench, rms from 10 kHz to 50 MHz with a -150 dBc/Hz
-reference floor, at divide by 32 / 33. Divider and buffer noise is not estimated.
+reference floor, at divide by 32 / 33, from `signoff sim signoff/korclk.toml model --corner
+tt,ss_hot,ff_cold --at ndiv=32,33` on the tree of 8dc9633. Divider and buffer noise is not estimated.
 
 | term | tt | ss_hot | ff_cold | unit |
 |---|---|---|---|---|
-| reference floor | 0.1386 / 0.1369 | 0.1331 / 0.1322 | 0.1504 / 0.1470 | ps |
-| pump, bias and filter | 0.5017 / 0.5187 | 0.7161 / 0.7440 | 0.3834 / 0.3937 | ps |
-| oscillator devices | 0.0510 / 0.0610 | 0.0449 / 0.0453 | 0.0415 / 0.0485 | ps |
-| delta-sigma modulator | 0.3843 / 0.4018 | 0.3718 / 0.3932 | 0.4059 / 0.4211 | ps |
-| bang-bang dither | 0.0467 / 0.0492 | 0.0516 / 0.0544 | 0.0425 / 0.0449 | ps |
-| random jitter (jitter, specification at most 1.5 ps, stretch 1.1 ps) | 0.6507 / 0.6748 | 0.8206 / 0.8548 | 0.5813 / 0.5986 | ps |
+| reference floor | 0.1459 / 0.1440 | 0.1335 / 0.1340 | 0.1618 / 0.1583 | ps |
+| pump, bias and filter | 0.4753 / 0.4912 | 0.7136 / 0.7334 | 0.3567 / 0.3654 | ps |
+| oscillator devices | 0.0481 / 0.0573 | 0.0448 / 0.0447 | 0.0384 / 0.0444 | ps |
+| delta-sigma modulator | 0.3863 / 0.4038 | 0.3719 / 0.3937 | 0.4089 / 0.4241 | ps |
+| bang-bang dither | 0.0437 / 0.0460 | 0.0513 / 0.0534 | 0.0390 / 0.0411 | ps |
+| random jitter (jitter, specification at most 1.5 ps, stretch 1.1 ps) | 0.6329 / 0.6561 | 0.8185 / 0.8460 | 0.5689 / 0.5849 | ps |
 
 Both the binding row and the stretch row are met at every corner and ratio.
 
 ![Output phase noise by source at tt, divide by 32, an estimate with each source's rms jitter from 10 kHz to 50 MHz (model/plot_noise.py)](plots/phase_noise_tt.png)
 
-The plot was drawn from `signoff sim signoff/korclk.toml model --corner tt --at ndiv=32` on the tree
-of 1962bbf. Its jitter terms are those of the table's tt column at divide by 32.
+The plot was drawn from the tt, divide by 32, run of that command. Its jitter terms are those of the
+table's tt column at divide by 32.
 
 ### Reference spur, static phase error and pump
 
@@ -452,6 +462,9 @@ Every figure in this table comes from transistors.
 | pump zero-charge skew, out on the loop filter | | -0.158 | -1.081 | +0.549 | ps | pump |
 | detector balance bracket, farther edge from the pump's zero | | 0.521 | 0.650 | 0.800 | ps | pump |
 | pump charge slope, out held at vmid | | 0.5384 | 0.4311 | 0.6946 | fC/ps | pump |
+
+The charge slope with out held comes from a staircase of alternating sign. It is not the loop's
+gain, which is the slope on the loop's own load as the loop settles (Loop parameters).
 
 static_phase_error is not met. 26 of the 90 samples exceed 30 ps, and the worst lies at ss_hot.
 Under mismatch the detector's bracket reaches 18.21 ps from zero (ss_hot, sample 27) against its 10
@@ -478,14 +491,15 @@ first divide-by-2.
 ### Monitor and reference loss
 
 These figures come from the real-number model in the model bench, at divide by 32 and 33 and at
-every corner, unless a row names the logic bench.
+every corner (the command of the jitter table on the tree of 8dc9633), unless a row names the logic
+bench.
 
 | figure | specification | every corner and ratio | unit |
 |---|---|---|---|
 | largest count error of a locked loop (monitor_count) | <= 2 | 1 | counts |
 | time from a +0.5 % or -0.5 % offset, a missing reference or a power-up without one to the flag (monitor_flag) | <= 1 | 0.6249 | windows of 8192 reference cycles |
 | flags raised on a locked loop (monitor_false_flags) | 0 | 0 | |
-| flag and lock low after the reference stops | | 0.1791 to 0.1906 | µs |
+| flag and lock low after the reference stops | | 0.1791 to 0.1804 | µs |
 | relock after a 1 ms outage, from the reference's return | | 38.215 | µs |
 | relock after a rate write | | 38.04 | µs |
 | power-up without a reference, flag raised | | 0 | µs after reset release |
@@ -702,12 +716,13 @@ simulated from its schematic with estimated wire loads.
 
 | item | simulated as | where |
 |---|---|---|
-| every analog leaf cell | schematic with the kit's devices and estimated wire loads, at tt, ss_hot and ff_cold | vco, div, pump, spur, spe, model, loop, sign and crossing benches |
-| prescaler23 and div2 | Magic extraction, capacitance only, in every bench that holds them | vco, div, spur, model, loop, sign, crossing and pre benches |
+| every analog leaf cell | schematic with the kit's devices and estimated wire loads, at tt, ss_hot and ff_cold | vco, div, pump, spur, spe, model, loop, converge, sign and crossing benches |
+| prescaler23 and div2 | Magic extraction, capacitance only, in every bench that holds them | vco, div, spur, model, loop, converge, sign, crossing and pre benches |
 | both ratios | divide by 32 and 33 in the div, model and loop benches, divide by 33 in the pre bench | divide by 32 on the extraction through `make pre-sweep` |
 | mismatch | 30 fixed-seed samples a corner of the PFD, pump, filter, detector, final drivers and bias, each unit drawn on its own | spe bench only |
 | crossings | start-up, swing, duty, count and range ends at four crossings in CI | crossing bench |
 | closed loop | the specification's two runs at every corner and ratio, which are the fitted settling run and ten cycles on transistors alone, started in lock | loop bench |
+| step convergence | the fitted settling run on finer rulers until two give the same count, ff_cold, divide by 32 | converge bench |
 | whole transistor loop | tt, divide by 32 only, outside CI | `make lock` |
 | cold start, calibration, band hops, rate changes, reference loss, monitor windows and long runs | the real-number model with the real logic, parameters from the same corner's transistor benches | model bench, logic bench |
 | bandwidth and peaking | the model at the locked loop's own detector noise, with small tones and a fit | model bench |

@@ -236,6 +236,45 @@ Each entry gives the change or symptom, its cause, the fix and the run that show
   is 2.7 ps, and the model enters the 5 ps band three cycles later. The difference lies in the last 2 to 3 ps of the tail,
   which the settling count turns into three cycles. The 20 ps ruler's run of be62d45 read 16.7 %
   there (fitted 12 cycles), the ruler's own spread of one cycle.
+- model_agreement, fourth attempt. A whole transistor run at ff_cold, divide by 32, on d7c4abb
+  (every block on transistors, the integral path as RTL at ki_trk = 9, 400 ns in lock and then the
+  reference 50 ps early) settled in 11 cycles, with errors of 48.2, 44.0, 38.1, 31.7, 25.5, 20.0,
+  15.1, 11.9, 9.3, 6.5 and 4.3 ps over the first cycles, and the model on the pump's DC current took
+  14 (27.3 %), while CI held the model against the fitted run with the 20 ps ruler (12 cycles,
+  16.7 %). Cause: the model took the pump's
+  DC current as its gain, and the charge per picosecond as the loop settles lies above it. The
+  loop's pulses keep one sign while the error shrinks, and each leaves vctl and the replica loop off
+  their rest for the next. The pump bench's deck at ff_cold with out on the loop filter, run outside
+  signoff through the bench's own functions, gave 0.624 fC/ps over the skews within 20 ps when the
+  skews followed the transistor loop's errors down from 48 ps, and 0.557 fC/ps on the alternating
+  staircase, against a DC current of 0.556 mA. With out held at vdd/2 the staircase gives 0.69 fC/ps
+  (the datasheet's figure), but that is not the loop's load. The third attempt's alternating skews
+  of 10 to 40 ps had read no more than DC. Fix: the model's icp_a is the slope of a new deck of the
+  model and loop benches (`measure.pump_slope_deck`), the PFD and pump on the loop filter and the
+  proportional varactor, with skews of one sign shrinking by 0.75 a cycle from 50 to 2 ps, then of
+  the other sign, fitted within 20 ps. At a 10 ps step and reltol 1e-4 it read 505.5 uA at tt,
+  divide by 32, against 508.1 uA at 5 ps and 1e-5, in 83 against 171 CPU-seconds. On the model
+  bench's own runs the slope is 505.5 / 475.2 uA at tt, 371.0 / 358.0 at ss_hot and 644.4 / 605.3
+  at ff_cold (divide by 32 / 33), against DC currents of 453.1 / 425.6, 368.4 / 347.8 and 555.7 /
+  519.4 uA (`signoff sim signoff/korclk.toml model --corner tt,ss_hot,ff_cold --at ndiv=32,33` on
+  the tree of 8dc9633). On the parameters of the loop runs of d7c4abb (`signoff sim ... loop` at
+  every corner and ratio on a clean clone), `rnm.settle_run` with the slope at 5 ps settles in
+  14 / 14 cycles at tt (17 / 16 on DC), 16 / 16 at ss_hot (16 / 17) and 11 / 12 at ff_cold (14 /
+  14), against fitted runs of 16 / 16, 16 / 16 and 12 / 13, and its errors at ff_cold, divide by
+  32, (50.0, 44.8, 37.9, 31.1, 25.0, 19.8, 15.5, 12.1, 9.4, 7.2, 5.5 ps) follow that transistor
+  run's within 1.8 ps. The model bench's rows all hold on the new Icp (bandwidth 2.51 to 3.68 MHz,
+  peaking at most 0.68 dB, peaking_extreme at most 1.00 dB, jitter at most 0.846 ps).
+  The converge bench refines the fitted run's ruler until two successive rulers agree. At ff_cold,
+  divide by 32, the 20 ps ruler and the next (2.5 ps at the edges, 10 ps over the pulses, 25 ps
+  largest step) both settle in 12 cycles (settled -0.319 and -0.025 ps), and the model with the
+  slope settles in 11, 8.3 % apart (`signoff sim signoff/korclk.toml converge --corner ff_cold --at
+  ndiv=32` on 8dc9633, 34 CPU-minutes with the machine loaded). The bench's third ruler (2.5 ps at the
+  edges, 5 ps over the pulses, 12.5 ps largest step), run alone on a copy whose bench skipped the
+  first two, also settled in 12 cycles (settled -0.058 ps). With 1.25 ps at the edges it stopped
+  with "timestep too small" on the behavioural divider at 1.35 us, so the grid stays at 2.5 ps. The
+  fitted deck thus converges at 12 cycles, one more than the transistor loop, and against it the DC
+  model's 14 cycles are 16.7 % apart: the converged row does not show the fault, which only the
+  whole transistor loop shows.
 - The ten-cycle run's transistor warm-up stayed off balance at tt and ss_hot, divide by 33: its
   start code, the open-loop count moved by the fitted warm-up's lock offset, lies about 1.5 LSB below
   the transistor deck's lock code, and the lock code still drifts by about 0.7 LSB between 300 and

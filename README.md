@@ -126,7 +126,10 @@ The model's Icp is the pump's charge slope as the loop settles, 505.5 / 475.2 uA
 currents of 453.1 / 425.6, 368.4 / 347.8 and 555.7 / 519.4 uA. The model then settles in 15 / 14,
 16 / 16 and 11 / 12 cycles. At ff_cold, divide by 32, the fitted run settles in 12 cycles with the
 loop bench's ruler and with the `converge` bench's second ruler, and in 12 with its third ruler
-(run alone on a copy of 8dc9633), so that count does not depend on the step.
+(run alone on a copy of 8dc9633), so that count does not depend on the step. The whole transistor
+loop there, with make lock's schedule (`KORCLK_FULL_LOOP=ff_cold signoff sim signoff/lock.toml loop
+--corner ff_cold --at ndiv=32` on a copy of 8dc9633), settles in 11 cycles like the model, and its
+detector gap of 5.527 ps is above the 5 ps that the row detector_gap holds the fitted run to.
 
 ### Design budgets
 
@@ -248,10 +251,11 @@ and vmid's source resistance, Kvp and divider delay, with the model bench's dete
 slope decks), and model_error_pct compares its settling with this run's. The model's Icp is the
 pump's charge slope as the loop settles: the PFD and pump drive the loop filter and the proportional
 varactor with skews of one sign that shrink by 0.75 a cycle from 50 to 2 ps, then of the other sign,
-and a line is fitted to the charge over the skews within 20 ps. The `converge` bench repeats the
-settling run at ff_cold, divide by 32, with the ruler refined (forced steps of 2.5 ps at the edges
-and 10 ps over the pulses, a 25 ps largest step, then 5 ps over the pulses and a 12.5 ps step) until
-two successive rulers give the same count, and holds the model against that count (row
+and a line is fitted to the charge over the skews within 20 ps. The `converge` bench runs the
+settling run at ff_cold, divide by 32, with the loop bench's ruler and a finer one side by side
+(forced steps of 2.5 ps at the edges and 10 ps over the pulses, a 25 ps largest step), then with a
+finer one still (5 ps over the pulses, a 12.5 ps largest step) if their counts differ. Once two
+successive rulers give the same count, it holds the model against that count (row
 model_agreement_converged). The ten-cycle transistor run starts its
 warm-up from the open-loop count moved by the fitted warm-up's lock offset. It checks that every
 divider period counts the ratio and that a reference moved 30 ps early or late for three cycles

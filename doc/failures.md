@@ -274,7 +274,12 @@ Each entry gives the change or symptom, its cause, the fix and the run that show
   with "timestep too small" on the behavioural divider at 1.35 us, so the grid stays at 2.5 ps. The
   fitted deck thus converges at 12 cycles, one more than the transistor loop, and against it the DC
   model's 14 cycles are 16.7 % apart: the converged row does not show the fault, which only the
-  whole transistor loop shows.
+  whole transistor loop shows. The whole transistor loop with make lock's schedule at ff_cold,
+  divide by 32 (`KORCLK_FULL_LOOP=ff_cold signoff sim signoff/lock.toml loop --corner ff_cold --at
+  ndiv=32` on a copy of 8dc9633) locked and settled in 11 cycles to -0.020 ps (50.3, 45.7, 40.0,
+  33.9, 27.2, 21.2, 16.8, 13.1, 10.2, 7.9, 5.3, 3.2 ps), and the model of the converge run settles
+  in 11 as well, within 3.0 ps of it cycle by cycle. That run's detector gap read 5.527 ps, above
+  the 5 ps of the project's row, which CI judges on the fitted run (0.506 ps there).
 - The ten-cycle run's transistor warm-up stayed off balance at tt and ss_hot, divide by 33: its
   start code, the open-loop count moved by the fitted warm-up's lock offset, lies about 1.5 LSB below
   the transistor deck's lock code, and the lock code still drifts by about 0.7 LSB between 300 and

@@ -45,10 +45,11 @@ ref 100 MHz ─► buffer ─┬──────────► PFD ──► 
 ## Results
 
 The figures come from `.ci/run` on a clean clone of commit 4cc9411, which runs `make test`, unless a
-row names another run. A row marked 8dc9633 comes from `signoff sim signoff/korclk.toml BENCH
---corner tt,ss_hot,ff_cold --at ndiv=32,33` on the tree of 8dc9633 (the `converge` bench at ff_cold,
-divide by 32, alone), where the model's Icp became the pump's charge slope as the loop settles. That run exited 0 on 2026-12-24, with SIGNOFF OPEN for `signoff/korclk.toml`
-and `signoff/crossings.toml` and SIGNOFF PASS for `signoff/prescaler.toml`. Corner tt is 1.8 V and
+row names another run. That run exited 0 on 2026-12-24, with SIGNOFF OPEN for `signoff/korclk.toml`
+and `signoff/crossings.toml` and SIGNOFF PASS for `signoff/prescaler.toml`. A row marked 8dc9633
+comes from `signoff sim signoff/korclk.toml BENCH --corner tt,ss_hot,ff_cold --at ndiv=32,33` on
+the tree of 8dc9633 (the `converge` bench at ff_cold, divide by 32, alone), where the model's Icp
+became the pump's charge slope as the loop settles. Corner tt is 1.8 V and
 27 °C. Corner ss_hot is 1.71 V and 125 °C with resistors and capacitors high, and ff_cold is 1.89 V
 and -40 °C with them low. The source column says whether a figure comes from transistors (schematics
 with estimated wire loads, with the drawn prescaler23 and div2 extracted), the real-number model or a
@@ -124,9 +125,9 @@ segment's charge and code step the right sign.
 The model's Icp is the pump's charge slope as the loop settles, 505.5 / 475.2 uA at tt, 371.0 /
 358.0 at ss_hot and 644.4 / 605.3 at ff_cold (divide by 32 / 33, `loop` on 8dc9633), against DC
 currents of 453.1 / 425.6, 368.4 / 347.8 and 555.7 / 519.4 uA. The model then settles in 15 / 14,
-16 / 16 and 11 / 12 cycles. At ff_cold, divide by 32, the fitted run settles in 12 cycles with the
-loop bench's ruler and with the `converge` bench's second ruler, and in 12 with its third ruler
-(run alone on a copy of 8dc9633), so that count does not depend on the step. The whole transistor
+16 / 16 and 11 / 12 cycles. At ff_cold, divide by 32, the fitted run settles in 12 cycles with
+each of the three rulers: the loop bench's, the `converge` bench's second and its third (run alone
+on a copy of 8dc9633). That count does not depend on the step. The whole transistor
 loop there, with make lock's schedule (`KORCLK_FULL_LOOP=ff_cold signoff sim signoff/lock.toml loop
 --corner ff_cold --at ndiv=32` on a copy of 8dc9633), settles in 11 cycles like the model, and its
 detector gap of 5.527 ps is above the 5 ps that the row detector_gap holds the fitted run to.

@@ -181,9 +181,11 @@ and they bring the sum to 206 minutes, above the 180-minute aim.
 The CPU time is over the 180-minute aim and is listed in `signoff/pending` (ci_cpu_budget). The two
 release-only faults are not in it. The `converge` bench and the pump slope deck of the model and
 loop benches came after that run. `benches/bench_times.py` gives converge a budget of 35 minutes of
-the project's own, and its one run on 8dc9633 took 34 CPU-minutes with the machine loaded. The
-slope deck took 83 CPU-seconds at tt, and it runs in each model and loop run and in the fault's
-reruns of the model bench.
+the project's own. The slope deck took 83 CPU-seconds at tt, and it runs in each model and loop
+run and in the fault's reruns of the model bench. `.ci/run` on a clean clone of 6acdf8b, with both,
+exited 0 after 103 minutes and 500.2 CPU-minutes (converge 34.5), while a whole transistor loop run
+shared the machine for about its first hour. Its model, loop and converge benches printed the
+figures of the rows marked 8dc9633.
 
 ## Set-up and use
 

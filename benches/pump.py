@@ -245,14 +245,14 @@ def excursion(data, vdd, skews_ps, warm=WARM_CYCLES, span=FIT_SPAN_PS):
     return peak
 
 
-def run_deck(header, netlist, workdir, skews, max_step_ps, tag, options="", warm=WARM_CYCLES, load="held", r33="0"):
+def run_deck(header, netlist, workdir, skews, max_step_ps, tag, options="", warm=WARM_CYCLES, load="held"):
     data_file = f"{tag}.txt"
     for name in (data_file, f"{tag}.sp", f"{tag}.log"):
         path = os.path.join(workdir, name)
         if os.path.exists(path):
             os.remove(path)
     with open(os.path.join(workdir, f"{tag}.sp"), "w") as handle:
-        handle.write(deck(header, netlist, skews, data_file, max_step_ps, options, warm, load, r33))
+        handle.write(deck(header, netlist, skews, data_file, max_step_ps, options, warm, load))
     with open(os.path.join(workdir, f"{tag}.log"), "w") as log:
         code = subprocess.call(["ngspice", "-b", f"{tag}.sp"], stdout=log, stderr=subprocess.STDOUT, cwd=workdir)
     if code != 0:

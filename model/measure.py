@@ -437,9 +437,8 @@ def pump_noise_deck(e, tank_cm):
 # The skews keep one sign and shrink by SLOPE_RATIO a cycle, as a settling loop's error does, because
 # each pulse leaves vctl and the replica loop off their rest for the next one: the slope of such a run
 # lies up to 15 % above the DC current, where a staircase of alternating sign reads about the DC
-# current. The line is
-# fitted over both signs within SLOPE_SPAN_PS, where the settling count is decided, and the larger
-# skews before it give the tail its history. A 10 ps step at reltol 1e-4 reads the slope 0.5 % below
+# current. The line is fitted over both signs within SLOPE_SPAN_PS, where the settling count is
+# decided, and the larger skews before it give the tail its history. A 10 ps step at reltol 1e-4 reads the slope 0.5 % below
 # 5 ps at 1e-5, in half the time.
 SLOPE_START_PS = 50.0
 SLOPE_RATIO = 0.75

@@ -49,7 +49,8 @@ row names another run. That run exited 0 on 2026-12-24, with SIGNOFF OPEN for `s
 and `signoff/crossings.toml` and SIGNOFF PASS for `signoff/prescaler.toml`. A row marked 8dc9633
 comes from `signoff sim signoff/korclk.toml BENCH --corner tt,ss_hot,ff_cold --at ndiv=32,33` on
 the tree of 8dc9633 (the `converge` bench at ff_cold, divide by 32, alone), where the model's Icp
-became the pump's charge slope as the loop settles. Corner tt is 1.8 V and
+became the pump's charge slope as the loop settles. `.ci/run` on a clean clone of 6acdf8b printed
+the same figures for those rows. Corner tt is 1.8 V and
 27 °C. Corner ss_hot is 1.71 V and 125 °C with resistors and capacitors high, and ff_cold is 1.89 V
 and -40 °C with them low. The source column says whether a figure comes from transistors (schematics
 with estimated wire loads, with the drawn prescaler23 and div2 extracted), the real-number model or a
@@ -154,38 +155,35 @@ The largest band step is taken over all bands. At 3.2 GHz the step is 36.37 MHz 
 
 ### Run time
 
-`make test` on a clean clone of 4cc9411 exited 0 with SIGNOFF OPEN, OPEN and PASS for the three
-configurations. It took 61 minutes (3645 s) on this 8-core machine with nothing else running. The
-table gives its time per bench as it printed them, against each bench's budget. The runs include the
-faults' reruns of the model, pump and logic benches. The crossing bench adds the two runs of
-`signoff/crossings.toml`, and pre is the bench of `signoff/prescaler.toml`. The plan's budgets
-cover the other benches and add up to 178 minutes. The pre and flow budgets are the project's own,
-and they bring the sum to 206 minutes, above the 180-minute aim.
+`make test` on a clean clone of 6acdf8b exited 0 with SIGNOFF OPEN, OPEN and PASS for the three
+configurations. It took 103 minutes (6168 s) on this 8-core machine, while a whole transistor loop
+run shared it for about its first hour. The table gives its time per bench as it printed them,
+against each bench's budget. The runs include the faults' reruns of the model, pump and logic
+benches. The crossing bench adds the two runs of `signoff/crossings.toml`, and pre is the bench of
+`signoff/prescaler.toml`. The plan's budgets cover the other benches and add up to 178 minutes. The
+pre, flow and converge budgets are the project's own, and they bring the sum to 241 minutes, above
+the 180-minute aim. The slope deck of the model and loop benches took 83 CPU-seconds at tt.
 
 | bench | runs | wall, summed (min) | longest run (min) | budget (min) | CPU (min) |
 |---|---|---|---|---|---|
-| loop | 6 | 156.6 | 27.5 | 65 | 142.4 |
-| sign | 1 | 29.1 | 29.1 | 15 | 35.8 |
-| model | 12 | 32.7 | 3.2 | 30 | 32.7 |
-| spe | 90 | 18.0 | 0.4 | 20 | 17.2 |
-| pump | 6 | 8.7 | 1.6 | 8 | 16.1 |
-| flow | 1 | 10.2 | 10.2 | 16 | 15.7 |
-| div | 3 | 8.5 | 3.1 | 14 | 12.1 |
-| pre | 3 | 11.5 | 4.2 | 12 | 11.7 |
-| spur | 3 | 9.2 | 3.3 | 8 | 10.7 |
-| vco | 3 | 7.6 | 2.6 | 12 | 9.4 |
-| crossing | 4 | 3.8 | 2.1 | 5 | 4.8 |
-| logic | 2 | 0.8 | 0.4 | 1 | 0.8 |
-| all |  |  |  | 206 | 309.5 |
+| loop | 6 | 273.7 | 47.9 | 65 | 209.7 |
+| model | 12 | 70.4 | 7.8 | 30 | 63.3 |
+| sign | 1 | 46.3 | 46.3 | 15 | 49.9 |
+| converge | 1 | 28.7 | 28.7 | 35 | 34.5 |
+| pump | 6 | 17.0 | 3.9 | 8 | 25.6 |
+| spe | 90 | 32.0 | 0.6 | 20 | 25.1 |
+| flow | 1 | 18.1 | 18.1 | 16 | 20.3 |
+| div | 3 | 17.4 | 6.0 | 14 | 19.7 |
+| vco | 3 | 15.7 | 5.6 | 12 | 16.6 |
+| pre | 3 | 14.5 | 5.2 | 12 | 14.9 |
+| spur | 3 | 13.0 | 4.6 | 8 | 12.2 |
+| crossing | 4 | 6.4 | 3.1 | 5 | 7.4 |
+| logic | 2 | 1.1 | 0.6 | 1 | 1.0 |
+| all |  |  |  | 241 | 500.2 |
 
 The CPU time is over the 180-minute aim and is listed in `signoff/pending` (ci_cpu_budget). The two
-release-only faults are not in it. The `converge` bench and the pump slope deck of the model and
-loop benches came after that run. `benches/bench_times.py` gives converge a budget of 35 minutes of
-the project's own. The slope deck took 83 CPU-seconds at tt, and it runs in each model and loop
-run and in the fault's reruns of the model bench. `.ci/run` on a clean clone of 6acdf8b, with both,
-exited 0 after 103 minutes and 500.2 CPU-minutes (converge 34.5), while a whole transistor loop run
-shared the machine for about its first hour. Its model, loop and converge benches printed the
-figures of the rows marked 8dc9633.
+release-only faults are not in it. The same script on a clean clone of 4cc9411, with nothing else
+running, took 61 minutes and 309.5 CPU-minutes, before the converge bench and the slope deck.
 
 ## Set-up and use
 

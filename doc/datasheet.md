@@ -396,8 +396,8 @@ converge bench at ff_cold, divide by 32, alone), and so do the model bench's row
 | settling from a 50 ps error to within 5 ps of the settled value (settling, 8dc9633) | <= 40 | 16 / 16 | 16 / 16 | 12 / 13 | reference cycles | fitted run, loop |
 | the model's settling from the same start (8dc9633) | | 15 / 14 | 16 / 16 | 11 / 12 | reference cycles | model, loop |
 | model against the fitted run (model_agreement, 8dc9633) | <= 20 | 6.2 / 12.5 | 0.0 / 0.0 | 8.3 / 7.7 | % | loop |
-| fitted run's settling, ruler refined until the count holds (8dc9633) | | | | 12 / | reference cycles | fitted run, converge |
-| model against it (model_agreement_converged, 8dc9633) | <= 20 | | | 8.3 / | % | converge |
+| fitted run's settling, ruler refined until the count holds, divide by 32 only (8dc9633) | | | | 12 | reference cycles | fitted run, converge |
+| model against it, divide by 32 only (model_agreement_converged, 8dc9633) | <= 20 | | | 8.3 | % | converge |
 | settled phase error | | -0.046 / 0.035 | -0.029 / -0.017 | -0.283 / -0.288 | ps | fitted run, loop |
 | early decisions over the settled cycles | | 52 / 56 | 36 / 60 | 54 / 52 | % | fitted run, loop |
 | detector gap, pump pulse charge over Icp | | 0.099 / 0.470 | 0.720 / 1.234 | 0.968 / 0.647 | ps | fitted run, loop |
